@@ -3,18 +3,18 @@
 .subckt tutti_bias vdd vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vbn vbp vcg vbx nb nbf
 
 * beta multiplier
-XMB1AT vbn vbn nb1a vss sky130_fd_pr__nfet_01v8 W=3.75 L=20 ad=1.087 as=1.087 pd=8.08 ps=8.08        $ four series pairs of the MN4 unit, W/L = 0.375 as MN1
-XMB1AB nb1a vbn vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=20 ad=1.087 as=1.087 pd=8.08 ps=8.08
-XMB1BT vbn vbn nb1b vss sky130_fd_pr__nfet_01v8 W=3.75 L=20 ad=1.087 as=1.087 pd=8.08 ps=8.08
-XMB1BB nb1b vbn vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=20 ad=1.087 as=1.087 pd=8.08 ps=8.08
-XMB1CT vbn vbn nb1c vss sky130_fd_pr__nfet_01v8 W=3.75 L=20 ad=1.087 as=1.087 pd=8.08 ps=8.08
-XMB1CB nb1c vbn vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=20 ad=1.087 as=1.087 pd=8.08 ps=8.08
-XMB1DT vbn vbn nb1d vss sky130_fd_pr__nfet_01v8 W=3.75 L=20 ad=1.087 as=1.087 pd=8.08 ps=8.08
-XMB1DB nb1d vbn vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=20 ad=1.087 as=1.087 pd=8.08 ps=8.08
-XMB2A nb vbn ns vss sky130_fd_pr__nfet_01v8 W=7.5 L=20 ad=2.175 as=2.175 pd=15.58 ps=15.58           $ K = 4 from four units of W/L = 0.375
-XMB2B nb vbn ns vss sky130_fd_pr__nfet_01v8 W=7.5 L=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMB2C nb vbn ns vss sky130_fd_pr__nfet_01v8 W=7.5 L=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMB2D nb vbn ns vss sky130_fd_pr__nfet_01v8 W=7.5 L=20 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMB1AT vbn vbn nb1a vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83       $ four series pairs, W/L = 0.56 in all, moderate inversion (gm/ID near 9 at tt) for a low VGS at ff_hot
+XMB1AB nb1a vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1BT vbn vbn nb1b vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1BB nb1b vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1CT vbn vbn nb1c vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1CB nb1c vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1DT vbn vbn nb1d vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1DB nb1d vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB2A nb vbn ns vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08           $ K = 4, each device four MB1 units
+XMB2B nb vbn ns vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+XMB2C nb vbn ns vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+XMB2D nb vbn ns vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
 XMPB1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=16 ad=13.92 as=13.92 pd=96.58 ps=96.58          $ vbp density of MP1, 770 um2 for the vbn to vbp line match
 XMPB2 nb vbp vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=16 ad=13.92 as=13.92 pd=96.58 ps=96.58           $ diode of the vbp line
 
@@ -30,26 +30,26 @@ XMSI vbp nst vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=
 
 * cascode gate line for MNC and MNO
 XMPG vcg vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58              $ 9 uA at vbp density
-XMNG vcg vcg nf vss sky130_fd_pr__nfet_01v8 W=45 L=12 ad=13.05 as=13.05 pd=90.58 ps=90.58            $ MNC replica, W/L scaled to 9 uA against 3.2 uA in MNC
-XMNH nf nf vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58              $ low-VT diode sets F near 0.55 V, one VT_lvt plus part of Vov5, so F follows trim and corner
+XMNG vcg vcg nf vss sky130_fd_pr__nfet_01v8 W=270 L=12 ad=78.3 as=78.3 pd=540.58 ps=540.58               $ MNC replica at a lower density, so vcg leaves MPG its saturation at 1.62 V and 105 C
+XMNH nf nf vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58                  $ low-VT diode sets F near 0.5 V, one VT_lvt plus part of Vov5, so F follows trim and corner
 
 * gate line of the 0.66 uA low-light sources, weak inversion for a low Vdsat at the ilp pin
 XMPXDA vbx vbx vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58            $ three units of MPX1
 XMPXDB vbx vbx vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPXDC vbx vbx vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMNXT vbx vbn nxm vss sky130_fd_pr__nfet_01v8 W=3.75 L=20 ad=1.087 as=1.087 pd=8.08 ps=8.08          $ one MB1 unit, two in series
-XMNXB nxm vbn vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=20 ad=1.087 as=1.087 pd=8.08 ps=8.08
+XMNXT vbx vbn nxm vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83         $ one MB1 unit, two in series
+XMNXB nxm vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
 
-* trim ladder, tap 7 nearest the top; steps of 9.6% above code 4 and 10% below, because fc moves
-* about 0.75 times as far as R
-XR7 ns t7 vss sky130_fd_pr__res_high_po W=1 L=51.91 mult=1
-XR6 t7 t6 vss sky130_fd_pr__res_high_po W=1 L=3.928 mult=1
-XR5 t6 t5 vss sky130_fd_pr__res_high_po W=1 L=4.418 mult=1
-XR4 t5 t4 vss sky130_fd_pr__res_high_po W=1 L=4.954 mult=1
-XR3 t4 t3 vss sky130_fd_pr__res_high_po W=1 L=5.821 mult=1
-XR2 t3 t2 vss sky130_fd_pr__res_high_po W=1 L=6.52 mult=1
-XR1 t2 t1 vss sky130_fd_pr__res_high_po W=1 L=7.288 mult=1
-XR0 t1 t0 vss sky130_fd_pr__res_high_po W=1 L=8.134 mult=1
+* trim ladder, tap 7 nearest the top; the lengths are fitted so that fc steps about 6.5% below code 4
+* and 6.8% above it at tt, because fc moves only 0.6 to 0.95 times as far as R in moderate inversion
+XR7 ns t7 vss sky130_fd_pr__res_high_po W=1 L=46.744 mult=1
+XR6 t7 t6 vss sky130_fd_pr__res_high_po W=1 L=3.221 mult=1
+XR5 t6 t5 vss sky130_fd_pr__res_high_po W=1 L=3.746 mult=1
+XR4 t5 t4 vss sky130_fd_pr__res_high_po W=1 L=4.437 mult=1
+XR3 t4 t3 vss sky130_fd_pr__res_high_po W=1 L=4.976 mult=1
+XR2 t3 t2 vss sky130_fd_pr__res_high_po W=1 L=5.851 mult=1
+XR1 t2 t1 vss sky130_fd_pr__res_high_po W=1 L=6.895 mult=1
+XR0 t1 t0 vss sky130_fd_pr__res_high_po W=1 L=8.101 mult=1
 
 * tap switches, about 150 ohm on
 XMS0 t0 sel0 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -6,7 +6,7 @@
 .include tutti_caps.spice
 
 .subckt tutti_core vdd vss vbn vbp vcg vbx iin vpd ibp ilp d2 d2f
-XLOSSY vdd vss vbp vbx iin d2 ibp vpd vcas tutti_lossy
+XLOSSY vdd vss vbp vbx iin d2 ibp vpd tutti_lossy
 XLOSSLESS vdd vss vbn d2 d2f x2 tutti_lossless
 XMIRRORS vdd vss vbp vbx vcg iin x2 ilp tutti_mirrors
 XCAPS iin x2 vss tutti_caps

@@ -14,8 +14,8 @@ XRZ nz vss vss sky130_fd_pr__res_high_po W=1 L=12 mult=1 $ 4.3 kohm, lead zero n
 
 * lossless integrator node
 XMP4 x2 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58                 $ MP3 unit, long for the X2 gain
-XMN4A x2 vbn n4m vss sky130_fd_pr__nfet_01v8 W=3.75 L=20 ad=1.087 as=1.087 pd=8.08 ps=8.08           $ k = 0.25 of I_B1, one MB1 unit of two in series
-XMN4B n4m vbn vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=20 ad=1.087 as=1.087 pd=8.08 ps=8.08
+XMN4A x2 vbn n4m vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83          $ k = 0.25 of I_B1, one MB1 unit of two in series
+XMN4B n4m vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
 
 * wire loads
 CWD2 d2 vss 20f
