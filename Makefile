@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tutti.toml
 
-.PHONY: all tables trim sizing test pilot bench signoff plots clean
+.PHONY: all tables trim sizing test pilot bench signoff crossings plots clean
 
 all: tables trim test
 
@@ -35,6 +35,11 @@ bench:
 
 signoff:
 	signoff run $(CONFIG)
+
+# shortest bench of each block at the range crossings, outside CI (rewrites doc/crossings.md)
+crossings:
+	$(PYTHON) -m pytest -q crossings
+	$(PYTHON) crossings/run_crossings.py
 
 # response plot for the docs, from the ac run at tt of the last signoff run
 plots:
