@@ -3,18 +3,25 @@
 .subckt tutti_lossless vdd vss vbn d2 d2f x2
 
 * level-shifted pfet diode
-XMP3A d2 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58                $ four units against one in MP4, k = 0.25
-XMP3B d2 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP3C d2 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP3D d2 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMF3 vdd d2f g3 vss sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.6 ps=120.6           $ low-VT follower puts d2 near X2, so MP3 and MP4 see the same VDS; 0.9 mS for the gate pole
+XMP3A x3 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58                $ four units against one in MP4, k = 0.25
+XMP3B x3 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP3C x3 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP3D x3 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMF3 vdd d2f g3 vss sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.6 ps=120.6               $ low-VT follower keeps d2 high enough for MN2C at 1.62 V; 0.9 mS for the gate pole
 XRS3 g3 vss vss sky130_fd_pr__res_high_po W=1 L=40 mult=1 $ follower load, about 30 uA; a vbn sink would leave triode with g3 near 0.4 V
 XCD2 d2 nz sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ dominant pole of the diode loop, 2 pF
 XRZ nz vss vss sky130_fd_pr__res_high_po W=1 L=12 mult=1 $ 4.3 kohm, lead zero near 18 MHz; more makes gm3 Rz ring with the follower near 40 MHz
 
+* drain cascodes of MP3 and MP4
+XMC3 d2 vcp x3 vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58                $ low-VT cascodes on one gate hold the MP3 and MP4 drains equal
+XMC4 x2 vcp x4 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58                  $ whatever d2 and X2 do, which removes most of the systematic offset
+XMPK vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58                  $ wide diode, so the cascoded drains sit about 0.45 V below vdd
+XMNKA vcp vbn nkm vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83         $ one MB1 unit of two in series
+XMNKB nkm vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+
 * lossless integrator node
-XMP4 x2 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58                 $ MP3 unit, long for the X2 gain
-XMN4A x2 vbn n4m vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83          $ k = 0.25 of I_B1, one MB1 unit of two in series
+XMP4 x4 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58                 $ MP3 unit, long for the X2 gain
+XMN4A x2 vbn n4m vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83           $ k = 0.25 of I_B1, one MB1 unit of two in series
 XMN4B n4m vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
 
 * wire loads
