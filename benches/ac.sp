@@ -22,7 +22,7 @@ wrdata bias.dat iref
 ac dec 20 100 1e9
 let lp = mag(i(vilp))
 let bp = mag(i(vibp))
-let g3 = mag(v(xdut.xcore.xlossless.g3)/v(iin))
+let g3 = mag(v(xdut.g3)/v(iin))
 wrdata ac.dat lp bp g3
 .endc
 .end

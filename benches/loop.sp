@@ -18,7 +18,7 @@ XMBPA ldbpa ldbpa vloada vloada sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2
 XTRIMA vdda 0 trim0 trim1 trim2 sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 tutti_trim
 XBIASA vdda 0 sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 vbna vbpa vcga vbxa nba nba tutti_bias
 XLOSSYA vdda 0 vbpa vbxa iina d2a ibpa vpda tutti_lossy
-XLOSSLESSA vdda 0 vbna d2a d2fa x2a tutti_lossless
+XLOSSLESSA vdda 0 vbna d2a d2fa x2a g3a tutti_lossless
 XMIRRORSA vdda 0 vbpa vbxa vcga iina x2a ilpa tutti_mirrors
 XCAPSA iina x2a 0 tutti_caps
 VPA d2a d2fa DC 0 AC 1
@@ -35,7 +35,7 @@ XMBPB ibpb ibpb vloadb vloadb sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9
 XTRIMB vddb 0 trim0 trim1 trim2 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 tutti_trim
 XBIASB vddb 0 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vbnb vbpb vcgb vbxb nbb nbfb tutti_bias
 XLOSSYB vddb 0 vbpb vbxb iinb d2b ibpb vpdb tutti_lossy
-XLOSSLESSB vddb 0 vbnb d2b d2b x2b tutti_lossless
+XLOSSLESSB vddb 0 vbnb d2b d2b x2b g3b tutti_lossless
 XMIRRORSB vddb 0 vbpb vbxb vcgb iinb x2b ilpb tutti_mirrors
 XCAPSB iinb x2b 0 tutti_caps
 VPB nbb nbfb DC 0 AC 1

@@ -1,6 +1,6 @@
 * tutti-pilot lossless current-mirror integrator: level-shifted MP3 diode, MP4 and the X2 sink
 
-.subckt tutti_lossless vdd vss vbn d2 d2f x2
+.subckt tutti_lossless vdd vss vbn d2 d2f x2 g3
 
 * level-shifted pfet diode
 XMP3A x3 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58                $ four units against one in MP4, k = 0.25
