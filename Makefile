@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tutti.toml
 
-.PHONY: all tables trim sizing test pilot bench signoff crossings plots clean
+.PHONY: all tables trim sizing test pilot bench signoff crossings offset-budget plots clean
 
 all: tables trim test
 
@@ -35,6 +35,10 @@ bench:
 
 signoff:
 	signoff run $(CONFIG)
+
+# offset sigma of each matched group from gate sensitivities, outside CI (rewrites doc/offset_budget.md)
+offset-budget:
+	$(PYTHON) tools/offset_budget.py
 
 # shortest bench of each block at the range crossings, outside CI (rewrites doc/crossings.md)
 crossings:

@@ -1,0 +1,42 @@
+* tutti-pilot dark power-up bench: supply ramp of 1 us with 0.5 uA of light, the lowest rated signal
+.include ../spice/tutti_pilot.spice
+
+* supply, ramped from zero through 1 ohm; the load supply follows it
+VDD vdd_src 0 PWL(0 0 1u {vdd})
+RDD vdd_src vdd 1
+VSS vss 0 0
+VLOAD vload 0 PWL(0 0 1u {vdd})
+
+* trim pins follow the supply, as a driven 3'b100
+VT0 trim0_src 0 0
+VT1 trim1_src 0 0
+VT2 trim2_src 0 PWL(0 0 1u {vdd})
+RT0 trim0_src trim0 1k
+RT1 trim1_src trim1 1k
+RT2 trim2_src trim2 1k
+
+* next-stage loads
+VILP ldlp ilp 0
+XMLP ldlp ldlp vload vload sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+VIBP ldbp ibp 0
+XMBP ldbp ldbp vload vload sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* photodiode
+IPD vpd iin DC 0.5u
+CPD vpd iin 2p
+RPD vpd iin 10Meg
+
+XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 tutti_pilot
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) i(vilp) i(vibp) v(xdut.xbias.ns)
+tran 10n 400u 0 20n uic
+let ilp = i(vilp)
+let vdd = v(vdd)
+let iin = 0.5e-6 + 0 * time
+wrdata darkup.dat vdd ilp iin
+.endc
+.end
