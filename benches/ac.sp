@@ -16,8 +16,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let iref = i(vibp)
-wrdata bias.dat iref
+let vres = v(xdut.xbias.ns)
+wrdata bias.dat vres
 
 ac dec 20 100 1e9
 let lp = mag(i(vilp))

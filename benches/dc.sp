@@ -16,8 +16,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let iref = i(vibp)
-wrdata bias.dat iref
+let vres = v(xdut.xbias.ns)
+wrdata bias.dat vres
 
 * X2 conductance from MP4 and the series pair MN4A over MN4B
 let gm5 = @m.xdut.xcore.xmirrors.xmn5.msky130_fd_pr__nfet_01v8[gm]

@@ -6,21 +6,17 @@
 .include ../spice/tutti_pilot.spice
 .include pins.inc
 
-* copy A: MP3 loop opened between d2 and the follower gate
+* copy A: MP3 loop opened at the core pins d2 and d2f (the follower gate), which tutti_pilot joins
 VDDA vdda 0 {vdd}
 VLOADA vloada 0 {vdd}
 IPDA vpda iina DC 2.5u
 CPDA vpda iina 2p
 RPDA vpda iina 10Meg
 XMLPA ilpa ilpa vloada vloada sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-VIBPA ldbpa ibpa 0
-XMBPA ldbpa ldbpa vloada vloada sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBPA ibpa ibpa vloada vloada sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XTRIMA vdda 0 trim0 trim1 trim2 sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 tutti_trim
 XBIASA vdda 0 sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 vbna vbpa vcga vbxa nba nba tutti_bias
-XLOSSYA vdda 0 vbpa vbxa iina d2a ibpa vpda vcasa tutti_lossy
-XLOSSLESSA vdda 0 vbna d2a d2fa x2a tutti_lossless
-XMIRRORSA vdda 0 vbpa vbxa vcga iina x2a ilpa tutti_mirrors
-XCAPSA iina x2a 0 tutti_caps
+XCOREA vdda 0 vbna vbpa vcga vbxa iina vpda ibpa ilpa d2a d2fa tutti_core
 VPA d2a d2fa DC 0 AC 1
 IIA 0 d2fa DC 0 AC 0
 
@@ -34,10 +30,7 @@ XMLPB ilpb ilpb vloadb vloadb sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9
 XMBPB ibpb ibpb vloadb vloadb sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XTRIMB vddb 0 trim0 trim1 trim2 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 tutti_trim
 XBIASB vddb 0 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vbnb vbpb vcgb vbxb nbb nbfb tutti_bias
-XLOSSYB vddb 0 vbpb vbxb iinb d2b ibpb vpdb vcasb tutti_lossy
-XLOSSLESSB vddb 0 vbnb d2b d2b x2b tutti_lossless
-XMIRRORSB vddb 0 vbpb vbxb vcgb iinb x2b ilpb tutti_mirrors
-XCAPSB iinb x2b 0 tutti_caps
+XCOREB vddb 0 vbnb vbpb vcgb vbxb iinb vpdb ibpb ilpb d2b d2b tutti_core
 VPB nbb nbfb DC 0 AC 1
 IIB 0 nbfb DC 0 AC 0
 
@@ -46,11 +39,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let iref = i(vibpa)
-wrdata bias.dat iref
+let row = vector(2)
+let vres = vector(2)
+let vres[0] = v(xbiasa.ns)
+let vres[1] = v(xbiasb.ns)
+setscale row
+wrdata bias.dat vres
 
-* voltage injection
-ac dec 20 1k 1g
+* voltage injection, from 1 Hz because the MP3 loop's dominant pole sits at 200 to 400 Hz and the
+* margins read the phase from a positive real start
+ac dec 20 1 1g
 let tva = -v(d2a) / v(d2fa)
 let tvb = -v(nbb) / v(nbfb)
 
@@ -59,7 +57,7 @@ alter vpa ac = 0
 alter vpb ac = 0
 alter iia ac = 1
 alter iib ac = 1
-ac dec 20 1k 1g
+ac dec 20 1 1g
 let tia = -i(vpa) / (i(vpa) + 1)
 let tib = -i(vpb) / (i(vpb) + 1)
 let ta = (ac1.tva * tia - 1) / (ac1.tva + tia + 2)

@@ -15,12 +15,14 @@ XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 tutti_pilot
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vilp) i(vibp)
+save i(vilp) v(xdut.xbias.ns)
 tran 20n 250u 0 50n
 let ilp = i(vilp)
 let iin = 0.5e-6 * (time gt 50.05e-6)
 wrdata lowlight.dat ilp iin
-let iref = i(vibp)[length(i(vibp)) - 1]
-wrdata bias.dat iref
+let row = vector(1)
+let vres = v(xdut.xbias.ns)[length(time) - 1]
+setscale row
+wrdata bias.dat vres
 .endc
 .end

@@ -19,8 +19,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let iref = i(vibp)
-wrdata bias.dat iref
+let vres = v(xdut.xbias.ns)
+wrdata bias.dat vres
 noise v(nlp) ipd dec 20 500 300k
 setplot noise1
 let inoise = inoise_spectrum

@@ -17,28 +17,28 @@ set wr_singlescale
 set wr_vecnames
 op
 let i1 = i(vilp)
-let b1 = i(vibp)
+let b1 = v(xdut.xbias.ns)
 set ilp1 = "$&i1"
-set ibp1 = "$&b1"
+set vres1 = "$&b1"
 alter ipd dc = 4u
 op
 let i4 = i(vilp)
-let b4 = i(vibp)
+let b4 = v(xdut.xbias.ns)
 set ilp4 = "$&i4"
-set ibp4 = "$&b4"
+set vres4 = "$&b4"
 
 let row = vector(2)
 let iin = vector(2)
 let ilp = vector(2)
-let iref = vector(2)
+let vres = vector(2)
 let iin[0] = 1e-6
 let iin[1] = 4e-6
 let ilp[0] = $ilp1
 let ilp[1] = $ilp4
-let iref[0] = $ibp1
-let iref[1] = $ibp4
+let vres[0] = $vres1
+let vres[1] = $vres4
 setscale row
 wrdata offset.dat iin ilp
-wrdata bias.dat iref
+wrdata bias.dat vres
 .endc
 .end

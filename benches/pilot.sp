@@ -15,12 +15,14 @@ XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 tutti_pilot
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vibp)
+save i(vibp) v(xdut.xbias.ns)
 tran 20n 140u 0 20n
 let iin = 2.5e-6 + 0.3e-6 * sin(2 * pi * 150e3 * time)
 let ibp = i(vibp)
 wrdata pilot.dat iin ibp
-let iref = mean(i(vibp))
-wrdata bias.dat iref
+let row = vector(1)
+let vres = v(xdut.xbias.ns)[length(time) - 1]
+setscale row
+wrdata bias.dat vres
 .endc
 .end

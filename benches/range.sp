@@ -26,12 +26,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let iref = i(vibp)
-wrdata bias.dat iref
 let ilp_load = i(vilp)
 let ilp_low = i(vflp)
 let ibp_load = i(vibp)
 let ibp_low = i(vfbp)
 wrdata range.dat ilp_load ilp_low ibp_load ibp_low
+
+let row = vector(2)
+let vres = vector(2)
+let vres[0] = v(xdut.xbias.ns)
+let vres[1] = v(xlow.xbias.ns)
+setscale row
+wrdata bias.dat vres
 .endc
 .end

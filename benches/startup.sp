@@ -33,14 +33,14 @@ XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 tutti_pilot
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vilp) i(vibp)
+save v(vdd) i(vilp) v(xdut.xbias.ns)
 tran 10n 200u 0 20n uic
 let ilp = i(vilp)
 let vdd = v(vdd)
 let iin = 2.5e-6 + 0 * time
 wrdata startup_fast.dat vdd ilp iin
-let ir = i(vibp)[length(i(vibp)) - 1]
-set iref_fast = "$&ir"
+let vr = v(xdut.xbias.ns)[length(time) - 1]
+set vres_fast = "$&vr"
 
 alterparam ramp = 1m
 reset
@@ -49,14 +49,14 @@ let ilp = i(vilp)
 let vdd = v(vdd)
 let iin = 2.5e-6 + 0 * time
 wrdata startup_slow.dat vdd ilp iin
-let ir = i(vibp)[length(i(vibp)) - 1]
-set iref_slow = "$&ir"
+let vr = v(xdut.xbias.ns)[length(time) - 1]
+set vres_slow = "$&vr"
 
 let row = vector(2)
-let iref = vector(2)
-let iref[0] = $iref_fast
-let iref[1] = $iref_slow
+let vres = vector(2)
+let vres[0] = $vres_fast
+let vres[1] = $vres_slow
 setscale row
-wrdata bias.dat iref
+wrdata bias.dat vres
 .endc
 .end

@@ -15,11 +15,13 @@ XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 tutti_pilot
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vdd) i(vibp)
+save i(vdd) v(xdut.xbias.ns)
 tran 0.1u 100u 0 0.1u
 let idd = -i(vdd)
 wrdata supply.dat idd
-let iref = i(vibp)[length(i(vibp)) - 1]
-wrdata bias.dat iref
+let row = vector(1)
+let vres = v(xdut.xbias.ns)[length(time) - 1]
+setscale row
+wrdata bias.dat vres
 .endc
 .end

@@ -19,8 +19,8 @@ set wr_vecnames
 * -40 C
 option temp = -40
 op
-let ir = i(vibp)
-set iref_m40 = "$&ir"
+let vr = v(xdut.xbias.ns)
+set vres_m40 = "$&vr"
 ac dec 40 1k 1meg
 let lp = mag(i(vilp))
 wrdata tempco_m40.dat lp
@@ -28,8 +28,8 @@ wrdata tempco_m40.dat lp
 * 27 C
 option temp = 27
 op
-let ir = i(vibp)
-set iref_27 = "$&ir"
+let vr = v(xdut.xbias.ns)
+set vres_27 = "$&vr"
 ac dec 40 1k 1meg
 let lp = mag(i(vilp))
 wrdata tempco_27.dat lp
@@ -37,18 +37,18 @@ wrdata tempco_27.dat lp
 * 105 C
 option temp = 105
 op
-let ir = i(vibp)
-set iref_105 = "$&ir"
+let vr = v(xdut.xbias.ns)
+set vres_105 = "$&vr"
 ac dec 40 1k 1meg
 let lp = mag(i(vilp))
 wrdata tempco_105.dat lp
 
 let row = vector(3)
-let iref = vector(3)
-let iref[0] = $iref_m40
-let iref[1] = $iref_27
-let iref[2] = $iref_105
+let vres = vector(3)
+let vres[0] = $vres_m40
+let vres[1] = $vres_27
+let vres[2] = $vres_105
 setscale row
-wrdata bias.dat iref
+wrdata bias.dat vres
 .endc
 .end

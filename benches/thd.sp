@@ -16,11 +16,13 @@ XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 tutti_pilot
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vilp) i(vibp)
+save i(vilp) v(xdut.xbias.ns)
 tran 0.5u 1.3m 0 0.5u
 let ilp = i(vilp)
 wrdata thd.dat ilp
-let iref = mean(i(vibp))
-wrdata bias.dat iref
+let row = vector(1)
+let vres = v(xdut.xbias.ns)[length(time) - 1]
+setscale row
+wrdata bias.dat vres
 .endc
 .end

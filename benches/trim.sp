@@ -24,8 +24,8 @@ alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = 0
 op
-let ir = i(vibp)
-set iref0 = "$&ir"
+let vr = v(xdut.xbias.ns)
+set vres0 = "$&vr"
 ac dec 40 1k 1meg
 let lp = mag(i(vilp))
 wrdata trim_0.dat lp
@@ -35,8 +35,8 @@ alter vt0 dc = $vsup
 alter vt1 dc = 0
 alter vt2 dc = 0
 op
-let ir = i(vibp)
-set iref1 = "$&ir"
+let vr = v(xdut.xbias.ns)
+set vres1 = "$&vr"
 ac dec 40 1k 1meg
 let lp = mag(i(vilp))
 wrdata trim_1.dat lp
@@ -46,8 +46,8 @@ alter vt0 dc = 0
 alter vt1 dc = $vsup
 alter vt2 dc = 0
 op
-let ir = i(vibp)
-set iref2 = "$&ir"
+let vr = v(xdut.xbias.ns)
+set vres2 = "$&vr"
 ac dec 40 1k 1meg
 let lp = mag(i(vilp))
 wrdata trim_2.dat lp
@@ -57,8 +57,8 @@ alter vt0 dc = $vsup
 alter vt1 dc = $vsup
 alter vt2 dc = 0
 op
-let ir = i(vibp)
-set iref3 = "$&ir"
+let vr = v(xdut.xbias.ns)
+set vres3 = "$&vr"
 ac dec 40 1k 1meg
 let lp = mag(i(vilp))
 wrdata trim_3.dat lp
@@ -68,8 +68,8 @@ alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = $vsup
 op
-let ir = i(vibp)
-set iref4 = "$&ir"
+let vr = v(xdut.xbias.ns)
+set vres4 = "$&vr"
 ac dec 40 1k 1meg
 let lp = mag(i(vilp))
 wrdata trim_4.dat lp
@@ -79,8 +79,8 @@ alter vt0 dc = $vsup
 alter vt1 dc = 0
 alter vt2 dc = $vsup
 op
-let ir = i(vibp)
-set iref5 = "$&ir"
+let vr = v(xdut.xbias.ns)
+set vres5 = "$&vr"
 ac dec 40 1k 1meg
 let lp = mag(i(vilp))
 wrdata trim_5.dat lp
@@ -90,8 +90,8 @@ alter vt0 dc = 0
 alter vt1 dc = $vsup
 alter vt2 dc = $vsup
 op
-let ir = i(vibp)
-set iref6 = "$&ir"
+let vr = v(xdut.xbias.ns)
+set vres6 = "$&vr"
 ac dec 40 1k 1meg
 let lp = mag(i(vilp))
 wrdata trim_6.dat lp
@@ -101,23 +101,23 @@ alter vt0 dc = $vsup
 alter vt1 dc = $vsup
 alter vt2 dc = $vsup
 op
-let ir = i(vibp)
-set iref7 = "$&ir"
+let vr = v(xdut.xbias.ns)
+set vres7 = "$&vr"
 ac dec 40 1k 1meg
 let lp = mag(i(vilp))
 wrdata trim_7.dat lp
 
 let row = vector(8)
-let iref = vector(8)
-let iref[0] = $iref0
-let iref[1] = $iref1
-let iref[2] = $iref2
-let iref[3] = $iref3
-let iref[4] = $iref4
-let iref[5] = $iref5
-let iref[6] = $iref6
-let iref[7] = $iref7
+let vres = vector(8)
+let vres[0] = $vres0
+let vres[1] = $vres1
+let vres[2] = $vres2
+let vres[3] = $vres3
+let vres[4] = $vres4
+let vres[5] = $vres5
+let vres[6] = $vres6
+let vres[7] = $vres7
 setscale row
-wrdata bias.dat iref
+wrdata bias.dat vres
 .endc
 .end

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from tutti.datafile import DataError, read_table
-from tutti.post import NOMINAL_IREF, Run, figures_for
+from tutti.measure import MeasureError
+from tutti.post import BIAS_ROWS, PostError, Run, figures_for, resistor_floor
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -27,8 +28,16 @@ def write_table(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_bias(directory, values=(6.0e-6,)):
-    write_table(directory / "bias.dat", {"iref": list(values)})
+# A live bias holds about 0.2 V across its ladder at tt; a dead one well under a millivolt.
+LIVE_VRES = 0.2
+
+
+def write_bias(directory, values):
+    write_table(directory / "bias.dat", {"row": np.arange(len(values)), "vres": list(values)})
+
+
+def write_live_bias(directory, bench):
+    write_bias(directory, [LIVE_VRES] * BIAS_ROWS[bench])
 
 
 def run_post(bench, directory, corner="tt", environment=None):
@@ -87,16 +96,32 @@ def jittered_time(stop, points, seed):
     return np.concatenate(([0.0], np.sort(rng.uniform(0.0, stop, points - 2)), [stop]))
 
 
-def two_pole_loop(f, gain, second):
+def pole_loop(f, gain, poles):
     s = 2j * math.pi * f
-    return gain / ((1.0 + s / (2 * math.pi * 1e3)) * (1.0 + s / (2 * math.pi * second)))
+    loop = gain * np.ones_like(s)
+    for pole in poles:
+        loop = loop / (1.0 + s / (2 * math.pi * pole))
+    return loop
 
 
-def two_pole_margin(gain, second, first=1e3):
-    ratio = first / second
-    x = (-(1 + ratio**2) + math.sqrt((1 + ratio**2) ** 2 - 4 * ratio**2 * (1 - gain**2))) / (2 * ratio**2)
-    crossing = first * math.sqrt(x)
-    return 180.0 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
+def bisect(rising, low=1.0, high=1e12):
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if not rising(middle) else (low, middle)
+    return math.sqrt(low * high)
+
+
+def pole_margins(gain, poles):
+    """Phase margin in degrees and gain margin in dB of gain over a product of real poles."""
+    def magnitude(freq):
+        return gain / math.prod(math.sqrt(1.0 + (freq / pole) ** 2) for pole in poles)
+
+    def lag(freq):
+        return sum(math.degrees(math.atan(freq / pole)) for pole in poles)
+
+    unity = bisect(lambda freq: magnitude(freq) < 1)
+    reversal = bisect(lambda freq: lag(freq) > 180)
+    return 180.0 - lag(unity), -20 * math.log10(magnitude(reversal))
 
 
 def write_lowpass(path, fc):
@@ -124,38 +149,38 @@ def make_ac(directory):
         "bp": bandpass(f, 2.0),
         "g3": 1.0 / np.sqrt(1.0 + (f / 3e6) ** 2),
     })
-    write_bias(directory)
+    write_live_bias(directory, "ac")
 
 
 def make_dc(directory):
     write_table(directory / "dc.dat", {"iin": 1e-6, "ilp": 0.5e-6, "x2_gain": 1.98, "headroom_v": 0.321})
-    write_bias(directory)
+    write_live_bias(directory, "dc")
 
 
 def make_offset(directory):
     iin = np.array([1e-6, 4e-6])
     write_table(directory / "offset.dat", {"iin": iin, "ilp": 0.9 * iin + 12e-9})
-    write_bias(directory)
+    write_live_bias(directory, "offset")
 
 
 def make_thd(directory, periods=15):
     t = jittered_time(periods / 10e3, int(periods * 400), 21)
     ilp = 1e-6 + 0.8e-6 * np.sin(2 * math.pi * 10e3 * t) + 0.024e-6 * np.sin(4 * math.pi * 10e3 * t + 0.3)
     write_table(directory / "thd.dat", {"time": t, "ilp": ilp})
-    write_bias(directory)
+    write_live_bias(directory, "thd")
 
 
 def make_noise(directory, start=100.0):
     f = sweep(per_decade=10, start=start, stop=1e6)
     write_table(directory / "noise.dat", {"frequency": f, "inoise": np.full_like(f, 20e-12)})
-    write_bias(directory)
+    write_live_bias(directory, "noise")
 
 
 def make_supply(directory, stop=200e-6):
     t = jittered_time(stop, 20000, 23)
     idd = np.where(t < stop - 50e-6, 55e-6, 42e-6) + 1e-6 * np.sin(2 * math.pi * 1e6 * t)
     write_table(directory / "supply.dat", {"time": t, "idd": idd})
-    write_bias(directory)
+    write_live_bias(directory, "supply")
 
 
 def make_pilot(directory, periods=15):
@@ -163,34 +188,28 @@ def make_pilot(directory, periods=15):
     iin = 2e-6 + 1e-6 * np.sin(2 * math.pi * 150e3 * t)
     ibp = 0.3e-6 + 0.5e-6 * np.sin(2 * math.pi * 150e3 * t - 1.2)
     write_table(directory / "pilot.dat", {"time": t, "iin": iin, "ibp": ibp})
-    write_bias(directory)
+    write_live_bias(directory, "pilot")
 
 
 def make_startup(directory):
     write_startup(directory / "startup_fast.dat", 10e-6, 60e-6, 30e-6, 20e-6)
     write_startup(directory / "startup_slow.dat", 10e-6, 110e-6, 60e-6, 30e-6)
-    write_bias(directory)
+    write_live_bias(directory, "startup")
 
 
 TRIM_FC = [120e3, 126e3, 132e3, 139e3, 146e3, 153e3, 161e3, 169e3]
 
 
-def trim_bias_rows():
-    nominal = NOMINAL_IREF["tt"]
-    return [nominal * 1.100 ** (-2 * (4 - code)) if code < 4 else nominal * 1.096 ** (2 * (code - 4))
-            for code in range(8)]
-
-
 def make_trim(directory):
     for code, fc in enumerate(TRIM_FC):
         write_lowpass(directory / f"trim_{code}.dat", fc)
-    write_bias(directory, trim_bias_rows())
+    write_live_bias(directory, "trim")
 
 
 def make_tempco(directory, fc=(140e3, 146e3, 150e3)):
     for name, value in zip(("tempco_m40.dat", "tempco_27.dat", "tempco_105.dat"), fc):
         write_lowpass(directory / name, value)
-    write_bias(directory, [5.0e-6, 6.0e-6, 7.0e-6])
+    write_bias(directory, [0.12, 0.2, 0.33])
 
 
 def make_lowlight(directory, stop=100e-6):
@@ -198,22 +217,43 @@ def make_lowlight(directory, stop=100e-6):
     iin = 0.5e-6 * np.clip((t - 20e-6) / 0.2e-6, 0.0, 1.0)
     ilp = np.where(t > 20.1e-6, 0.5e-6 * (1.0 - np.exp(-(t - 20.1e-6) / 8e-6)), 0.0)
     write_table(directory / "lowlight.dat", {"time": t, "ilp": ilp, "iin": iin})
-    write_bias(directory)
+    write_live_bias(directory, "lowlight")
 
 
-def make_loop(directory, mp3=(100.0, 150e3), vbp=(300.0, 2e6)):
-    f = sweep(start=10.0, stop=1e9)
-    for name, (gain, second) in (("loop_mp3.dat", mp3), ("loop_vbp.dat", vbp)):
-        loop = two_pole_loop(f, gain, second)
+LOOP_MP3 = (100.0, [1e3, 150e3, 3e6])
+LOOP_VBP = (300.0, [1e3, 2e6, 20e6])
+
+
+def make_loop(directory, mp3=LOOP_MP3, vbp=LOOP_VBP):
+    f = sweep(start=1.0, stop=1e9)
+    for name, (gain, poles) in (("loop_mp3.dat", mp3), ("loop_vbp.dat", vbp)):
+        loop = pole_loop(f, gain, poles)
         write_table(directory / name, {"frequency": f, "re": loop.real, "im": loop.imag})
-    write_bias(directory)
+    write_live_bias(directory, "loop")
 
 
 def make_range(directory):
     write_table(directory / "range.dat", {
         "ilp_load": 1.0e-6, "ilp_low": 0.97e-6, "ibp_load": 0.8e-6, "ibp_low": 0.82e-6,
     })
-    write_bias(directory)
+    write_live_bias(directory, "range")
+
+
+MAKERS = {
+    "ac": make_ac,
+    "dc": make_dc,
+    "offset": make_offset,
+    "thd": make_thd,
+    "noise": make_noise,
+    "supply": make_supply,
+    "pilot": make_pilot,
+    "startup": make_startup,
+    "trim": make_trim,
+    "tempco": make_tempco,
+    "lowlight": make_lowlight,
+    "loop": make_loop,
+    "range": make_range,
+}
 
 
 def test_ac(tmp_path):
@@ -260,6 +300,16 @@ def test_supply(tmp_path):
     assert figures_of(run_post("supply", tmp_path)) == pytest.approx({"idd_ua": 42.0}, rel=1e-3)
 
 
+@pytest.mark.parametrize("stop, passes", [(40e-6, False), (99e-6, False), (100e-6, True)])
+def test_supply_needs_100us_of_record(tmp_path, stop, passes):
+    make_supply(tmp_path, stop=stop)
+    result = run_post("supply", tmp_path)
+    if passes:
+        assert figures_of(result) == pytest.approx({"idd_ua": 42.0}, rel=1e-3)
+    else:
+        assert_fails(result, f"supply.dat: record spans {stop * 1e6:.4g} us, at least 100 us needed")
+
+
 def test_pilot(tmp_path):
     make_pilot(tmp_path)
     assert figures_of(run_post("pilot", tmp_path)) == pytest.approx({"bp_tone_db": -6.0206}, abs=0.02)
@@ -272,7 +322,7 @@ def test_pilot(tmp_path):
 def test_startup_takes_larger(tmp_path, fast_case, slow_case):
     fast = write_startup(tmp_path / "startup_fast.dat", *fast_case)
     slow = write_startup(tmp_path / "startup_slow.dat", *slow_case)
-    write_bias(tmp_path)
+    write_live_bias(tmp_path, "startup")
     figures = figures_of(run_post("startup", tmp_path))
 
     assert abs(fast - slow) > 2
@@ -284,7 +334,7 @@ def test_startup_takes_larger(tmp_path, fast_case, slow_case):
 def test_startup_settled_before_ramp_end(tmp_path):
     write_startup(tmp_path / "startup_fast.dat", 10e-6, 60e-6, 5e-6, 2e-6)
     write_startup(tmp_path / "startup_slow.dat", 10e-6, 110e-6, 60e-6, 30e-6)
-    write_bias(tmp_path)
+    write_live_bias(tmp_path, "startup")
     assert figures_of(run_post("startup", tmp_path))["settle_fast_us"] == 0.0
 
 
@@ -320,17 +370,36 @@ def test_lowlight(tmp_path):
     assert figures_of(run_post("lowlight", tmp_path)) == pytest.approx({"settle_us": 8 * LN10}, abs=0.03)
 
 
+# (gain, poles): margins 59.0 deg and 30.0 dB, 71.5 deg and 23.0 dB, 80.9 deg and 37.3 dB
+WORSE_PM = (100.0, [1e3, 150e3, 3e6])
+WORSE_GM = (100.0, [1e3, 400e3, 1e6])
+BETTER = (300.0, [1e3, 2e6, 20e6])
+
+
 @pytest.mark.parametrize("mp3, vbp", [
-    ((100.0, 150e3), (300.0, 2e6)),
-    ((300.0, 2e6), (100.0, 150e3)),
+    (WORSE_PM, WORSE_GM),
+    (WORSE_GM, WORSE_PM),
+    (WORSE_PM, BETTER),
+    (BETTER, WORSE_PM),
 ])
 def test_loop_takes_smaller(tmp_path, mp3, vbp):
     make_loop(tmp_path, mp3, vbp)
     figures = figures_of(run_post("loop", tmp_path))
-    assert figures["pm_mp3_deg"] == pytest.approx(two_pole_margin(*mp3), abs=0.3)
-    assert figures["pm_vbp_deg"] == pytest.approx(two_pole_margin(*vbp), abs=0.3)
-    assert abs(two_pole_margin(*mp3) - two_pole_margin(*vbp)) > 5
-    assert figures["pm_deg"] == pytest.approx(min(two_pole_margin(*mp3), two_pole_margin(*vbp)), abs=0.3)
+    pm_mp3, gm_mp3 = pole_margins(*mp3)
+    pm_vbp, gm_vbp = pole_margins(*vbp)
+    assert abs(pm_mp3 - pm_vbp) > 5 and abs(gm_mp3 - gm_vbp) > 3
+    assert set(figures) == {"pm_mp3_deg", "pm_vbp_deg", "pm_deg", "gm_mp3_db", "gm_vbp_db", "gm_db"}
+    assert figures["pm_mp3_deg"] == pytest.approx(pm_mp3, abs=0.3)
+    assert figures["pm_vbp_deg"] == pytest.approx(pm_vbp, abs=0.3)
+    assert figures["pm_deg"] == pytest.approx(min(pm_mp3, pm_vbp), abs=0.3)
+    assert figures["gm_mp3_db"] == pytest.approx(gm_mp3, abs=0.05)
+    assert figures["gm_vbp_db"] == pytest.approx(gm_vbp, abs=0.05)
+    assert figures["gm_db"] == pytest.approx(min(gm_mp3, gm_vbp), abs=0.05)
+
+
+def test_loop_without_phase_reversal_fails(tmp_path):
+    make_loop(tmp_path, vbp=(300.0, [1e3, 2e6]))
+    assert_fails(run_post("loop", tmp_path), "loop_vbp.dat: loop phase never reaches -180 degrees")
 
 
 def test_range(tmp_path):
@@ -340,52 +409,110 @@ def test_range(tmp_path):
 
 # Bias check
 
-@pytest.mark.parametrize("corner, factor, passes", [
-    ("tt", 0.52, True),
-    ("tt", 0.48, False),
-    ("tt", 1.48, True),
-    ("tt", 1.52, False),
-    ("ss_cold", 0.55, True),
-    ("ss_cold", 1.55, False),
-    ("ff_hot", 1.45, True),
-    ("ff_hot", 0.45, False),
-])
-def test_bias_window(tmp_path, corner, factor, passes):
-    iref = NOMINAL_IREF[corner] * factor
-    make_range(tmp_path)
-    write_bias(tmp_path, [NOMINAL_IREF[corner], iref])
-    result = run_post("range", tmp_path, corner=corner)
+def test_resistor_floor_is_ut_ln4():
+    # k/q from the SI constants
+    ut = 1.380649e-23 / 1.602176634e-19 * (27 + 273.15)
+    assert resistor_floor(27.0) == pytest.approx(ut * math.log(4), rel=1e-6)
+    assert resistor_floor(27.0) == pytest.approx(35.86e-3, abs=0.01e-3)
+    assert resistor_floor(-40.0) == pytest.approx(27.85e-3, abs=0.01e-3)
+    assert resistor_floor(105.0) == pytest.approx(45.17e-3, abs=0.01e-3)
+
+
+@pytest.mark.parametrize("temp", [-40.0, 27.0, 105.0])
+@pytest.mark.parametrize("factor, passes", [(1.02, True), (0.98, False)])
+def test_bias_floor_follows_run_temperature(tmp_path, temp, factor, passes):
+    vres = factor * resistor_floor(temp)
+    make_dc(tmp_path)
+    write_bias(tmp_path, [vres])
+    result = run_post("dc", tmp_path, environment={"SIGNOFF_TEMP": f"{temp:g}"})
     if passes:
         figures_of(result)
     else:
-        nominal = NOMINAL_IREF[corner] * 1e6
-        assert_fails(result, f"bias dead: iref = {iref * 1e6:.3f} uA against {nominal:.3f} uA nominal at {corner}")
-        assert "row 2" in result.stderr
+        assert_fails(result, f"bias.dat row 1: bias dead: {1e3 * vres:.4g} mV across the bias resistor, "
+                             f"under the {1e3 * resistor_floor(temp):.4g} mV of Ut ln 4 at {temp:g} C")
 
 
-def test_bias_negative_is_dead(tmp_path):
+def test_bias_floor_is_higher_when_hot(tmp_path):
+    # 40 mV is live at -40 C and at 27 C, but too little for a live bias at 105 C
     make_dc(tmp_path)
-    write_bias(tmp_path, [-6.0e-6])
-    assert_fails(run_post("dc", tmp_path), "bias dead")
+    write_bias(tmp_path, [0.040])
+    figures_of(run_post("dc", tmp_path, environment={"SIGNOFF_TEMP": "-40"}))
+    figures_of(run_post("dc", tmp_path, environment={"SIGNOFF_TEMP": "27"}))
+    assert_fails(run_post("dc", tmp_path, environment={"SIGNOFF_TEMP": "105"}), "bias dead")
 
 
-def test_nominal_table():
-    assert NOMINAL_IREF == {"tt": 9.3e-6, "ss_cold": 5.4e-6, "ff_hot": 16.7e-6}
+@pytest.mark.parametrize("vres", [0.0, 3e-4, -1e-5, -0.2])
+def test_bias_dead_values_fail(tmp_path, vres):
+    make_dc(tmp_path)
+    write_bias(tmp_path, [vres])
+    assert_fails(run_post("dc", tmp_path), "bias.dat row 1: bias dead")
 
 
-def test_trim_bias_unscaled_is_dead(tmp_path):
-    make_trim(tmp_path)
-    write_bias(tmp_path, [NOMINAL_IREF["tt"]] * 4 + [NOMINAL_IREF["tt"] * 1.096 ** 6 * 1.4] * 4)
-    assert_fails(run_post("trim", tmp_path), "bias.dat row 1: bias dead")
-
-
-@pytest.mark.parametrize("code, factor", [(0, 1.55), (7, 0.45)])
-def test_trim_bias_scaled_window(tmp_path, code, factor):
-    make_trim(tmp_path)
-    rows = trim_bias_rows()
-    rows[code] *= factor
+@pytest.mark.parametrize("bench, row", [("trim", 1), ("trim", 8), ("offset", 1), ("offset", 2),
+                                        ("loop", 1), ("loop", 2), ("range", 2), ("startup", 2)])
+def test_bias_dead_row_anywhere_fails(tmp_path, bench, row):
+    MAKERS[bench](tmp_path)
+    rows = [LIVE_VRES] * BIAS_ROWS[bench]
+    rows[row - 1] = 2e-4
     write_bias(tmp_path, rows)
-    assert_fails(run_post("trim", tmp_path), f"bias.dat row {code + 1}: bias dead")
+    assert_fails(run_post(bench, tmp_path), f"bias.dat row {row}: bias dead")
+
+
+@pytest.mark.parametrize("corner", ["nocorner", "ss_cold", "ff_hot_1v62", None])
+def test_bias_check_does_not_read_the_corner(tmp_path, corner):
+    make_ac(tmp_path)
+    assert figures_of(run_post("ac", tmp_path, environment={"SIGNOFF_CORNER": corner}))
+
+
+def test_slow_corner_at_105_is_live(tmp_path):
+    # the ss corner at 105 C holds 174 mV at code 0 to 326 mV at code 7
+    make_trim(tmp_path)
+    write_bias(tmp_path, [0.174 + 0.0217 * code for code in range(8)])
+    assert figures_of(run_post("trim", tmp_path, corner="ss_cold", environment={"SIGNOFF_TEMP": "105"}))
+
+
+def test_tempco_rows_use_their_own_temperatures(tmp_path):
+    # rows at -40, 27 and 105 C whatever the run's temperature
+    make_tempco(tmp_path)
+    write_bias(tmp_path, [1.02 * resistor_floor(-40), 1.02 * resistor_floor(27), 1.02 * resistor_floor(105)])
+    for temp in ("-40", "27", "105"):
+        figures_of(run_post("tempco", tmp_path, environment={"SIGNOFF_TEMP": temp}))
+    write_bias(tmp_path, [0.2, 0.2, 0.98 * resistor_floor(105)])
+    assert_fails(run_post("tempco", tmp_path, environment={"SIGNOFF_TEMP": "-40"}),
+                 "bias.dat row 3: bias dead")
+    assert "at 105 C" in run_post("tempco", tmp_path, environment={"SIGNOFF_TEMP": "-40"}).stderr
+
+
+@pytest.mark.parametrize("value, fragment", [
+    (None, "SIGNOFF_TEMP is not set"),
+    ("", "SIGNOFF_TEMP is not set"),
+    ("hot", "SIGNOFF_TEMP 'hot' is not a number"),
+    ("nan", "SIGNOFF_TEMP nan is not a temperature"),
+    ("inf", "SIGNOFF_TEMP inf is not a temperature"),
+    ("-300", "SIGNOFF_TEMP -300 is not a temperature"),
+])
+def test_run_temperature_must_be_given(tmp_path, value, fragment):
+    make_dc(tmp_path)
+    assert_fails(run_post("dc", tmp_path, environment={"SIGNOFF_TEMP": value}), fragment)
+
+
+@pytest.mark.parametrize("bench", sorted(BIAS_ROWS))
+def test_bias_row_count_is_exact(tmp_path, bench):
+    MAKERS[bench](tmp_path)
+    assert figures_for(bench, Run(tmp_path, 27.0))
+    count = BIAS_ROWS[bench]
+    for rows in (count - 1, count + 1):
+        if rows < 1:
+            continue
+        write_bias(tmp_path, [LIVE_VRES] * rows)
+        with pytest.raises(DataError, match=f"bias.dat: {rows} rows, expected exactly {count}"):
+            figures_for(bench, Run(tmp_path, 27.0))
+
+
+def test_bias_file_of_the_ibp_current_fails(tmp_path):
+    make_dc(tmp_path)
+    write_table(tmp_path / "bias.dat", {"iref": [9.3e-6]})
+    assert_fails(run_post("dc", tmp_path), "bias.dat: column 'vres' missing (found iref)")
 
 
 # Failures
@@ -415,6 +542,14 @@ def truncate_last_line(name):
     def change(directory):
         text = (directory / name).read_text().rstrip("\n")
         (directory / name).write_text(text[:-12])
+    return change
+
+
+def corrupt_last_field(name):
+    def change(directory):
+        lines = (directory / name).read_text().splitlines()
+        lines[1] = " ".join(lines[1].split()[:-1] + ["1.0e-0x6"])
+        (directory / name).write_text("\n".join(lines) + "\n")
     return change
 
 
@@ -469,10 +604,12 @@ FAILURES = {
                       "startup_fast.dat: only"),
     "lowlight short": (make_lowlight, lambda directory: make_lowlight(directory, stop=28e-6), "lowlight.dat: only"),
     "trim missing code": (make_trim, remove("trim_5.dat"), "trim_5.dat: file not found"),
-    "trim bias rows": (make_trim, lambda directory: write_bias(directory, [6e-6] * 7),
+    "trim bias rows": (make_trim, lambda directory: write_bias(directory, [LIVE_VRES] * 7),
                        "bias.dat: 7 rows, expected exactly 8"),
+    "garbled bias": (make_ac, replace_line("bias.dat", 1, " 0.2"), "bias.dat: line 2 has the wrong field count"),
+    "bias nan": (make_ac, replace_line("bias.dat", 1, " 0 nan"), "bias.dat: line 2 has the non-numeric field 'nan'"),
     "tempco missing": (make_tempco, remove("tempco_105.dat"), "tempco_105.dat: file not found"),
-    "loop below one": (make_loop, lambda directory: make_loop(directory, vbp=(0.5, 2e6)),
+    "loop below one": (make_loop, lambda directory: make_loop(directory, vbp=(0.5, [2e6, 3e6, 4e6])),
                        "loop_vbp.dat: loop gain is not above 1"),
     "loop inverted": (make_loop, rewrite("loop_mp3.dat", {"frequency": [1e2, 1e3, 1e4], "re": [-10, -5, -0.5],
                                                           "im": [0, 0, 0]}),
@@ -483,14 +620,116 @@ FAILURES = {
 }
 
 
+def swap_columns(name, first, second):
+    def change(directory):
+        lines = (directory / name).read_text().splitlines()
+        header = lines[0].split()
+        a, b = header.index(first), header.index(second)
+        header[a], header[b] = header[b], header[a]
+        lines[0] = " " + "  ".join(header)
+        (directory / name).write_text("\n".join(lines) + "\n")
+    return change
+
+
+SWAPS = {
+    "ac lp and bp": (make_ac, swap_columns("ac.dat", "lp", "bp"), "ac.dat column lp: response rises"),
+    "ac frequency and lp": (make_ac, swap_columns("ac.dat", "frequency", "lp"), "strictly increasing"),
+    "ac bp and g3": (make_ac, swap_columns("ac.dat", "bp", "g3"), "ac.dat column bp: band-pass peak lies at the sweep end"),
+    "thd time and ilp": (make_thd, swap_columns("thd.dat", "time", "ilp"), "thd.dat: record time runs backwards"),
+    "noise frequency and inoise": (make_noise, swap_columns("noise.dat", "frequency", "inoise"),
+                                   "noise.dat: sweep frequencies are not strictly increasing"),
+    "supply time and idd": (make_supply, swap_columns("supply.dat", "time", "idd"), "supply.dat: record time runs backwards"),
+    "pilot time and ibp": (make_pilot, swap_columns("pilot.dat", "time", "ibp"), "pilot.dat: record time runs backwards"),
+    "startup time and vdd": (make_startup, swap_columns("startup_fast.dat", "time", "vdd"),
+                             "startup_fast.dat: only 0 us of record"),
+    "startup vdd and ilp": (make_startup, swap_columns("startup_slow.dat", "vdd", "ilp"),
+                            "startup_slow.dat: signal ends at 1.8, outside the 10% band"),
+    "lowlight time and ilp": (make_lowlight, swap_columns("lowlight.dat", "time", "ilp"),
+                              "lowlight.dat: only 0.5 us of record"),
+    "trim band-pass": (make_trim, rewrite("trim_3.dat", {"frequency": sweep(), "lp": bandpass(sweep(), 0.7)}),
+                       "trim_3.dat: response rises"),
+    "tempco frequency and lp": (make_tempco, swap_columns("tempco_27.dat", "frequency", "lp"),
+                                "tempco_27.dat: sweep frequencies are not strictly increasing"),
+    "loop re and im": (make_loop, swap_columns("loop_vbp.dat", "re", "im"), "loop_vbp.dat: loop gain is not positive real"),
+    "loop frequency and re": (make_loop, swap_columns("loop_mp3.dat", "frequency", "re"), "loop_mp3.dat: sweep"),
+}
+
+
+@pytest.mark.parametrize("case", list(SWAPS))
+def test_swapped_columns_fail(tmp_path, case):
+    make, change, fragment = SWAPS[case]
+    bench = make.__name__.removeprefix("make_")
+    make(tmp_path)
+    assert figures_for(bench, Run(tmp_path, 27.0))
+    change(tmp_path)
+    assert_fails(run_post(bench, tmp_path), fragment)
+
+
+@pytest.mark.parametrize("bench, first, second, figure, expected", [
+    ("dc", "iin", "ilp", "lp_gain_db", 6.0206),
+    ("offset", "iin", "ilp", "lp_offset_na", -12.0),
+    ("range", "ilp_load", "ilp_low", "lp_range_pct", 100 * (1.0 / 0.97 - 1)),
+    ("pilot", "iin", "ibp", "bp_tone_db", 6.0206),
+])
+def test_swapped_columns_move_the_figure(tmp_path, bench, first, second, figure, expected):
+    MAKERS[bench](tmp_path)
+    swap_columns(f"{bench}.dat", first, second)(tmp_path)
+    assert figures_of(run_post(bench, tmp_path))[figure] == pytest.approx(expected, abs=0.02)
+
+
+BENCH_FILES = {
+    "ac": ["ac.dat"],
+    "dc": ["dc.dat"],
+    "offset": ["offset.dat"],
+    "thd": ["thd.dat"],
+    "noise": ["noise.dat"],
+    "supply": ["supply.dat"],
+    "pilot": ["pilot.dat"],
+    "startup": ["startup_fast.dat", "startup_slow.dat"],
+    "trim": [f"trim_{code}.dat" for code in range(8)],
+    "tempco": ["tempco_m40.dat", "tempco_27.dat", "tempco_105.dat"],
+    "lowlight": ["lowlight.dat"],
+    "loop": ["loop_mp3.dat", "loop_vbp.dat"],
+    "range": ["range.dat"],
+}
+GARBLES = {
+    "missing": (remove, "file not found"),
+    "non-numeric": (corrupt_last_field, "line 2 has the non-numeric field '1.0e-0x6'"),
+    "short row": (lambda name: replace_line(name, 1, " 1.0"), "line 2 has the wrong field count"),
+    "truncated": (truncate_last_line, "last line has no newline"),
+    "empty": (blank, "file is empty"),
+    "header only": (lambda name: keep_lines(name, 1), "header only"),
+}
+
+
+@pytest.mark.parametrize("garble", list(GARBLES))
+@pytest.mark.parametrize("bench, name", [(bench, name) for bench, names in BENCH_FILES.items()
+                                         for name in [*names, "bias.dat"]])
+def test_garbled_file_fails(tmp_path, bench, name, garble):
+    MAKERS[bench](tmp_path)
+    assert figures_for(bench, Run(tmp_path, 27.0))
+    change, fragment = GARBLES[garble]
+    change(name)(tmp_path)
+    with pytest.raises((DataError, MeasureError, PostError), match=f"^{re.escape(name)}: .*{re.escape(fragment)}"):
+        figures_for(bench, Run(tmp_path, 27.0))
+
+
 @pytest.mark.parametrize("case", list(FAILURES))
 def test_failure(tmp_path, case):
     make, change, fragment = FAILURES[case]
     bench = make.__name__.removeprefix("make_")
     make(tmp_path)
-    assert figures_for(bench, Run(tmp_path, "tt"))
+    assert figures_for(bench, Run(tmp_path, 27.0))
     change(tmp_path)
     assert_fails(run_post(bench, tmp_path), fragment)
+
+
+def test_figure_that_overflows_fails(tmp_path):
+    # a subnormal load current passes the positive check and overflows the ratio
+    make_range(tmp_path)
+    rewrite("range.dat", {"ilp_load": 1e-320, "ilp_low": 1e-6, "ibp_load": 1e-6, "ibp_low": 1e-6})(tmp_path)
+    with np.errstate(over="ignore"), pytest.raises(PostError, match=r"lp_range_pct is not a finite number \(inf\)"):
+        figures_for("range", Run(tmp_path, 27.0))
 
 
 def test_unknown_bench(tmp_path):
@@ -501,16 +740,6 @@ def test_unknown_bench(tmp_path):
 def test_no_bench(tmp_path):
     make_dc(tmp_path)
     assert_fails(run_post(None, tmp_path), "usage")
-
-
-def test_unknown_corner(tmp_path):
-    make_dc(tmp_path)
-    assert_fails(run_post("dc", tmp_path, corner="nocorner"), "unknown corner 'nocorner'")
-
-
-def test_corner_unset(tmp_path):
-    make_dc(tmp_path)
-    assert_fails(run_post("dc", tmp_path, environment={"SIGNOFF_CORNER": None}), "SIGNOFF_CORNER is not set")
 
 
 def test_directory_unset(tmp_path):
@@ -536,6 +765,12 @@ def test_read_table_ngspice_layout(tmp_path):
     assert list(table) == ["bp", "frequency"]
     assert table["frequency"] == pytest.approx([1e3, 1.58489319e3])
     assert table["bp"] == pytest.approx([1e-3, 2e-3])
+
+
+def test_read_table_unreadable(tmp_path):
+    (tmp_path / "x.dat").mkdir()
+    with pytest.raises(DataError, match="x.dat: cannot be read"):
+        read_table(tmp_path / "x.dat", ["lp"])
 
 
 def test_read_table_duplicate_column(tmp_path):

@@ -100,6 +100,15 @@ def cutoff_3db(f, mag, ref_freq=1e3, drop_db=3.0):
         raise MeasureError(
             f"response never falls {drop_db:g} dB below its value at {_format_hz(ref_freq)}"
         )
+
+    # A band-pass or a peaking response also falls through the level somewhere, far from any
+    # low-pass edge, so a rise of more than drop_db above the reference is refused.
+    before = f < 10.0 ** crossing
+    rise = float(np.max(level_db[before]) - ref_db)
+    if rise > drop_db:
+        raise MeasureError(
+            f"response rises {rise:.3g} dB above its value at {_format_hz(ref_freq)}, not a low-pass"
+        )
     return float(10.0 ** crossing)
 
 
@@ -113,12 +122,11 @@ def bandpass_peak(f, mag):
     if index == 0 or index == len(f) - 1:
         raise MeasureError(f"band-pass peak lies at the sweep end ({_format_hz(f[index])})")
 
-    # Centre on the maximum to keep the fit well conditioned.
+    # Centre on the maximum to keep the fit well conditioned. argmax takes the first of equal
+    # values, so the point before it is strictly lower and the parabola always opens downwards.
     x = log_f[index - 1:index + 2] - log_f[index]
     y = level_db[index - 1:index + 2]
     curvature, slope, offset = np.polyfit(x, y, 2)
-    if curvature >= 0:
-        raise MeasureError(f"band-pass response is flat at its peak ({_format_hz(f[index])})")
     vertex = -slope / (2.0 * curvature)
     peak_db = offset - slope * slope / (4.0 * curvature)
     return float(10.0 ** (log_f[index] + vertex)), float(peak_db)
@@ -143,37 +151,65 @@ def bandpass_q(f, mag, drop_db=3.0):
     return float(peak_freq / (10.0 ** upper - 10.0 ** lower))
 
 
+def _loop_gain(f, re, im):
+    f, re, im = _sweep(f, re, im)
+    if re[0] <= 0:
+        raise MeasureError(f"loop gain is not positive real at {_format_hz(f[0])} (re = {re[0]:.4g})")
+    loop = re + 1j * im
+    return f, loop, to_db(np.abs(loop)), np.degrees(np.unwrap(np.angle(loop)))
+
+
 def phase_margin(f, re, im):
     """Smallest phase margin in degrees over every crossing of abs(T) through 1.
 
     A loop gain that rises back above 1 at high frequency counts again there, because a phase past
     -180 degrees at such a crossing oscillates as surely as one at the first fall.
     """
-    f, re, im = _sweep(f, re, im)
-    loop = re + 1j * im
-    magnitude = np.abs(loop)
-
-    if re[0] <= 0:
-        raise MeasureError(f"loop gain is not positive real at {_format_hz(f[0])} (re = {re[0]:.4g})")
-    if magnitude[0] <= 1:
-        raise MeasureError(f"loop gain is not above 1 at {_format_hz(f[0])} (abs = {magnitude[0]:.4g})")
-    if magnitude[-1] >= 1:
-        raise MeasureError(f"loop gain never falls below 1 for good up to {_format_hz(f[-1])} (abs = {magnitude[-1]:.4g})")
+    f, loop, gain_db, phase = _loop_gain(f, re, im)
+    if gain_db[0] <= 0:
+        raise MeasureError(f"loop gain is not above 1 at {_format_hz(f[0])} (abs = {abs(loop[0]):.4g})")
+    if gain_db[-1] >= 0:
+        raise MeasureError(
+            f"loop gain never falls below 1 for good up to {_format_hz(f[-1])} (abs = {abs(loop[-1]):.4g})"
+        )
 
     log_f = np.log10(f)
-    gain_db = to_db(magnitude)
-    phase = np.unwrap(np.angle(loop))
     margins = []
     for index in np.flatnonzero(np.sign(gain_db[:-1]) != np.sign(gain_db[1:])):
         share = gain_db[index] / (gain_db[index] - gain_db[index + 1])
         at = log_f[index] + share * (log_f[index + 1] - log_f[index])
-        margins.append(180.0 + np.degrees(np.interp(at, log_f, phase)))
+        margins.append(180.0 + np.interp(at, log_f, phase))
+    return float(min(margins))
+
+
+def gain_margin(f, re, im):
+    """Smallest gain margin in dB over every crossing of the phase of T through -180 degrees.
+
+    Every odd multiple of 180 degrees counts, so a phase that wraps past -540 degrees is judged
+    there too. A sweep whose phase never gets there cannot show a margin, and is refused rather
+    than passed.
+    """
+    f, loop, gain_db, phase = _loop_gain(f, re, im)
+
+    # np.unwrap keeps each step within 180 degrees, so a step passes one odd multiple at most.
+    turns = np.floor((phase + 180.0) / 360.0)
+    margins = []
+    for index in np.flatnonzero(turns[:-1] != turns[1:]):
+        level = 360.0 * max(turns[index], turns[index + 1]) - 180.0
+        share = (level - phase[index]) / (phase[index + 1] - phase[index])
+        margins.append(-(gain_db[index] + share * (gain_db[index + 1] - gain_db[index])))
+    if not margins:
+        raise MeasureError(
+            f"loop phase never reaches -180 degrees up to {_format_hz(f[-1])} "
+            f"(last {phase[-1]:.4g} degrees), so the sweep shows no gain margin"
+        )
     return float(min(margins))
 
 
 # Time records
 
 def _harmonic_amplitudes(t, y, freq, orders, periods, min_periods, points_per_period):
+    """Amplitudes of the given harmonics and the ac rms over the last whole periods."""
     t, y = _record(t, y)
     orders = list(orders)
     period = 1.0 / freq
@@ -190,23 +226,34 @@ def _harmonic_amplitudes(t, y, freq, orders, periods, min_periods, points_per_pe
     # Resample the last whole periods, so every harmonic falls on its own DFT bin.
     count = periods * points_per_period
     grid = t[-1] - periods * period + np.arange(count) * (period / points_per_period)
-    spectrum = np.fft.rfft(np.interp(grid, t, y))
-    return np.array([2.0 * abs(spectrum[periods * order]) / count for order in orders])
+    window = np.interp(grid, t, y)
+    spectrum = np.fft.rfft(window)
+    amplitudes = np.array([2.0 * abs(spectrum[periods * order]) / count for order in orders])
+    return amplitudes, float(np.std(window))
 
 
 def tone_amplitude(t, y, freq, periods=10, min_periods=12, points_per_period=256):
     """Amplitude of the component at freq over the last whole periods."""
-    return float(_harmonic_amplitudes(t, y, freq, [1], periods, min_periods, points_per_period)[0])
+    amplitudes, _ = _harmonic_amplitudes(t, y, freq, [1], periods, min_periods, points_per_period)
+    return float(amplitudes[0])
+
+
+# Below this share of the record's ac rms the tone at freq is not the fundamental of anything, and
+# a THD relative to it would only measure leakage.
+FUNDAMENTAL_SHARE = 0.1
 
 
 def thd_percent(t, y, freq, harmonics=range(2, 11), periods=10, min_periods=12,
                 points_per_period=256):
     """Total harmonic distortion in percent of the fundamental."""
     orders = [1, *harmonics]
-    amplitudes = _harmonic_amplitudes(t, y, freq, orders, periods, min_periods, points_per_period)
+    amplitudes, ac_rms = _harmonic_amplitudes(t, y, freq, orders, periods, min_periods, points_per_period)
     fundamental = amplitudes[0]
-    if fundamental <= 0:
-        raise MeasureError(f"no fundamental at {_format_hz(freq)}")
+    if fundamental / np.sqrt(2.0) <= FUNDAMENTAL_SHARE * ac_rms:
+        raise MeasureError(
+            f"no fundamental at {_format_hz(freq)} (amplitude {fundamental:.4g} "
+            f"against {ac_rms:.4g} rms in the record)"
+        )
     return float(100.0 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / fundamental)
 
 
@@ -302,8 +349,10 @@ def line_intercept(x, y):
 
     design = np.column_stack((x, np.ones_like(x)))
     (slope, intercept), *_ = np.linalg.lstsq(design, y, rcond=None)
-    if slope == 0:
-        raise MeasureError("fitted slope is zero")
+
+    # A flat y leaves a slope of rounding noise, not an exact zero.
+    if abs(slope) * np.ptp(x) <= 1e-9 * np.max(np.abs(y)):
+        raise MeasureError("fitted slope is zero: y does not follow x")
     return float(intercept / slope)
 
 

@@ -13,6 +13,7 @@ from tutti.measure import (
     cutoff_3db,
     drift_percent,
     first_crossing,
+    gain_margin,
     integrate_noise,
     line_intercept,
     phase_margin,
@@ -23,9 +24,6 @@ from tutti.measure import (
     window_average,
 )
 
-NOMINAL_IREF = {"tt": 9.3e-6, "ss_cold": 5.4e-6, "ff_hot": 16.7e-6}
-IREF_TOLERANCE = 0.5
-
 THD_FREQ = 10e3
 PILOT_FREQ = 150e3
 NOISE_BAND = (1e3, 150e3)
@@ -35,12 +33,16 @@ SETTLE_BAND = 0.1
 SETTLE_MIN_AFTER = 10e-6
 TRIM_CODES = 8
 TRIM_CENTRE = 4
+TEMPCO_TEMPS = {"m40": -40.0, "27": 27.0, "105": 105.0}
 
-# The trim ladder moves the bias current as 1/R^2, with R steps of 9.6% above code 4 and 10%
-# below it, so each trim row is held to the nominal scaled by its code.
-TRIM_IREF_SCALE = [1.100 ** (-2 * (TRIM_CENTRE - code)) if code < TRIM_CENTRE else 1.096 ** (2 * (code - TRIM_CENTRE))
-                   for code in range(TRIM_CODES)]
-TEMPCO_FILES = {"m40": "tempco_m40.dat", "27": "tempco_27.dat", "105": "tempco_105.dat"}
+# Bias resistor floor. The beta multiplier sets the voltage across its ladder to the VGS difference
+# of MB1 and the K = 4 times wider MB2. With MB2's bulk at vss that is Ut ln K in deep weak
+# inversion and more above it, so a live bias never holds less. Live runs sit 3.6 to 7 times above
+# the floor over corners, temperatures and trim codes, and a bias held off without its start-up
+# sits under half a millivolt.
+BETA_RATIO = 4.0
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+ZERO_CELSIUS = 273.15
 
 
 class PostError(ValueError):
@@ -57,9 +59,9 @@ def _about(filename):
 
 
 class Run:
-    def __init__(self, directory, corner):
+    def __init__(self, directory, temperature):
         self.directory = Path(directory)
-        self.corner = corner
+        self.temperature = temperature
 
     @classmethod
     def from_environment(cls):
@@ -69,25 +71,35 @@ class Run:
         if not Path(directory).is_dir():
             raise PostError(f"SIGNOFF_DIR {directory} is not a directory")
 
-        corner = os.environ.get("SIGNOFF_CORNER")
-        if not corner:
-            raise PostError("SIGNOFF_CORNER is not set")
-        if corner not in NOMINAL_IREF:
-            raise PostError(f"unknown corner '{corner}' (known: {', '.join(NOMINAL_IREF)})")
-        return cls(directory, corner)
+        text = os.environ.get("SIGNOFF_TEMP")
+        if not text:
+            raise PostError("SIGNOFF_TEMP is not set")
+        try:
+            temperature = float(text)
+        except ValueError:
+            raise PostError(f"SIGNOFF_TEMP '{text}' is not a number") from None
+        if not math.isfinite(temperature) or temperature <= -ZERO_CELSIUS:
+            raise PostError(f"SIGNOFF_TEMP {text} is not a temperature in degrees C")
+        return cls(directory, temperature)
 
     def table(self, filename, columns, **limits):
         return read_table(self.directory / filename, columns, **limits)
 
 
-def check_bias(run, rows=None, scale=None):
-    iref = run.table("bias.dat", ["iref"], rows=rows)["iref"]
-    for row, value in enumerate(iref, 1):
-        nominal = NOMINAL_IREF[run.corner] * (scale[row - 1] if scale else 1.0)
-        if abs(value - nominal) > IREF_TOLERANCE * nominal:
+def resistor_floor(celsius):
+    """Least voltage across the bias ladder of a live beta multiplier at this temperature."""
+    return BOLTZMANN_OVER_CHARGE * (celsius + ZERO_CELSIUS) * math.log(BETA_RATIO)
+
+
+def check_bias_resistor_voltage(run, rows, temperatures=None):
+    vres = run.table("bias.dat", ["vres"], rows=rows)["vres"]
+    for row, value in enumerate(vres, 1):
+        celsius = temperatures[row - 1] if temperatures else run.temperature
+        floor = resistor_floor(celsius)
+        if not value >= floor:
             raise PostError(
-                f"bias.dat row {row}: bias dead: iref = {value * 1e6:.3f} uA "
-                f"against {nominal * 1e6:.3f} uA nominal at {run.corner}"
+                f"bias.dat row {row}: bias dead: {1e3 * value:.4g} mV across the bias resistor, "
+                f"under the {1e3 * floor:.4g} mV of Ut ln {BETA_RATIO:g} at {celsius:g} C"
             )
 
 
@@ -120,10 +132,11 @@ def _startup_settle_us(run, filename):
     return 1e6 * _settle_after(filename, t, data["ilp"], data["iin"], ramp_end)
 
 
-def _loop_pm(run, filename):
+def _loop_margins(run, filename):
     data = run.table(filename, ["frequency", "re", "im"], min_rows=2)
     with _about(filename):
-        return phase_margin(data["frequency"], data["re"], data["im"])
+        return (phase_margin(data["frequency"], data["re"], data["im"]),
+                gain_margin(data["frequency"], data["re"], data["im"]))
 
 
 # Benches
@@ -215,7 +228,7 @@ def bench_trim(run):
 
 
 def bench_tempco(run):
-    fc = {label: _lowpass_fc(run, filename) for label, filename in TEMPCO_FILES.items()}
+    fc = {label: _lowpass_fc(run, f"tempco_{label}.dat") for label in TEMPCO_TEMPS}
     with _about("tempco_*.dat"):
         drift = drift_percent(fc["27"], [fc["m40"], fc["105"]])
     figures = [(f"fc_{label}_khz", value / 1e3) for label, value in fc.items()]
@@ -233,12 +246,15 @@ def bench_lowlight(run):
 
 
 def bench_loop(run):
-    mp3 = _loop_pm(run, "loop_mp3.dat")
-    vbp = _loop_pm(run, "loop_vbp.dat")
+    pm_mp3, gm_mp3 = _loop_margins(run, "loop_mp3.dat")
+    pm_vbp, gm_vbp = _loop_margins(run, "loop_vbp.dat")
     return [
-        ("pm_mp3_deg", mp3),
-        ("pm_vbp_deg", vbp),
-        ("pm_deg", min(mp3, vbp)),
+        ("pm_mp3_deg", pm_mp3),
+        ("pm_vbp_deg", pm_vbp),
+        ("pm_deg", min(pm_mp3, pm_vbp)),
+        ("gm_mp3_db", gm_mp3),
+        ("gm_vbp_db", gm_vbp),
+        ("gm_db", min(gm_mp3, gm_vbp)),
     ]
 
 
@@ -269,12 +285,29 @@ BENCHES = {
     "range": bench_range,
 }
 
-BIAS_ROWS = {"trim": TRIM_CODES}
-BIAS_SCALE = {"trim": TRIM_IREF_SCALE}
+# Rows of bias.dat, one for each operating point or bias copy that the bench simulates
+BIAS_ROWS = {
+    "ac": 1,
+    "dc": 1,
+    "offset": 2,
+    "thd": 1,
+    "noise": 1,
+    "supply": 1,
+    "pilot": 1,
+    "startup": 2,
+    "trim": TRIM_CODES,
+    "tempco": len(TEMPCO_TEMPS),
+    "lowlight": 1,
+    "loop": 2,
+    "range": 2,
+}
+
+# The tempco bench sets each temperature itself, whatever the run's own.
+BIAS_TEMPERATURES = {"tempco": list(TEMPCO_TEMPS.values())}
 
 
 def figures_for(bench, run):
-    check_bias(run, rows=BIAS_ROWS.get(bench), scale=BIAS_SCALE.get(bench))
+    check_bias_resistor_voltage(run, BIAS_ROWS[bench], BIAS_TEMPERATURES.get(bench))
     figures = BENCHES[bench](run)
     for name, value in figures:
         if not math.isfinite(value):
