@@ -38,5 +38,9 @@ let ilp = i(vilp)
 let vdd = v(vdd)
 let iin = 0.5e-6 + 0 * time
 wrdata darkup.dat vdd ilp iin
+let row = vector(1)
+let vres = v(xdut.xbias.ns)[length(time) - 1]
+setscale row
+wrdata bias.dat vres
 .endc
 .end
