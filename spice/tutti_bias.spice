@@ -3,7 +3,7 @@
 .subckt tutti_bias vdd vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vbn vbp vcg vbx nb nbf
 
 * beta multiplier
-XMB1AT vbn vbn nb1a vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83       $ four series pairs, W/L = 0.56 in all, moderate inversion (gm/ID near 9 at tt) for a low VGS at ff_hot
+XMB1AT vbn vbn nb1a vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83       $ four series pairs, W/L = 0.56 in all, moderate inversion (gm/ID near 6.5 at tt) for a low VGS at ff_hot
 XMB1AB nb1a vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
 XMB1BT vbn vbn nb1b vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
 XMB1BB nb1b vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83

@@ -197,6 +197,11 @@ def make_startup(directory):
     write_live_bias(directory, "startup")
 
 
+def make_darkup(directory):
+    write_startup(directory / "darkup.dat", 0.0, 1e-6, 5e-6, 4e-6)
+    write_live_bias(directory, "darkup")
+
+
 TRIM_FC = [120e3, 126e3, 132e3, 139e3, 146e3, 153e3, 161e3, 169e3]
 
 
@@ -248,6 +253,7 @@ MAKERS = {
     "supply": make_supply,
     "pilot": make_pilot,
     "startup": make_startup,
+    "darkup": make_darkup,
     "trim": make_trim,
     "tempco": make_tempco,
     "lowlight": make_lowlight,
@@ -329,6 +335,12 @@ def test_startup_takes_larger(tmp_path, fast_case, slow_case):
     assert figures["settle_fast_us"] == pytest.approx(fast, abs=0.05)
     assert figures["settle_slow_us"] == pytest.approx(slow, abs=0.05)
     assert figures["settle_us"] == pytest.approx(max(fast, slow), abs=0.05)
+
+
+def test_darkup(tmp_path):
+    expected = write_startup(tmp_path / "darkup.dat", 0.0, 1e-6, 5e-6, 4e-6)
+    write_live_bias(tmp_path, "darkup")
+    assert figures_of(run_post("darkup", tmp_path)) == pytest.approx({"settle_us": expected}, abs=0.05)
 
 
 def test_startup_settled_before_ramp_end(tmp_path):
@@ -686,6 +698,7 @@ BENCH_FILES = {
     "supply": ["supply.dat"],
     "pilot": ["pilot.dat"],
     "startup": ["startup_fast.dat", "startup_slow.dat"],
+    "darkup": ["darkup.dat"],
     "trim": [f"trim_{code}.dat" for code in range(8)],
     "tempco": ["tempco_m40.dat", "tempco_27.dat", "tempco_105.dat"],
     "lowlight": ["lowlight.dat"],

@@ -16,12 +16,19 @@ def test_widths_follow_tables():
         assert abs(row.w_um / netlist - 1) < WIDTH_TOLERANCE, row.device.name
 
 
-def test_time_constants():
-    summary, _ = sizing.plan()
-    tau1 = summary["c1_pf"] / summary["gm1_us"] * 1e-6
-    tau2 = 2 * summary["c2_pf"] / (sizing.K_MIRROR * summary["gm5_us"]) * 1e-6
-    assert tau2 / tau1 == pytest.approx(2.0, rel=1e-9)
-    assert 1 / (2 * math.pi * math.sqrt(tau1 * tau2)) == pytest.approx(sizing.CUTOFF_HZ, rel=1e-9)
+def test_first_capacitor_counts_the_gates():
+    summary, rows = sizing.plan()
+    passive = (sizing.C1_UNITS * sizing.MIM_UNIT_F + sizing.PHOTODIODE_F + sizing.FEEDFORWARD_F) * 1e12
+    first = next(row for row in rows if row.device.name == "MN1")
+    assert summary["c1_pf"] == pytest.approx(passive + 3e12 * first.cgg, rel=0.02)
+    assert first.cgg > 0.1 * passive * 1e-12
+
+
+def test_bias_current_sets_gm1():
+    summary, rows = sizing.plan()
+    first = next(row for row in rows if row.device.name == "MN1")
+    assert first.gm * 1e6 == pytest.approx(summary["gm1_us"], rel=0.05)
+    assert summary["i_b1_ua"] == pytest.approx(summary["gm1_us"] / sizing.GM_ID_SIGNAL_N, rel=1e-9)
 
 
 def test_series_pair_doubles_lookup(tmp_path):

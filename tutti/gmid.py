@@ -46,7 +46,7 @@ DEVICES = {
 
 # Sweep grid
 CORNERS = (("tt", "tt", 27.0), ("ss_cold", "ss", -40.0), ("ff_hot", "ff", 105.0))
-LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 8.0, 12.0, 16.0, 20.0)
+LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 8.0, 10.0, 12.0, 16.0, 20.0)
 VDS_VALUES = (0.2, 0.4, 0.9)
 VGS_STEP = 0.01
 VGS_POINTS = 181

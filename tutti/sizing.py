@@ -20,17 +20,18 @@ MIM_UNIT_F = 20 * 20 * 2e-15
 C1_UNITS = 20
 C2_UNITS = 40
 PHOTODIODE_F = 2e-12
-FEEDFORWARD_F = 18 * 18 * 2e-15
+FEEDFORWARD_F = 30 * 30 * 2e-15
 
-# Inversion levels chosen for each group. The bias and the signal nfets share one level so that
-# gm tracks 1/R, and the vbp line sits where a pfet_01v8 still fits at 1.62 V. The split pair and
-# the low-light sources run near weak inversion for a low saturation voltage at ff_hot.
-GM_ID_SIGNAL_N = 4.1
-GM_ID_VBP_LINE = 7.4
-GM_ID_MP3 = 5.3
-GM_ID_SPLIT = 13.0
-GM_ID_LOW_LIGHT = 16.5
-GM_ID_MN5 = 5.1
+# Inversion levels chosen for each group. The bias and the signal nfets share one moderate level,
+# so that gm tracks 1/R and their overdrive stays small over process, temperature and trim. The
+# split pair and the low-light sources run near weak inversion for a low saturation voltage at
+# 105 C, and MN5 is long enough that its gm follows the bias over the trim codes.
+GM_ID_SIGNAL_N = 7.0
+GM_ID_VBP_LINE = 8.0
+GM_ID_MP3 = 6.5
+GM_ID_SPLIT = 21.0
+GM_ID_LOW_LIGHT = 16.8
+GM_ID_MN5 = 6.5
 
 
 @dataclass
@@ -76,12 +77,15 @@ def netlist_width(cell, instance, root=ROOT):
 def plan(directory="sizing"):
     tau1 = 1.0 / (2 * math.pi * math.sqrt(2) * CUTOFF_HZ)
 
-    # X1 capacitance: MIM, photodiode, feedforward and the gates of MN1, MN2 and MN3
-    first = Device("MN1", "tutti_lossy", "XMN1A", "nfet_01v8", 9e-6, GM_ID_SIGNAL_N, 20, 0.6, series=2)
-    gates = 3 * size(first, directory).cgg
-    c1 = C1_UNITS * MIM_UNIT_F + PHOTODIODE_F + FEEDFORWARD_F + gates
-    gm1 = c1 / tau1
-    bias = gm1 / GM_ID_SIGNAL_N
+    # X1 capacitance: MIM, photodiode, feedforward and the gates of MN1, MN2 and MN3. The gates
+    # depend on the bias they set, so a few passes settle it.
+    bias = 9e-6
+    for _ in range(4):
+        first = Device("MN1", "tutti_lossy", "XMN1A", "nfet_01v8", bias, GM_ID_SIGNAL_N, 20, 0.6, series=2)
+        gates = 3 * size(first, directory).cgg
+        c1 = C1_UNITS * MIM_UNIT_F + PHOTODIODE_F + FEEDFORWARD_F + gates
+        gm1 = c1 / tau1
+        bias = gm1 / GM_ID_SIGNAL_N
 
     # tau2 = 2 C2 / (k gm5) = 2 tau1, so gm5 = gm1 C2 / (k C1)
     c2 = C2_UNITS * MIM_UNIT_F + FEEDFORWARD_F
@@ -96,7 +100,7 @@ def plan(directory="sizing"):
         Device("MP1", "tutti_lossy", "XMP1", "pfet_01v8", bias, GM_ID_VBP_LINE, 16, 0.8),
         Device("MP3 unit", "tutti_lossless", "XMP3A", "pfet_01v8", K_MIRROR * bias, GM_ID_MP3, 20, 0.8),
         Device("MPX1", "tutti_lossy", "XMPX1", "pfet_01v8", LOW_LIGHT_BIAS, GM_ID_LOW_LIGHT, 8, 0.8),
-        Device("MN5", "tutti_mirrors", "XMN5", "nfet_01v8", mn5_current, GM_ID_MN5, 4, 0.65),
+        Device("MN5", "tutti_mirrors", "XMN5", "nfet_01v8", mn5_current, GM_ID_MN5, 10, 0.5),
         Device("MNC", "tutti_mirrors", "XMNC", "nfet_01v8", split, GM_ID_SPLIT, 12, 0.2),
     ]
     summary = {"c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "gm1_us": gm1 * 1e6, "gm5_us": gm5 * 1e6,
