@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tutti.toml
 
-.PHONY: all tables trim sizing test pilot bench signoff plots clean
+.PHONY: all tables trim sizing layout layout-png test pilot bench signoff plots clean
 
 all: tables trim test
 
@@ -19,6 +19,15 @@ trim:
 # first-cut device sizes from the gm/ID tables
 sizing:
 	$(PYTHON) -m tutti.sizing
+
+# drawn filter core, for signoff/tutti_core.toml and signoff/tutti.toml
+layout:
+	$(PYTHON) layout/tutti_core.py --out build/layout/tutti_core.gds
+
+# picture of the drawn core for the docs, through KLayout's Python module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/tutti_core.py --out build/layout/tutti_core.gds --png doc/layout_core.png
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -8,19 +8,12 @@ XMP3B d2 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=
 XMP3C d2 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMP3D d2 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMF3 vdd d2f g3 vss sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.6 ps=120.6           $ low-VT follower puts d2 near X2, so MP3 and MP4 see the same VDS; 0.9 mS for the gate pole
-XRS3 g3 vss vss sky130_fd_pr__res_high_po W=1 L=40 mult=1 $ follower load, about 30 uA; a vbn sink would leave triode with g3 near 0.4 V
+XRS3 g3 vss vss sky130_fd_pr__res_high_po_1p41 L=55.69 mult=1 $ follower load, about 30 uA; a vbn sink would leave triode with g3 near 0.4 V
 XCD2 d2 nz sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ dominant pole of the diode loop, 2 pF
-XRZ nz vss vss sky130_fd_pr__res_high_po W=1 L=12 mult=1 $ 4.3 kohm, lead zero near 18 MHz; more makes gm3 Rz ring with the follower near 40 MHz
+XRZ nz vss vss sky130_fd_pr__res_high_po_1p41 L=17.055 mult=1 $ 4.3 kohm, lead zero near 18 MHz; more makes gm3 Rz ring with the follower near 40 MHz
 
 * lossless integrator node
 XMP4 x2 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58                 $ MP3 unit, long for the X2 gain
 XMN4A x2 vbn n4m vss sky130_fd_pr__nfet_01v8 W=3.75 L=20 ad=1.087 as=1.087 pd=8.08 ps=8.08           $ k = 0.25 of I_B1, one MB1 unit of two in series
 XMN4B n4m vbn vss vss sky130_fd_pr__nfet_01v8 W=3.75 L=20 ad=1.087 as=1.087 pd=8.08 ps=8.08
-
-* wire loads
-CWD2 d2 vss 20f
-CWNZ nz vss 5f
-CWG3 g3 vss 40f
-CWX2 x2 vss 30f
-CWN4 n4m vss 5f
 .ends tutti_lossless

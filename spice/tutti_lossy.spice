@@ -27,11 +27,4 @@ XMPRB vpd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 
 XMPRC vpd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMPRD vpd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMNR vpd vpd vss vss sky130_fd_pr__nfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58              $ W/L = 1.5, about the MN1 density, so vpd sits at the X1 level
-
-* wire loads
-CWX1 x1 vss 40f
-CWN2 n2 vss 10f
-CWIBP ibp vss 30f
-CWVCAS vcas vss 20f
-CWVPD vpd vss 30f
 .ends tutti_lossy

@@ -11,10 +11,4 @@ XMNO no vcg f vss sky130_fd_pr__nfet_01v8 W=16 L=12 ad=4.64 as=4.64 pd=32.58 ps=
 XMNCC x1 vcg nc vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58             $ low-VT cascodes on the same gate hold nc and no equal, so the split
 XMNOC ilp vcg no vss sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58            $ does not follow the X1 to ilp voltage difference
 XMPX2 no vbx vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58              $ returns the 0.66 uA that MPX1 adds at X1, at the cascode node so ilp can reach vdd
-
-* wire loads
-CWF f vss 30f
-CWNC nc vss 10f
-CWNO no vss 10f
-CWILP ilp vss 30f
 .ends tutti_mirrors

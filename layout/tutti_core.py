@@ -1,0 +1,497 @@
+# Drawn filter core of tutti-pilot (gdstk)
+
+import argparse
+import sys
+from pathlib import Path
+
+# Devices: kind, drain, gate, source, W, L, fingers (W is the total over the fingers)
+DEVICES = {
+    "MP1": ("pfet", "iin", "vbp", "vdd", 48, 16, 4),
+    "MPX1": ("pfet", "iin", "vbx", "vdd", 40, 8, 4),
+    "MPX2": ("pfet", "no", "vbx", "vdd", 40, 8, 4),
+    "MPC": ("pfet", "vcas", "vbp", "vdd", 6, 4, 1),
+    "MPRA": ("pfet", "vpd", "vbp", "vdd", 12, 4, 1),
+    "MPRB": ("pfet", "vpd", "vbp", "vdd", 12, 4, 1),
+    "MPRC": ("pfet", "vpd", "vbp", "vdd", 12, 4, 1),
+    "MPRD": ("pfet", "vpd", "vbp", "vdd", 12, 4, 1),
+    "MPQA": ("pfet", "f", "vbp", "vdd", 12, 4, 1),
+    "MPQB": ("pfet", "f", "vbp", "vdd", 12, 4, 1),
+    "MPQC": ("pfet", "f", "vbp", "vdd", 12, 4, 1),
+    "MP3A": ("pfet", "d2", "g3", "vdd", 10, 20, 1),
+    "MP3B": ("pfet", "d2", "g3", "vdd", 10, 20, 1),
+    "MP3C": ("pfet", "d2", "g3", "vdd", 10, 20, 1),
+    "MP3D": ("pfet", "d2", "g3", "vdd", 10, 20, 1),
+    "MP4": ("pfet", "x2", "g3", "vdd", 10, 20, 1),
+    "MN1A": ("nfet", "n1", "iin", "n1m", 15, 20, 1),
+    "MN1B": ("nfet", "n1m", "iin", "vss", 15, 20, 1),
+    "MN2A": ("nfet", "n2", "iin", "n2m", 15, 20, 1),
+    "MN2B": ("nfet", "n2m", "iin", "vss", 15, 20, 1),
+    "MN3A": ("nfet", "ibp", "iin", "n3m", 15, 20, 1),
+    "MN3B": ("nfet", "n3m", "iin", "vss", 15, 20, 1),
+    "MNC1": ("nfet", "nc1", "nc1", "vss", 15, 20, 1),
+    "MNC": ("nfet", "nc", "vcg", "f", 16, 12, 2),
+    "MNO": ("nfet", "no", "vcg", "f", 16, 12, 2),
+    "MN5": ("nfet", "f", "x2", "vss", 8.5, 4, 1),
+    "MNR": ("nfet", "vpd", "vpd", "vss", 12, 8, 1),
+    "MN4A": ("nfet", "x2", "vbn", "n4m", 3.75, 20, 1),
+    "MN4B": ("nfet", "n4m", "vbn", "vss", 3.75, 20, 1),
+    "MN1C": ("nlvt", "iin", "vcas", "n1", 20, 1, 2),
+    "MN2C": ("nlvt", "d2", "vcas", "n2", 20, 1, 2),
+    "MNC2": ("nlvt", "vcas", "vcas", "nc1", 10, 1, 1),
+    "MNCC": ("nlvt", "iin", "vcg", "nc", 20, 1, 2),
+    "MNOC": ("nlvt", "ilp", "vcg", "no", 20, 1, 2),
+    "MF3": ("nlvt", "vdd", "d2f", "g3", 60, 1, 6),
+}
+
+# Placement: one list of fingers for each row, top row first; "dummy" copies its neighbour's W and L
+ROWS = [
+    ["MP1"] * 4 + ["MPX1"] * 4 + ["MPX2"] * 4 + ["MPC", "MPRA", "MPRB", "MPRC", "MPRD", "MPQA", "MPQB", "MPQC"],
+    ["dummy", "MP3A", "MP3B", "MP4", "MP3C", "MP3D", "dummy"],
+    ["dummy", "MN1A", "MN2A", "MN3A", "MN3B", "MN2B", "MN1B", "dummy", "MNC1"],
+    ["MNC", "MNO", "MNO", "MNC", "MN5", "MNR", "MN4A", "MN4B"],
+    ["MN1C", "MN2C", "MN2C", "MN1C", "MNC2", "MNCC", "MNOC", "MNOC", "MNCC"] + ["MF3"] * 6,
+]
+
+# Poly resistors at a kit width (plus, minus) and single MIM capacitors (top, bottom)
+RESISTORS = {
+    "RS3": ("g3", "vss", 1.41, 55.69),
+    "RZ": ("nz", "vss", 1.41, 17.055),
+}
+CAPACITORS = {
+    "CD2": ("d2", "nz", 32, 32),
+    "CFF": ("iin", "x2", 18, 18),
+}
+
+# Unit MIM array: C1 and C2 units inside a ring of dummies, all bottom plates on vss
+ARRAY_ROWS, ARRAY_COLUMNS = 6, 10
+UNIT = 20.0
+UNIT_NETS = ("iin", "x2")
+C1_UNITS, C2_UNITS = 20, 40
+
+PORTS = ["vdd", "vss", "vbn", "vbp", "vcg", "vbx", "iin", "vpd", "ibp", "ilp", "d2", "d2f"]
+RAIL = {"nfet": "vss", "nlvt": "vss", "pfet": "vdd"}
+
+# GDS layers
+DIFF, TAP, NWELL = (65, 20), (65, 44), (64, 20)
+NSDM, PSDM, LVTN, NPC = (93, 44), (94, 20), (125, 44), (95, 20)
+POLY, POLY_RES, RPM = (66, 20), (66, 13), (86, 20)
+LICON, LI, MCON = (66, 44), (67, 20), (67, 44)
+M1, VIA1, M2, VIA2, M3, VIA3, M4, VIA4, M5 = (
+    (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (71, 44), (72, 20))
+CAPM = (89, 44)
+LABEL = {M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+
+# Rules as drawn (um)
+CONTACT = 0.29          # gate edge, licon, diff end
+TAP_GAP = 0.45
+TAP_WIDTH = 0.6
+ISLAND_GAP = 1.0
+PITCH = 0.9             # met2 tracks
+TRACK = 0.4
+TRUNK_PITCH = 1.2       # met3 trunks
+TRUNK = 0.6
+DROP = 0.32             # met1 drops
+MIM_GAP = 1.0
+MIM_INSET = 0.135       # met4 inside capm, so separate top plates sit 1.27 apart
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        import gdstk
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, x, y, text):
+        import gdstk
+        tag = LABEL[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=tag[0], texttype=tag[1]))
+
+    def grid(self, layer, x0, y0, x1, y1, size, pitch):
+        # cuts centred in a box, as many as fit at the pitch
+        nx = max(1, int((x1 - x0 - size) / pitch + 1e-9) + 1)
+        ny = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
+        sx = (x0 + x1) / 2 - (nx - 1) * pitch / 2
+        sy = (y0 + y1) / 2 - (ny - 1) * pitch / 2
+        for i in range(nx):
+            for j in range(ny):
+                self.square(layer, sx + i * pitch, sy + j * pitch, size)
+
+    def stack(self, x0, y0, x1, y1, low, high):
+        # via stack over a box, from metal layer index low up to high (0 = li)
+        metals = [LI, M1, M2, M3, M4, M5]
+        cuts = [(MCON, 0.17, 0.36), (VIA1, 0.15, 0.32), (VIA2, 0.2, 0.4), (VIA3, 0.2, 0.4), (VIA4, 0.8, 1.6)]
+        margin = [0.0, 0.085, 0.085, 0.09, 0.31]
+        for level in range(low, high + 1):
+            self.rect(metals[level], x0, y0, x1, y1)
+        for level in range(low, high):
+            layer, size, pitch = cuts[level]
+            m = max(margin[level], 0.065 if level < 4 else 0.31)
+            self.grid(layer, x0 + m, y0 + m, x1 - m, y1 - m, size, pitch)
+
+
+# Rows of transistors
+
+class Finger:
+    def __init__(self, device, kind, left, gate, right, width, length):
+        self.device, self.kind = device, kind
+        self.left, self.gate, self.right = left, gate, right
+        self.width, self.length = width, length
+
+
+def fingers_of(row):
+    kinds = {DEVICES[name][0] for name in row if name != "dummy"}
+    assert len(kinds) == 1, f"one kind of device per row: {row}"
+    kind = kinds.pop()
+    rail = RAIL[kind]
+    specs = []
+    for i, name in enumerate(row):
+        if name == "dummy":
+            neighbour = next(n for n in row[i + 1:] + row[:i][::-1] if n != "dummy")
+            _, _, _, _, w, l, nf = DEVICES[neighbour]
+            specs.append((name, rail, rail, rail, w / nf, l))
+        else:
+            _, drain, gate, source, w, l, nf = DEVICES[name]
+            specs.append((name, drain, gate, source, w / nf, l))
+
+    # share a diffusion whenever the facing nets agree
+    fingers = []
+    for i, (name, drain, gate, source, w, l) in enumerate(specs):
+        previous = fingers[-1] if fingers else None
+        if previous and previous.width == w and previous.right in (drain, source):
+            left = previous.right
+        else:
+            left = drain
+            if i + 1 < len(specs):
+                _, nd, _, ns, nw, _ = specs[i + 1]
+                if nw == w and drain in (nd, ns) and source not in (nd, ns):
+                    left = source
+        right = source if left == drain else drain
+        fingers.append(Finger(name, kind, left, gate, right, w, l))
+    return kind, fingers
+
+
+def draw_row(d, fingers, kind, x0, y0):
+    """Draw one row with its tap ring, diff bottom at y0; return the terminals."""
+    sd, gates = [], []
+    islands = []
+    x = x0
+    for i, f in enumerate(fingers):
+        joined = i > 0 and fingers[i - 1].right == f.left and fingers[i - 1].width == f.width
+        if not joined:
+            if i > 0:
+                islands[-1][1] = x + CONTACT
+                x += CONTACT + ISLAND_GAP
+            islands.append([x, None, f.width])
+            sd.append((x + CONTACT / 2, f.left, f.width))
+        gx = x + CONTACT
+        d.rect(POLY, gx, y0 - 0.13, gx + f.length, y0 + f.width + 0.55)
+        gates.append((gx + f.length / 2, f.gate, f.width))
+        sd.append((gx + f.length + CONTACT / 2, f.right, f.width))
+        x = gx + f.length
+    islands[-1][1] = x + CONTACT
+    x_end = x + CONTACT
+
+    implant = PSDM if kind == "pfet" else NSDM
+    tap_implant = NSDM if kind == "pfet" else PSDM
+    for ix0, ix1, w in islands:
+        d.rect(DIFF, ix0, y0, ix1, y0 + w)
+        d.rect(implant, ix0 - 0.125, y0 - 0.125, ix1 + 0.125, y0 + w + 0.125)
+        d.rect(NPC, ix0, y0 + w + 0.2, ix1, y0 + w + 0.57)
+
+    # source and drain contacts
+    for cx, net, w in sd:
+        d.grid(LICON, cx - 0.085, y0 + 0.12, cx + 0.085, y0 + w - 0.12, 0.17, 0.34)
+        d.rect(LI, cx - 0.085, y0 + 0.04, cx + 0.085, y0 + w - 0.04)
+        d.grid(MCON, cx - 0.085, y0 + 0.12, cx + 0.085, y0 + w - 0.12, 0.17, 0.36)
+        d.rect(M1, cx - DROP / 2, y0 + 0.06, cx + DROP / 2, y0 + w - 0.06)
+
+    # gate contacts
+    for cx, net, w in gates:
+        yc = y0 + w + 0.385
+        d.square(LICON, cx, yc, 0.17)
+        d.rect(LI, cx - 0.165, yc - 0.085, cx + 0.165, yc + 0.085)
+        d.square(MCON, cx, yc, 0.17)
+
+    # tap ring
+    top = max(w for _, _, w in islands)
+    rx0, rx1 = x0 - TAP_GAP - TAP_WIDTH, x_end + TAP_GAP + TAP_WIDTH
+    ry0, ry1 = y0 - TAP_GAP - TAP_WIDTH, y0 + top + 0.85 + TAP_WIDTH
+    sides = [(rx0, ry0, rx1, ry0 + TAP_WIDTH), (rx0, ry1 - TAP_WIDTH, rx1, ry1),
+             (rx0, ry0, rx0 + TAP_WIDTH, ry1), (rx1 - TAP_WIDTH, ry0, rx1, ry1)]
+    for k, (sx0, sy0, sx1, sy1) in enumerate(sides):
+        d.rect(TAP, sx0, sy0, sx1, sy1)
+        d.rect(tap_implant, sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
+        d.rect(LI, sx0 + 0.1, sy0 + 0.1, sx1 - 0.1, sy1 - 0.1)
+        inset = TAP_WIDTH if k > 1 else 0.0
+        d.grid(LICON, sx0 + 0.2, sy0 + inset + 0.2, sx1 - 0.2, sy1 - inset - 0.2, 0.17, 0.5)
+    tap_x = rx0 + TAP_WIDTH / 2
+    d.square(MCON, tap_x, ry0 + TAP_WIDTH / 2, 0.17)
+    d.rect(M1, tap_x - DROP / 2, ry0 + TAP_WIDTH / 2 - 0.145, tap_x + DROP / 2, ry0 + TAP_WIDTH / 2 + 0.145)
+    sd.insert(0, (tap_x, RAIL[kind], None))
+
+    if kind == "pfet":
+        d.rect(NWELL, rx0 - 0.18, ry0 - 0.18, rx1 + 0.18, ry1 + 0.18)
+    if kind == "nlvt":
+        d.rect(LVTN, x0 - 0.18, y0 - 0.18, x_end + 0.18, y0 + top + 0.18)
+
+    # met1 drops start at the contacts; the caller extends them to the tracks
+    drops_down = [(cx, net, y0 + 0.06 if w else ry0 + TAP_WIDTH / 2 - 0.145) for cx, net, w in sd]
+    drops_up = [(cx, net, y0 + w + 0.24) for cx, net, w in gates]
+    return drops_down, drops_up, (rx0, ry0, rx1, ry1)
+
+
+# Passive devices
+
+def draw_resistor(d, x, y, w, length):
+    """Vertical res_high_po, body from y to y + length; return the two head boxes."""
+    head = 2.08
+    d.rect(POLY, x, y - head, x + w, y + length + head)
+    d.rect(POLY_RES, x, y, x + w, y + length)
+    d.rect(RPM, x - 0.2, y - head - 0.2, x + w + 0.2, y + length + head + 0.2)
+    d.rect(NPC, x - 0.095, y - head - 0.095, x + w + 0.095, y + length + head + 0.095)
+    d.rect(PSDM, x - 0.2, y - head - 0.2, x + w + 0.2, y + length + head + 0.2)
+    slots = max(int((w - 0.33) / 0.36 + 0.5), 1)
+    space = (w - 0.5 - slots * 0.19) / max(slots - 1, 1)
+    heads = []
+    for y_end, sign in ((y - head, 1), (y + length + head, -1)):
+        for k in range(slots):
+            sx = x + 0.25 + k * (0.19 + space)
+            d.rect(LICON, sx, y_end + sign * 0.08, sx + 0.19, y_end + sign * 2.08)
+        box = (x, min(y_end, y_end + sign * 2.16), x + w, max(y_end, y_end + sign * 2.16))
+        d.rect(LI, *box)
+        heads.append(box)
+    return heads
+
+
+def draw_mim(d, x, y, w, l, tie_side):
+    """Single MIM with its own met3 plate; return (top plate box, bottom tie box)."""
+    d.rect(CAPM, x, y, x + w, y + l)
+    d.rect(M4, x + MIM_INSET, y + MIM_INSET, x + w - MIM_INSET, y + l - MIM_INSET)
+    d.grid(VIA3, x + 0.4, y + 0.4, x + w - 0.4, y + l - 0.4, 0.2, 1.0)
+    # bottom plate tie beside the capm, away from the top plate
+    d.rect(M3, x - 0.2, y - 0.2, x + w + 5.0, y + l + 0.2)
+    tie = (x + w + 1.8, y + 0.5, x + w + 4.6, y + 0.5 + tie_side)
+    d.rect(M4, *tie)
+    d.grid(VIA3, tie[0] + 0.1, tie[1] + 0.1, tie[2] - 0.1, tie[3] - 0.1, 0.2, 0.4)
+    return (x + MIM_INSET, y + MIM_INSET, x + w - MIM_INSET, y + l - MIM_INSET), tie
+
+
+def array_pattern():
+    """Point-symmetric 1:2 pattern of C1 and C2 units; returns rows of net indices."""
+    pattern = [[0 if (r + c) % 3 == 1 else 1 for c in range(ARRAY_COLUMNS)] for r in range(ARRAY_ROWS)]
+    count = sum(row.count(0) for row in pattern)
+    assert count == C1_UNITS and ARRAY_ROWS * ARRAY_COLUMNS - count == C2_UNITS, "array size"
+    for index in (0, 1):
+        cells = [(r, c) for r in range(ARRAY_ROWS) for c in range(ARRAY_COLUMNS) if pattern[r][c] == index]
+        cr = sum(r for r, _ in cells) / len(cells)
+        cc = sum(c for _, c in cells) / len(cells)
+        assert abs(cr - (ARRAY_ROWS - 1) / 2) < 1e-9 and abs(cc - (ARRAY_COLUMNS - 1) / 2) < 1e-9
+    return pattern
+
+
+def draw_array(d, x0, y0):
+    """Unit array with a dummy ring; return the met5 bus boxes for both nets and the plate box."""
+    pitch = UNIT + MIM_GAP
+    rows, columns = ARRAY_ROWS + 2, ARRAY_COLUMNS + 2
+    width, height = columns * pitch - MIM_GAP, rows * pitch - MIM_GAP
+    margin = 4.0
+    plate = (x0 - margin, y0 - margin, x0 + width + margin, y0 + height + margin)
+    d.rect(M3, *plate)
+    pattern = array_pattern()
+
+    # dummy ring under one met4 frame, tied down to the plate in the margin
+    fx0, fy0 = x0 + UNIT - MIM_INSET, y0 + UNIT - MIM_INSET
+    fx1, fy1 = x0 + width - UNIT + MIM_INSET, y0 + height - UNIT + MIM_INSET
+    ox0, oy0, ox1, oy1 = x0 - 2.5, y0 - 2.5, x0 + width + 2.5, y0 + height + 2.5
+    for box in ((ox0, oy0, ox1, fy0), (ox0, fy1, ox1, oy1), (ox0, oy0, fx0, oy1), (fx1, oy0, ox1, oy1)):
+        d.rect(M4, *box)
+    for box in ((ox0, oy0, ox1, y0 - 1.0), (ox0, y0 + height + 1.0, ox1, oy1),
+                (ox0, y0, x0 - 1.0, y0 + height), (x0 + width + 1.0, y0, ox1, y0 + height)):
+        d.grid(VIA3, box[0] + 0.2, box[1] + 0.2, box[2] - 0.2, box[3] - 0.2, 0.2, 1.0)
+
+    stripe = {0: (3.0, 7.0), 1: (13.0, 17.0)}
+    for r in range(rows):
+        for c in range(columns):
+            ux, uy = x0 + c * pitch, y0 + r * pitch
+            d.rect(CAPM, ux, uy, ux + UNIT, uy + UNIT)
+            d.grid(VIA3, ux + 0.5, uy + 0.5, ux + UNIT - 0.5, uy + UNIT - 0.5, 0.2, 2.0)
+            if 0 < r < rows - 1 and 0 < c < columns - 1:
+                net = pattern[r - 1][c - 1]
+                d.rect(M4, ux + MIM_INSET, uy + MIM_INSET, ux + UNIT - MIM_INSET, uy + UNIT - MIM_INSET)
+                s0, s1 = stripe[net]
+                d.grid(VIA4, ux + 0.6, uy + s0 + 0.5, ux + UNIT - 0.6, uy + s1 - 0.5, 0.8, 1.6)
+
+    # met5 stripes along each row, joined by a bus over each dummy column
+    buses = {0: (x0 + 2.0, oy0, x0 + 10.0, None), 1: (x0 + width - 10.0, oy0, x0 + width - 2.0, None)}
+    for r in range(1, rows - 1):
+        uy = y0 + r * pitch
+        for net in (0, 1):
+            s0, s1 = stripe[net]
+            if net == 0:
+                d.rect(M5, buses[0][0], uy + s0, x0 + width - pitch, uy + s1)
+            else:
+                d.rect(M5, x0 + pitch, uy + s0, buses[1][2], uy + s1)
+    return buses, plate
+
+
+# Whole core
+
+def build(path_gds):
+    import gdstk
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("tutti_core")
+    d = Drawing(cell)
+
+    rows = [fingers_of(row) for row in ROWS]
+    for name, (_, _, _, _, w, l, nf) in DEVICES.items():
+        placed = sum(1 for _, fingers in rows for f in fingers if f.device == name)
+        assert placed == nf, f"{name}: {placed} fingers placed, {nf} in the table"
+
+    # nets that leave a channel get a trunk in the spine
+    places = {}
+    for i, (kind, fingers) in enumerate(rows):
+        for f in fingers:
+            places.setdefault(f.left, set()).add(("sd", i))
+            places.setdefault(f.right, set()).add(("sd", i))
+            places.setdefault(f.gate, set()).add(("gate", i))
+        places.setdefault(RAIL[kind], set()).add(("sd", i))
+    for name, (plus, minus, _, _) in RESISTORS.items():
+        places.setdefault(plus, set()).add(("passive", name))
+    for name, (top, bottom, _, _) in CAPACITORS.items():
+        places.setdefault(top, set()).add(("passive", name))
+        places.setdefault(bottom, set()).add(("passive", name))
+    for net in UNIT_NETS + ("vss",):
+        places.setdefault(net, set()).add(("array", 0))
+    trunk_nets = [n for n in sorted(places) if len(places[n]) > 1 or n in PORTS]
+
+    passive_width = max(max(w + 6.0 for _, _, w, _ in CAPACITORS.values()), 14.0)
+    spine_x = passive_width + 4.0
+    trunk_x = {net: spine_x + (k + 0.5) * TRUNK_PITCH for k, net in enumerate(trunk_nets)}
+    rows_x = spine_x + len(trunk_nets) * TRUNK_PITCH + 3.0
+    trunk_y = {net: [] for net in trunk_nets}
+
+    def track_run(net, y, xs):
+        xs = sorted(xs)
+        left = trunk_x[net] if net in trunk_x else xs[0]
+        d.rect(M2, left - 0.3, y - TRACK / 2, xs[-1] + 0.3, y + TRACK / 2)
+        if net in trunk_x:
+            d.square(VIA2, trunk_x[net], y, 0.2)
+            trunk_y[net].append(y)
+
+    # rows from the top down, each between its gate channel and its source-drain channel
+    y = 0.0
+    for kind, fingers in rows:
+        gate_nets = sorted({f.gate for f in fingers})
+        top = max(f.width for f in fingers)
+        gate_tracks = {net: y - 1.0 - k * PITCH for k, net in enumerate(gate_nets)}
+        y_row = y - 1.0 - len(gate_nets) * PITCH - 1.0 - TAP_WIDTH - 0.85 - top
+        down, up, ring = draw_row(d, fingers, kind, rows_x, y_row)
+        sd_nets = sorted({net for _, net, _ in down})
+        sd_tracks = {net: ring[1] - 1.0 - k * PITCH for k, net in enumerate(sd_nets)}
+        for cx, net, y_start in up:
+            ty = gate_tracks[net]
+            d.rect(M1, cx - DROP / 2, y_start, cx + DROP / 2, ty + 0.2)
+            d.square(VIA1, cx, ty, 0.15)
+        for cx, net, y_start in down:
+            ty = sd_tracks[net]
+            d.rect(M1, cx - DROP / 2, ty - 0.2, cx + DROP / 2, y_start + 0.3)
+            d.square(VIA1, cx, ty, 0.15)
+        for net, ty in gate_tracks.items():
+            track_run(net, ty, [cx for cx, n, _ in up if n == net])
+        for net, ty in sd_tracks.items():
+            track_run(net, ty, [cx for cx, n, _ in down if n == net])
+        y = min(sd_tracks.values()) - 1.5
+    rows_bottom = y
+
+    # passives in one column left of the spine, each terminal on its own met4 run
+    px = 2.0
+    py = -2.0
+    runs = []
+    for name, (plus, minus, w, length) in RESISTORS.items():
+        y_body = py - 2.5 - length
+        heads = draw_resistor(d, px + 1.0, y_body, w, length)
+        for net, box in zip((minus, plus), heads):
+            d.rect(M1, *box)
+            d.grid(MCON, box[0] + 0.1, box[1] + 0.1, box[2] - 0.1, box[3] - 0.1, 0.17, 0.36)
+            d.stack(box[0], box[1], box[2], box[3], 1, 4)
+            runs.append((net, box[0], box[1], box[3]))
+        py = y_body - 4.5
+    for name, (top, bottom, w, l) in CAPACITORS.items():
+        y_cap = py - 1.0 - l
+        plate, tie = draw_mim(d, px, y_cap, w, l, 3.0)
+        runs.append((top, plate[2] - 2.0, plate[3] - 4.0, plate[3] - 1.0))
+        runs.append((bottom, tie[0], tie[1], tie[3]))
+        py = y_cap - 4.0
+    for net, rx, ry0, ry1 in runs:
+        d.rect(M4, rx, ry0, trunk_x[net] + 0.5, ry1)
+        d.grid(VIA3, trunk_x[net] - 0.2, ry0 + 0.1, trunk_x[net] + 0.2, ry1 - 0.1, 0.2, 0.4)
+        trunk_y[net] += [ry0, ry1]
+
+    # unit array below everything, fed on met5 from the trunks
+    bottom = min(rows_bottom, py) - 14.0
+    pitch = UNIT + MIM_GAP
+    array_height = (ARRAY_ROWS + 2) * pitch - MIM_GAP
+    array_x = 2.0
+    array_y = bottom - 4.0 - array_height
+    buses, plate = draw_array(d, array_x, array_y)
+    feeds = {UNIT_NETS[0]: bottom + 9.0, UNIT_NETS[1]: bottom + 5.0}
+    for index, net in enumerate(UNIT_NETS):
+        fy = feeds[net]
+        bx0, by0, bx1, _ = buses[index]
+        tx = trunk_x[net]
+        d.rect(M5, min(bx0, tx - 1.0), fy - 1.0, max(bx1, tx + 1.0), fy + 1.0)
+        d.rect(M5, bx0, by0, bx1, fy + 1.0)
+        d.rect(M4, tx - 1.0, fy - 1.0, tx + 1.0, fy + 1.0)
+        d.grid(VIA3, tx - 0.1, fy - 0.9, tx + 0.1, fy + 0.9, 0.2, 0.4)
+        d.grid(VIA4, tx - 0.6, fy - 0.6, tx + 0.6, fy + 0.6, 0.8, 1.6)
+        trunk_y[net] += [fy - 1.0, fy + 1.0]
+    trunk_y["vss"].append(plate[3] - 1.0)
+
+    # trunks with the port labels at their top ends
+    for net, ys in trunk_y.items():
+        tx = trunk_x[net]
+        d.rect(M3, tx - TRUNK / 2, min(ys) - 0.3, tx + TRUNK / 2, max(ys) + 0.3)
+        if net in PORTS:
+            d.label(M3, tx, max(ys), net)
+
+    Path(path_gds).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path_gds)
+    x0, y0 = cell.bounding_box()[0]
+    x1, y1 = cell.bounding_box()[1]
+    print(f"tutti_core {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
+def render(path_gds, path_png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(path_gds, 0)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path_png, 900, 900)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/layout/tutti_core.gds")
+    parser.add_argument("--png")
+    args = parser.parse_args(argv)
+    if args.png:
+        render(args.out, args.png)
+    else:
+        build(args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
