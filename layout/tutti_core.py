@@ -6,9 +6,9 @@ from pathlib import Path
 
 # Devices: kind, drain, gate, source, W, L, fingers (W is the total over the fingers)
 DEVICES = {
-    "MP1": ("pfet", "iin", "vbp", "vdd", 48, 16, 4),
-    "MPX1": ("pfet", "iin", "vbx", "vdd", 40, 8, 4),
-    "MPX2": ("pfet", "no", "vbx", "vdd", 40, 8, 4),
+    "MP1": ("pfet", "iin", "vbp", "vdd", 48, 16, 1),
+    "MPX1": ("pfet", "iin", "vbx", "vdd", 40, 8, 1),
+    "MPX2": ("pfet", "no", "vbx", "vdd", 40, 8, 1),
     "MPC": ("pfet", "vcas", "vbp", "vdd", 6, 4, 1),
     "MPRA": ("pfet", "vpd", "vbp", "vdd", 12, 4, 1),
     "MPRB": ("pfet", "vpd", "vbp", "vdd", 12, 4, 1),
@@ -45,7 +45,8 @@ DEVICES = {
 
 # Placement: one list of fingers for each row, top row first; "dummy" copies its neighbour's W and L
 ROWS = [
-    ["MP1"] * 4 + ["MPX1"] * 4 + ["MPX2"] * 4 + ["MPC", "MPRA", "MPRB", "MPRC", "MPRD", "MPQA", "MPQB", "MPQC"],
+    ["MPX1", "MP1", "MPX2"],
+    ["MPC", "MPRA", "MPRB", "MPRC", "MPRD", "MPQA", "MPQB", "MPQC"],
     ["dummy", "MP3A", "MP3B", "MP4", "MP3C", "MP3D", "dummy"],
     ["dummy", "MN1A", "MN2A", "MN3A", "MN3B", "MN2B", "MN1B", "dummy", "MNC1"],
     ["MNC", "MNO", "MNO", "MNC", "MN5", "MNR", "MN4A", "MN4B"],
@@ -86,6 +87,7 @@ CONTACT = 0.29          # gate edge, licon, diff end
 TAP_GAP = 0.45
 TAP_WIDTH = 0.6
 ISLAND_GAP = 1.0
+TAP_REACH = 26.0
 PITCH = 0.9             # met2 tracks
 TRACK = 0.4
 TRUNK_PITCH = 1.2       # met3 trunks
@@ -184,14 +186,21 @@ def fingers_of(row):
 def draw_row(d, fingers, kind, x0, y0):
     """Draw one row with its tap ring, diff bottom at y0; return the terminals."""
     sd, gates = [], []
-    islands = []
+    islands, columns = [], []
+
+    # the ring alone keeps every diff within the latch-up reach only up to this width
+    tall = max(f.width for f in fingers) > TAP_REACH
     x = x0
     for i, f in enumerate(fingers):
         joined = i > 0 and fingers[i - 1].right == f.left and fingers[i - 1].width == f.width
         if not joined:
             if i > 0:
                 islands[-1][1] = x + CONTACT
-                x += CONTACT + ISLAND_GAP
+                if tall:
+                    columns.append(x + CONTACT + TAP_GAP)
+                    x += CONTACT + 2 * TAP_GAP + TAP_WIDTH
+                else:
+                    x += CONTACT + ISLAND_GAP
             islands.append([x, None, f.width])
             sd.append((x + CONTACT / 2, f.left, f.width))
         gx = x + CONTACT
@@ -229,6 +238,7 @@ def draw_row(d, fingers, kind, x0, y0):
     ry0, ry1 = y0 - TAP_GAP - TAP_WIDTH, y0 + top + 0.85 + TAP_WIDTH
     sides = [(rx0, ry0, rx1, ry0 + TAP_WIDTH), (rx0, ry1 - TAP_WIDTH, rx1, ry1),
              (rx0, ry0, rx0 + TAP_WIDTH, ry1), (rx1 - TAP_WIDTH, ry0, rx1, ry1)]
+    sides += [(cx, ry0, cx + TAP_WIDTH, ry1) for cx in columns]
     for k, (sx0, sy0, sx1, sy1) in enumerate(sides):
         d.rect(TAP, sx0, sy0, sx1, sy1)
         d.rect(tap_implant, sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
