@@ -63,11 +63,10 @@ CAPACITORS = {
     "CFF": ("iin", "x2", 18, 18),
 }
 
-# Unit MIM array: C1 and C2 units inside a ring of dummies, all bottom plates on vss
-ARRAY_ROWS, ARRAY_COLUMNS = 6, 10
+# Unit MIM array, top row first: each row holds one net, inside a ring of dummies on vss
+ARRAY = ["x2", "iin", "x2", "x2", "iin", "x2"]
+ARRAY_COLUMNS = 10
 UNIT = 20.0
-UNIT_NETS = ("iin", "x2")
-C1_UNITS, C2_UNITS = 20, 40
 
 PORTS = ["vdd", "vss", "vbn", "vbp", "vcg", "vbx", "iin", "vpd", "ibp", "ilp", "d2", "d2f"]
 RAIL = {"nfet": "vss", "nlvt": "vss", "pfet": "vdd"}
@@ -94,7 +93,8 @@ TRUNK_PITCH = 1.2       # met3 trunks
 TRUNK = 0.6
 DROP = 0.32             # met1 drops
 MIM_GAP = 1.0
-MIM_INSET = 0.135       # met4 inside capm, so separate top plates sit 1.27 apart
+MIM_INSET = 0.135       # frame met4 inside the dummy capm, 1.27 from the strips of the units
+STRIP = 1.5             # met4 strips over the capm, which Magic counts as met4 over met3
 
 
 def snap(value):
@@ -284,41 +284,51 @@ def draw_resistor(d, x, y, w, length):
     return heads
 
 
+def strips(y0, height):
+    """Rows of the met4 strips that reach a top plate."""
+    count = max(2, round(height / 10.0))
+    pitch = (height - 2.0 - STRIP) / (count - 1)
+    return [(y0 + 1.0 + k * pitch, y0 + 1.0 + k * pitch + STRIP) for k in range(count)]
+
+
+def plate_vias(d, x, y0, y1, width):
+    # one via3 row along the strip, on the capm only
+    d.grid(VIA3, x + 0.5, y0 + 0.4, x + width - 0.5, y1 - 0.4, 0.2, 0.8)
+
+
 def draw_mim(d, x, y, w, l, tie_side):
-    """Single MIM with its own met3 plate; return (top plate box, bottom tie box)."""
+    """Single MIM with its own met3 plate; return (top strip box, bottom tie box)."""
     d.rect(CAPM, x, y, x + w, y + l)
-    d.rect(M4, x + MIM_INSET, y + MIM_INSET, x + w - MIM_INSET, y + l - MIM_INSET)
-    d.grid(VIA3, x + 0.4, y + 0.4, x + w - 0.4, y + l - 0.4, 0.2, 1.0)
-    # bottom plate tie beside the capm, away from the top plate
+    for s0, s1 in strips(y, l):
+        d.rect(M4, x + 0.3, s0, x + w - 0.3, s1)
+        plate_vias(d, x, s0, s1, w)
+
+    # bottom plate tie beside the capm, away from the top strip
     d.rect(M3, x - 0.2, y - 0.2, x + w + 5.0, y + l + 0.2)
     tie = (x + w + 1.8, y + 0.5, x + w + 4.6, y + 0.5 + tie_side)
     d.rect(M4, *tie)
     d.grid(VIA3, tie[0] + 0.1, tie[1] + 0.1, tie[2] - 0.1, tie[3] - 0.1, 0.2, 0.4)
-    return (x + MIM_INSET, y + MIM_INSET, x + w - MIM_INSET, y + l - MIM_INSET), tie
+    s0, s1 = strips(y, l)[-1]
+    return (x + 0.3, s0, x + w - 0.3, s1), tie
 
 
-def array_pattern():
-    """Point-symmetric 1:2 pattern of C1 and C2 units; returns rows of net indices."""
-    pattern = [[0 if (r + c) % 3 == 1 else 1 for c in range(ARRAY_COLUMNS)] for r in range(ARRAY_ROWS)]
-    count = sum(row.count(0) for row in pattern)
-    assert count == C1_UNITS and ARRAY_ROWS * ARRAY_COLUMNS - count == C2_UNITS, "array size"
-    for index in (0, 1):
-        cells = [(r, c) for r in range(ARRAY_ROWS) for c in range(ARRAY_COLUMNS) if pattern[r][c] == index]
-        cr = sum(r for r, _ in cells) / len(cells)
-        cc = sum(c for _, c in cells) / len(cells)
-        assert abs(cr - (ARRAY_ROWS - 1) / 2) < 1e-9 and abs(cc - (ARRAY_COLUMNS - 1) / 2) < 1e-9
-    return pattern
+def check_array():
+    rows = len(ARRAY)
+    for net in ("iin", "x2"):
+        index = [r for r in range(rows) if ARRAY[r] == net]
+        assert abs(sum(index) / len(index) - (rows - 1) / 2) < 1e-9, f"{net} rows are not common-centroid"
+    assert 2 * ARRAY.count("iin") == ARRAY.count("x2"), "C1 and C2 are not 1:2"
 
 
 def draw_array(d, x0, y0):
-    """Unit array with a dummy ring; return the met5 bus boxes for both nets and the plate box."""
+    """Unit array with a dummy ring; return the met5 bus of each net and the met3 plate."""
+    check_array()
     pitch = UNIT + MIM_GAP
-    rows, columns = ARRAY_ROWS + 2, ARRAY_COLUMNS + 2
+    rows, columns = len(ARRAY) + 2, ARRAY_COLUMNS + 2
     width, height = columns * pitch - MIM_GAP, rows * pitch - MIM_GAP
     margin = 4.0
     plate = (x0 - margin, y0 - margin, x0 + width + margin, y0 + height + margin)
     d.rect(M3, *plate)
-    pattern = array_pattern()
 
     # dummy ring under one met4 frame, tied down to the plate in the margin
     fx0, fy0 = x0 + UNIT - MIM_INSET, y0 + UNIT - MIM_INSET
@@ -330,29 +340,31 @@ def draw_array(d, x0, y0):
                 (ox0, y0, x0 - 1.0, y0 + height), (x0 + width + 1.0, y0, ox1, y0 + height)):
         d.grid(VIA3, box[0] + 0.2, box[1] + 0.2, box[2] - 0.2, box[3] - 0.2, 0.2, 1.0)
 
-    stripe = {0: (3.0, 7.0), 1: (13.0, 17.0)}
+    # met4 strips along each row, reached on met5 from the bus of its net at one end
+    buses = {"iin": (x0 + 4.0, x0 + 8.0), "x2": (x0 + width - 8.0, x0 + width - 4.0)}
+    nets = [None] + list(reversed(ARRAY)) + [None]
     for r in range(rows):
-        for c in range(columns):
-            ux, uy = x0 + c * pitch, y0 + r * pitch
-            d.rect(CAPM, ux, uy, ux + UNIT, uy + UNIT)
-            d.grid(VIA3, ux + 0.5, uy + 0.5, ux + UNIT - 0.5, uy + UNIT - 0.5, 0.2, 2.0)
-            if 0 < r < rows - 1 and 0 < c < columns - 1:
-                net = pattern[r - 1][c - 1]
-                d.rect(M4, ux + MIM_INSET, uy + MIM_INSET, ux + UNIT - MIM_INSET, uy + UNIT - MIM_INSET)
-                s0, s1 = stripe[net]
-                d.grid(VIA4, ux + 0.6, uy + s0 + 0.5, ux + UNIT - 0.6, uy + s1 - 0.5, 0.8, 1.6)
-
-    # met5 stripes along each row, joined by a bus over each dummy column
-    buses = {0: (x0 + 2.0, oy0, x0 + 10.0, None), 1: (x0 + width - 10.0, oy0, x0 + width - 2.0, None)}
-    for r in range(1, rows - 1):
         uy = y0 + r * pitch
-        for net in (0, 1):
-            s0, s1 = stripe[net]
-            if net == 0:
-                d.rect(M5, buses[0][0], uy + s0, x0 + width - pitch, uy + s1)
-            else:
-                d.rect(M5, x0 + pitch, uy + s0, buses[1][2], uy + s1)
-    return buses, plate
+        end = 1 if nets[r] == "iin" else columns - 2
+        for c in range(columns):
+            ux = x0 + c * pitch
+            d.rect(CAPM, ux, uy, ux + UNIT, uy + UNIT)
+            for s0, s1 in strips(uy, UNIT):
+                if nets[r] and c == end:
+                    # Magic reads a via4 over a via3 on capm as a via4 alone, so they take separate halves.
+                    near = ux if nets[r] == "iin" else ux + UNIT / 2
+                    far = ux + UNIT / 2 if nets[r] == "iin" else ux
+                    d.grid(VIA4, near + 0.6, s0, near + UNIT / 2 - 0.6, s1, 0.8, 1.6)
+                    plate_vias(d, far, s0, s1, UNIT / 2)
+                else:
+                    plate_vias(d, ux, s0, s1, UNIT)
+        if nets[r]:
+            ex = x0 + end * pitch
+            for s0, s1 in strips(uy, UNIT):
+                d.rect(M4, x0 + pitch + 0.3, s0, x0 + width - pitch - 0.3, s1)
+            bx0, bx1 = buses[nets[r]]
+            d.rect(M5, min(bx0, ex), uy + 1.0, max(bx1, ex + UNIT), uy + UNIT - 1.0)
+    return {net: (bx0, oy0, bx1) for net, (bx0, bx1) in buses.items()}, plate
 
 
 # Whole core
@@ -381,7 +393,7 @@ def build(path_gds):
     for name, (top, bottom, _, _) in CAPACITORS.items():
         places.setdefault(top, set()).add(("passive", name))
         places.setdefault(bottom, set()).add(("passive", name))
-    for net in UNIT_NETS + ("vss",):
+    for net in set(ARRAY) | {"vss"}:
         places.setdefault(net, set()).add(("array", 0))
     trunk_nets = [n for n in sorted(places) if len(places[n]) > 1 or n in PORTS]
 
@@ -439,8 +451,8 @@ def build(path_gds):
         py = y_body - 4.5
     for name, (top, bottom, w, l) in CAPACITORS.items():
         y_cap = py - 1.0 - l
-        plate, tie = draw_mim(d, px, y_cap, w, l, 3.0)
-        runs.append((top, plate[2] - 2.0, plate[3] - 4.0, plate[3] - 1.0))
+        strip, tie = draw_mim(d, px, y_cap, w, l, 3.0)
+        runs.append((top, strip[2] - 2.0, strip[1], strip[3]))
         runs.append((bottom, tie[0], tie[1], tie[3]))
         py = y_cap - 4.0
     for net, rx, ry0, ry1 in runs:
@@ -451,14 +463,13 @@ def build(path_gds):
     # unit array below everything, fed on met5 from the trunks
     bottom = min(rows_bottom, py) - 14.0
     pitch = UNIT + MIM_GAP
-    array_height = (ARRAY_ROWS + 2) * pitch - MIM_GAP
+    array_height = (len(ARRAY) + 2) * pitch - MIM_GAP
     array_x = 2.0
     array_y = bottom - 4.0 - array_height
     buses, plate = draw_array(d, array_x, array_y)
-    feeds = {UNIT_NETS[0]: bottom + 9.0, UNIT_NETS[1]: bottom + 5.0}
-    for index, net in enumerate(UNIT_NETS):
-        fy = feeds[net]
-        bx0, by0, bx1, _ = buses[index]
+    feeds = {"iin": bottom + 9.0, "x2": bottom + 5.0}
+    for net, fy in feeds.items():
+        bx0, by0, bx1 = buses[net]
         tx = trunk_x[net]
         d.rect(M5, min(bx0, tx - 1.0), fy - 1.0, max(bx1, tx + 1.0), fy + 1.0)
         d.rect(M5, bx0, by0, bx1, fy + 1.0)
