@@ -43,14 +43,15 @@ DEVICES = {
     "MF3": ("nlvt", "vdd", "d2f", "g3", 60, 1, 6),
 }
 
-# Placement: one list of fingers for each row, top row first; "dummy" copies its neighbour's W and L
-ROWS = [
-    ["MPX1", "MP1", "MPX2"],
-    ["MPC", "MPRA", "MPRB", "MPRC", "MPRD", "MPQA", "MPQB", "MPQC"],
-    ["dummy", "MP3A", "MP3B", "MP4", "MP3C", "MP3D", "dummy"],
-    ["dummy", "MN1A", "MN2A", "MN3A", "MN3B", "MN2B", "MN1B", "dummy", "MNC1"],
-    ["MNC", "MNO", "MNO", "MNC", "MN5", "MNR", "MN4A", "MN4B"],
-    ["MN1C", "MN2C", "MN2C", "MN1C", "MNC2", "MNCC", "MNOC", "MNOC", "MNCC"] + ["MF3"] * 6,
+# Placement: bands from the top down, each a list of rows side by side, each row a list of
+# fingers from the left; "dummy" copies the W and L of its neighbour
+BANDS = [
+    [["MPX1", "MP1", "MPX2"],
+     ["MPC", "MPRA", "MPRB", "MPRC", "MPRD", "MPQA", "MPQB", "MPQC"],
+     ["MNC", "MNO", "MNO", "MNC", "MN5", "MNR", "MN4A", "MN4B"]],
+    [["dummy", "MP3A", "MP3B", "MP4", "MP3C", "MP3D", "dummy"],
+     ["MN1C", "MN2C", "MN2C", "MN1C", "MNC2", "MNCC", "MNOC", "MNOC", "MNCC"] + ["MF3"] * 6],
+    [["dummy", "MN1A", "MN2A", "MN3A", "MN3B", "MN2B", "MN1B", "dummy", "MNC1"]],
 ]
 
 # Poly resistors at a kit width (plus, minus) and single MIM capacitors (top, bottom)
@@ -86,6 +87,7 @@ CONTACT = 0.29          # gate edge, licon, diff end
 TAP_GAP = 0.45
 TAP_WIDTH = 0.6
 ISLAND_GAP = 1.0
+ROW_GAP = 2.0
 TAP_REACH = 26.0
 PITCH = 0.9             # met2 tracks
 TRACK = 0.4
@@ -94,7 +96,7 @@ TRUNK = 0.6
 DROP = 0.32             # met1 drops
 MIM_GAP = 1.0
 MIM_INSET = 0.135       # frame met4 inside the dummy capm, 1.27 from the strips of the units
-STRIP = 1.5             # met4 strips over the capm, which Magic counts as met4 over met3
+STRIP = 1.2             # met4 strips over the capm, which Magic counts as met4 over met3
 
 
 def snap(value):
@@ -123,8 +125,8 @@ class Drawing:
         # cuts centred in a box, as many as fit at the pitch
         nx = max(1, int((x1 - x0 - size) / pitch + 1e-9) + 1)
         ny = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
-        sx = (x0 + x1) / 2 - (nx - 1) * pitch / 2
-        sy = (y0 + y1) / 2 - (ny - 1) * pitch / 2
+        sx = snap((x0 + x1) / 2 - (nx - 1) * pitch / 2)
+        sy = snap((y0 + y1) / 2 - (ny - 1) * pitch / 2)
         for i in range(nx):
             for j in range(ny):
                 self.square(layer, sx + i * pitch, sy + j * pitch, size)
@@ -286,9 +288,10 @@ def draw_resistor(d, x, y, w, length):
 
 def strips(y0, height):
     """Rows of the met4 strips that reach a top plate."""
-    count = max(2, round(height / 10.0))
-    pitch = (height - 2.0 - STRIP) / (count - 1)
-    return [(y0 + 1.0 + k * pitch, y0 + 1.0 + k * pitch + STRIP) for k in range(count)]
+    count = max(1, round(height / 20.0))
+    pitch = (height - 2.0 - STRIP) / max(count - 1, 1)
+    first = y0 + 1.0 if count > 1 else y0 + (height - STRIP) / 2
+    return [(first + k * pitch, first + k * pitch + STRIP) for k in range(count)]
 
 
 def plate_vias(d, x, y0, y1, width):
@@ -375,19 +378,20 @@ def build(path_gds):
     cell = library.new_cell("tutti_core")
     d = Drawing(cell)
 
-    rows = [fingers_of(row) for row in ROWS]
+    bands = [[fingers_of(row) for row in band] for band in BANDS]
     for name, (_, _, _, _, w, l, nf) in DEVICES.items():
-        placed = sum(1 for _, fingers in rows for f in fingers if f.device == name)
+        placed = sum(1 for band in bands for _, fingers in band for f in fingers if f.device == name)
         assert placed == nf, f"{name}: {placed} fingers placed, {nf} in the table"
 
     # nets that leave a channel get a trunk in the spine
     places = {}
-    for i, (kind, fingers) in enumerate(rows):
-        for f in fingers:
-            places.setdefault(f.left, set()).add(("sd", i))
-            places.setdefault(f.right, set()).add(("sd", i))
-            places.setdefault(f.gate, set()).add(("gate", i))
-        places.setdefault(RAIL[kind], set()).add(("sd", i))
+    for i, band in enumerate(bands):
+        for kind, fingers in band:
+            for f in fingers:
+                places.setdefault(f.left, set()).add(("sd", i))
+                places.setdefault(f.right, set()).add(("sd", i))
+                places.setdefault(f.gate, set()).add(("gate", i))
+            places.setdefault(RAIL[kind], set()).add(("sd", i))
     for name, (plus, minus, _, _) in RESISTORS.items():
         places.setdefault(plus, set()).add(("passive", name))
     for name, (top, bottom, _, _) in CAPACITORS.items():
@@ -411,16 +415,23 @@ def build(path_gds):
             d.square(VIA2, trunk_x[net], y, 0.2)
             trunk_y[net].append(y)
 
-    # rows from the top down, each between its gate channel and its source-drain channel
+    # bands from the top down, each between its gate channel and its source-drain channel
     y = 0.0
-    for kind, fingers in rows:
-        gate_nets = sorted({f.gate for f in fingers})
-        top = max(f.width for f in fingers)
+    for band in bands:
+        gate_nets = sorted({f.gate for _, fingers in band for f in fingers})
+        top = max(f.width for _, fingers in band for f in fingers)
         gate_tracks = {net: y - 1.0 - k * PITCH for k, net in enumerate(gate_nets)}
         y_row = y - 1.0 - len(gate_nets) * PITCH - 1.0 - TAP_WIDTH - 0.85 - top
-        down, up, ring = draw_row(d, fingers, kind, rows_x, y_row)
+        down, up, ring_bottom = [], [], y_row
+        x = rows_x
+        for kind, fingers in band:
+            row_down, row_up, ring = draw_row(d, fingers, kind, x + TAP_GAP + TAP_WIDTH, y_row)
+            down += row_down
+            up += row_up
+            ring_bottom = min(ring_bottom, ring[1])
+            x = ring[2] + ROW_GAP
         sd_nets = sorted({net for _, net, _ in down})
-        sd_tracks = {net: ring[1] - 1.0 - k * PITCH for k, net in enumerate(sd_nets)}
+        sd_tracks = {net: ring_bottom - 1.0 - k * PITCH for k, net in enumerate(sd_nets)}
         for cx, net, y_start in up:
             ty = gate_tracks[net]
             d.rect(M1, cx - DROP / 2, y_start, cx + DROP / 2, ty + 0.2)
@@ -437,18 +448,22 @@ def build(path_gds):
     rows_bottom = y
 
     # passives in one column left of the spine, each terminal on its own met4 run
+    # resistors side by side and centred, so that no run crosses another head
     px = 2.0
-    py = -2.0
     runs = []
+    longest = max(length for _, _, _, length in RESISTORS.values())
+    centre = -2.0 - 2.5 - longest / 2
+    rx = px + 1.0
     for name, (plus, minus, w, length) in RESISTORS.items():
-        y_body = py - 2.5 - length
-        heads = draw_resistor(d, px + 1.0, y_body, w, length)
+        heads = draw_resistor(d, rx, centre - length / 2, w, length)
         for net, box in zip((minus, plus), heads):
             d.rect(M1, *box)
             d.grid(MCON, box[0] + 0.1, box[1] + 0.1, box[2] - 0.1, box[3] - 0.1, 0.17, 0.36)
             d.stack(box[0], box[1], box[2], box[3], 1, 4)
+            assert all(box[3] + 1.0 < r[2] or box[1] > r[3] + 1.0 for r in runs), f"{name} heads line up"
             runs.append((net, box[0], box[1], box[3]))
-        py = y_body - 4.5
+        rx += w + 4.0
+    py = centre - longest / 2 - 4.5
     for name, (top, bottom, w, l) in CAPACITORS.items():
         y_cap = py - 1.0 - l
         strip, tie = draw_mim(d, px, y_cap, w, l, 3.0)
