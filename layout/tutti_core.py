@@ -95,7 +95,7 @@ TRUNK_PITCH = 1.2       # met3 trunks
 TRUNK = 0.6
 DROP = 0.32             # met1 drops
 MIM_GAP = 1.0
-MIM_INSET = 0.135       # frame met4 inside the dummy capm, 1.27 from the strips of the units
+MIM_INSET = 0.135       # frame met4 inside the dummy capm
 STRIP = 1.2             # met4 strips over the capm, which Magic counts as met4 over met3
 
 
@@ -104,22 +104,20 @@ def snap(value):
 
 
 class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
+    def __init__(self, gdstk, cell):
+        self.gdstk, self.cell = gdstk, cell
 
     def rect(self, layer, x0, y0, x1, y1):
-        import gdstk
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        self.cell.add(self.gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
     def square(self, layer, x, y, size):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, x, y, text):
-        import gdstk
         tag = LABEL[layer]
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=tag[0], texttype=tag[1]))
+        self.cell.add(self.gdstk.Label(text, (snap(x), snap(y)), layer=tag[0], texttype=tag[1]))
 
     def grid(self, layer, x0, y0, x1, y1, size, pitch):
         # cuts centred in a box, as many as fit at the pitch
@@ -131,24 +129,12 @@ class Drawing:
             for j in range(ny):
                 self.square(layer, sx + i * pitch, sy + j * pitch, size)
 
-    def stack(self, x0, y0, x1, y1, low, high):
-        # via stack over a box, from metal layer index low up to high (0 = li)
-        metals = [LI, M1, M2, M3, M4, M5]
-        cuts = [(MCON, 0.17, 0.36), (VIA1, 0.15, 0.32), (VIA2, 0.2, 0.4), (VIA3, 0.2, 0.4), (VIA4, 0.8, 1.6)]
-        margin = [0.0, 0.085, 0.085, 0.09, 0.31]
-        for level in range(low, high + 1):
-            self.rect(metals[level], x0, y0, x1, y1)
-        for level in range(low, high):
-            layer, size, pitch = cuts[level]
-            m = max(margin[level], 0.065 if level < 4 else 0.31)
-            self.grid(layer, x0 + m, y0 + m, x1 - m, y1 - m, size, pitch)
-
 
 # Rows of transistors
 
 class Finger:
-    def __init__(self, device, kind, left, gate, right, width, length):
-        self.device, self.kind = device, kind
+    def __init__(self, device, left, gate, right, width, length):
+        self.device = device
         self.left, self.gate, self.right = left, gate, right
         self.width, self.length = width, length
 
@@ -181,7 +167,7 @@ def fingers_of(row):
                 if nw == w and drain in (nd, ns) and source not in (nd, ns):
                     left = source
         right = source if left == drain else drain
-        fingers.append(Finger(name, kind, left, gate, right, w, l))
+        fingers.append(Finger(name, left, gate, right, w, l))
     return kind, fingers
 
 
@@ -266,7 +252,7 @@ def draw_row(d, fingers, kind, x0, y0):
 # Passive devices
 
 def draw_resistor(d, x, y, w, length):
-    """Vertical res_high_po, body from y to y + length; return the two head boxes."""
+    """Vertical res_high_po, body from y to y + length; return its heads, stacked up to met4."""
     head = 2.08
     d.rect(POLY, x, y - head, x + w, y + length + head)
     d.rect(POLY_RES, x, y, x + w, y + length)
@@ -281,7 +267,11 @@ def draw_resistor(d, x, y, w, length):
             sx = x + 0.25 + k * (0.19 + space)
             d.rect(LICON, sx, y_end + sign * 0.08, sx + 0.19, y_end + sign * 2.08)
         box = (x, min(y_end, y_end + sign * 2.16), x + w, max(y_end, y_end + sign * 2.16))
-        d.rect(LI, *box)
+        x0, y0, x1, y1 = box
+        for layer in (LI, M1, M2, M3, M4):
+            d.rect(layer, *box)
+        for layer, size, pitch in ((MCON, 0.17, 0.36), (VIA1, 0.15, 0.32), (VIA2, 0.2, 0.4), (VIA3, 0.2, 0.4)):
+            d.grid(layer, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, size, pitch)
         heads.append(box)
     return heads
 
@@ -299,7 +289,7 @@ def plate_vias(d, x, y0, y1, width):
     d.grid(VIA3, x + 0.5, y0 + 0.4, x + width - 0.5, y1 - 0.4, 0.2, 0.8)
 
 
-def draw_mim(d, x, y, w, l, tie_side):
+def draw_mim(d, x, y, w, l):
     """Single MIM with its own met3 plate; return (top strip box, bottom tie box)."""
     d.rect(CAPM, x, y, x + w, y + l)
     for s0, s1 in strips(y, l):
@@ -308,7 +298,7 @@ def draw_mim(d, x, y, w, l, tie_side):
 
     # bottom plate tie beside the capm, away from the top strip
     d.rect(M3, x - 0.2, y - 0.2, x + w + 5.0, y + l + 0.2)
-    tie = (x + w + 1.8, y + 0.5, x + w + 4.6, y + 0.5 + tie_side)
+    tie = (x + w + 1.8, y + 0.5, x + w + 4.6, y + 3.5)
     d.rect(M4, *tie)
     d.grid(VIA3, tie[0] + 0.1, tie[1] + 0.1, tie[2] - 0.1, tie[3] - 0.1, 0.2, 0.4)
     s0, s1 = strips(y, l)[-1]
@@ -376,10 +366,10 @@ def build(path_gds):
     import gdstk
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("tutti_core")
-    d = Drawing(cell)
+    d = Drawing(gdstk, cell)
 
     bands = [[fingers_of(row) for row in band] for band in BANDS]
-    for name, (_, _, _, _, w, l, nf) in DEVICES.items():
+    for name, (*_, nf) in DEVICES.items():
         placed = sum(1 for band in bands for _, fingers in band for f in fingers if f.device == name)
         assert placed == nf, f"{name}: {placed} fingers placed, {nf} in the table"
 
@@ -401,7 +391,8 @@ def build(path_gds):
         places.setdefault(net, set()).add(("array", 0))
     trunk_nets = [n for n in sorted(places) if len(places[n]) > 1 or n in PORTS]
 
-    passive_width = max(max(w + 6.0 for _, _, w, _ in CAPACITORS.values()), 14.0)
+    passive_width = max(max(w + 6.0 for _, _, w, _ in CAPACITORS.values()),
+                        1.0 + sum(w + 4.0 for _, _, w, _ in RESISTORS.values()))
     spine_x = passive_width + 4.0
     trunk_x = {net: spine_x + (k + 0.5) * TRUNK_PITCH for k, net in enumerate(trunk_nets)}
     rows_x = spine_x + len(trunk_nets) * TRUNK_PITCH + 3.0
@@ -447,7 +438,7 @@ def build(path_gds):
         y = min(sd_tracks.values()) - 1.5
     rows_bottom = y
 
-    # passives in one column left of the spine, each terminal on its own met4 run
+    # passives left of the spine, each terminal on its own met4 run
     # resistors side by side and centred, so that no run crosses another head
     px = 2.0
     runs = []
@@ -457,16 +448,13 @@ def build(path_gds):
     for name, (plus, minus, w, length) in RESISTORS.items():
         heads = draw_resistor(d, rx, centre - length / 2, w, length)
         for net, box in zip((minus, plus), heads):
-            d.rect(M1, *box)
-            d.grid(MCON, box[0] + 0.1, box[1] + 0.1, box[2] - 0.1, box[3] - 0.1, 0.17, 0.36)
-            d.stack(box[0], box[1], box[2], box[3], 1, 4)
             assert all(box[3] + 1.0 < r[2] or box[1] > r[3] + 1.0 for r in runs), f"{name} heads line up"
             runs.append((net, box[0], box[1], box[3]))
         rx += w + 4.0
     py = centre - longest / 2 - 4.5
     for name, (top, bottom, w, l) in CAPACITORS.items():
         y_cap = py - 1.0 - l
-        strip, tie = draw_mim(d, px, y_cap, w, l, 3.0)
+        strip, tie = draw_mim(d, px, y_cap, w, l)
         runs.append((top, strip[2] - 2.0, strip[1], strip[3]))
         runs.append((bottom, tie[0], tie[1], tie[3]))
         py = y_cap - 4.0
@@ -514,7 +502,7 @@ def render(path_gds, path_png):
     view.load_layout(path_gds, 0)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(path_png, 900, 900)
+    view.save_image(path_png, 720, 720)
 
 
 def main(argv=None):
