@@ -9,7 +9,6 @@ DEVICES = {
     "MP1": ("pfet", "iin", "vbp", "vdd", 48, 16, 1),
     "MPX1": ("pfet", "iin", "vbx", "vdd", 40, 8, 1),
     "MPX2": ("pfet", "no", "vbx", "vdd", 40, 8, 1),
-    "MPC": ("pfet", "vcas", "vbp", "vdd", 6, 4, 1),
     "MPRA": ("pfet", "vpd", "vbp", "vdd", 12, 4, 1),
     "MPRB": ("pfet", "vpd", "vbp", "vdd", 12, 4, 1),
     "MPRC": ("pfet", "vpd", "vbp", "vdd", 12, 4, 1),
@@ -17,29 +16,32 @@ DEVICES = {
     "MPQA": ("pfet", "f", "vbp", "vdd", 12, 4, 1),
     "MPQB": ("pfet", "f", "vbp", "vdd", 12, 4, 1),
     "MPQC": ("pfet", "f", "vbp", "vdd", 12, 4, 1),
-    "MP3A": ("pfet", "d2", "g3", "vdd", 10, 20, 1),
-    "MP3B": ("pfet", "d2", "g3", "vdd", 10, 20, 1),
-    "MP3C": ("pfet", "d2", "g3", "vdd", 10, 20, 1),
-    "MP3D": ("pfet", "d2", "g3", "vdd", 10, 20, 1),
-    "MP4": ("pfet", "x2", "g3", "vdd", 10, 20, 1),
-    "MN1A": ("nfet", "n1", "iin", "n1m", 15, 20, 1),
-    "MN1B": ("nfet", "n1m", "iin", "vss", 15, 20, 1),
-    "MN2A": ("nfet", "n2", "iin", "n2m", 15, 20, 1),
-    "MN2B": ("nfet", "n2m", "iin", "vss", 15, 20, 1),
-    "MN3A": ("nfet", "ibp", "iin", "n3m", 15, 20, 1),
-    "MN3B": ("nfet", "n3m", "iin", "vss", 15, 20, 1),
-    "MNC1": ("nfet", "nc1", "nc1", "vss", 15, 20, 1),
-    "MNC": ("nfet", "nc", "vcg", "f", 16, 12, 2),
-    "MNO": ("nfet", "no", "vcg", "f", 16, 12, 2),
-    "MN5": ("nfet", "f", "x2", "vss", 8.5, 4, 1),
-    "MNR": ("nfet", "vpd", "vpd", "vss", 12, 8, 1),
-    "MN4A": ("nfet", "x2", "vbn", "n4m", 3.75, 20, 1),
-    "MN4B": ("nfet", "n4m", "vbn", "vss", 3.75, 20, 1),
-    "MN1C": ("nlvt", "iin", "vcas", "n1", 20, 1, 2),
-    "MN2C": ("nlvt", "d2", "vcas", "n2", 20, 1, 2),
-    "MNC2": ("nlvt", "vcas", "vcas", "nc1", 10, 1, 1),
-    "MNCC": ("nlvt", "iin", "vcg", "nc", 20, 1, 2),
-    "MNOC": ("nlvt", "ilp", "vcg", "no", 20, 1, 2),
+    "MPK": ("pfet", "vcp", "vcp", "vdd", 40, 4, 4),
+    "MP3A": ("pfet", "x3", "g3", "vdd", 10, 20, 1),
+    "MP3B": ("pfet", "x3", "g3", "vdd", 10, 20, 1),
+    "MP3C": ("pfet", "x3", "g3", "vdd", 10, 20, 1),
+    "MP3D": ("pfet", "x3", "g3", "vdd", 10, 20, 1),
+    "MP4": ("pfet", "x4", "g3", "vdd", 10, 20, 1),
+    "MC3": ("plvt", "d2", "vcp", "x3", 40, 1, 4),
+    "MC4": ("plvt", "x2", "vcp", "x4", 10, 1, 1),
+    "MN1A": ("nfet", "n1", "iin", "n1m", 22.5, 20, 1),
+    "MN1B": ("nfet", "n1m", "iin", "vss", 22.5, 20, 1),
+    "MN2A": ("nfet", "n2", "iin", "n2m", 22.5, 20, 1),
+    "MN2B": ("nfet", "n2m", "iin", "vss", 22.5, 20, 1),
+    "MN3A": ("nfet", "ibp", "iin", "n3m", 22.5, 20, 1),
+    "MN3B": ("nfet", "n3m", "iin", "vss", 22.5, 20, 1),
+    "MNC": ("nfet", "nc", "vcg", "f", 96, 12, 4),
+    "MNO": ("nfet", "no", "vcg", "f", 96, 12, 4),
+    "MN5": ("nfet", "f", "x2", "vss", 27, 10, 2),
+    "MNR": ("nfet", "vpd", "vpd", "vss", 16, 8, 1),
+    "MN4A": ("nfet", "x2", "vbn", "n4m", 5.625, 20, 1),
+    "MN4B": ("nfet", "n4m", "vbn", "vss", 5.625, 20, 1),
+    "MNKA": ("nfet", "vcp", "vbn", "nkm", 5.625, 20, 1),
+    "MNKB": ("nfet", "nkm", "vbn", "vss", 5.625, 20, 1),
+    "MN1C": ("nlvt", "iin", "iin", "n1", 120, 1, 6),
+    "MN2C": ("nlvt", "d2", "iin", "n2", 120, 1, 6),
+    "MNCC": ("nlvt", "iin", "vcg", "nc", 120, 1, 6),
+    "MNOC": ("nlvt", "ilp", "vcg", "no", 120, 1, 6),
     "MF3": ("nlvt", "vdd", "d2f", "g3", 60, 1, 6),
 }
 
@@ -47,11 +49,15 @@ DEVICES = {
 # fingers from the left; "dummy" copies the W and L of its neighbour
 BANDS = [
     [["MPX1", "MP1", "MPX2"],
-     ["MPC", "MPRA", "MPRB", "MPRC", "MPRD", "MPQA", "MPQB", "MPQC"],
-     ["MNC", "MNO", "MNO", "MNC", "MN5", "MNR", "MN4A", "MN4B"]],
+     ["MPK"] * 4 + ["MPRA", "MPRB", "MPRC", "MPRD", "MPQA", "MPQB", "MPQC"],
+     ["MN4A", "MN4B", "MNKB", "MNKA"]],
     [["dummy", "MP3A", "MP3B", "MP4", "MP3C", "MP3D", "dummy"],
-     ["MN1C", "MN2C", "MN2C", "MN1C", "MNC2", "MNCC", "MNOC", "MNOC", "MNCC"] + ["MF3"] * 6],
-    [["dummy", "MN1A", "MN2A", "MN3A", "MN3B", "MN2B", "MN1B", "dummy", "MNC1"]],
+     ["MC3", "MC3", "MC4", "MC3", "MC3"],
+     ["MF3"] * 6],
+    [["MNC", "MNO", "MNO", "MNC"] * 2 + ["MN5", "MN5", "MNR"],
+     ["MNCC", "MNOC", "MNOC", "MNCC"] * 3],
+    [["dummy", "MN1A", "MN2A", "MN3A", "MN3B", "MN2B", "MN1B", "dummy"],
+     ["MN1C", "MN2C", "MN2C", "MN1C"] * 3],
 ]
 
 # Poly resistors at a kit width (plus, minus) and single MIM capacitors (top, bottom)
@@ -61,7 +67,7 @@ RESISTORS = {
 }
 CAPACITORS = {
     "CD2": ("d2", "nz", 32, 32),
-    "CFF": ("iin", "x2", 18, 18),
+    "CFF": ("iin", "x2", 30, 30),
 }
 
 # Unit MIM array, top row first: each row holds one net, inside a ring of dummies on vss
@@ -69,8 +75,10 @@ ARRAY = ["x2", "iin", "x2", "x2", "iin", "x2"]
 ARRAY_COLUMNS = 10
 UNIT = 20.0
 
-PORTS = ["vdd", "vss", "vbn", "vbp", "vcg", "vbx", "iin", "vpd", "ibp", "ilp", "d2", "d2f"]
-RAIL = {"nfet": "vss", "nlvt": "vss", "pfet": "vdd"}
+PORTS = ["vdd", "vss", "vbn", "vbp", "vcg", "vbx", "iin", "vpd", "ibp", "ilp", "d2", "d2f", "g3"]
+RAIL = {"nfet": "vss", "nlvt": "vss", "pfet": "vdd", "plvt": "vdd"}
+PMOS = ("pfet", "plvt")
+LOW_VT = ("nlvt", "plvt")
 
 # GDS layers
 DIFF, TAP, NWELL = (65, 20), (65, 44), (64, 20)
@@ -154,18 +162,25 @@ def fingers_of(row):
             _, drain, gate, source, w, l, nf = DEVICES[name]
             specs.append((name, drain, gate, source, w / nf, l))
 
-    # share a diffusion whenever the facing nets agree
+    def chain(i, right):
+        # fingers from i on that continue a diffusion whose last net is right
+        count = 0
+        while i < len(specs):
+            _, drain, _, source, w, _ = specs[i]
+            if w != specs[i - 1][4] or right not in (drain, source):
+                break
+            right = source if right == drain else drain
+            count, i = count + 1, i + 1
+        return count
+
+    # share a diffusion whenever the facing nets agree; a new island faces the way that shares most
     fingers = []
     for i, (name, drain, gate, source, w, l) in enumerate(specs):
         previous = fingers[-1] if fingers else None
         if previous and previous.width == w and previous.right in (drain, source):
             left = previous.right
         else:
-            left = drain
-            if i + 1 < len(specs):
-                _, nd, _, ns, nw, _ = specs[i + 1]
-                if nw == w and drain in (nd, ns) and source not in (nd, ns):
-                    left = source
+            left = drain if chain(i + 1, source) >= chain(i + 1, drain) else source
         right = source if left == drain else drain
         fingers.append(Finger(name, left, gate, right, w, l))
     return kind, fingers
@@ -199,8 +214,8 @@ def draw_row(d, fingers, kind, x0, y0):
     islands[-1][1] = x + CONTACT
     x_end = x + CONTACT
 
-    implant = PSDM if kind == "pfet" else NSDM
-    tap_implant = NSDM if kind == "pfet" else PSDM
+    implant = PSDM if kind in PMOS else NSDM
+    tap_implant = NSDM if kind in PMOS else PSDM
     for ix0, ix1, w in islands:
         d.rect(DIFF, ix0, y0, ix1, y0 + w)
         d.rect(implant, ix0 - 0.125, y0 - 0.125, ix1 + 0.125, y0 + w + 0.125)
@@ -238,9 +253,9 @@ def draw_row(d, fingers, kind, x0, y0):
     d.rect(M1, tap_x - DROP / 2, ry0 + TAP_WIDTH / 2 - 0.145, tap_x + DROP / 2, ry0 + TAP_WIDTH / 2 + 0.145)
     sd.insert(0, (tap_x, RAIL[kind], None))
 
-    if kind == "pfet":
+    if kind in PMOS:
         d.rect(NWELL, rx0 - 0.18, ry0 - 0.18, rx1 + 0.18, ry1 + 0.18)
-    if kind == "nlvt":
+    if kind in LOW_VT:
         d.rect(LVTN, x0 - 0.18, y0 - 0.18, x_end + 0.18, y0 + top + 0.18)
 
     # met1 drops start at the contacts; the caller extends them to the tracks
