@@ -16,9 +16,4 @@ XMPX2 no vbx vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 p
 * (VGS near -0.35 V) once the loop runs
 XMNS vdd f x2 vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ small, X2 needs only its first 0.8 V from it
 
-* wire loads
-CWF f vss 30f
-CWNC nc vss 10f
-CWNO no vss 10f
-CWILP ilp vss 30f
 .ends tutti_mirrors
