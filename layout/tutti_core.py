@@ -40,8 +40,9 @@ DEVICES = {
     "MNKB": ("nfet", "nkm", "vbn", "vss", 5.625, 20, 1),
     "MN1C": ("nlvt", "iin", "iin", "n1", 120, 1, 6),
     "MN2C": ("nlvt", "d2", "iin", "n2", 120, 1, 6),
-    "MNCC": ("nlvt", "iin", "vcg", "nc", 120, 1, 6),
-    "MNOC": ("nlvt", "ilp", "vcg", "no", 120, 1, 6),
+    "MNCC": ("nlvt", "iin", "vcg", "nc", 60, 1, 4),
+    "MNOC": ("nlvt", "ilp", "vcg", "no", 60, 1, 4),
+    "MNS": ("nfet", "vdd", "f", "x2", 2, 1, 1),
     "MF3": ("nlvt", "vdd", "d2f", "g3", 60, 1, 6),
 }
 
@@ -54,8 +55,8 @@ BANDS = [
     [["dummy", "MP3A", "MP3B", "MP4", "MP3C", "MP3D", "dummy"],
      ["MC3", "MC3", "MC4", "MC3", "MC3"],
      ["MF3"] * 6],
-    [["MNC", "MNO", "MNO", "MNC"] * 2 + ["MN5", "MN5", "MNR"],
-     ["MNCC", "MNOC", "MNOC", "MNCC"] * 3],
+    [["MNC", "MNO", "MNO", "MNC"] * 2 + ["MN5", "MN5", "MNR", "MNS"],
+     ["MNCC", "MNOC", "MNOC", "MNCC"] * 2],
     [["dummy", "MN1A", "MN2A", "MN3A", "MN3B", "MN2B", "MN1B", "dummy"],
      ["MN1C", "MN2C", "MN2C", "MN1C"] * 3],
 ]

@@ -153,8 +153,13 @@ def make_ac(directory):
 
 
 def make_dc(directory):
-    write_table(directory / "dc.dat", {"iin": 1e-6, "ilp": 0.5e-6, "x2_gain": 1.98, "headroom_v": 0.321})
+    write_table(directory / "dc.dat", {"iin": 1e-6, "ilp": 0.5e-6})
     write_live_bias(directory, "dc")
+
+
+def make_headroom(directory):
+    write_table(directory / "headroom.dat", {"x2_gain": 1980.0, "headroom_v": -0.021})
+    write_live_bias(directory, "headroom")
 
 
 def make_offset(directory):
@@ -247,6 +252,7 @@ def make_range(directory):
 MAKERS = {
     "ac": make_ac,
     "dc": make_dc,
+    "headroom": make_headroom,
     "offset": make_offset,
     "thd": make_thd,
     "noise": make_noise,
@@ -275,7 +281,13 @@ def test_ac(tmp_path):
 def test_dc(tmp_path):
     make_dc(tmp_path)
     figures = figures_of(run_post("dc", tmp_path))
-    assert figures == pytest.approx({"lp_gain_db": -6.0206, "x2_gain": 1.98, "headroom_mv": 321.0}, abs=1e-3)
+    assert figures == pytest.approx({"lp_gain_db": -6.0206}, abs=1e-3)
+
+
+def test_headroom(tmp_path):
+    make_headroom(tmp_path)
+    figures = figures_of(run_post("headroom", tmp_path))
+    assert figures == pytest.approx({"x2_gain": 1980.0, "headroom_mv": -21.0}, abs=1e-6)
 
 
 def test_offset(tmp_path):
@@ -596,10 +608,9 @@ FAILURES = {
     "no header": (make_dc, keep_lines("dc.dat", 0), "dc.dat: file is empty"),
     "numeric header": (make_offset, rewrite("offset.dat", {"1.0": [1e-6], "2.0": [2e-6]}),
                        "offset.dat: line 1 holds numbers"),
-    "dc two rows": (make_dc, rewrite("dc.dat", {"iin": [1e-6, 1e-6], "ilp": [1e-6, 1e-6],
-                                                "x2_gain": [2, 2], "headroom_v": [0.3, 0.3]}),
+    "dc two rows": (make_dc, rewrite("dc.dat", {"iin": [1e-6, 1e-6], "ilp": [1e-6, 1e-6]}),
                     "dc.dat: 2 rows, expected exactly 1"),
-    "dc negative ilp": (make_dc, rewrite("dc.dat", {"iin": 1e-6, "ilp": -0.5e-6, "x2_gain": 2, "headroom_v": 0.3}),
+    "dc negative ilp": (make_dc, rewrite("dc.dat", {"iin": 1e-6, "ilp": -0.5e-6}),
                         "dc.dat: ilp = -5e-07 is not positive"),
     "lp never falls": (make_ac, short_ac, "ac.dat column lp: response never falls"),
     "offset one input": (make_offset, rewrite("offset.dat", {"iin": [1e-6, 1e-6], "ilp": [1e-6, 1.1e-6]}),
@@ -692,6 +703,7 @@ def test_swapped_columns_move_the_figure(tmp_path, bench, first, second, figure,
 BENCH_FILES = {
     "ac": ["ac.dat"],
     "dc": ["dc.dat"],
+    "headroom": ["headroom.dat"],
     "offset": ["offset.dat"],
     "thd": ["thd.dat"],
     "noise": ["noise.dat"],

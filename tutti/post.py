@@ -158,12 +158,17 @@ def bench_ac(run):
 
 
 def bench_dc(run):
-    data = run.table("dc.dat", ["iin", "ilp", "x2_gain", "headroom_v"], rows=1)
+    data = run.table("dc.dat", ["iin", "ilp"], rows=1)
     iin, ilp = data["iin"][0], data["ilp"][0]
     _positive("dc.dat", "iin", iin)
     _positive("dc.dat", "ilp", ilp)
+    return [("lp_gain_db", 20.0 * math.log10(ilp / iin))]
+
+
+def bench_headroom(run):
+    data = run.table("headroom.dat", ["x2_gain", "headroom_v"], rows=1)
+    _positive("headroom.dat", "x2_gain", data["x2_gain"][0])
     return [
-        ("lp_gain_db", 20.0 * math.log10(ilp / iin)),
         ("x2_gain", data["x2_gain"][0]),
         ("headroom_mv", 1000.0 * data["headroom_v"][0]),
     ]
@@ -276,6 +281,7 @@ def bench_range(run):
 BENCHES = {
     "ac": bench_ac,
     "dc": bench_dc,
+    "headroom": bench_headroom,
     "offset": bench_offset,
     "thd": bench_thd,
     "noise": bench_noise,
@@ -294,6 +300,7 @@ BENCHES = {
 BIAS_ROWS = {
     "ac": 1,
     "dc": 1,
+    "headroom": 1,
     "offset": 2,
     "thd": 1,
     "noise": 1,
