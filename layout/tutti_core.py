@@ -64,11 +64,11 @@ BANDS = [
 # Poly resistors at a kit width (plus, minus) and single MIM capacitors (top, bottom)
 RESISTORS = {
     "RS3": ("g3", "vss", 1.41, 55.69),
-    "RZ": ("nz", "vss", 1.41, 17.055),
+    "RZ": ("nz", "vss", 1.41, 8.1),
 }
 CAPACITORS = {
-    "CD2": ("d2", "nz", 32, 32),
-    "CFF": ("iin", "x2", 30, 30),
+    "CD2": ("d2", "nz", 40, 40),
+    "CFF": ("iin", "x2", 33, 33),
 }
 
 # Unit MIM array, top row first: each row holds one net, inside a ring of dummies on vss

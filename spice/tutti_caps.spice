@@ -66,7 +66,7 @@ XC2U38 x2 vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XC2U39 x2 vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XC2U40 x2 vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
-* feedforward from X1 to X2, a zero that cancels the delay of the MP3 and F poles; 1.8 pF holds
-* the band-pass peak within +0.3 dB
-XCFF x1 x2 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+* feedforward from X1 to X2, a zero that cancels the delay of the MP3 and F poles; 2.2 pF holds
+* the pilot-tone gain within +0.3 dB
+XCFF x1 x2 sky130_fd_pr__cap_mim_m3_1 W=33 L=33
 .ends tutti_caps

@@ -9,8 +9,8 @@ XMP3C x3 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=
 XMP3D x3 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMF3 vdd d2f g3 vss sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.6 ps=120.6               $ low-VT follower keeps d2 high enough for MN2C at 1.62 V; 0.9 mS for the gate pole
 XRS3 g3 vss vss sky130_fd_pr__res_high_po_1p41 L=55.69 mult=1 $ follower load, about 30 uA; a vbn sink would leave triode with g3 near 0.4 V
-XCD2 d2 nz sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ dominant pole of the diode loop, 2 pF
-XRZ nz vss vss sky130_fd_pr__res_high_po_1p41 L=17.055 mult=1 $ 4.3 kohm, lead zero near 18 MHz; more makes gm3 Rz ring with the follower near 40 MHz
+XCD2 d2 nz sky130_fd_pr__cap_mim_m3_1 W=40 L=40 $ dominant pole of the diode loop, 3.2 pF
+XRZ nz vss vss sky130_fd_pr__res_high_po_1p41 L=8.1 mult=1 $ 2.1 kohm lead; more raises the loop gain near 30 MHz, where its phase passes -180 degrees
 
 * drain cascodes of MP3 and MP4
 XMC3 d2 vcp x3 vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58                $ low-VT cascodes on one gate hold the MP3 and MP4 drains equal
