@@ -6,7 +6,8 @@ from pathlib import Path
 
 # Devices: kind, drain, gate, source, W, L, fingers (W is the total over the fingers)
 DEVICES = {
-    "MP1": ("pfet", "iin", "vbp", "vdd", 48, 16, 1),
+    "MP1T": ("pfet", "iin", "vbp", "mp1m1", 96, 16, 4),
+    "MP1U": ("pfet", "mp1m1", "vbp", "vdd", 96, 16, 4),
     "MPX1": ("pfet", "iin", "vbx", "vdd", 40, 8, 1),
     "MPX2": ("pfet", "no", "vbx", "vdd", 40, 8, 1),
     "MPRA": ("pfet", "vpd", "vbp", "vdd", 12, 4, 1),
@@ -16,7 +17,7 @@ DEVICES = {
     "MPQA": ("pfet", "f", "vbp", "vdd", 12, 4, 1),
     "MPQB": ("pfet", "f", "vbp", "vdd", 12, 4, 1),
     "MPQC": ("pfet", "f", "vbp", "vdd", 12, 4, 1),
-    "MPK": ("pfet", "vcp", "vcp", "vdd", 40, 4, 4),
+    "MPK": ("pfet", "vcp", "vcp", "vdd", 50, 4, 5),
     "MP3A": ("pfet", "x3", "g3", "vdd", 10, 20, 1),
     "MP3B": ("pfet", "x3", "g3", "vdd", 10, 20, 1),
     "MP3C": ("pfet", "x3", "g3", "vdd", 10, 20, 1),
@@ -34,8 +35,10 @@ DEVICES = {
     "MNO": ("nfet", "no", "vcg", "f", 96, 12, 4),
     "MN5": ("nfet", "f", "x2", "vss", 27, 10, 2),
     "MNR": ("nfet", "vpd", "vpd", "vss", 16, 8, 1),
-    "MN4A": ("nfet", "x2", "vbn", "n4m", 5.625, 20, 1),
-    "MN4B": ("nfet", "n4m", "vbn", "vss", 5.625, 20, 1),
+    "MN41": ("nfet", "x2", "vbn", "mn4m1", 11.25, 20, 1),
+    "MN42": ("nfet", "mn4m1", "vbn", "mn4m2", 11.25, 20, 1),
+    "MN43": ("nfet", "mn4m2", "vbn", "mn4m3", 11.25, 20, 1),
+    "MN44": ("nfet", "mn4m3", "vbn", "vss", 11.25, 20, 1),
     "MNKA": ("nfet", "vcp", "vbn", "nkm", 5.625, 20, 1),
     "MNKB": ("nfet", "nkm", "vbn", "vss", 5.625, 20, 1),
     "MN1C": ("nlvt", "iin", "iin", "n1", 120, 1, 6),
@@ -49,9 +52,10 @@ DEVICES = {
 # Placement: bands from the top down, each a list of rows side by side, each row a list of
 # fingers from the left; "dummy" copies the W and L of its neighbour
 BANDS = [
-    [["MPX1", "MP1", "MPX2"],
-     ["MPK"] * 4 + ["MPRA", "MPRB", "MPRC", "MPRD", "MPQA", "MPQB", "MPQC"],
-     ["MN4A", "MN4B", "MNKB", "MNKA"]],
+    [["MPX1", "MPX2"],
+     ["MP1T"] * 4 + ["MP1U"] * 4,
+     ["MPK"] * 5 + ["MPRA", "MPRB", "MPRC", "MPRD", "MPQA", "MPQB", "MPQC"],
+     ["MN41", "MN42", "MN43", "MN44", "MNKB", "MNKA"]],
     [["dummy", "MP3A", "MP3B", "MP4", "MP3C", "MP3D", "dummy"],
      ["MC3", "MC3", "MC4", "MC3", "MC3"],
      ["MF3"] * 6],

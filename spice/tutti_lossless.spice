@@ -15,12 +15,14 @@ XRZ nz vss vss sky130_fd_pr__res_high_po_1p41 L=8.1 mult=1 $ 2.1 kohm lead; more
 * drain cascodes of MP3 and MP4
 XMC3 d2 vcp x3 vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58                $ low-VT cascodes on one gate hold the MP3 and MP4 drains equal
 XMC4 x2 vcp x4 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58                  $ whatever d2 and X2 do, which removes most of the systematic offset
-XMPK vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=4 ad=11.6 as=11.6 pd=80.58 ps=80.58                  $ wide diode, so the cascoded drains sit about 0.45 V below vdd
+XMPK vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=4 ad=14.5 as=14.5 pd=100.58 ps=100.58                  $ wide diode, so the cascoded drains sit about 0.45 V below vdd
 XMNKA vcp vbn nkm vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83         $ one MB1 unit of two in series
 XMNKB nkm vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
 
 * lossless integrator node
 XMP4 x4 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58                 $ MP3 unit, long for the X2 gain
-XMN4A x2 vbn n4m vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83           $ k = 0.25 of I_B1, one MB1 unit of two in series
-XMN4B n4m vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMN41 x2 vbn mn4m1 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08        $ k = 0.25 of I_B1, one MB1 unit of two in series
+XMN42 mn4m1 vbn mn4m2 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+XMN43 mn4m2 vbn mn4m3 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+XMN44 mn4m3 vbn vss vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
 .ends tutti_lossless
