@@ -12,8 +12,9 @@ XMNCC x1 vcg nc vss sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.
 XMNOC ilp vcg no vss sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58           $ does not follow the X1 to ilp voltage difference; wide so nc sits high enough for MNC
 XMPX2 no vbx vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58              $ returns the 0.66 uA that MPX1 adds at X1, at the cascode node so ilp can reach vdd
 
-* power-up aid: charges X2 while MN5 is still off and F sits near vdd, and is cut off
-* (VGS near -0.35 V) once the loop runs
+* power-up aid: charges X2 while MN5 is still off and F sits near vdd. In steady state its VGS
+* is -0.2 to -0.5 V at code 4; supply steps and trim changes turn it on for a few microseconds,
+* which only hastens the recovery of X2.
 XMNS vdd f x2 vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ small, X2 needs only its first 0.8 V from it
 
 .ends tutti_mirrors
