@@ -30,7 +30,7 @@ layout-png: layout
 	$(KLAYOUT_PYTHON) layout/tutti_core.py --out build/layout/tutti_core.gds --png doc/layout_core.png
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests crossings
 
 # the main job: the whole circuit passes the pilot tone at the typical corner
 pilot:

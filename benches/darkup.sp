@@ -1,6 +1,10 @@
 * tutti-pilot dark power-up bench: supply ramp of 1 us with 0.5 uA of light, the lowest rated signal
 .include ../spice/tutti_pilot.spice
 
+* Gear integration: the trapezoidal rule rings from point to point on i(vilp) after the supply
+* ramp, by up to 0.45 uA on the extracted core, while the mean is right.
+.options method=gear
+
 * supply, ramped from zero through 1 ohm; the load supply follows it
 VDD vdd_src 0 PWL(0 0 1u {vdd})
 RDD vdd_src vdd 1

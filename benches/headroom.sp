@@ -19,22 +19,22 @@ op
 let vres = v(xdut.xbias.ns)
 wrdata bias.dat vres
 
-* X2 conductance from MP4 under its cascode MC4 and the stack MN41 over MN42 to MN44
+* X2 conductance from MP4 under its cascode MC4 and the series pair MN4A over MN4B
 let gm5 = @m.xdut.xcore.xmirrors.xmn5.msky130_fd_pr__nfet_01v8[gm]
 let gp4 = @m.xdut.xcore.xlossless.xmp4.msky130_fd_pr__pfet_01v8[gds]
 let gpc = @m.xdut.xcore.xlossless.xmc4.msky130_fd_pr__pfet_01v8_lvt[gds]
 let gmc = @m.xdut.xcore.xlossless.xmc4.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gbc = @m.xdut.xcore.xlossless.xmc4.msky130_fd_pr__pfet_01v8_lvt[gmbs]
-let gta = @m.xdut.xcore.xlossless.xmn41.msky130_fd_pr__nfet_01v8[gds]
-let gma = @m.xdut.xcore.xlossless.xmn41.msky130_fd_pr__nfet_01v8[gm]
-let gba = @m.xdut.xcore.xlossless.xmn41.msky130_fd_pr__nfet_01v8[gmbs]
-let gtb = 1 / (1 / @m.xdut.xcore.xlossless.xmn42.msky130_fd_pr__nfet_01v8[gds] + 1 / @m.xdut.xcore.xlossless.xmn43.msky130_fd_pr__nfet_01v8[gds] + 1 / @m.xdut.xcore.xlossless.xmn44.msky130_fd_pr__nfet_01v8[gds])
+let gta = @m.xdut.xcore.xlossless.xmn4a.msky130_fd_pr__nfet_01v8[gds]
+let gma = @m.xdut.xcore.xlossless.xmn4a.msky130_fd_pr__nfet_01v8[gm]
+let gba = @m.xdut.xcore.xlossless.xmn4a.msky130_fd_pr__nfet_01v8[gmbs]
+let gtb = @m.xdut.xcore.xlossless.xmn4b.msky130_fd_pr__nfet_01v8[gds]
 let g2 = gp4 * gpc / (gmc + gbc + gp4 + gpc) + gta * gtb / (gma + gba + gta + gtb)
 
 * saturation margin of every device that must be saturated
 let margin = vector(31)
 let k = 0
-foreach dev xcore.xlossy.xmp1t.msky130_fd_pr__pfet_01v8 xcore.xlossy.xmpx1.msky130_fd_pr__pfet_01v8 xcore.xlossy.xmn1c.msky130_fd_pr__nfet_01v8_lvt xcore.xlossy.xmn1a.msky130_fd_pr__nfet_01v8 xcore.xlossy.xmn2c.msky130_fd_pr__nfet_01v8_lvt xcore.xlossy.xmn2a.msky130_fd_pr__nfet_01v8 xcore.xlossy.xmn3a.msky130_fd_pr__nfet_01v8 xcore.xlossy.xmpra.msky130_fd_pr__pfet_01v8 xcore.xlossy.xmnr.msky130_fd_pr__nfet_01v8 xcore.xlossless.xmp3a.msky130_fd_pr__pfet_01v8 xcore.xlossless.xmf3.msky130_fd_pr__nfet_01v8_lvt xcore.xlossless.xmp4.msky130_fd_pr__pfet_01v8 xcore.xlossless.xmn41.msky130_fd_pr__nfet_01v8 xcore.xlossless.xmc3.msky130_fd_pr__pfet_01v8_lvt xcore.xlossless.xmc4.msky130_fd_pr__pfet_01v8_lvt xcore.xlossless.xmnka.msky130_fd_pr__nfet_01v8 xcore.xmirrors.xmn5.msky130_fd_pr__nfet_01v8 xcore.xmirrors.xmpqa.msky130_fd_pr__pfet_01v8 xcore.xmirrors.xmnc.msky130_fd_pr__nfet_01v8 xcore.xmirrors.xmno.msky130_fd_pr__nfet_01v8 xcore.xmirrors.xmpx2.msky130_fd_pr__pfet_01v8 xcore.xmirrors.xmncc.msky130_fd_pr__nfet_01v8_lvt xcore.xmirrors.xmnoc.msky130_fd_pr__nfet_01v8_lvt xbias.xmb1a1.msky130_fd_pr__nfet_01v8 xbias.xmnxt.msky130_fd_pr__nfet_01v8 xbias.xmb2a.msky130_fd_pr__nfet_01v8 xbias.xmpb1t.msky130_fd_pr__pfet_01v8 xbias.xmpb2t.msky130_fd_pr__pfet_01v8 xbias.xmfb.msky130_fd_pr__nfet_01v8 xbias.xmpg.msky130_fd_pr__pfet_01v8 xbias.xmng.msky130_fd_pr__nfet_01v8
+foreach dev xcore.xlossy.xmp1t.msky130_fd_pr__pfet_01v8 xcore.xlossy.xmpx1.msky130_fd_pr__pfet_01v8 xcore.xlossy.xmn1c.msky130_fd_pr__nfet_01v8_lvt xcore.xlossy.xmn1a.msky130_fd_pr__nfet_01v8 xcore.xlossy.xmn2c.msky130_fd_pr__nfet_01v8_lvt xcore.xlossy.xmn2a.msky130_fd_pr__nfet_01v8 xcore.xlossy.xmn3a.msky130_fd_pr__nfet_01v8 xcore.xlossy.xmpra.msky130_fd_pr__pfet_01v8 xcore.xlossy.xmnr.msky130_fd_pr__nfet_01v8 xcore.xlossless.xmp3a.msky130_fd_pr__pfet_01v8 xcore.xlossless.xmf3.msky130_fd_pr__nfet_01v8_lvt xcore.xlossless.xmp4.msky130_fd_pr__pfet_01v8 xcore.xlossless.xmn4a.msky130_fd_pr__nfet_01v8 xcore.xlossless.xmc3.msky130_fd_pr__pfet_01v8_lvt xcore.xlossless.xmc4.msky130_fd_pr__pfet_01v8_lvt xcore.xlossless.xmnka.msky130_fd_pr__nfet_01v8 xcore.xmirrors.xmn5.msky130_fd_pr__nfet_01v8 xcore.xmirrors.xmpqa.msky130_fd_pr__pfet_01v8 xcore.xmirrors.xmnc.msky130_fd_pr__nfet_01v8 xcore.xmirrors.xmno.msky130_fd_pr__nfet_01v8 xcore.xmirrors.xmpx2.msky130_fd_pr__pfet_01v8 xcore.xmirrors.xmncc.msky130_fd_pr__nfet_01v8_lvt xcore.xmirrors.xmnoc.msky130_fd_pr__nfet_01v8_lvt xbias.xmb1at.msky130_fd_pr__nfet_01v8 xbias.xmnxt.msky130_fd_pr__nfet_01v8 xbias.xmb2a.msky130_fd_pr__nfet_01v8 xbias.xmpb1t.msky130_fd_pr__pfet_01v8 xbias.xmpb2t.msky130_fd_pr__pfet_01v8 xbias.xmfb.msky130_fd_pr__nfet_01v8 xbias.xmpg.msky130_fd_pr__pfet_01v8 xbias.xmng.msky130_fd_pr__nfet_01v8
   set path = "@m.xdut.$dev"
   let margin[k] = abs({$path}[vds]) - abs({$path}[vdsat])
   let k = k + 1

@@ -1,5 +1,9 @@
 * tutti-pilot low-light bench: input step from zero to 0.5 uA
 .include ../spice/tutti_pilot.spice
+
+* Gear integration: the trapezoidal rule rings from point to point on i(vilp) after the input
+* step, as it does after a supply ramp by up to 0.45 uA on the extracted core, while the mean is right.
+.options method=gear
 .include supply.inc
 .include pins.inc
 .include loads.inc

@@ -1,5 +1,9 @@
 * tutti-pilot startup bench: supply ramps of 1 us and 1 ms from zero, 2.5 uA of light
 .include ../spice/tutti_pilot.spice
+
+* Gear integration: the trapezoidal rule rings from point to point on i(vilp) after the supply
+* ramp, by up to 0.45 uA on the extracted core, while the mean is right.
+.options method=gear
 .param ramp = 1u
 
 * supply, ramped from zero through 1 ohm; the load supply follows it

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
+SCHEMATIC_CONFIG = "crossings/crossings_schematic.toml"
 OUT = "build/crossings"
 DOC = "doc/crossings.md"
 
@@ -27,19 +28,25 @@ CROSSINGS = [
 TRIM_CODES = 8
 UNTRIMMED_CODE = 4
 
-# bench, blocks it covers, figures it must print
+# bench, blocks it covers, figures it must print; the saturation margins read devices by name, so
+# their bench runs on the schematic configuration
 BENCHES = [
     ("startup", "bias start-up",
      ["settle_fast_us", "settle_slow_us", "settle_us"]),
+    ("darkup", "bias and X2 power-up in the dark (0.5 uA)",
+     ["settle_us"]),
     ("loop", "bias vbp diode loop, lossless integrator MP3 diode loop",
-     ["pm_mp3_deg", "pm_vbp_deg", "pm_deg"]),
+     ["pm_mp3_deg", "pm_vbp_deg", "pm_deg", "gm_mp3_db", "gm_vbp_db", "gm_db"]),
     ("trim", "decoder and trim ladder",
      [f"fc_code{code}_khz" for code in range(TRIM_CODES)] + ["max_step_pct", "low_pct", "high_pct"]),
-    ("dc", "integrators, mirrors and caps (LP gain, X2 gain, worst saturation margin)",
-     ["lp_gain_db", "x2_gain", "headroom_mv"]),
+    ("dc", "integrators, mirrors and caps (LP gain)",
+     ["lp_gain_db"]),
+    ("headroom", "integrators, mirrors and bias on the schematic (X2 gain, worst saturation margin)",
+     ["x2_gain", "headroom_mv"]),
     ("ac", "integrators, mirrors and caps (fc and Q)",
      ["lp_fc_khz", "bp_q", "mp3_pole_mhz"]),
 ]
+SCHEMATIC_BENCHES = {"headroom"}
 
 SUMMARY = re.compile(r"(?P<bench>\w+) (?P<point>[^:]*): (?P<text>.*)")
 FIGURE = re.compile(r"(?P<name>\w+)=(?P<value>none|[-+]?\d[\d.]*(?:e[-+]?\d+)?|[-+]?(?:inf|nan))")
@@ -65,7 +72,8 @@ def crossing_id(corner, temp, vdd):
 
 def sim_command(corner, temp, vdd, bench):
     folder = f"{OUT}/{crossing_id(corner, temp, vdd)}/{bench}"
-    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"temp={temp}", "--at", f"vdd={vdd}",
+    config = SCHEMATIC_CONFIG if bench in SCHEMATIC_BENCHES else CONFIG
+    return ["signoff", "sim", config, bench, "--corner", corner, "--at", f"temp={temp}", "--at", f"vdd={vdd}",
             "-j", "1", "--out", folder]
 
 
@@ -145,7 +153,10 @@ def write_doc(results, corners, cutoff):
         "",
         "The shortest bench of each block runs once at each crossing of the specification's ranges, outside CI. "
         "Every figure below comes from `signoff sim` on crossings/crossings.toml, which includes signoff/tutti.toml "
+        "(the drawn core from its extracted netlist, the bias and decoder as schematic) "
         "and adds the two corners that set the passives against the transistors. "
+        "The headroom bench reads devices by name, so it runs on crossings/crossings_schematic.toml, "
+        "which includes signoff/tutti_schematic.toml and adds the same two corners. "
         "Each run has its own folder under build/crossings/, and the row verdicts are signoff's own lines. "
         "A run that failed is listed with its error and has no figures.",
         "",

@@ -3,35 +3,27 @@
 .subckt tutti_bias vdd vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vbn vbp vcg vbx nb nbf
 
 * beta multiplier
-XMB1A1 vbn vbn mb1am1 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08     $ four series pairs, W/L = 0.56 in all, moderate inversion (gm/ID near 6.5 at tt) for a low VGS at ff_hot
-XMB1A2 mb1am1 vbn mb1am2 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMB1A3 mb1am2 vbn mb1am3 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMB1A4 mb1am3 vbn vss vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMB1B1 vbn vbn mb1bm1 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMB1B2 mb1bm1 vbn mb1bm2 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMB1B3 mb1bm2 vbn mb1bm3 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMB1B4 mb1bm3 vbn vss vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMB1C1 vbn vbn mb1cm1 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMB1C2 mb1cm1 vbn mb1cm2 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMB1C3 mb1cm2 vbn mb1cm3 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMB1C4 mb1cm3 vbn vss vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMB1D1 vbn vbn mb1dm1 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMB1D2 mb1dm1 vbn mb1dm2 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMB1D3 mb1dm2 vbn mb1dm3 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMB1D4 mb1dm3 vbn vss vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+XMB1AT vbn vbn nb1a vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83       $ four series pairs, W/L = 0.56 in all, moderate inversion (gm/ID near 6.5 at tt) for a low VGS at ff_hot
+XMB1AB nb1a vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1BT vbn vbn nb1b vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1BB nb1b vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1CT vbn vbn nb1c vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1CB nb1c vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1DT vbn vbn nb1d vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1DB nb1d vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
 XMB2A nb vbn ns vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08           $ K = 4, each device four MB1 units
 XMB2B nb vbn ns vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
 XMB2C nb vbn ns vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
 XMB2D nb vbn ns vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMPB1T vbn vbp mpb1m1 vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58        $ vbp density of MP1, 770 um2 for the vbn to vbp line match
+XMPB1T vbn vbp mpb1m1 vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58   $ vbp density of MP1, two 1536 um2 devices for the vbn to vbp line match
 XMPB1U mpb1m1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XMPB2T nb vbp mpb2m1 vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58         $ diode of the vbp line
+XMPB2T nb vbp mpb2m1 vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58    $ diode of the vbp line
 XMPB2U mpb2m1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * level shift of the vbp diode
 XMFB vdd nbf vbp vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58                $ follower from nb to vbp, weak inversion for gm at 8 uA
 XRSB vbp vss vss sky130_fd_pr__res_high_po W=1 L=174 mult=1 $ follower load, 57 kohm; a vbn sink leaves saturation at ff_hot
-XCNB nb vss sky130_fd_pr__cap_mim_m3_1 W=80 L=80 $ dominant pole of the diode loop, 7 pF against 15 pF of vbp gates
+XCNB nb vss sky130_fd_pr__cap_mim_m3_1 W=80 L=80                                                         $ dominant pole of the diode loop, 12.8 pF against 75 pF of vbp gates
 
 * start-up
 XMSP nst vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ weak pull-up, about 0.5 uA

@@ -21,8 +21,6 @@ XMNKB nkm vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 p
 
 * lossless integrator node
 XMP4 x4 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58                 $ MP3 unit, long for the X2 gain
-XMN41 x2 vbn mn4m1 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08        $ k = 0.25 of I_B1, one MB1 unit of two in series
-XMN42 mn4m1 vbn mn4m2 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMN43 mn4m2 vbn mn4m3 vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMN44 mn4m3 vbn vss vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+XMN4A x2 vbn n4m vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83           $ k = 0.25 of I_B1, one MB1 unit of two in series
+XMN4B n4m vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
 .ends tutti_lossless

@@ -3,7 +3,7 @@
 .subckt tutti_lossy vdd vss vbp vbx x1 d2 ibp vpd
 
 * input node
-XMP1T x1 vbp mp1m1 vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58           $ I_B1 about 7 uA at tt, 770 um2 against MPB1 for the offset
+XMP1T x1 vbp mp1m1 vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58      $ I_B1 about 7 uA at tt; four times the old area against MPB1 for the offset, in four fingers
 XMP1U mp1m1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
 XMPX1 x1 vbx vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58              $ 0.66 uA keeps MNC conducting at zero light, matched to MPX2
 XMN1C x1 x1 n1 vss sky130_fd_pr__nfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58             $ self-cascode with its gate on X1, so MN1 keeps about VT_n - VT_lvt of VDS at every corner

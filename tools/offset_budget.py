@@ -25,8 +25,8 @@ GROUPS = [
     ("MP3 and MP4 cascodes and the vcp line", ["xmc3", "xmc4", "xmpk", "xmnka", "xmnkb"]),
     ("MN1 against MN2", ["xmn1a", "xmn1b", "xmn2a", "xmn2b", "xmn1c", "xmn2c"]),
     ("MP1 against the vbp line (MPB1, MPB2)", ["xmp1t", "xmp1u", "xmpb1t", "xmpb1u", "xmpb2t", "xmpb2u"]),
-    ("MN4 against the MB1 units", ["xmn41", "xmn42", "xmn43", "xmn44"]
-     + [f"xmb1{unit}{index}" for unit in "abcd" for index in range(1, 5)]),
+    ("MN4 against the MB1 units", ["xmn4a", "xmn4b", "xmb1at", "xmb1ab", "xmb1bt", "xmb1bb", "xmb1ct", "xmb1cb",
+                                   "xmb1dt", "xmb1db"]),
     ("MB2 (beta multiplier)", ["xmb2a", "xmb2b", "xmb2c", "xmb2d"]),
     ("low-light sources MPX1, MPX2 and their line", ["xmpx1", "xmpx2", "xmpxda", "xmpxdb", "xmpxdc"]),
     ("MNC against MNO with cascodes", ["xmnc", "xmno", "xmncc", "xmnoc"]),

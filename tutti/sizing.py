@@ -97,7 +97,7 @@ def plan(directory="sizing"):
         Device("MN1", "tutti_lossy", "XMN1A", "nfet_01v8", bias, GM_ID_SIGNAL_N, 20, 0.6, series=2),
         Device("MB1 unit", "tutti_bias", "XMB1AT", "nfet_01v8", bias / 4, GM_ID_SIGNAL_N, 20, 0.8, series=2),
         Device("MN4", "tutti_lossless", "XMN4A", "nfet_01v8", K_MIRROR * bias, GM_ID_SIGNAL_N, 20, 0.8, series=2),
-        Device("MP1", "tutti_lossy", "XMP1", "pfet_01v8", bias, GM_ID_VBP_LINE, 16, 0.8),
+        Device("MP1", "tutti_lossy", "XMP1T", "pfet_01v8", bias, GM_ID_VBP_LINE, 16, 0.8, series=2),
         Device("MP3 unit", "tutti_lossless", "XMP3A", "pfet_01v8", K_MIRROR * bias, GM_ID_MP3, 20, 0.8),
         Device("MPX1", "tutti_lossy", "XMPX1", "pfet_01v8", LOW_LIGHT_BIAS, GM_ID_LOW_LIGHT, 8, 0.8),
         Device("MN5", "tutti_mirrors", "XMN5", "nfet_01v8", mn5_current, GM_ID_MN5, 10, 0.5),
