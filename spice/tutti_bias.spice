@@ -44,14 +44,14 @@ XMNXB nxm vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 p
 
 * trim ladder, tap 7 nearest the top; the lengths are fitted so that fc steps about 6.5% below code 4
 * and 6.8% above it at tt, because fc moves only 0.6 to 0.95 times as far as R in moderate inversion
-XR7 ns t7 vss sky130_fd_pr__res_high_po W=1 L=46.744 mult=1
-XR6 t7 t6 vss sky130_fd_pr__res_high_po W=1 L=3.221 mult=1
-XR5 t6 t5 vss sky130_fd_pr__res_high_po W=1 L=3.746 mult=1
-XR4 t5 t4 vss sky130_fd_pr__res_high_po W=1 L=4.437 mult=1
-XR3 t4 t3 vss sky130_fd_pr__res_high_po W=1 L=4.976 mult=1
-XR2 t3 t2 vss sky130_fd_pr__res_high_po W=1 L=5.851 mult=1
-XR1 t2 t1 vss sky130_fd_pr__res_high_po W=1 L=6.895 mult=1
-XR0 t1 t0 vss sky130_fd_pr__res_high_po W=1 L=8.101 mult=1
+XR7 ns t7 vss sky130_fd_pr__res_high_po W=1 L=46.860 mult=1
+XR6 t7 t6 vss sky130_fd_pr__res_high_po W=1 L=3.169 mult=1
+XR5 t6 t5 vss sky130_fd_pr__res_high_po W=1 L=3.724 mult=1
+XR4 t5 t4 vss sky130_fd_pr__res_high_po W=1 L=4.395 mult=1
+XR3 t4 t3 vss sky130_fd_pr__res_high_po W=1 L=4.810 mult=1
+XR2 t3 t2 vss sky130_fd_pr__res_high_po W=1 L=5.624 mult=1
+XR1 t2 t1 vss sky130_fd_pr__res_high_po W=1 L=6.586 mult=1
+XR0 t1 t0 vss sky130_fd_pr__res_high_po W=1 L=7.617 mult=1
 
 * tap switches, about 150 ohm on
 XMS0 t0 sel0 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
