@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a first-cut value or circuit that did not work in simulation, with what we changed. Runs are `signoff sim signoff/tutti.toml BENCH --corner tt` on the schematic unless a corner is named.
+Each entry is a value or circuit that did not work in simulation, with what we changed. Runs are `signoff sim signoff/tutti.toml BENCH --corner tt` unless a corner or `--at` point is named. Entries up to "The THD bench took over six minutes" are from the first circuit on the schematic. The later ones come from the move to moderate inversion, and their figures are on the schematic unless they say extracted.
 
 ## The W/L of 1 for MN1 gave 57 uS, not 35 uS, at 6 uA
 
@@ -78,7 +78,7 @@ Fix: the injector pulls vbp to ground while nst is high, which turns on every pf
 
 Cause: the photocurrent share of MN5 and the inversion level change with the bias, so a 7% resistor step moved fc by about 5.3%. The first trim run gave -18.6% and +16.4%.
 
-Fix: the ladder steps are 9.6% above code 4 and 10% below it. The trim bench gives -21.2%, +21.1% and a largest step of 6.7% at tt, and -20.2%, +20.6% and 6.7% at ss_cold. The bias-alive check of the trim bench scales its nominal with the same ladder.
+Fix: the ladder steps are 9.6% above code 4 and 10% below it. The trim bench gives -21.2%, +21.1% and a largest step of 6.7% at tt, and -20.2%, +20.6% and 6.7% at ss_cold. 
 
 ## MNC and MNO drain voltages made a 1% gain and offset error
 
@@ -104,14 +104,67 @@ Cause: vbp sits at 0.62 V at ff_hot and a vbn-gated sink needs 0.66 V there.
 
 Fix: a 57 kohm res_high_po load, as for the MP3 follower.
 
-## The trim rows fail at ff_hot
+## The trim rows failed at ff_hot
 
-Cause: at ff_hot codes 6 and 7 run the bias at about three times its tt current. MP3 then needs a larger gate drive, d2 falls, and MN2C and MN2 leave saturation, so fc drops from code 6 to code 7. The lower steps also compress to about 5% there, and the lowest code reaches -18.5%.
+Cause: at ff_hot codes 6 and 7 ran the bias at about three times its tt current. MP3 then needed a larger gate drive, d2 fell, and MN2C and MN2 left saturation, so fc dropped from code 6 to code 7. The lower steps also compressed to about 5% there, and the lowest code reached -18.5%.
 
-Fix: not done. These rows stand in signoff/pending.
+Fix: the moderate-inversion design below. The trim rows are met at every corner on the extracted core.
 
 ## The THD bench took over six minutes
 
 Cause: reltol = 1e-5 with a 0.2 us step over 1.5 ms.
 
 Fix: reltol = 1e-4 and a 0.5 us step over 1.3 ms (thirteen periods, the last ten measured).
+
+## Fast and hot at low supply stopped working
+
+Cause: `signoff sim signoff/tutti.toml ac dc --corner ff_hot --at vdd=1.62` gave lp_fc 113.7 kHz, Q 0.596, LP gain -1.63 dB and a worst saturation margin of -258 mV. The bias current spread about 3x over process, temperature and trim (5.4 uA at ss_cold, 9.3 uA at tt, 16.7 uA at ff_hot, 1.7 times more at code 7), and MN1, MN2 and MN3 sat at gm/ID 4.1, so their overdrive grew with it. MN2C was in triode because d2 follows vdd, and the vcas line left MPC no room. At 1.62 V every process corner failed somewhere, not only ff.
+
+Fix: the signal and bias nfets run 1.5 times wider (gm/ID near 6.5 for a pair at tt), so the bias is about 7 uA at tt and spreads 2x. MN1C and MN2C have their gates on X1 (a self-cascode), which removes the vcas line and keeps about VT_n - VT_lvt across MN1. The split pair MNC/MNO and its cascodes were widened and F is set by a narrower lvt diode. The worst margin over tt, ss and ff at 1.62 and 1.98 V and -40 and 105 C is now 58 mV at code 4 (signoff/tutti_schematic.toml, headroom row).
+
+## In moderate inversion the upper trim span compressed at ff_hot
+
+Cause: with MN5 at W = 8.5, L = 4 in strong inversion, gm5 grew more slowly than gm1 over the codes, Q fell from 0.77 to 0.69 at code 7 and fc rose only 14% from code 4 to 7 at ff_hot. Making MN5 narrower to keep Q put it out of saturation at 105 C.
+
+Fix: MN5 is W = 27, L = 10, closer to the bias in inversion, and the feedforward capacitor (30 x 30, later 33 x 33 um) takes Q back to 0.74. The ladder lengths were refitted from the measured steps (6.5% below code 4 and 6.8% above at tt).
+
+## The offset row took six attempts
+
+1. The first circuit: |mean| + 3 sigma of 125 to 128 nA (mean near +25 nA, sigma 33 nA).
+2. Moderate inversion and the self-cascode: 115 to 127 nA. Sigma fell to 25 nA, but the mean rose to +35 to +54 nA. The MP3 drain d2 follows vdd while the MP4 drain X2 follows VGS5, and the 0.19 V between them at tt moved the intercept by 121 nA/V (`make offset-budget`).
+3. MP3 and MP4 as series pairs of L = 20 raised their VSG to 1.58 V at ff, 105 C, so the MP3 follower ran out of room and MN2C fell 175 mV into triode at 1.62 V. Dropped.
+4. MP1 and the vbp line as series pairs at the same width halved the vbp density, and trim_high at ff_hot fell to 18.5%. Dropped.
+5. MP3 and MP4 at W = 20 in series pairs brought the MP3 diode loop to -5 degrees of phase margin at ff_hot. Dropped. The same sizes tried again with the final compensation still gave 7 to 25 degrees and a pilot gain of +0.78 dB.
+6. Low-VT cascodes MC3 and MC4 on one gate (vcp from a wide diode MPK) hold the MP3 and MP4 drains equal at every supply. The mean fell to +8 to +15 nA, and with MP1 against the vbp line at four times the area (W = 96 in series pairs of L = 16, same density) sigma is about 26 nA. The extracted core gives 91.3 nA at 105 C in `signoff sim signoff/tutti.toml offset --corner tt`.
+
+MB1 and MN4 at four times the area (stacks of four L = 20 devices) cut their share from 11.3 to 6.0 nA, but a bias at L = 80 against MN1 at L = 40 no longer tracked over the codes, and trim_high at ff_hot fell to 19.6% on the extracted core. They were put back.
+
+## The bias-alive check refused legal runs
+
+Cause: it held the ibp current to per-corner values from an earlier run, so `--at temp=105` at ss and every new corner name were refused as a dead bias.
+
+Fix: every bench writes the voltage across the bias resistor, and the check fails any value below kT/q ln 4 at the run's temperature, which no live K = 4 beta multiplier goes under.
+
+## Power-up in the dark took 128 us at ss_cold
+
+Cause: X2 starts at 0 V and charges only from k times the 0.66 uA low-light current until MN5 turns on. With 0.5 uA of light after a 1 us ramp, ilp settled 128 us after the ramp at ss_cold (benches/darkup.sp), against 100 us for the start-up row.
+
+Fix: XMNS (W = 2, L = 1) from vdd to X2 with its gate on F conducts while MN5 is off and F sits near vdd. The dark power-up row reads 9.7 to 14 us now. It also conducts for a few microseconds after a supply step or a trim change, which speeds the recovery of X2.
+
+## The MP3 diode loop had 3.4 to 4.4 dB of gain margin
+
+Cause: the loop bench, now swept from 1 Hz, showed |T| of -3.4 dB at ff_hot where the phase passes -180 degrees near 30 MHz. Above the lead zero the loop gain flattens at gm3 Rz.
+
+Fix: 3.2 pF (40 x 40 um) at d2 with a 2.1 kohm lead resistor. The gain margin is 7.6 to 11 dB and the phase margin 64 to 72 degrees at every corner, and at least 6.8 dB and 59 degrees at 1.62 and 1.98 V, -40 and 105 C, codes 4 and 7. The slower MP3 diode raised the pilot gain to +0.43 dB at ff_hot, so the feedforward capacitor went to 33 x 33 um.
+
+## Settling figures rang on the extracted core
+
+Cause: after the supply ramp, i(vilp) alternated by up to 0.45 uA from one time point to the next under the trapezoidal rule, around the right mean, and the startup and dark power-up posts read it as unsettled at tt.
+
+Fix: the startup, darkup and lowlight benches use Gear integration.
+
+## Code 7 at 1.62 V and 105 C is short of headroom
+
+Cause: d2 = vdd - VSG(MP3) + VGS(MF3) follows vdd, and at code 7 and 105 C the bias current is near 3 times its tt value at ff. At tt, 1.62 V, 105 C, code 7 MN2C is 60 mV into triode, and at ff it loses the loop. The MP3 cascodes add the same trade: a wider MPK gives MC4 room at 1.62 V and code 4, but takes VSD from MP3 at code 7 and 105 C (-35 mV at ss, 1.98 V).
+
+Fix: not done. Code 7 is the upward trim, which a part at 105 C and ff does not need; doc/crossings.md and signoff/pending carry it.
