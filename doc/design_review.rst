@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before any design work. The review worked concrete cases through it and kept only faults with a failing case, and a second reading later added three cases (rows 11 to 13). The table keeps each finding with its failing case, how much it matters, what was done, and the run that covers it.
+The architecture was reviewed before any design work. The review worked concrete cases through it and kept only faults with a failing case, and a second reading later added three cases (rows 11 to 13). The first circuit was then read again and tried over the whole operating range (rows 14 to 19). Its change of topology for headroom and offset (moderate inversion, the self-cascode of MN1 and MN2) was reviewed by a reviewer with no part in it, who read the specification and the changed netlists and worked cases through them by simulation (rows 20 to 27), and the follow-up change (the MP3 and MP4 cascodes and the X2 power-up aid) was reviewed the same way (rows 28 to 31). The table keeps each finding with its failing case, how much it matters, what was done, and the run that covers it.
 
-Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-23 on the schematic, which runs every bench at tt, ss_cold and ff_hot. Nothing here is from an extracted layout yet.
+Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-24, which simulates the extracted core with the bias and the decoder as schematic at tt, ss_cold and ff_hot, and to ``signoff run signoff/tutti_schematic.toml`` for the saturation margins, which read devices by name and so run on the schematic. Rows 1 to 13 first held for the first circuit; their status is the present design's.
 
 .. list-table::
    :header-rows: 1
@@ -18,27 +18,27 @@ Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-23 on the schemat
      - A plain pfet_01v8 diode needs about 1.5 V at ss_cold and 1.62 V, which leaves MN2 in triode. MN1 then carries too much and the LP gain falls by about 13 dB.
      - blocks lp_dc_gain, lp_cutoff, bp_q
      - Level-shifted pfet diodes for MP3 and the vbp line. MN1 and MN2 are both cascoded by matched lvt devices from one vcas line, so their drains agree. The next-stage loads are pfet_01v8_lvt diodes.
-     - dc and ac benches at every corner, met. The dc bench prints the worst saturation margin: 67 mV at tt, 2.6 mV at ss_cold, 55 mV at ff_hot. The architecture asks for 100 mV, so this is still short.
+     - dc and ac benches at every corner, met. The headroom row (signoff/tutti_schematic.toml) holds every device that must be saturated to 50 mV at the three corners with 1.62 and 1.98 V and -40 and 105 C: worst 60.9 mV at ff, 1.62 V, 105 C. The architecture's 100 mV is not reached.
    * - 2
      - The MP3 and MP4 area that matching asks for puts their gate pole near 0.4 MHz. Q rises to about 1 and the BP gain at 150 kHz to +2.2 dB.
      - blocks bp_q, pilot_tt, pilot
      - A follower drives the gates. The diode loop has 2 pF with a 4.3 kohm lead resistor at d2, and a 0.65 pF feedforward capacitor from X1 to X2 cancels most of the remaining loop delay.
-     - ac (bp_q, MP3 gate pole) and pilot at every corner, met. Gate pole 3.3 MHz at ss_cold and 5.0 MHz at tt. BP tone between +0.11 and +0.22 dB.
+     - ac (bp_q, MP3 gate pole) and pilot at every corner, met. BP tone between -0.14 and +0.31 dB on the extracted core.
    * - 3
      - The photocurrent in MN5 does not follow the trimmed bias, which compresses the trim span to about +15% at tt.
      - blocks trim_low, trim_high
      - MPQ feeds F with I_Q near 28 uA at tt, and the ladder steps are widened to 9.6% above code 4 and 10% below it, because fc moves about 0.75 times as far as R.
-     - trim at every corner. Met at tt (-21.2%, +21.1%, steps up to 6.7%) and at ss_cold (-20.2%, +20.6%, 6.7%). Missed at ff_hot (see row 13), listed in signoff/pending.
+     - trim at every corner on the extracted core, met: -21.2% to -22.5% and +20.6% to +22.1%, steps up to 6.9%.
    * - 4
      - gm R drifts with the inversion level, so the upper trim span at ss_cold is short with 6.6% steps.
      - blocks trim_high at ss_cold
      - Bias and signal nfets share one inversion level (gm/ID near 4.1), with widened ladder steps.
-     - trim at ss_cold: -20.2% and +20.6% with 6.7% steps, met.
+     - trim at ss_cold: -21.2% and +20.8% with 6.5% steps, met.
    * - 5
      - Pair mismatch taken without the factor sqrt(2), and 105 C taken as the worst temperature, understate the offset.
      - blocks offset
      - Pairs counted with sqrt(2), offset run at -40, 27 and 105 C with 50 samples each.
-     - offset bench with mismatch. Missed: 124 to 128 nA against 100 nA at every temperature, listed in signoff/pending.
+     - offset bench with mismatch on the extracted core, met: 91.3 nA at 105 C. doc/offset_budget.md gives each group's share.
    * - 6
      - MN5 and a separate output copy MN6 differ in drain voltage by 0.25 to 0.4 V, giving 35 to 55 nA of offset through the I_Q subtraction.
      - blocks offset
@@ -48,36 +48,126 @@ Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-23 on the schemat
      - The finite X2 conductance moves the intercept by 17 to 26 nA.
      - degrades offset margin
      - The architecture cascoded MN4. There is no room for that cascode below X2, so MP4 and MN4 are long units instead (doc/failures.md).
-     - dc bench prints gm5/g2: 3230 at tt, 2360 at ff_hot, against 500 asked for.
+     - The x2_gain row (at least 500) reads 7050 to 9520. MP4 is cascoded by MC4 (row 21).
    * - 8
      - Leaving the gate capacitance out of C1 puts Q at 0.81 to 0.85 and fc at 192 kHz at ff_hot.
      - blocks bp_q, lp_cutoff
      - Q and fc set from every capacitance on X1 and X2, with the measured -3 dB frequency centred.
-     - ac at every corner, met: fc 134 to 157 kHz, Q 0.68 to 0.72.
+     - ac at every corner on the extracted core, met: fc 128.1 to 165.1 kHz, Q 0.747 to 0.750; bp_q_range holds Q within 0.71 to 0.80 at the supply and temperature ends.
    * - 9
      - A vpd replica that scales with the bias gives only 6.2 uA at ss_cold against a 6.5 uA peak, so vpd collapses.
      - degrades margin
      - The replica has its own leg of four units, 38 uA at tt.
-     - The run at ss_cold with 5 uA plus 1.4 uA peak and the 20 uA overload step are not built yet (signoff/pending, overload_step).
+     - The replica now carries 30 uA at tt and 18 uA at ss_cold. The run at ss_cold with 5 uA plus 1.4 uA peak was made in review (row 27); the 20 uA overload step bench is not built yet (signoff/pending, overload_step).
    * - 10
      - A start-up figure reads 0 us on a dead bias, and only one ramp was planned.
      - check could pass without proof
      - settle_us is measured against the known photocurrent, and a record that ends outside the band gives no figure. Ramps of 1 us and 1 ms. Every bench checks its bias reference against the corner nominal and prints no figure when it is dead.
-     - startup at every corner, met (23 to 40 us). The first start-up circuit failed this bench at tt with the bias dead, which was caught (doc/failures.md). The planted start-up fault is not built yet.
+     - startup at every corner, met (6.3 to 8.8 us). The first start-up circuit failed this bench at tt with the bias dead, which was caught (doc/failures.md). No planted start-up fault is built; the two planted faults are a layout slip and a ladder slip (rows 18 and 19).
    * - 11
      - With no light and a die of -30 nA offset, MNC would have to source current into X1. It turns off, X2 drifts to ground, and the output reads zero for hundreds of microseconds when light returns.
      - blocks the input range from 0 uA
      - Matched 0.66 uA sources from a weak-inversion gate line (vbx) feed X1 and the MNO cascode node, so MNC and MNO always conduct. Their mismatch counts as offset.
-     - lowlight bench, a dark to 0.5 uA step, own row of at most 30 us: 2.4 to 3.5 us at every corner, met. Power-up in the dark is not simulated yet (signoff/pending, dark_power_up).
+     - lowlight bench, a dark to 0.5 uA step, own row of at most 30 us: 3.0 to 5.4 us, met. Power-up in the dark is row 26.
    * - 12
      - Each level-shifted diode is a two-pole loop. With the first follower sizing it has about 14 degrees of margin, and no bench shows it.
      - blocks stability evidence
      - Capacitance at the diode node (7.2 pF at nb in the bias, 2 pF with 4.3 kohm at d2) and a loop bench with double injection at the follower gate. The margin is the worst over every unity crossing. An earlier 8.5 kohm lead resistor passed a first-crossing check but oscillated near 40 MHz at ff_hot in a transient. The bench now catches it.
-     - loop bench, own row of at least 45 degrees: 52 to 63 degrees for MP3 and 97 to 103 degrees for the vbp diode at every corner, met.
+     - loop bench, own rows of at least 45 degrees and 6 dB: 64.6 to 72.1 degrees and 7.8 to 11.1 dB, met (row 16).
    * - 13
      - At ff_hot the overdrives nearly double, so the ilp pin at 0.7 V and the ibp pin at 0.5 V leave MNO and MN3 without headroom, while the benches' loads hold both pins higher.
      - blocks the pin table
      - Pin minimums derived from ff_hot: 1.0 V for ilp and 0.75 V for ibp. The F level is set by an lvt diode under the MNC replica, so it follows VT and part of the overdrive.
-     - range bench, own rows of at most 3% current change: ilp within 0.22% and ibp within 0.56% at every corner, met. At ff_hot the highest trim codes still run out of headroom at MN2C, listed under the trim rows.
+     - range bench, own rows of at most 3% current change: ilp within 0.18% and ibp within 0.49%, met. Code 7 at 1.62 V and 105 C is row 20.
+   * - 14
+     - At ff, 105 C and 1.62 V the first circuit gave fc 113.7 kHz, Q 0.596, LP gain -1.63 dB and a saturation margin of -258 mV: MN2C in triode, MPC and MPG out of saturation. At 1.62 V every process corner failed somewhere. The bias spread 3x with MN1 to MN3 at gm/ID 4.1.
+     - blocks lp_cutoff, bp_q, lp_dc_gain over the range
+     - Moderate inversion for the signal and bias nfets, the MN1/MN2 self-cascode in place of the vcas line, wider split pair, narrower F diode (doc/failures.md).
+     - headroom row at 12 combinations per corner, worst 60.9 mV; lp_dc_gain_range and bp_q_range on the extracted core at the same points, met.
+   * - 15
+     - The worst saturation margin at ss_cold was 2.6 mV and no row held it.
+     - check could pass without proof
+     - The headroom row, at least 50 mV, on a configuration of its own, because the margins read devices by name.
+     - signoff/tutti_schematic.toml, met.
+   * - 16
+     - The MP3 diode loop had 4.4 dB of gain margin at tt (\|T\| -4.4 dB at the -180 degree point near 32 MHz), and the loop sweep began at 1 kHz, above its dominant pole.
+     - blocks stability evidence
+     - Loop sweep from 1 Hz, gain margin over every -180 degree crossing, 3.2 pF with 2.1 kohm at d2.
+     - diode_loop_gain_margin row, at least 6 dB: 7.8 to 11.1 dB; at least 6.8 dB at 1.62 and 1.98 V and -40 and 105 C, codes 4 and 7 (schematic).
+   * - 17
+     - The bias-alive check held the ibp DC to per-corner values from an earlier run and refused a legal run at ss and 105 C as dead.
+     - check could fail without a fault
+     - The check reads the bias resistor voltage and fails below kT/q ln 4 at the run's temperature.
+     - tests/test_post.py; every bench of the runs above.
+   * - 18
+     - Measurement tests could not catch faults: phase margin tested in one order, harmonics 8 to 10 never exercised, two guards deletable, a 40 us supply record accepted, cutoff_3db giving 16.4 MHz on the band-pass column.
+     - check could pass without proof
+     - Each measurement tested on known responses, swapped inputs and garbled files, worst picks in both orders, each guard by a case that trips it; cutoff_3db refuses a response that rises 3 dB above its reference.
+     - pytest suite (every guard and worst pick was removed once in a scratch copy and a test failed).
+   * - 19
+     - A drawn slip can pass LVS, because resistor bodies are not compared, and a netlist slip in the trim ladder changes one step only.
+     - check could pass without proof
+     - Planted faults: RZ drawn 81 um long (layout) and XR6 typed ten times long (bias netlist).
+     - faults in signoff/tutti.toml: caught by diode_loop_gain_margin and trim_step.
+   * - 20
+     - Code 7 at 1.62 V and 105 C: MN2C up to 60 mV into triode at tt, the loop dead at ff and with low resistors against tt or ss transistors. d2 follows vdd.
+     - degrades the trim range at a crossing
+     - None in this design. Code 7 raises fc and is needed where the RC product is high, not at ff and 105 C.
+     - signoff/pending, trim_code7_low_supply_hot; doc/crossings.md.
+   * - 21
+     - The systematic offset followed the supply: +7, +35 and +63 nA at 1.62, 1.8 and 1.98 V at tt, from d2 - X2 of 0, 0.20 and 0.42 V, and the offset row runs only at 1.8 V.
+     - blocks offset
+     - Low-VT cascodes MC3 and MC4 on one gate hold the MP3 and MP4 drains equal. Systematic offset now +8 to +15 nA.
+     - offset row; lowlight at ff_hot, 1.98 V (5.4 us) sees the supply end.
+   * - 22
+     - Random offset 28.7 nA sigma, with MP3/MP4 19.6, MP1 against the vbp line 15.3 and MN4 10.2 nA.
+     - blocks offset
+     - MP1 and the vbp line at four times the area. Larger MP3/MP4 and MB1/MN4 were tried and dropped (doc/failures.md).
+     - make offset-budget (doc/offset_budget.md); offset row 91.3 nA.
+   * - 23
+     - In the dark MNC carries only the low-light current and MNCC kept 12 mV at ss_cold, code 0.
+     - degrades margin
+     - MNCC and MNOC at W = 60 (from 120): 21 mV at ss_cold, code 0, dark.
+     - No row; the headroom row runs at 2.5 uA.
+   * - 24
+     - At ss_cold with 6.5 uA the lvt load holds ilp at 0.75 V, below the 1.0 V the range bench uses, and MNOC keeps 44 mV; MNXT was missing from the margin list.
+     - check could pass without proof
+     - MNXT added to the margin list. The pin table rates ilp from 1.0 V, which the range bench checks.
+     - headroom row; range bench.
+   * - 25
+     - The loop bench refused a healthy loop whose phase at 1 kHz was -95 degrees at ss_cold code 0.
+     - check could fail without a fault
+     - Sweep from 1 Hz.
+     - loop bench at every corner.
+   * - 26
+     - Power-up in the dark was slow: X2 charged only from the low-light current, 123 us at ss_cold with 0.5 uA after a 1 us ramp, against 100 us.
+     - blocks start-up at low light
+     - XMNS from vdd to X2 with its gate on F.
+     - darkup bench, own row of at most 100 us: 9.1 to 12.4 us.
+   * - 27
+     - With 5 uA plus a 1.5 uA peak tone at ss_cold the THD near f0 is 2.45% (LP) and 5.05% (BP) at 130 kHz.
+     - no row binds it
+     - Recorded for the datasheet.
+     - review run only.
+   * - 28
+     - With the cascodes the MP3 loop lost phase at code 7: 43 degrees at ff_hot, 42 degrees at sf, 1.98 V, 105 C, against the 2 pF, 4.3 kohm compensation.
+     - degrades stability margin
+     - The 3.2 pF, 2.1 kohm compensation (row 16), made after this review.
+     - at code 7 and the supply and temperature ends: at least 59 degrees and 7.1 dB (schematic, loop bench with the trim pins at 3'b111).
+   * - 29
+     - At 105 C and code 7, MP3 and MP4 lose saturation (VSD set by VSG(MPK) - VSG(MC3)), by 4 to 100 mV across processes, and MC4 or MC3 leave it at 1.62 V code 7 or at code 0.
+     - degrades margin
+     - None. A wider MPK helps MC4 at 1.62 V and hurts MP3 at code 7. Trim rows at ff_hot still met.
+     - signoff/pending, trim_code7_low_supply_hot.
+   * - 30
+     - XMNS conducts after a supply step (up to 5.7 uA, 5.8 pC into X2) and a trim change, although its comment said it stays off.
+     - degrades margin
+     - Comment corrected; the excursion recovers and shortens the settling.
+     - review run only.
+   * - 31
+     - Under the trapezoidal rule i(vilp) rings from point to point after a supply step, which a 10% settling band can misread.
+     - check could fail without a fault
+     - Gear integration in the startup, darkup and lowlight benches.
+     - those benches at every corner.
 
-Noted and not counted as faults: a floating trim pin has no defined code and can draw shoot-through current, so the pins must be driven; decoder glitches on a code change last far less than the bias time constant. The review found the loop sign, both transfer functions, THD, thermal noise and supply current to hold, and the runs agree: THD 0.06 to 0.23%, noise 2.9 to 3.8 nA rms, supply 160 uA at tt.
+Noted and not counted as faults: a floating trim pin has no defined code and can draw shoot-through current, so the pins must be driven; decoder glitches on a code change last far less than the bias time constant. The review found the loop sign, both transfer functions, THD, thermal noise and supply current to hold, and the runs agree: THD 0.07 to 0.29%, noise 2.5 to 3.4 nA rms, supply 139 uA at tt. The second reviews found the bias free of a latched wrong state with and without light, noise and THD unchanged by the cascodes, and the vpd replica within -67 to +35 mV of X1 with a 130 kHz tone at ss_cold.

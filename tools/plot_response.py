@@ -28,7 +28,7 @@ def main(argv):
     axis.set_ylim(-60, 5)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(loc="lower left", fontsize=8)
-    axis.set_title("tutti-pilot at tt, 2.5 uA, schematic", fontsize=9)
+    axis.set_title("tutti-pilot at tt, 2.5 uA, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(argv[2])
     return 0
