@@ -462,31 +462,29 @@ def test_thd_of_a_large_distortion_still_reads():
     assert thd_percent(t, y, 10e3) == pytest.approx(300.0, rel=2e-3)
 
 
-def test_record_time_runs_backwards():
+def backwards_record():
     t, y = tone_record()
     t[100], t[101] = t[101], t[100]
+    return t, y, 2e-6, 0.5
+
+
+def swapped_record():
+    t, y = tone_record()
+    return y, t, 1e-3, 0.1
+
+
+@pytest.mark.parametrize("record", [backwards_record, swapped_record])
+def test_record_time_runs_backwards(record):
+    t, y, level, band = record()
     for measure in (thd_percent, tone_amplitude):
         with pytest.raises(MeasureError, match="runs backwards"):
             measure(t, y, 10e3)
     with pytest.raises(MeasureError, match="runs backwards"):
         window_average(t, y, 10e-6)
     with pytest.raises(MeasureError, match="runs backwards"):
-        settle_time(t, y, 2e-6, 0.5, 0.0)
+        settle_time(t, y, level, band, 0.0)
     with pytest.raises(MeasureError, match="runs backwards"):
-        first_crossing(t, y, 2e-6)
-
-
-def test_record_time_and_signal_swapped():
-    t, y = tone_record()
-    for measure in (thd_percent, tone_amplitude):
-        with pytest.raises(MeasureError, match="runs backwards"):
-            measure(y, t, 10e3)
-    with pytest.raises(MeasureError, match="runs backwards"):
-        window_average(y, t, 10e-6)
-    with pytest.raises(MeasureError, match="runs backwards"):
-        settle_time(y, t, 1e-3, 0.1, 0.0)
-    with pytest.raises(MeasureError, match="runs backwards"):
-        first_crossing(y, t, 1e-3)
+        first_crossing(t, y, level)
 
 
 def test_record_needs_two_points():

@@ -678,14 +678,17 @@ SWAPS = {
 }
 
 
+def check_broken_run(directory, make, change, fragment):
+    bench = make.__name__.removeprefix("make_")
+    make(directory)
+    assert figures_for(bench, Run(directory, 27.0))
+    change(directory)
+    assert_fails(run_post(bench, directory), fragment)
+
+
 @pytest.mark.parametrize("case", list(SWAPS))
 def test_swapped_columns_fail(tmp_path, case):
-    make, change, fragment = SWAPS[case]
-    bench = make.__name__.removeprefix("make_")
-    make(tmp_path)
-    assert figures_for(bench, Run(tmp_path, 27.0))
-    change(tmp_path)
-    assert_fails(run_post(bench, tmp_path), fragment)
+    check_broken_run(tmp_path, *SWAPS[case])
 
 
 @pytest.mark.parametrize("bench, first, second, figure, expected", [
@@ -741,12 +744,7 @@ def test_garbled_file_fails(tmp_path, bench, name, garble):
 
 @pytest.mark.parametrize("case", list(FAILURES))
 def test_failure(tmp_path, case):
-    make, change, fragment = FAILURES[case]
-    bench = make.__name__.removeprefix("make_")
-    make(tmp_path)
-    assert figures_for(bench, Run(tmp_path, 27.0))
-    change(tmp_path)
-    assert_fails(run_post(bench, tmp_path), fragment)
+    check_broken_run(tmp_path, *FAILURES[case])
 
 
 def test_figure_that_overflows_fails(tmp_path):
