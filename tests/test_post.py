@@ -202,6 +202,15 @@ def make_startup(directory):
     write_live_bias(directory, "startup")
 
 
+def make_overload(directory):
+    t = np.linspace(0.0, 400e-6, 8001)
+    target = np.where(t > 150.05e-6, 2.5e-6, 0.0)
+    ilp = np.where(t < 150e-6, 20e-6, 2.5e-6 + 17.5e-6 * np.exp(-(t - 150e-6) / 3e-6))
+    vpd = np.where((t > 50e-6) & (t < 150e-6), -0.2, 0.8)
+    write_table(directory / "overload.dat", {"time": t, "ilp": ilp, "target": target, "vpd": vpd})
+    write_live_bias(directory, "overload")
+
+
 def make_darkup(directory):
     write_startup(directory / "darkup.dat", 0.0, 1e-6, 5e-6, 4e-6)
     write_live_bias(directory, "darkup")
@@ -260,6 +269,7 @@ MAKERS = {
     "pilot": make_pilot,
     "startup": make_startup,
     "darkup": make_darkup,
+    "overload": make_overload,
     "trim": make_trim,
     "tempco": make_tempco,
     "lowlight": make_lowlight,
@@ -353,6 +363,14 @@ def test_darkup(tmp_path):
     expected = write_startup(tmp_path / "darkup.dat", 0.0, 1e-6, 5e-6, 4e-6)
     write_live_bias(tmp_path, "darkup")
     assert figures_of(run_post("darkup", tmp_path)) == pytest.approx({"settle_us": expected}, abs=0.05)
+
+
+def test_overload(tmp_path):
+    make_overload(tmp_path)
+    figures = figures_of(run_post("overload", tmp_path))
+    # 17.5 uA decaying to within 0.25 uA takes 3 us times ln(70) after the release at 150.05 us
+    assert figures["recovery_us"] == pytest.approx(3.0 * math.log(70.0) - 0.05, abs=0.05)
+    assert figures["vpd_min_v"] == pytest.approx(-0.2)
 
 
 def test_startup_settled_before_ramp_end(tmp_path):
@@ -714,6 +732,7 @@ BENCH_FILES = {
     "pilot": ["pilot.dat"],
     "startup": ["startup_fast.dat", "startup_slow.dat"],
     "darkup": ["darkup.dat"],
+    "overload": ["overload.dat"],
     "trim": [f"trim_{code}.dat" for code in range(8)],
     "tempco": ["tempco_m40.dat", "tempco_27.dat", "tempco_105.dat"],
     "lowlight": ["lowlight.dat"],

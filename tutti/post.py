@@ -254,6 +254,18 @@ def bench_lowlight(run):
     return [("settle_us", 1e6 * _settle_after("lowlight.dat", t, data["ilp"], iin, step))]
 
 
+def bench_overload(run):
+    data = run.table("overload.dat", ["time", "ilp", "target", "vpd"], min_rows=2)
+    t, target = data["time"], data["target"]
+    _positive("overload.dat", "final target", target[-1])
+    with _about("overload.dat"):
+        release = first_crossing(t, target, 0.5 * target[-1])
+    return [
+        ("recovery_us", 1e6 * _settle_after("overload.dat", t, data["ilp"], target, release)),
+        ("vpd_min_v", float(data["vpd"].min())),
+    ]
+
+
 def bench_loop(run):
     pm_mp3, gm_mp3 = _loop_margins(run, "loop_mp3.dat")
     pm_vbp, gm_vbp = _loop_margins(run, "loop_vbp.dat")
@@ -292,6 +304,7 @@ BENCHES = {
     "trim": bench_trim,
     "tempco": bench_tempco,
     "lowlight": bench_lowlight,
+    "overload": bench_overload,
     "loop": bench_loop,
     "range": bench_range,
 }
@@ -311,6 +324,7 @@ BIAS_ROWS = {
     "trim": TRIM_CODES,
     "tempco": len(TEMPCO_TEMPS),
     "lowlight": 1,
+    "overload": 1,
     "loop": 2,
     "range": 2,
 }
