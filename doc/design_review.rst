@@ -58,7 +58,7 @@ Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-24, which simulat
      - A vpd replica that scales with the bias gives only 6.2 uA at ss_cold against a 6.5 uA peak, so vpd collapses.
      - degrades margin
      - The replica has its own leg of four units, 38 uA at tt.
-     - The replica now carries 30 uA at tt and 18 uA at ss_cold. The run at ss_cold with 5 uA plus 1.4 uA peak was made in review (row 27); the 20 uA overload step bench is not built yet (signoff/pending, overload_step).
+     - The replica now carries 30 uA at tt and 18 uA at ss_cold. The run at ss_cold with 5 uA plus 1.4 uA peak was made in review (row 27). The overload bench (20 uA for 100 us) shows vpd falling to -0.74 V at ss_cold while the input exceeds the replica, and its own row holds the recovery of ilp to 30 us: 6.7 to 10.8 us, met.
    * - 10
      - A start-up figure reads 0 us on a dead bias, and only one ramp was planned.
      - check could pass without proof

@@ -9,7 +9,7 @@ tutti-pilot is a current-mode Butterworth biquad in SKY130 (1.8 V devices, 1.62 
                                 └──► MNO ► MNOC ──────────────────────────────────────────────────────────────────► ilp
     trim[2:0] ─► tutti_trim ─► sel[7:0] ─► tutti_bias (ladder, start-up) ─► vbn, vbp, vcg, vbx
 
-The signal and bias nfets run in moderate inversion (gm/ID near 6.5 for a series pair at tt), so the bias current is about 7 uA at tt and spreads about 2x over process, temperature and trim. MN1 and MN2 are cascoded by low-VT devices whose gates sit on X1, and MP3 and MP4 by low-VT pfets on one gate, so both mirrors keep equal drain voltages at every supply. The filter core (both integrators, the mirrors and the MIM array) is drawn by one gdstk script and passes DRC and LVS. The Verilog-A model, the decoder's bench and flow, and the datasheet are not built yet (see Open items).
+The signal and bias nfets run in moderate inversion (gm/ID near 6.5 for a series pair at tt), so the bias current is about 7 uA at tt and spreads about 2x over process, temperature and trim. MN1 and MN2 are cascoded by low-VT devices whose gates sit on X1, and MP3 and MP4 by low-VT pfets on one gate, so both mirrors keep equal drain voltages at every supply. The filter core (both integrators, the mirrors and the MIM array) is drawn by one gdstk script and passes DRC and LVS. The Verilog-A model, the decoder's bench and flow, and the datasheet are not built yet (see Open items). During a 20 uA overload at ss_cold the vpd replica (18 uA there) runs out and vpd falls to -0.74 V, and ilp recovers within 10.8 us of the overload's end.
 
 ## Results
 
@@ -39,6 +39,7 @@ The figures come from `signoff run signoff/tutti.toml` of 2026-12-24, which simu
 | Decoder slack, slow and fast, 5% derate (ns) | at least 0 | | | | not built |
 | Settling after a dark to 0.5 uA step (us) | at most 30 | 3.0 | 5.4 | ff_hot | met |
 | Settling after a 1 us ramp with 0.5 uA of light (us) | at most 100 | 10.5 | 12.4 | ss_cold | met |
+| Recovery after 100 us of 20 uA overload (us) | at most 30 | 8.1 | 10.8 | ss_cold | met |
 | Phase margin of the pfet diode loops (deg) | at least 45 | 69.2 | 64.6 | ff_hot | met |
 | Gain margin of the pfet diode loops (dB) | at least 6 | 9.1 | 7.8 | ff_hot | met |
 | ilp current change at 1.0 V (%) | -3 to 3 | -0.07 | -0.18 | ff_hot | met |
@@ -112,4 +113,4 @@ On a fresh machine, from the project root:
 
 ## Open items
 
-signoff/pending lists every row still missed with its reason, and every part not built yet. The Verilog-A model and its bench, the decoder's Icarus bench, reset test and OpenROAD flow, the planted model and decoder faults, the datasheet and the 20 uA overload step are not built, so the model and logic rows are not measured. Trim code 7 at 1.62 V and 105 C runs out of headroom (MN2C, and at 105 C MP3 and MP4 by up to 35 mV at 1.98 V), which code 4 does not. At the RC-worst crossings the cutoff leaves its window untrimmed and one trim code brings it back (doc/crossings.md). The stretch tempco row reads 8.7% against 5%.
+signoff/pending lists every row still missed with its reason, and every part not built yet. The Verilog-A model and its bench, the decoder's Icarus bench, reset test and OpenROAD flow, the planted model and decoder faults, and the datasheet are not built, so the model and logic rows are not measured. Trim code 7 at 1.62 V and 105 C runs out of headroom (MN2C, and at 105 C MP3 and MP4 by up to 35 mV at 1.98 V), which code 4 does not. At the RC-worst crossings the cutoff leaves its window untrimmed and one trim code brings it back (doc/crossings.md). The stretch tempco row reads 8.7% against 5%.
