@@ -55,7 +55,7 @@ The rows after the not-built ones are the project's own. The offset budget of ea
 
 ![drawn core](doc/layout_core.png)
 
-The core is 373 x 354 um (132,000 um2), most of it the common-centroid array of 20 C1 and 40 C2 units of 20 x 20 um MIM inside a ring of dummies. MN1, MN2 and MN3 are interdigitated with end dummies, MP3's four units and MP4 share one row in common centroid with their cascodes beside them, and MNC and MNO are interdigitated with their cascodes in the same order. `signoff run signoff/tutti_core.toml` reports zero DRC errors in KLayout's and Magic's rules, an LVS match of 105 devices and 13 ports, and the core's own LP DC gain row at tt, ss_cold and ff_hot.
+The core is 373 x 354 um (132,000 um2), most of it the common-centroid array of 20 C1 and 40 C2 units of 20 x 20 um MIM inside a ring of dummies. MN1, MN2 and MN3 are interdigitated with end dummies, MP3's four units and MP4 share one row in common centroid with their cascodes beside them, and MNC and MNO are interdigitated with their cascodes in the same order. `signoff run signoff/tutti_core.toml` reports zero DRC errors in KLayout's and Magic's rules, an LVS match of 103 devices and 13 ports, 2.9 pF of extracted wiring, and the core's own LP DC gain row at tt, ss_cold and ff_hot.
 
 ## Pins
 
