@@ -113,4 +113,4 @@ On a fresh machine, from the project root:
 
 ## Open items
 
-signoff/pending lists every row still missed with its reason, and every part not built yet. The Verilog-A model and its bench, the decoder's Icarus bench, reset test and OpenROAD flow, the planted model and decoder faults, and the datasheet are not built, so the model and logic rows are not measured. Trim code 7 at 1.62 V and 105 C runs out of headroom (MN2C, and at 105 C MP3 and MP4 by up to 35 mV at 1.98 V), which code 4 does not. At the RC-worst crossings the cutoff leaves its window untrimmed and one trim code brings it back (doc/crossings.md). The stretch tempco row reads 8.7% against 5%.
+signoff/pending lists every row still missed with its reason, and every part not built yet. The Verilog-A model and its bench, the decoder's Icarus bench, reset test and OpenROAD flow, the planted model and decoder faults, and the datasheet are not built, so the model and logic rows are not measured. Trim code 7 at 1.62 V and 105 C runs out of headroom (MN2C, and at 105 C MP3 and MP4 by up to 34 mV at 1.98 V), which code 4 does not except with ss transistors against low resistors at 105 C and 1.62 V (MP4 42 mV short). At the RC-worst crossings the cutoff leaves its window untrimmed and one trim code brings it back, and the trim rows miss by up to 0.8% there (doc/crossings.md). The stretch tempco row reads 8.7% against 5%.

@@ -165,6 +165,6 @@ Fix: the startup, darkup and lowlight benches use Gear integration.
 
 ## Code 7 at 1.62 V and 105 C is short of headroom
 
-Cause: d2 = vdd - VSG(MP3) + VGS(MF3) follows vdd, and at code 7 and 105 C the bias current is near 3 times its tt value at ff. At tt, 1.62 V, 105 C, code 7 MN2C is 60 mV into triode, and at ff it loses the loop. The MP3 cascodes add the same trade: a wider MPK gives MC4 room at 1.62 V and code 4, but takes VSD from MP3 at code 7 and 105 C (-35 mV at ss, 1.98 V).
+Cause: d2 = vdd - VSG(MP3) + VGS(MF3) follows vdd, and at code 7 and 105 C the bias current is near 3 times its tt value at ff. At tt, 1.62 V, 105 C, code 7 MN2C is 43 mV into triode, and at ff it loses the loop. The MP3 cascodes add the same trade: a wider MPK gives MC4 room at 1.62 V and code 4, but takes VSD from MP3 and MP4 at code 7 and 105 C (-34 mV at ss and -31 mV at ff, 1.98 V). The same limit shows at code 4 with ss transistors against low resistors at 105 C and 1.62 V, where MP4 is 42 mV short (doc/crossings.md). MP3 and MP4 units at W = 16 fix that point but take the MP3 loop gain margin to 4.3 dB at ff_hot, and 4.8 pF at d2 to restore it lifts the pilot gain to +0.34 dB, so they were not taken.
 
 Fix: not done. Code 7 is the upward trim, which a part at 105 C and ff does not need; doc/crossings.md and signoff/pending carry it.
