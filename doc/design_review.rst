@@ -110,10 +110,10 @@ Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-24, which simulat
      - Planted faults: RZ drawn 81 um long (layout) and XR6 typed ten times long (bias netlist).
      - faults in signoff/tutti.toml: caught by diode_loop_gain_margin and trim_step.
    * - 20
-     - Code 7 at 1.62 V and 105 C: MN2C up to 60 mV into triode at tt, the loop dead at ff and with low resistors against tt or ss transistors. d2 follows vdd.
+     - Code 7 at 1.62 V and 105 C: MN2C 43 mV into triode at tt, the loop dead at ff and with low resistors against tt or ss transistors. d2 follows vdd.
      - degrades the trim range at a crossing
      - None in this design. Code 7 raises fc and is needed where the RC product is high, not at ff and 105 C.
-     - signoff/pending, trim_code7_low_supply_hot; doc/crossings.md.
+     - signoff/pending, trim_code7_low_supply_hot and crossing_headroom; doc/crossings.md.
    * - 21
      - The systematic offset followed the supply: +7, +35 and +63 nA at 1.62, 1.8 and 1.98 V at tt, from d2 - X2 of 0, 0.20 and 0.42 V, and the offset row runs only at 1.8 V.
      - blocks offset
