@@ -20,7 +20,7 @@ The figures come from `signoff run signoff/tutti.toml` of 2026-12-24, which simu
 | LP -3 dB frequency (kHz) | 115 to 190 | 144.5 | 128.1 | ss_cold | met |
 | BP Q | 0.6 to 0.85 | 0.747 | 0.750 | ss_cold | met |
 | LP DC gain at 2.5 uA (dB) | -0.5 to 0.5 | 0.028 | 0.077 | ff_hot | met |
-| Offset, \|mean\| + 3 sigma (nA) | at most 100 | 87.7 (27 C) | 91.3 | tt, 105 C | met |
+| Offset, \|mean\| + 3 sigma (nA) | at most 100 | 87.4 (27 C) | 91.3 | tt, 105 C | met |
 | LP THD, 10 kHz, 0.7 uA rms (%) | at most 2 | 0.16 | 0.29 | ss_cold | met |
 | LP THD, stretch (%) | at most 1 | 0.16 | 0.29 | ss_cold | met |
 | Input noise, 1 to 150 kHz (nA rms) | at most 5 | 2.94 | 3.38 | ff_hot | met |
