@@ -47,7 +47,7 @@ signoff:
 
 # offset sigma of each matched group from gate sensitivities, outside CI (rewrites doc/offset_budget.md)
 offset-budget:
-	$(PYTHON) tools/offset_budget.py
+	$(PYTHON) -m tools.offset_budget
 
 # shortest bench of each block at the range crossings, outside CI (rewrites doc/crossings.md)
 crossings:

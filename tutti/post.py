@@ -123,6 +123,14 @@ def _settle_after(filename, t, ilp, iin, start):
         return settle_time(t, ilp, final, SETTLE_BAND, start, min_after=SETTLE_MIN_AFTER)
 
 
+def _step_settle_us(filename, t, ilp, target, name):
+    # the target column steps to its final value at the event the settling is counted from
+    _positive(filename, f"final {name}", target[-1])
+    with _about(filename):
+        step = first_crossing(t, target, 0.5 * target[-1])
+    return 1e6 * _settle_after(filename, t, ilp, target, step)
+
+
 def _startup_settle_us(run, filename):
     data = run.table(filename, ["time", "vdd", "ilp", "iin"], min_rows=2)
     t = data["time"]
@@ -247,21 +255,13 @@ def bench_tempco(run):
 
 def bench_lowlight(run):
     data = run.table("lowlight.dat", ["time", "ilp", "iin"], min_rows=2)
-    t, iin = data["time"], data["iin"]
-    _positive("lowlight.dat", "final iin", iin[-1])
-    with _about("lowlight.dat"):
-        step = first_crossing(t, iin, 0.5 * iin[-1])
-    return [("settle_us", 1e6 * _settle_after("lowlight.dat", t, data["ilp"], iin, step))]
+    return [("settle_us", _step_settle_us("lowlight.dat", data["time"], data["ilp"], data["iin"], "iin"))]
 
 
 def bench_overload(run):
     data = run.table("overload.dat", ["time", "ilp", "target", "vpd"], min_rows=2)
-    t, target = data["time"], data["target"]
-    _positive("overload.dat", "final target", target[-1])
-    with _about("overload.dat"):
-        release = first_crossing(t, target, 0.5 * target[-1])
     return [
-        ("recovery_us", 1e6 * _settle_after("overload.dat", t, data["ilp"], target, release)),
+        ("recovery_us", _step_settle_us("overload.dat", data["time"], data["ilp"], data["target"], "target")),
         ("vpd_min_v", float(data["vpd"].min())),
     ]
 
