@@ -31,7 +31,7 @@ XMSN nst vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=
 XMSI vbp nst vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ pulls vbp down while nst is high, so every pfet turns on
 
 * cascode gate line for MNC and MNO
-XMPG vcg vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58              $ 9 uA at vbp density
+XMPG vcg vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58              $ about 7.7 uA at tt, vbp density
 XMNG vcg vcg nf vss sky130_fd_pr__nfet_01v8 W=270 L=12 ad=78.3 as=78.3 pd=540.58 ps=540.58               $ MNC replica at a lower density, so vcg leaves MPG its saturation at 1.62 V and 105 C
 XMNH nf nf vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58                  $ low-VT diode sets F near 0.5 V, one VT_lvt plus part of Vov5, so F follows trim and corner
 
