@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tutti.toml
 
-.PHONY: all tables trim sizing layout layout-png test pilot bench signoff crossings offset-budget plots clean
+.PHONY: all tables trim sizing layout layout-png model test pilot bench signoff crossings offset-budget plots clean
 
 all: tables trim test
 
@@ -23,6 +23,13 @@ sizing:
 # drawn filter core, for signoff/tutti_core.toml and signoff/tutti.toml
 layout:
 	$(PYTHON) layout/tutti_core.py --out build/layout/tutti_core.gds
+
+# Verilog-A model for ngspice; OpenVAF tunes for the build host unless told otherwise
+model: build/model/tutti_biquad.osdi
+
+build/model/tutti_biquad.osdi: model/tutti_biquad.va
+	mkdir -p build/model
+	openvaf --target_cpu generic -o $@ $<
 
 # picture of the drawn core for the docs, through KLayout's Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

@@ -1,0 +1,98 @@
+// tutti-pilot biquad, two-node current-mode model
+`include "disciplines.vams"
+`include "constants.vams"
+
+module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7);
+    inout iin, vpd, ilp, ibp, vss;
+    input sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7;
+    electrical iin, vpd, ilp, ibp, vss;
+    electrical sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7;
+    electrical x2;
+
+    // Defaults are the model bench's figures at tt on the extracted core.
+
+    // X1: MN1 law, MP1 source, output conductance and capacitance
+    parameter real is1 = 1.0e-6 from (0:inf);
+    parameter real vt1 = 0.6;
+    parameter real n1 = 1.4 from (0:inf);
+    parameter real g1 = 1.0e-8 from [0:inf);
+    parameter real c1 = 20e-12 from [0:inf);
+
+    // X2: mirror ratio, MN5 law, MPQ bias, output conductance and capacitance
+    parameter real k = 0.25 from (0:inf);
+    parameter real is5 = 1.0e-6 from (0:inf);
+    parameter real vt5 = 0.6;
+    parameter real n5 = 1.4 from (0:inf);
+    parameter real iq = 2.0e-6;
+    parameter real g2 = 1.0e-9 from [0:inf);
+    parameter real c2 = 40e-12 from [0:inf);
+    parameter real cff = 0.6e-12 from [0:inf);
+
+    // operating point and input offset
+    parameter real v1q = 0.6;
+    parameter real v2q = 0.6;
+    parameter real ioff = 0.0;
+
+    // current noise at the two nodes, white in A^2/Hz and flicker as A^2 at 1 Hz
+    parameter real sw1 = 0.0 from [0:inf);
+    parameter real kf1 = 0.0 from [0:inf);
+    parameter real sw2 = 0.0 from [0:inf);
+    parameter real kf2 = 0.0 from [0:inf);
+
+    // bias scale of each trim code against code 4, and the select high level
+    parameter real t0 = 0.78;
+    parameter real t1 = 0.83;
+    parameter real t2 = 0.88;
+    parameter real t3 = 0.94;
+    parameter real t4 = 1.0;
+    parameter real t5 = 1.07;
+    parameter real t6 = 1.14;
+    parameter real t7 = 1.22;
+    parameter real vsel = 1.8 from (0:inf);
+
+    real ut, scale, ib1, i1, i5, ifb;
+
+    // EKV interpolation from weak to strong inversion
+    analog function real ekv;
+        input v, is, vt, n, ut;
+        real v, is, vt, n, ut, x, f;
+        begin
+            x = (v - vt) / (2.0 * n * ut);
+            if (x > 40.0)
+                f = x;
+            else
+                f = ln(1.0 + exp(x));
+            ekv = is * f * f;
+        end
+    endfunction
+
+    analog begin
+        ut = $vt;
+
+        // Each select adds its tap's share, so a one-hot code gives that tap's scale alone.
+        scale = (t0 * V(sel0, vss) + t1 * V(sel1, vss) + t2 * V(sel2, vss) + t3 * V(sel3, vss)
+               + t4 * V(sel4, vss) + t5 * V(sel5, vss) + t6 * V(sel6, vss) + t7 * V(sel7, vss)) / vsel;
+
+        // device currents
+        ib1 = scale * ekv(v1q, is1, vt1, n1, ut);
+        i1 = scale * ekv(V(iin, vss), is1, vt1, n1, ut);
+        i5 = scale * ekv(V(x2, vss), is5, vt5, n5, ut);
+        ifb = 0.5 * (i5 - scale * iq);
+
+        // lossy integrator node X1
+        I(iin, vss) <+ i1 - ib1 + ifb - ioff + g1 * (V(iin, vss) - v1q);
+        I(iin, vss) <+ c1 * ddt(V(iin, vss));
+        I(iin, vss) <+ white_noise(sw1, "x1_white") + flicker_noise(kf1, 1.0, "x1_flicker");
+
+        // lossless integrator node X2
+        I(x2, vss) <+ k * (ib1 - i1) + g2 * (V(x2, vss) - v2q);
+        I(x2, vss) <+ c2 * ddt(V(x2, vss));
+        I(x2, vss) <+ white_noise(sw2, "x2_white") + flicker_noise(kf2, 1.0, "x2_flicker");
+        I(iin, x2) <+ cff * ddt(V(iin, x2));
+
+        // outputs sink their currents, vpd holds the X1 level
+        I(ilp, vss) <+ ifb;
+        I(ibp, vss) <+ i1;
+        V(vpd, vss) <+ v1q;
+    end
+endmodule
