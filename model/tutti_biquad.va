@@ -7,7 +7,7 @@ module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5,
     input sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7;
     electrical iin, vpd, ilp, ibp, vss;
     electrical sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7;
-    electrical x2;
+    electrical x2, xf;
 
     // Defaults are the model bench's figures at tt on the extracted core.
 
@@ -15,7 +15,7 @@ module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5,
     parameter real is1 = 1.0e-6 from (0:inf);
     parameter real vt1 = 0.6;
     parameter real n1 = 1.4 from (0:inf);
-    parameter real g1 = 1.0e-8 from [0:inf);
+    parameter real g1 = 0.0 from [0:inf);
     parameter real c1 = 20e-12 from [0:inf);
 
     // X2: mirror ratio, MN5 law, MPQ bias, output conductance and capacitance
@@ -27,6 +27,7 @@ module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5,
     parameter real g2 = 1.0e-9 from [0:inf);
     parameter real c2 = 40e-12 from [0:inf);
     parameter real cff = 0.6e-12 from [0:inf);
+    parameter real tau5 = 100e-9 from [0:inf);
 
     // operating point and input offset
     parameter real v1q = 0.6;
@@ -52,6 +53,9 @@ module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5,
 
     real ut, scale, ib1, i1, i5, ifb;
 
+    // conductance of the normalised lag node F
+    localparam real gf = 1.0e-6;
+
     // EKV interpolation from weak to strong inversion
     analog function real ekv;
         input v, is, vt, n, ut;
@@ -76,7 +80,7 @@ module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5,
         // device currents
         ib1 = scale * ekv(v1q, is1, vt1, n1, ut);
         i1 = scale * ekv(V(iin, vss), is1, vt1, n1, ut);
-        i5 = scale * ekv(V(x2, vss), is5, vt5, n5, ut);
+        i5 = scale * ekv(V(xf, vss), is5, vt5, n5, ut);
         ifb = 0.5 * (i5 - scale * iq);
 
         // lossy integrator node X1
@@ -89,6 +93,10 @@ module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5,
         I(x2, vss) <+ c2 * ddt(V(x2, vss));
         I(x2, vss) <+ white_noise(sw2, "x2_white") + flicker_noise(kf2, 1.0, "x2_flicker");
         I(iin, x2) <+ cff * ddt(V(iin, x2));
+
+        // node F lags X2 by tau5 on its way into MN5
+        I(xf, vss) <+ gf * (V(xf, vss) - V(x2, vss));
+        I(xf, vss) <+ gf * tau5 * ddt(V(xf, vss));
 
         // outputs sink their currents, vpd holds the X1 level
         I(ilp, vss) <+ ifb;

@@ -1,0 +1,26 @@
+* model bench: LP response of the Verilog-A model at the untrimmed code
+.include @HEADER@
+.include @ROOT@/benches/supply.inc
+.include @ROOT@/benches/loads.inc
+
+IPD vpd iin DC @IIN@ AC 1
+CPD vpd iin 2p
+RPD vpd iin 10Meg
+
+VSEL on 0 1.8
+NBQ iin vpd ilp ibp vss 0 0 0 0 on 0 0 0 tutti_model
+.model tutti_model tutti_biquad @PARAMS@
+
+.control
+pre_osdi @OSDI@
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let ilp = i(vilp)
+wrdata model_op.dat ilp
+ac dec 20 100 1e9
+let lp = mag(i(vilp))
+wrdata model_lp.dat lp
+.endc
+.end

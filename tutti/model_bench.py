@@ -1,0 +1,254 @@
+"""Model bench: fit the Verilog-A model to block runs of the core and compare LP cutoffs."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from tutti.datafile import DataError, read_table
+from tutti.measure import MeasureError, cutoff_3db
+from tutti.model_fit import admittances, fit_law, fit_noise, thermal_voltage
+from tutti.post import PostError, Run, check_bias_resistor_voltage
+
+INPUT_CURRENT = 2.5e-6
+LAW5_SWEEP = (0.25e-6, 5.0e-6, 0.125e-6)
+LAW1_SPAN = 0.4
+LAW1_STEPS = 20
+CONDUCTANCE_FREQ = 1e3
+CAPACITANCE_FREQ = 10e3
+NOISE_TOP_FREQ = 100e3
+
+MODEL_SOURCE = "model/tutti_biquad.va"
+PLACEHOLDER = re.compile(r"@[A-Z0-9]+@")
+
+# Model parameters in the order of the Verilog-A source, with the format the deck carries
+PARAMETERS = [
+    "is1", "vt1", "n1", "g1", "c1",
+    "k", "is5", "vt5", "n5", "iq", "g2", "c2", "cff", "tau5",
+    "v1q", "v2q", "ioff",
+    "sw1", "kf1", "sw2", "kf2",
+]
+
+
+class BenchError(RuntimeError):
+    """A simulation or a compile step failed."""
+
+
+class Bench:
+    def __init__(self, root, directory, header, netlist, temperature):
+        self.root = Path(root).resolve()
+        self.directory = Path(directory).resolve()
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.temperature = temperature
+        self.run = Run(self.directory, temperature)
+
+    @classmethod
+    def from_environment(cls):
+        values = {}
+        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+            value = os.environ.get(name)
+            if not value:
+                raise PostError(f"{name} is not set")
+            values[name] = value
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not Path(values[name]).is_file():
+                raise PostError(f"{name} {values[name]} is not a file")
+        try:
+            temperature = float(values["SIGNOFF_TEMP"])
+        except ValueError:
+            raise PostError(f"SIGNOFF_TEMP '{values['SIGNOFF_TEMP']}' is not a number") from None
+        return cls(Path.cwd(), values["SIGNOFF_DIR"], values["SIGNOFF_HEADER"],
+                   values["SIGNOFF_NETLIST"], temperature)
+
+    # decks
+
+    def _fill(self, name, values):
+        source = self.root / "model" / name
+        text = source.read_text()
+        fixed = {"ROOT": str(self.root), "HEADER": str(self.header), "NETLIST": str(self.netlist)}
+        for key, value in {**fixed, **values}.items():
+            text = text.replace(f"@{key}@", value)
+        left = PLACEHOLDER.search(text)
+        if left:
+            raise BenchError(f"{name}: placeholder {left.group(0)} left unfilled")
+        (self.directory / name).write_text(text)
+
+    def simulate(self, deck, **values):
+        self._fill("core.inc", {})
+        self._fill(f"{deck}.sp", values)
+        log = self.directory / f"{deck}.log"
+        result = subprocess.run(
+            ["ngspice", "-b", f"{deck}.sp"],
+            cwd=self.directory,
+            stdout=log.open("w"),
+            stderr=subprocess.STDOUT,
+        )
+        text = log.read_text()
+        failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
+        if result.returncode != 0 or failed:
+            reason = failed[0] if failed else f"exit status {result.returncode}"
+            raise BenchError(f"ngspice {deck}.sp: {reason}")
+
+    def compile_model(self):
+        output = self.directory / "tutti_biquad.osdi"
+        result = subprocess.run(
+            ["openvaf", "--target_cpu", "generic", "-o", str(output), str(self.root / MODEL_SOURCE)],
+            capture_output=True,
+            text=True,
+        )
+        if result.returncode != 0 or not output.is_file():
+            raise BenchError(f"openvaf {MODEL_SOURCE}: {result.stderr.strip() or 'no output'}")
+        return output
+
+    def table(self, filename, columns, **limits):
+        return self.run.table(filename, columns, **limits)
+
+
+def _amps(value):
+    return f"{value:.6e}"
+
+
+def extract(bench):
+    """Run the block decks and return the model parameters and the transistors' LP cutoff."""
+    ut = thermal_voltage(bench.temperature)
+
+    # operating point, MN5 law, LP response
+    bench.simulate("core_free", IIN=_amps(INPUT_CURRENT),
+                   SWEEP5=" ".join(_amps(value) for value in LAW5_SWEEP))
+    check_bias_resistor_voltage(bench.run, rows=1)
+    op = bench.table("op.dat", ["v1", "v2", "ilp", "ibp"], rows=1)
+    v1q, v2q = float(op["v1"][0]), float(op["v2"][0])
+    ilp0, ibp0 = float(op["ilp"][0]), float(op["ibp"][0])
+    if not (ilp0 > 0 and ibp0 > 0):
+        raise MeasureError(f"op.dat: output currents {ilp0:.4g} and {ibp0:.4g} A are not positive")
+    law5_data = bench.table("law5.dat", ["v2", "ilp"], min_rows=10)
+    law5 = fit_law(law5_data["v2"], law5_data["ilp"], ut, scale=0.5, with_offset=True)
+    lp = bench.table("lp.dat", ["frequency", "lp"], min_rows=10)
+    fc_transistors = cutoff_3db(lp["frequency"], lp["lp"])
+
+    # MN1 law with X2 held
+    span = LAW1_SPAN * ibp0
+    step = 2.0 * span / LAW1_STEPS
+    sweep1 = f"{_amps(INPUT_CURRENT - span)} {_amps(INPUT_CURRENT + span + 0.5 * step)} {_amps(step)}"
+    bench.simulate("core_held", IIN=_amps(INPUT_CURRENT), V2Q=f"{v2q:.6f}", SWEEP1=sweep1)
+    law1_data = bench.table("law1.dat", ["v1", "ibp"], min_rows=LAW1_STEPS)
+    law1 = fit_law(law1_data["v1"], law1_data["ibp"], ut)
+
+    # small-signal terms of both nodes
+    bench.simulate("core_x1", IIN=_amps(INPUT_CURRENT))
+    bench.simulate("core_x2", IIN=_amps(INPUT_CURRENT))
+    columns1 = ["frequency", "y11_re", "y11_im", "ybp_re", "y21_re", "y21_im"]
+    columns2 = ["frequency", "y22_re", "y22_im", "y12_re", "y12_im"]
+    y = admittances(bench.table("x1.dat", columns1, min_rows=10),
+                    bench.table("x2.dat", columns2, min_rows=10),
+                    CONDUCTANCE_FREQ, CAPACITANCE_FREQ)
+
+    # short-circuit noise of both nodes
+    bench.simulate("core_noise", IIN=_amps(INPUT_CURRENT))
+    noise1 = bench.table("noise1.dat", ["frequency", "s1"], min_rows=10)
+    noise2 = bench.table("noise2.dat", ["frequency", "s2"], min_rows=10)
+    sw1, kf1 = fit_noise(noise1["frequency"], noise1["s1"], NOISE_TOP_FREQ)
+    sw2, kf2 = fit_noise(noise2["frequency"], noise2["s2"], NOISE_TOP_FREQ)
+
+    # MN1's law is MN3's copy. Where MN3 has more gm than the whole X1 node, the law is scaled
+    # down to the node, because a negative g1 gives the model a second operating point.
+    gm3 = law1.conductance(v1q, ut)
+    if y.x1_total < gm3:
+        law1 = law1._replace(specific_current=law1.specific_current * y.x1_total / gm3)
+    gm1 = law1.conductance(v1q, ut)
+    gm5_half = y.x2_to_x1
+    cff = y.c_x1_to_x2
+    if not gm5_half > 0:
+        raise MeasureError(f"x2.dat: feedback transconductance {gm5_half:.4g} S is not positive")
+    parameters = {
+        "is1": law1.specific_current, "vt1": law1.threshold, "n1": law1.slope_factor,
+        "g1": max(0.0, y.x1_total - gm1),
+        "c1": y.c_x1 - cff,
+        "k": y.x1_to_x2 / gm1,
+        "is5": law5.specific_current, "vt5": law5.threshold, "n5": law5.slope_factor,
+        "iq": law5.offset,
+        "g2": y.x2_total,
+        "c2": y.c_x2 - cff,
+        "cff": cff,
+        "tau5": (y.c_x2_to_x1 - cff) / gm5_half,
+        "v1q": v1q, "v2q": v2q,
+        "ioff": ilp0 - INPUT_CURRENT,
+        "sw1": sw1, "kf1": kf1, "sw2": sw2, "kf2": kf2,
+    }
+    for name in ("c1", "c2", "k", "g2", "tau5"):
+        if not parameters[name] >= 0:
+            raise MeasureError(f"model parameter {name} = {parameters[name]:.4g} is negative")
+    context = {
+        "fc_transistors": fc_transistors,
+        "gm1": gm1,
+        "gm3": gm3,
+        "gm5_half_ac": gm5_half,
+        "gm5_half_law": 0.5 * law5.conductance(v2q, ut),
+        "ilp0": ilp0,
+    }
+    return parameters, context
+
+
+def model_cutoff(bench, parameters):
+    osdi = bench.compile_model()
+    text = " ".join(f"{name}={parameters[name]:.6e}" for name in PARAMETERS)
+    bench.simulate("model_lp", IIN=_amps(INPUT_CURRENT), OSDI=str(osdi), PARAMS=text)
+    op = bench.table("model_op.dat", ["ilp"], rows=1)
+    lp = bench.table("model_lp.dat", ["frequency", "lp"], min_rows=10)
+    return cutoff_3db(lp["frequency"], lp["lp"]), float(op["ilp"][0])
+
+
+def write_parameters(bench, parameters):
+    lines = [f"{name} {parameters[name]:.9e}" for name in PARAMETERS]
+    (bench.directory / "model_parameters.txt").write_text("\n".join(lines) + "\n")
+
+
+def figures(bench):
+    parameters, context = extract(bench)
+    write_parameters(bench, parameters)
+    fc_model, ilp_model = model_cutoff(bench, parameters)
+    fc_transistors = context["fc_transistors"]
+    error = 100.0 * (fc_model / fc_transistors - 1.0)
+    return [
+        ("fc_error_pct", abs(error)),
+        ("fc_error_signed_pct", error),
+        ("fc_transistors_khz", fc_transistors / 1e3),
+        ("fc_model_khz", fc_model / 1e3),
+        ("ilp_model_ua", ilp_model * 1e6),
+        ("gm1_us", context["gm1"] * 1e6),
+        ("gm3_us", context["gm3"] * 1e6),
+        ("gm5_half_us", context["gm5_half_ac"] * 1e6),
+        ("gm5_half_law_us", context["gm5_half_law"] * 1e6),
+        ("k", parameters["k"]),
+        ("g1_ns", parameters["g1"] * 1e9),
+        ("g2_ns", parameters["g2"] * 1e9),
+        ("c1_pf", parameters["c1"] * 1e12),
+        ("c2_pf", parameters["c2"] * 1e12),
+        ("cff_pf", parameters["cff"] * 1e12),
+        ("tau5_ns", parameters["tau5"] * 1e9),
+        ("iq_ua", parameters["iq"] * 1e6),
+        ("ioff_na", parameters["ioff"] * 1e9),
+        ("x1_white_pa", math.sqrt(parameters["sw1"]) * 1e12),
+        ("x1_flicker_corner_hz", parameters["kf1"] / parameters["sw1"]),
+        ("x2_white_pa", math.sqrt(parameters["sw2"]) * 1e12),
+        ("x2_flicker_corner_hz", parameters["kf2"] / parameters["sw2"]),
+    ]
+
+
+def main():
+    try:
+        bench = Bench.from_environment()
+        results = figures(bench)
+    except (BenchError, DataError, MeasureError, PostError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in results:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

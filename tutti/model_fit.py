@@ -1,0 +1,193 @@
+"""Parameters of the Verilog-A model from block runs of the transistors."""
+
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+from tutti.measure import MeasureError
+
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+ZERO_CELSIUS = 273.15
+
+# A law must follow its sweep this closely, as a share of the sweep's largest current.
+LAW_FIT_TOLERANCE = 0.01
+
+
+class Law(NamedTuple):
+    """EKV drain current of one device: is * ln(1 + exp((v - vt) / (2 n ut)))^2."""
+
+    specific_current: float
+    threshold: float
+    slope_factor: float
+    offset: float = 0.0
+
+    def current(self, v, ut):
+        x = (np.asarray(v, dtype=float) - self.threshold) / (2.0 * self.slope_factor * ut)
+        f = np.where(x > 40.0, x, np.log1p(np.exp(np.minimum(x, 40.0))))
+        return self.specific_current * f * f
+
+    def conductance(self, v, ut):
+        x = (float(v) - self.threshold) / (2.0 * self.slope_factor * ut)
+        f = x if x > 40.0 else math.log1p(math.exp(x))
+        sigmoid = 1.0 / (1.0 + math.exp(-x)) if x > -700 else 0.0
+        return self.specific_current * 2.0 * f * sigmoid / (2.0 * self.slope_factor * ut)
+
+
+def thermal_voltage(celsius):
+    return BOLTZMANN_OVER_CHARGE * (celsius + ZERO_CELSIUS)
+
+
+def _simplex(cost, start, steps, iterations=400):
+    # Nelder-Mead with a fixed count, enough for the two shape parameters of a law
+    points = [np.asarray(start, dtype=float)]
+    for axis, step in enumerate(steps):
+        point = points[0].copy()
+        point[axis] += step
+        points.append(point)
+    values = [cost(p) for p in points]
+
+    for _ in range(iterations):
+        order = np.argsort(values)
+        points = [points[i] for i in order]
+        values = [values[i] for i in order]
+        centre = np.mean(points[:-1], axis=0)
+        worst = points[-1]
+
+        reflected = centre + (centre - worst)
+        value = cost(reflected)
+        if value < values[0]:
+            expanded = centre + 2.0 * (centre - worst)
+            expanded_value = cost(expanded)
+            if expanded_value < value:
+                reflected, value = expanded, expanded_value
+            points[-1], values[-1] = reflected, value
+        elif value < values[-2]:
+            points[-1], values[-1] = reflected, value
+        else:
+            contracted = centre + 0.5 * (worst - centre)
+            contracted_value = cost(contracted)
+            if contracted_value < values[-1]:
+                points[-1], values[-1] = contracted, contracted_value
+            else:
+                best = points[0]
+                points = [best] + [best + 0.5 * (p - best) for p in points[1:]]
+                values = [values[0]] + [cost(p) for p in points[1:]]
+
+    best = int(np.argmin(values))
+    return points[best], values[best]
+
+
+def fit_law(v, current, ut, scale=1.0, with_offset=False):
+    """Fit an EKV law so that scale * (law(v) - offset) follows the measured current.
+
+    For a given threshold and slope factor the specific current and the offset are a linear
+    least-squares fit, so the simplex searches two parameters only.
+    """
+    v = np.asarray(v, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if v.shape != current.shape or v.size < 5:
+        raise MeasureError(f"a law needs at least 5 matching points, got {v.size} and {current.size}")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(current))):
+        raise MeasureError("a law sweep holds a value that is not finite")
+    if np.any(np.diff(v) <= 0) and np.any(np.diff(v) >= 0):
+        raise MeasureError("a law sweep is not monotonic in voltage")
+    span = float(np.max(np.abs(current)))
+    if not span > 0:
+        raise MeasureError("a law sweep carries no current")
+
+    def solve(params):
+        threshold, slope_factor = params
+        if not 0.5 < slope_factor < 4.0:
+            return None
+        shape = Law(1.0, threshold, slope_factor).current(v, ut) * scale
+        columns = [shape, -np.full_like(v, scale)] if with_offset else [shape]
+        matrix = np.stack(columns, axis=1)
+        coefficients, *_ = np.linalg.lstsq(matrix, current, rcond=None)
+        residual = matrix @ coefficients - current
+        return coefficients, float(np.sqrt(np.mean(residual**2)))
+
+    def cost(params):
+        solved = solve(params)
+        return math.inf if solved is None else solved[1]
+
+    start = [float(np.min(v)) - 0.05, 1.4]
+    params, rms = _simplex(cost, start, [0.05, 0.2])
+    params, rms = _simplex(cost, params, [0.01, 0.05])
+    solved = solve(params)
+    if solved is None or not math.isfinite(rms):
+        raise MeasureError("the law fit did not converge")
+    coefficients, rms = solved
+    if rms > LAW_FIT_TOLERANCE * span:
+        raise MeasureError(
+            f"the law misses its sweep by {100 * rms / span:.3g}% rms of the largest current"
+        )
+    if not coefficients[0] > 0:
+        raise MeasureError("the law fit gives no specific current")
+    offset = float(coefficients[1]) if with_offset else 0.0
+    return Law(float(coefficients[0]), float(params[0]), float(params[1]), offset)
+
+
+def fit_noise(f, density, f_high):
+    """White and flicker parts of a current noise density in A/sqrt(Hz), up to f_high.
+
+    Returns (white in A^2/Hz, flicker in A^2 at 1 Hz) from a fit of S = white + flicker / f
+    that weighs every point by its own size.
+    """
+    f = np.asarray(f, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if f.shape != density.shape:
+        raise MeasureError("noise frequencies and densities differ in length")
+    band = f <= f_high
+    if np.count_nonzero(band) < 4:
+        raise MeasureError(f"fewer than 4 noise points at or below {f_high:g} Hz")
+    f, power = f[band], density[band] ** 2
+    if not (np.all(np.isfinite(power)) and np.all(power > 0) and np.all(f > 0)):
+        raise MeasureError("a noise density is zero, negative or not finite")
+
+    matrix = np.stack([1.0 / power, 1.0 / (f * power)], axis=1)
+    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(f), rcond=None)
+    if not (white > 0 and flicker >= 0):
+        raise MeasureError("the noise fit gives a negative density")
+    return float(white), float(flicker)
+
+
+def value_at(f, y, frequency):
+    """The value of a sweep at one of its own frequencies."""
+    f = np.asarray(f, dtype=float)
+    index = int(np.argmin(np.abs(np.log(f / frequency))))
+    if abs(f[index] / frequency - 1.0) > 1e-3:
+        raise MeasureError(f"sweep holds no point at {frequency:g} Hz")
+    return float(np.asarray(y, dtype=float)[index])
+
+
+class Admittances(NamedTuple):
+    """Small-signal terms of the two nodes, in siemens and farads."""
+
+    x1_total: float
+    x1_to_x2: float
+    x2_total: float
+    x2_to_x1: float
+    c_x1: float
+    c_x2: float
+    c_x1_to_x2: float
+    c_x2_to_x1: float
+
+
+def admittances(x1, x2, f_low, f_mid):
+    """Node terms from the X1 run (X2 shorted) and the X2 run (X1 shorted).
+
+    Conductances are read at f_low and capacitances at f_mid, from the imaginary parts over
+    omega. x1 and x2 hold the columns of the two runs as dictionaries of arrays.
+    """
+    w = 2.0 * math.pi * f_mid
+    return Admittances(
+        x1_total=value_at(x1["frequency"], x1["y11_re"], f_low),
+        x1_to_x2=value_at(x1["frequency"], x1["y21_re"], f_low),
+        x2_total=value_at(x2["frequency"], x2["y22_re"], f_low),
+        x2_to_x1=-value_at(x2["frequency"], x2["y12_re"], f_low),
+        c_x1=value_at(x1["frequency"], x1["y11_im"], f_mid) / w,
+        c_x2=value_at(x2["frequency"], x2["y22_im"], f_mid) / w,
+        c_x1_to_x2=value_at(x1["frequency"], x1["y21_im"], f_mid) / w,
+        c_x2_to_x1=value_at(x2["frequency"], x2["y12_im"], f_mid) / w,
+    )
