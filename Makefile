@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tutti.toml
 
-.PHONY: all tables trim sizing layout layout-png test pilot bench signoff crossings offset-budget plots clean
+.PHONY: all tables trim flow sizing layout layout-png test pilot bench signoff crossings offset-budget plots clean
 
 all: tables trim test
 
@@ -15,6 +15,10 @@ tables:
 trim:
 	TMPDIR=/tmp yosys -q -s synth/tutti_trim.ys
 	$(PYTHON) tools/verilog_to_spice.py build/trim/tutti_trim.v spice/tutti_trim.spice
+
+# trim decoder through the stock OpenROAD flow, with its violations and slow and fast slack
+flow:
+	$(PYTHON) -m flow.run_flow
 
 # first-cut device sizes from the gm/ID tables
 sizing:
