@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tutti.toml
 
-.PHONY: all tables trim sizing layout layout-png test pilot bench signoff crossings offset-budget plots clean
+.PHONY: all tables trim sizing layout layout-png test pilot bench signoff crossings offset-budget plots datasheet clean
 
 all: tables trim test
 
@@ -57,6 +57,10 @@ crossings:
 # response plot for the docs, from the ac run at tt of the last signoff run
 plots:
 	$(PYTHON) -m tools.plot_response build/signoff/tutti/spec/ac/tt/ac.dat doc/response_tt.png
+
+# datasheet from the last signoff run of each configuration, outside CI (rewrites doc/datasheet.md and its plot)
+datasheet:
+	$(PYTHON) -m tools.datasheet
 
 clean:
 	rm -rf build

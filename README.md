@@ -109,7 +109,7 @@ On a fresh machine, from the project root:
 | signoff/ | configurations (the filter on its extracted core, the drawn core, the schematic margins), the locked limits and the pending list |
 | crossings/ | the crossing-run script and its configurations of the passives-against-transistors corners |
 | tests/ | pytest suite, with our own inputs and the planted fault patches in tests/cases/ |
-| doc/ | design review, design failures, offset budget, crossing runs, plots |
+| doc/ | the datasheet (doc/datasheet.md, `make datasheet`), design review, design failures, offset budget, crossing runs, plots |
 
 ## Open items
 

@@ -1,0 +1,91 @@
+# tutti-pilot datasheet
+
+tutti-pilot is a second-order current-mode Butterworth filter for the monitor photodiode of an optical transceiver, built in SKY130 with 1.8 V devices. From one photocurrent it gives a 150 kHz low-pass output (ilp) that reports average optical power, and a band-pass output (ibp) centred at the same frequency that supervises a pilot tone. It runs from 1.62 to 1.98 V over -40 to 105 C.
+
+The filter is a loop of two current-mirror integrators. A lossy integrator (tau1) drives a lossless one (tau2), and the second output is fed back negatively to the first input:
+
+    LP = 1 / (s^2 tau1 tau2 + s tau2 + 1)      BP = s tau2 / (s^2 tau1 tau2 + s tau2 + 1)
+
+With tau2 = 2 tau1 the Q is sqrt(tau1 / tau2) = 0.707, and the band-pass peaks at unity gain with zero phase at the centre frequency. A constant-gm bias on res_high_po sets every gm, so the cutoff follows 1/(R C) of the kit's resistor and MIM capacitors, and a 3-bit static trim of the bias resistor re-centres it.
+
+## Block diagram
+
+    iin ──► X1 [MN1 self-cascoded diode, C1] ──► MN2 ──► MC3 ──► MP3 (level-shifted diode) ──► MP4 ──► MC4 ──► X2 [C2, MN4 sink]
+             ▲      └──► MN3 ─────────────────────────────────────────────────────────────────────────────────► ibp
+             │                                                                                                    │
+             └── MNCC ◄ MNC ◄── F ◄── MN5 (gate X2), MPQ feeds F                                                  │
+                                └──► MNO ► MNOC ──────────────────────────────────────────────────────────────────► ilp
+    trim[2:0] ─► tutti_trim ─► sel[7:0] ─► tutti_bias (ladder, start-up) ─► vbn, vbp, vcg, vbx
+
+| Block | Contents |
+|---|---|
+| tutti_core | the drawn core: both integrators, the feedback and output mirrors, and the common-centroid MIM array of C1 and C2 |
+| tutti_bias | constant-gm beta multiplier on res_high_po with its start-up and the 8-tap trim ladder |
+| tutti_trim | 3 to 8 one-hot decoder in sky130_fd_sc_hd cells |
+
+At DC the band-pass current is zero, so MN1 carries its bias current whatever the input, and the loop makes MNC and MNO each carry exactly the photocurrent. That is why ilp equals the input DC and why the offset comes only from the balance of the bias currents at X1 and X2.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| iin | input | photocurrent into the pin, 0 to 5 uA DC plus a tone |
+| vpd | output | photodiode return at the iin DC level |
+| ilp | output | sinks i_lp, equal to the input DC, for pin voltages from 1.0 V to vdd |
+| ibp | output | sinks I_B1 + i_bp (I_B1 about 7 uA at tt), for pin voltages from 0.75 V to vdd |
+| trim0, trim1, trim2 | input | static cutoff trim, 1.8 V CMOS, must be driven (untrimmed code 3'b100) |
+
+The photodiode sits between vpd and iin, so its leakage resistance sees only the small difference between the two pins rather than a rail. Note that ibp carries the DC bias current I_B1 under the band-pass signal, and the next stage must take it out.
+
+## Operating conditions
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| Supply vdd | 1.62 | 1.98 | V |
+| Temperature | -40 | 105 | C |
+| Input photocurrent, DC | 0 | 5 | uA |
+| ilp pin voltage | 1.0 | vdd | V |
+| ibp pin voltage | 0.75 | vdd | V |
+| Photodiode capacitance, benched | | 2 | pF |
+| Photodiode shunt resistance, benched | 10 | | Mohm |
+
+Every bench drives the photodiode model (a current source with 2 pF and 10 Mohm in parallel) and loads ilp and ibp with the next stage's input, a diode-connected pfet_01v8_lvt (W = 10 um, L = 2 um) on a supply equal to vdd. The sign-off corners are:
+
+{{corners}}
+
+## Using the trim
+
+The pins trim2, trim1 and trim0 select one of eight taps of the bias resistor ladder. They are static 1.8 V CMOS inputs that go straight to the decoder's gates with no pull resistor, so they must be tied or driven from a register. Code 3'b100 is the untrimmed cutoff. Each code up raises the cutoff by 6 to 7% and each code down lowers it by as much, so the codes span a little over 20% either way at every corner. Note that code 3'b111 at 1.62 V and 105 C leaves the core short of headroom, as the open items below describe.
+
+To trim a part, we measure the low-pass -3 dB frequency at code 3'b100, take the ratio of the target to it, and choose the code whose ratio to code 4 in the table below comes nearest. For example, a part that reads 12% low at code 3'b100 takes code 3'b110, two steps up, which lands within 1% of the target.
+
+The table gives the LP -3 dB frequency at 2.5 uA for every code, from the trim bench of the whole filter on the extracted core (`signoff run signoff/tutti.toml`). The step is the change from the code below, in percent of the lower code's cutoff.
+
+{{trim}}
+
+## Results
+
+Each table holds every row of one sign-off configuration, the rows of the specification and the project's own. The tt column is the figure at the typical corner. Where a row sweeps supply or temperature at each corner, it is the typical corner's figure nearest the limit, with its setting in parentheses. Worst is the figure that signoff judged, the one nearest the limit over every corner, and Where is its corner with any temperature (temp, in C) or supply (vdd, in V) setting, as the run names it. A stretch row is printed and gates nothing.
+
+The source says what was simulated. "extracted core, schematic bias" is the drawn core from its Magic extraction (capacitance only), with the bias and the decoder as schematic. "schematic" is every block as schematic, which the saturation margins need because they read devices by name. "model against transistors" marks a row that compares the Verilog-A model with the transistors, and the decoder's rows come from its RTL in Icarus and its layout from OpenROAD. A run's date is the day (UTC) on which its report.json was written.
+
+{{rows}}
+
+## Response
+
+{{response}}
+
+## Layout
+
+![drawn core](layout_core.png)
+
+The drawn core holds both integrators, the feedback and output mirrors and the common-centroid array of C1 and C2 units inside a ring of dummies. The matched groups (MN1, MN2 and MN3, MP3 and MP4, MNC and MNO) are interdigitated or in common centroid with their cascodes beside them.
+
+## Model
+
+{{model}}
+
+## Open items
+
+{{open}}
