@@ -9,46 +9,47 @@ module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5,
     electrical sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7;
     electrical x2, xf;
 
-    // Defaults are the model bench's figures at tt on the extracted core.
+    // Defaults are the model bench's figures at tt on the extracted core, and the trim scales
+    // are the cutoff ratios of the transistors' trim run at tt.
 
     // X1: MN1 law, MP1 source, output conductance and capacitance
-    parameter real is1 = 1.0e-6 from (0:inf);
-    parameter real vt1 = 0.6;
-    parameter real n1 = 1.4 from (0:inf);
+    parameter real is1 = 1.7075e-07 from (0:inf);
+    parameter real vt1 = 5.2217e-01;
+    parameter real n1 = 1.0000e+00 from (0:inf);
     parameter real g1 = 0.0 from [0:inf);
-    parameter real c1 = 20e-12 from [0:inf);
+    parameter real c1 = 3.1860e-11 from [0:inf);
 
     // X2: mirror ratio, MN5 law, MPQ bias, output conductance and capacitance
-    parameter real k = 0.25 from (0:inf);
-    parameter real is5 = 1.0e-6 from (0:inf);
-    parameter real vt5 = 0.6;
-    parameter real n5 = 1.4 from (0:inf);
-    parameter real iq = 2.0e-6;
-    parameter real g2 = 1.0e-9 from [0:inf);
-    parameter real c2 = 40e-12 from [0:inf);
-    parameter real cff = 0.6e-12 from [0:inf);
-    parameter real tau5 = 100e-9 from [0:inf);
+    parameter real k = 2.4918e-01 from (0:inf);
+    parameter real is5 = 1.5919e-06 from (0:inf);
+    parameter real vt5 = 4.8416e-01;
+    parameter real n5 = 1.4684e+00 from (0:inf);
+    parameter real iq = 2.7532e-05;
+    parameter real g2 = 2.1455e-08 from [0:inf);
+    parameter real c2 = 3.6250e-11 from [0:inf);
+    parameter real cff = 6.0202e-13 from [0:inf);
+    parameter real tau5 = 1.0284e-07 from [0:inf);
 
     // operating point and input offset
-    parameter real v1q = 0.6;
-    parameter real v2q = 0.6;
-    parameter real ioff = 0.0;
+    parameter real v1q = 8.5459e-01;
+    parameter real v2q = 8.2679e-01;
+    parameter real ioff = 8.0413e-09;
 
     // current noise at the two nodes, white in A^2/Hz and flicker as A^2 at 1 Hz
-    parameter real sw1 = 0.0 from [0:inf);
-    parameter real kf1 = 0.0 from [0:inf);
-    parameter real sw2 = 0.0 from [0:inf);
-    parameter real kf2 = 0.0 from [0:inf);
+    parameter real sw1 = 1.1084e-22 from [0:inf);
+    parameter real kf1 = 1.1372e-19 from [0:inf);
+    parameter real sw2 = 1.8720e-24 from [0:inf);
+    parameter real kf2 = 1.6711e-21 from [0:inf);
 
     // bias scale of each trim code against code 4, and the select high level
-    parameter real t0 = 0.78;
-    parameter real t1 = 0.83;
-    parameter real t2 = 0.88;
-    parameter real t3 = 0.94;
-    parameter real t4 = 1.0;
-    parameter real t5 = 1.07;
-    parameter real t6 = 1.14;
-    parameter real t7 = 1.22;
+    parameter real t0 = 0.7773;
+    parameter real t1 = 0.8276;
+    parameter real t2 = 0.8815;
+    parameter real t3 = 0.9389;
+    parameter real t4 = 1.0000;
+    parameter real t5 = 1.0689;
+    parameter real t6 = 1.1425;
+    parameter real t7 = 1.2213;
     parameter real vsel = 1.8 from (0:inf);
 
     real ut, scale, ib1, i1, i5, ifb;

@@ -96,9 +96,11 @@ def fit_law(v, current, ut, scale=1.0, with_offset=False):
     if not span > 0:
         raise MeasureError("a law sweep carries no current")
 
+    # In strong inversion the slope factor trades against the specific current, so it is held
+    # to its physical range and may come to rest at an end of it.
     def solve(params):
         threshold, slope_factor = params
-        if not 0.5 < slope_factor < 4.0:
+        if not 1.0 <= slope_factor <= 3.0:
             return None
         shape = Law(1.0, threshold, slope_factor).current(v, ut) * scale
         columns = [shape, -np.full_like(v, scale)] if with_offset else [shape]
@@ -141,9 +143,10 @@ def fit_noise(f, density, f_high):
     band = f <= f_high
     if np.count_nonzero(band) < 4:
         raise MeasureError(f"fewer than 4 noise points at or below {f_high:g} Hz")
-    f, power = f[band], density[band] ** 2
-    if not (np.all(np.isfinite(power)) and np.all(power > 0) and np.all(f > 0)):
+    f, density = f[band], density[band]
+    if not (np.all(np.isfinite(density)) and np.all(density > 0) and np.all(f > 0)):
         raise MeasureError("a noise density is zero, negative or not finite")
+    power = density**2
 
     matrix = np.stack([1.0 / power, 1.0 / (f * power)], axis=1)
     (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(f), rcond=None)

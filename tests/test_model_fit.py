@@ -1,0 +1,187 @@
+import math
+
+import numpy as np
+import pytest
+
+from tutti.measure import MeasureError
+from tutti.model_bench import Bench, BenchError
+from tutti.model_fit import Law, admittances, fit_law, fit_noise, thermal_voltage, value_at
+from tutti.post import PostError
+
+UT = thermal_voltage(27.0)
+
+
+# device laws
+
+def test_law_slope_matches_difference():
+    law = Law(1e-6, 0.6, 1.3)
+    v = 0.75
+    step = 1e-6
+    numeric = (law.current(v + step, UT) - law.current(v - step, UT)) / (2 * step)
+    assert law.conductance(v, UT) == pytest.approx(float(numeric), rel=1e-5)
+
+
+def test_fit_law_recovers_moderate_inversion_device():
+    truth = Law(0.8e-6, 0.62, 1.35)
+    v = np.linspace(0.70, 0.90, 21)
+    fitted = fit_law(v, truth.current(v, UT), UT)
+    assert fitted.current(v, UT) == pytest.approx(truth.current(v, UT), rel=2e-3)
+    assert fitted.conductance(0.8, UT) == pytest.approx(truth.conductance(0.8, UT), rel=5e-3)
+
+
+def test_fit_law_recovers_half_current_above_offset():
+    truth = Law(1.2e-6, 0.58, 1.2, offset=27e-6)
+    v = np.linspace(0.78, 0.86, 30)
+    measured = 0.5 * (truth.current(v, UT) - truth.offset)
+    fitted = fit_law(v, measured, UT, scale=0.5, with_offset=True)
+    assert fitted.offset == pytest.approx(27e-6, rel=0.02)
+    assert fitted.conductance(0.82, UT) == pytest.approx(truth.conductance(0.82, UT), rel=0.01)
+
+
+def test_fit_law_half_scale_is_not_read_as_whole():
+    # A fit that ignored the scale of 0.5 would report half the conductance.
+    truth = Law(1.0e-6, 0.6, 1.3)
+    v = np.linspace(0.75, 0.85, 21)
+    fitted = fit_law(v, 0.5 * truth.current(v, UT), UT, scale=0.5)
+    assert fitted.conductance(0.8, UT) == pytest.approx(truth.conductance(0.8, UT), rel=5e-3)
+
+
+def test_fit_law_refuses_a_step():
+    v = np.linspace(0.7, 0.9, 21)
+    current = np.where(v > 0.8, 10e-6, 1e-6)
+    with pytest.raises(MeasureError, match="misses its sweep"):
+        fit_law(v, current, UT)
+
+
+@pytest.mark.parametrize(
+    "v, current, message",
+    [
+        (np.linspace(0.7, 0.9, 4), np.linspace(1e-6, 4e-6, 4), "at least 5"),
+        (np.linspace(0.7, 0.9, 8), np.linspace(1e-6, 4e-6, 7), "at least 5"),
+        (np.array([0.7, 0.8, 0.75, 0.9, 0.85, 0.95]), np.linspace(1e-6, 6e-6, 6), "not monotonic"),
+        (np.linspace(0.7, 0.9, 6), np.array([1e-6, 2e-6, np.nan, 4e-6, 5e-6, 6e-6]), "not finite"),
+        (np.linspace(0.7, 0.9, 6), np.zeros(6), "no current"),
+    ],
+)
+def test_fit_law_refuses_bad_sweeps(v, current, message):
+    with pytest.raises(MeasureError, match=message):
+        fit_law(v, current, UT)
+
+
+# noise
+
+def test_fit_noise_recovers_white_and_flicker():
+    f = np.logspace(1, 6, 26)
+    white, flicker = 1.1e-22, 1.1e-19
+    density = np.sqrt(white + flicker / f)
+    fitted_white, fitted_flicker = fit_noise(f, density, 100e3)
+    assert fitted_white == pytest.approx(white, rel=1e-6)
+    assert fitted_flicker == pytest.approx(flicker, rel=1e-6)
+
+
+def test_fit_noise_ignores_points_above_the_band():
+    f = np.logspace(1, 6, 26)
+    density = np.sqrt(1e-22 + 1e-19 / f)
+    density[f > 200e3] *= 0.1
+    fitted_white, _ = fit_noise(f, density, 100e3)
+    assert fitted_white == pytest.approx(1e-22, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "density, message",
+    [
+        (np.full(6, -1e-11), "zero, negative"),
+        (np.array([1e-11, 1e-11, 0.0, 1e-11, 1e-11, 1e-11]), "zero, negative"),
+        (np.array([1e-11, np.inf, 1e-11, 1e-11, 1e-11, 1e-11]), "zero, negative"),
+    ],
+)
+def test_fit_noise_refuses_bad_densities(density, message):
+    with pytest.raises(MeasureError, match=message):
+        fit_noise(np.logspace(1, 4, 6), density, 1e5)
+
+
+def test_fit_noise_needs_points_in_band():
+    with pytest.raises(MeasureError, match="fewer than 4"):
+        fit_noise(np.logspace(5, 6, 6), np.full(6, 1e-11), 1e5)
+
+
+# admittances
+
+def _two_node_runs(gm1, g1, k, gm5_half, g2, c1, c2, cff, tau5):
+    f = np.logspace(2, 5, 31)
+    s = 2j * np.pi * f
+    y11 = gm1 + g1 + s * (c1 + cff)
+    y21 = k * gm1 + s * cff
+    y22 = g2 + s * (c2 + cff)
+    y12 = -gm5_half / (1 + s * tau5) + s * cff
+    x1 = {"frequency": f, "y11_re": y11.real, "y11_im": y11.imag, "ybp_re": np.full_like(f, gm1),
+          "y21_re": y21.real, "y21_im": y21.imag}
+    x2 = {"frequency": f, "y22_re": y22.real, "y22_im": y22.imag,
+          "y12_re": y12.real, "y12_im": y12.imag}
+    return x1, x2
+
+
+def test_admittances_read_each_term():
+    x1, x2 = _two_node_runs(gm1=42e-6, g1=0.1e-6, k=0.25, gm5_half=94e-6, g2=21e-9,
+                            c1=32e-12, c2=36e-12, cff=0.6e-12, tau5=100e-9)
+    y = admittances(x1, x2, 1e3, 10e3)
+    assert y.x1_total == pytest.approx(42.1e-6, rel=1e-9)
+    assert y.x1_to_x2 == pytest.approx(0.25 * 42e-6, rel=1e-9)
+    assert y.x2_total == pytest.approx(21e-9, rel=1e-9)
+    assert y.x2_to_x1 == pytest.approx(94e-6, rel=1e-3)
+    assert y.c_x1 == pytest.approx(32.6e-12, rel=1e-9)
+    assert y.c_x2 == pytest.approx(36.6e-12, rel=1e-9)
+    assert y.c_x1_to_x2 == pytest.approx(0.6e-12, rel=1e-9)
+    assert y.c_x2_to_x1 == pytest.approx(0.6e-12 + 94e-6 * 100e-9, rel=1e-3)
+
+
+def test_admittances_keep_the_two_nodes_apart():
+    x1, x2 = _two_node_runs(gm1=42e-6, g1=0.0, k=0.25, gm5_half=94e-6, g2=21e-9,
+                            c1=20e-12, c2=50e-12, cff=0.6e-12, tau5=0.0)
+    y = admittances(x1, x2, 1e3, 10e3)
+    assert y.c_x1 < y.c_x2
+    x1, x2 = _two_node_runs(gm1=42e-6, g1=0.0, k=0.25, gm5_half=94e-6, g2=21e-9,
+                            c1=50e-12, c2=20e-12, cff=0.6e-12, tau5=0.0)
+    y = admittances(x1, x2, 1e3, 10e3)
+    assert y.c_x1 > y.c_x2
+
+
+def test_value_at_refuses_a_missing_frequency():
+    f = np.array([100.0, 200.0, 400.0])
+    assert value_at(f, [1.0, 2.0, 3.0], 200.0) == 2.0
+    with pytest.raises(MeasureError, match="no point at 1000 Hz"):
+        value_at(f, [1.0, 2.0, 3.0], 1e3)
+
+
+# bench plumbing
+
+def test_bench_needs_its_environment(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(PostError, match="SIGNOFF_DIR is not set"):
+        Bench.from_environment()
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(PostError, match="is not a file"):
+        Bench.from_environment()
+
+
+def test_bench_refuses_an_unfilled_deck(tmp_path):
+    root = tmp_path / "root"
+    (root / "model").mkdir(parents=True)
+    (root / "model" / "deck.sp").write_text("* deck\nIPD vpd iin DC @IIN@\n.end\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    bench = Bench(root, run, tmp_path / "h.spice", tmp_path / "n.spice", 27.0)
+    with pytest.raises(BenchError, match="@IIN@ left unfilled"):
+        bench._fill("deck.sp", {})
+    bench._fill("deck.sp", {"IIN": "2.5e-06"})
+    assert "DC 2.5e-06" in (run / "deck.sp").read_text()
+
+
+def test_thermal_voltage_at_room_temperature():
+    assert thermal_voltage(27.0) == pytest.approx(0.025865, rel=1e-4)
+    assert math.isclose(thermal_voltage(-273.15), 0.0, abs_tol=1e-12)
