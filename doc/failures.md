@@ -168,3 +168,15 @@ Fix: the startup, darkup and lowlight benches use Gear integration.
 Cause: d2 = vdd - VSG(MP3) + VGS(MF3) follows vdd, and at code 7 and 105 C the bias current is near 3 times its tt value at ff. At tt, 1.62 V, 105 C, code 7 MN2C is 43 mV into triode, and at ff it loses the loop. The MP3 cascodes add the same trade: a wider MPK gives MC4 room at 1.62 V and code 4, but takes VSD from MP3 and MP4 at code 7 and 105 C (-34 mV at ss and -31 mV at ff, 1.98 V). The same limit shows at code 4 with ss transistors against low resistors at 105 C and 1.62 V, where MP4 is 42 mV short (doc/crossings.md). MP3 and MP4 units at W = 16 fix that point but take the MP3 loop gain margin to 4.3 dB at ff_hot, and 4.8 pF at d2 to restore it lifts the pilot gain to +0.34 dB, so they were not taken.
 
 Fix: not done. Code 7 is the upward trim, which a part at 105 C and ff does not need; doc/crossings.md and signoff/pending carry it.
+
+## The two-node model put the cutoff 4.8% off
+
+Cause: the model first carried gm1, k, gm5/2, the two conductances and the three capacitances, all read from ac runs of the extracted core at tt, and its LP cutoff came out 4.8% below the transistors'. The feedback from X2 into X1 had an imaginary part equal to 10.2 pF over the 1 to 10 kHz decade, against 0.6 pF the other way, from the pole of node F (the MN5 drain, about 1.5 MHz).
+
+Fix: node F is a first-order lag of tau5 in the model, taken from that imaginary part less the X1 to X2 capacitance (about 103 ns). The model now sits 0.7 to 1.5% above the transistors at the three corners and at 1.62 and 1.98 V, -40 and 105 C.
+
+## The model found a second operating point at ss_cold
+
+Cause: MN3, the BP copy, has a little more gm than the whole X1 node holds, so g1 (the X1 conductance left over by the MN1 law) came out at -100 nS. Against the photodiode's 10 Mohm that gave the model a second DC solution with X1 at -60 kV, and ngspice took it at ss_cold and ff_hot.
+
+Fix: the model bench scales MN1's law down to the X1 node where MN3's law gives more, and g1 is at least zero in the model.
