@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tutti.datafile import DataError, read_table
+from tutti.datafile import DataError
 from tutti.measure import MeasureError, cutoff_3db
 from tutti.model_fit import admittances, fit_law, fit_noise, thermal_voltage
 from tutti.post import PostError, Run, check_bias_resistor_voltage
@@ -23,7 +23,7 @@ NOISE_TOP_FREQ = 100e3
 MODEL_SOURCE = "model/tutti_biquad.va"
 PLACEHOLDER = re.compile(r"@[A-Z0-9]+@")
 
-# Model parameters in the order of the Verilog-A source, with the format the deck carries
+# model parameters, in the order of the Verilog-A source
 PARAMETERS = [
     "is1", "vt1", "n1", "g1", "c1",
     "k", "is5", "vt5", "n5", "iq", "g2", "c2", "cff", "tau5",
