@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tutti.toml
 
-.PHONY: all tables trim flow sizing layout layout-png model test pilot bench signoff crossings offset-budget plots datasheet clean
+.PHONY: all tables trim flow logic sizing layout layout-png model test pilot bench signoff crossings offset-budget plots datasheet clean
 
 all: tables trim test
 
@@ -19,6 +19,10 @@ trim:
 # trim decoder through the stock OpenROAD flow, with its violations and slow and fast slack
 flow:
 	$(PYTHON) -m flow.run_flow
+
+# trim decoder in Icarus driving the Verilog-A model, and its reset test
+logic: model
+	$(PYTHON) -m logic.run_logic
 
 # first-cut device sizes from the gm/ID tables
 sizing:
