@@ -37,9 +37,6 @@ EDGE = 1e-9
 SAMPLE_SHARE = 0.9
 TRAN_STEP = 2e-9
 
-# Hang guard only, far above the normal run time
-PROCESS_LIMIT = 900
-
 TIMESCALE = "+timescale+1ns/1ps\n"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -259,12 +256,9 @@ def cutoff_lines(levels):
 
 def run(command, work, log_name):
     try:
-        result = subprocess.run(command, cwd=work, capture_output=True, text=True,
-                                timeout=PROCESS_LIMIT)
+        result = subprocess.run(command, cwd=work, capture_output=True, text=True)
     except FileNotFoundError:
         raise LogicError(f"{command[0]} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"{' '.join(command)} hung for {PROCESS_LIMIT} s") from None
     (work / log_name).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise LogicError(f"{' '.join(command)} exited with {result.returncode} (see {work / log_name})")

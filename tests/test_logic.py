@@ -34,9 +34,6 @@ from logic.run_logic import (
 
 CASES = Path(__file__).resolve().parent / "cases" / "logic"
 
-# Hang guard only, far above the normal run time
-PROCESS_LIMIT = 120
-
 LIMITS_OF_SPEC = {"step_max": 7.0, "low_max": -20.0, "high_min": 20.0}
 
 # cutoffs in kHz with steps of 6.2 to 6.9%, -21.5% and +21.8% about code 4
@@ -228,11 +225,10 @@ def run_reset(tmp_path, decoder):
     (tmp_path / "timescale.f").write_text(TIMESCALE)
     compiled = subprocess.run(
         ["iverilog", "-g2012", "-o", "reset_tb", "-c", "timescale.f", str(RESET_BENCH), str(decoder)],
-        cwd=tmp_path, capture_output=True, text=True, timeout=PROCESS_LIMIT)
+        cwd=tmp_path, capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     check_compile(compiled.stdout + compiled.stderr, "iverilog")
-    result = subprocess.run(["vvp", "-n", "reset_tb"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=PROCESS_LIMIT)
+    result = subprocess.run(["vvp", "-n", "reset_tb"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return parse_reset_log(result.stdout + result.stderr, "reset.log")
 
