@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tutti.toml
 
-.PHONY: all tables trim flow sizing layout layout-png model test pilot bench signoff crossings offset-budget plots datasheet clean
+.PHONY: all tables trim flow sizing layout layout-png model model-thd model-pilot test pilot bench signoff crossings offset-budget plots datasheet clean
 
 all: tables trim test
 
@@ -34,6 +34,14 @@ model: build/model/tutti_biquad.osdi
 build/model/tutti_biquad.osdi: model/tutti_biquad.va
 	mkdir -p build/model
 	openvaf --target_cpu generic -o $@ $<
+
+# LP THD against amplitude on the model at tt, ss_cold and ff_hot, outside CI (rewrites doc/model_thd.md and its plot)
+model-thd: model layout
+	$(PYTHON) -m tools.model_records thd
+
+# 21 ms pilot-tone record on the model with seeded input noise, outside CI (rewrites doc/model_pilot.md and its plot)
+model-pilot: model layout
+	$(PYTHON) -m tools.model_records pilot
 
 # picture of the drawn core for the docs, through KLayout's Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
