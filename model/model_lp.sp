@@ -1,4 +1,4 @@
-* model bench: LP response of the Verilog-A model at the untrimmed code
+* model bench: LP response and input noise of the Verilog-A model at the untrimmed code
 .include @HEADER@
 .include @ROOT@/benches/supply.inc
 .include @ROOT@/benches/loads.inc
@@ -11,6 +11,9 @@ VSEL on 0 1.8
 NBQ iin vpd ilp ibp vss 0 0 0 0 on 0 0 0 tutti_model
 .model tutti_model tutti_biquad @PARAMS@
 
+* LP ammeter current as a voltage for .noise, 1 V/A
+HLP nlp 0 VILP 1
+
 .control
 pre_osdi @OSDI@
 set num_threads=1
@@ -22,5 +25,9 @@ wrdata model_op.dat ilp
 ac dec 20 100 1e9
 let lp = mag(i(vilp))
 wrdata model_lp.dat lp
+noise v(nlp) ipd dec 5 10 1meg
+setplot noise1
+let sin = inoise_spectrum
+wrdata model_inoise.dat sin
 .endc
 .end

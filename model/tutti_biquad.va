@@ -7,7 +7,7 @@ module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5,
     input sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7;
     electrical iin, vpd, ilp, ibp, vss;
     electrical sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7;
-    electrical x2, xf;
+    electrical x2, xf, xn;
 
     // Defaults are the model bench's figures at tt on the extracted core, and the trim scales
     // are the cutoff ratios of the transistors' trim run at tt.
@@ -35,11 +35,12 @@ module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5,
     parameter real v2q = 8.2679e-01;
     parameter real ioff = 8.0413e-09;
 
-    // current noise at the two nodes, white in A^2/Hz and flicker as A^2 at 1 Hz
-    parameter real sw1 = 1.1084e-22 from [0:inf);
-    parameter real kf1 = 1.1372e-19 from [0:inf);
-    parameter real sw2 = 1.8720e-24 from [0:inf);
-    parameter real kf2 = 1.6711e-21 from [0:inf);
+    // current noise at the two nodes and at F, white in A^2/Hz and flicker as A^2 at 1 Hz
+    parameter real sw1 = 1.5885e-23 from [0:inf);
+    parameter real kf1 = 1.2924e-20 from [0:inf);
+    parameter real sw2 = 2.6829e-25 from [0:inf);
+    parameter real kf2 = 1.8993e-22 from [0:inf);
+    parameter real swf = 8.4912e-23 from [0:inf);
 
     // bias scale of each trim code against code 4, and the select high level
     parameter real t0 = 0.7773;
@@ -54,7 +55,7 @@ module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5,
 
     real ut, scale, ib1, i1, i5, ifb;
 
-    // conductance of the normalised lag node F
+    // conductance of the normalised nodes of F
     localparam real gf = 1.0e-6;
 
     // EKV interpolation from weak to strong inversion
@@ -82,7 +83,7 @@ module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5,
         ib1 = scale * ekv(v1q, is1, vt1, n1, ut);
         i1 = scale * ekv(V(iin, vss), is1, vt1, n1, ut);
         i5 = scale * ekv(V(xf, vss), is5, vt5, n5, ut);
-        ifb = 0.5 * (i5 - scale * iq);
+        ifb = 0.5 * (i5 - scale * iq + gf * V(xn, vss));
 
         // lossy integrator node X1
         I(iin, vss) <+ i1 - ib1 + ifb - ioff + g1 * (V(iin, vss) - v1q);
@@ -94,6 +95,10 @@ module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5,
         I(x2, vss) <+ c2 * ddt(V(x2, vss));
         I(x2, vss) <+ white_noise(sw2, "x2_white") + flicker_noise(kf2, 1.0, "x2_flicker");
         I(iin, x2) <+ cff * ddt(V(iin, x2));
+
+        // noise of MN5 and MPQ at F, which the split sends to X1 and ilp alike
+        I(xn, vss) <+ gf * V(xn, vss);
+        I(xn, vss) <+ white_noise(swf, "f_white");
 
         // node F lags X2 by tau5 on its way into MN5
         I(xf, vss) <+ gf * (V(xf, vss) - V(x2, vss));

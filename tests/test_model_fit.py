@@ -5,7 +5,15 @@ import pytest
 
 from tutti.measure import MeasureError
 from tutti.model_bench import Bench, BenchError
-from tutti.model_fit import Law, admittances, fit_law, fit_noise, thermal_voltage, value_at
+from tutti.model_fit import (
+    Law,
+    admittances,
+    fit_law,
+    fit_noise,
+    loop_noise_shares,
+    thermal_voltage,
+    value_at,
+)
 from tutti.post import PostError
 
 UT = thermal_voltage(27.0)
@@ -185,3 +193,50 @@ def test_bench_refuses_an_unfilled_deck(tmp_path):
 def test_thermal_voltage_at_room_temperature():
     assert thermal_voltage(27.0) == pytest.approx(0.025865, rel=1e-4)
     assert math.isclose(thermal_voltage(-273.15), 0.0, abs_tol=1e-12)
+
+
+# closed-loop noise
+
+def _loop_case(white_share, flicker_share, f_white):
+    f = np.logspace(1, 6, 26)
+    x1, x2 = (1.1e-22, 1.1e-19), (1.9e-24, 1.7e-21)
+
+    def x2_to_input(freq):
+        return 16.0 * (1.0 + (np.asarray(freq) / 2e5) ** 2)
+
+    def lowpass(freq):
+        s = 1j * np.asarray(freq) / 1.5e5
+        return 1.0 / (1.0 + 1.4 * s + s * s)
+
+    gain = x2_to_input(f)
+    power = (white_share * (x1[0] + gain * x2[0])
+             + flicker_share * (x1[1] + gain * x2[1]) / f
+             + f_white * np.abs(1.0 / lowpass(f) - 1.0) ** 2 / 4.0)
+    return f, np.sqrt(power), x1, x2, x2_to_input, lowpass
+
+
+def test_loop_noise_recovers_shares_at_real_magnitudes():
+    # Columns twenty decades apart would lose the small ones to an unscaled least squares.
+    f, density, x1, x2, x2_to_input, lowpass = _loop_case(0.15, 0.11, 8.5e-23)
+    fitted = loop_noise_shares(f, density, x1, x2, x2_to_input, lowpass, 3e5)
+    assert fitted.white_share == pytest.approx(0.15, rel=1e-6)
+    assert fitted.flicker_share == pytest.approx(0.11, rel=1e-6)
+    assert fitted.f_white == pytest.approx(8.5e-23, rel=1e-6)
+
+
+def test_loop_noise_tells_white_from_flicker():
+    f, density, x1, x2, x2_to_input, lowpass = _loop_case(0.4, 0.05, 1e-23)
+    fitted = loop_noise_shares(f, density, x1, x2, x2_to_input, lowpass, 3e5)
+    assert fitted.white_share > fitted.flicker_share
+    f, density, x1, x2, x2_to_input, lowpass = _loop_case(0.05, 0.4, 1e-23)
+    fitted = loop_noise_shares(f, density, x1, x2, x2_to_input, lowpass, 3e5)
+    assert fitted.white_share < fitted.flicker_share
+
+
+def test_loop_noise_refuses_a_garbled_density():
+    f, density, x1, x2, x2_to_input, lowpass = _loop_case(0.15, 0.11, 8.5e-23)
+    density[3] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        loop_noise_shares(f, density, x1, x2, x2_to_input, lowpass, 3e5)
+    with pytest.raises(MeasureError, match="fewer than 6"):
+        loop_noise_shares(f, np.sqrt(np.abs(density)), x1, x2, x2_to_input, lowpass, 20.0)

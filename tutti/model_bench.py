@@ -7,9 +7,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from tutti.datafile import DataError
-from tutti.measure import MeasureError, cutoff_3db
-from tutti.model_fit import admittances, fit_law, fit_noise, thermal_voltage
+from tutti.measure import MeasureError, cutoff_3db, integrate_noise
+from tutti.model_fit import admittances, fit_law, fit_noise, loop_noise_shares, thermal_voltage
 from tutti.post import PostError, Run, check_bias_resistor_voltage
 
 INPUT_CURRENT = 2.5e-6
@@ -19,6 +21,10 @@ LAW1_STEPS = 20
 CONDUCTANCE_FREQ = 1e3
 CAPACITANCE_FREQ = 10e3
 NOISE_TOP_FREQ = 100e3
+NOISE_BAND = (1e3, 150e3)
+LOOP_NOISE_TOP_FREQ = 300e3
+PHOTODIODE_C = 2e-12
+PHOTODIODE_G = 1e-7
 
 MODEL_SOURCE = "model/tutti_biquad.va"
 PLACEHOLDER = re.compile(r"@[A-Z0-9]+@")
@@ -28,7 +34,7 @@ PARAMETERS = [
     "is1", "vt1", "n1", "g1", "c1",
     "k", "is5", "vt5", "n5", "iq", "g2", "c2", "cff", "tau5",
     "v1q", "v2q", "ioff",
-    "sw1", "kf1", "sw2", "kf2",
+    "sw1", "kf1", "sw2", "kf2", "swf",
 ]
 
 
@@ -181,6 +187,40 @@ def extract(bench):
     for name in ("c1", "c2", "k", "g2", "tau5"):
         if not parameters[name] >= 0:
             raise MeasureError(f"model parameter {name} = {parameters[name]:.4g} is negative")
+
+    # The bias lines' noise reaches X1 and the feedback together and partly cancels in the loop,
+    # which two independent node sources can't show, and MN5 and MPQ add noise at F that splits
+    # between X1 and ilp. The node sources are scaled by the share that reaches the transistors'
+    # input, white and flicker apart, and a source at F takes the rise toward the cutoff.
+    bench.simulate("core_inoise", IIN=_amps(INPUT_CURRENT))
+    inoise = bench.table("inoise.dat", ["frequency", "sin"], min_rows=10)
+    gm5_law = 0.5 * law5.conductance(v2q, ut)
+
+    def node_terms(f):
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        x1_node = gm1 + parameters["g1"] + PHOTODIODE_G + s * (parameters["c1"] + cff + PHOTODIODE_C)
+        x1_to_x2 = parameters["k"] * gm1 + s * cff
+        x2_to_x1 = gm5_law / (1.0 + s * parameters["tau5"]) - s * cff
+        x2_node = parameters["g2"] + s * (parameters["c2"] + cff)
+        return x1_node, x1_to_x2, x2_to_x1, x2_node
+
+    def x2_to_input(f):
+        x1_node, x1_to_x2, _, _ = node_terms(f)
+        return np.abs(x1_node / x1_to_x2) ** 2
+
+    def lowpass(f):
+        x1_node, x1_to_x2, x2_to_x1, x2_node = node_terms(f)
+        s = 2j * math.pi * np.asarray(f, dtype=float)
+        v2 = x1_to_x2 / (x1_node * x2_node + x2_to_x1 * x1_to_x2)
+        return gm5_law / (1.0 + s * parameters["tau5"]) * v2
+
+    loop_noise = loop_noise_shares(inoise["frequency"], inoise["sin"], (sw1, kf1), (sw2, kf2),
+                                   x2_to_input, lowpass, LOOP_NOISE_TOP_FREQ)
+    for name in ("sw1", "sw2"):
+        parameters[name] *= loop_noise.white_share
+    for name in ("kf1", "kf2"):
+        parameters[name] *= loop_noise.flicker_share
+    parameters["swf"] = loop_noise.f_white
     context = {
         "fc_transistors": fc_transistors,
         "gm1": gm1,
@@ -188,6 +228,9 @@ def extract(bench):
         "gm5_half_ac": gm5_half,
         "gm5_half_law": 0.5 * law5.conductance(v2q, ut),
         "ilp0": ilp0,
+        "noise_transistors": integrate_noise(inoise["frequency"], inoise["sin"], *NOISE_BAND),
+        "white_share": loop_noise.white_share,
+        "flicker_share": loop_noise.flicker_share,
     }
     return parameters, context
 
@@ -198,7 +241,9 @@ def model_cutoff(bench, parameters):
     bench.simulate("model_lp", IIN=_amps(INPUT_CURRENT), OSDI=str(osdi), PARAMS=text)
     op = bench.table("model_op.dat", ["ilp"], rows=1)
     lp = bench.table("model_lp.dat", ["frequency", "lp"], min_rows=10)
-    return cutoff_3db(lp["frequency"], lp["lp"]), float(op["ilp"][0])
+    noise = bench.table("model_inoise.dat", ["frequency", "sin"], min_rows=10)
+    return (cutoff_3db(lp["frequency"], lp["lp"]), float(op["ilp"][0]),
+            integrate_noise(noise["frequency"], noise["sin"], *NOISE_BAND))
 
 
 def write_parameters(bench, parameters):
@@ -209,7 +254,7 @@ def write_parameters(bench, parameters):
 def figures(bench):
     parameters, context = extract(bench)
     write_parameters(bench, parameters)
-    fc_model, ilp_model = model_cutoff(bench, parameters)
+    fc_model, ilp_model, noise_model = model_cutoff(bench, parameters)
     fc_transistors = context["fc_transistors"]
     error = 100.0 * (fc_model / fc_transistors - 1.0)
     return [
@@ -231,10 +276,15 @@ def figures(bench):
         ("tau5_ns", parameters["tau5"] * 1e9),
         ("iq_ua", parameters["iq"] * 1e6),
         ("ioff_na", parameters["ioff"] * 1e9),
+        ("in_noise_transistors_na", context["noise_transistors"] * 1e9),
+        ("in_noise_model_na", noise_model * 1e9),
+        ("noise_white_share", context["white_share"]),
+        ("noise_flicker_share", context["flicker_share"]),
         ("x1_white_pa", math.sqrt(parameters["sw1"]) * 1e12),
         ("x1_flicker_corner_hz", parameters["kf1"] / parameters["sw1"]),
         ("x2_white_pa", math.sqrt(parameters["sw2"]) * 1e12),
         ("x2_flicker_corner_hz", parameters["kf2"] / parameters["sw2"]),
+        ("f_white_pa", math.sqrt(parameters["swf"]) * 1e12),
     ]
 
 

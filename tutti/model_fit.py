@@ -130,6 +130,15 @@ def fit_law(v, current, ut, scale=1.0, with_offset=False):
     return Law(float(coefficients[0]), float(params[0]), float(params[1]), offset)
 
 
+def _scaled_lstsq(matrix, target):
+    # Columns differ by twenty decades, so each is brought to unit length first.
+    norms = np.linalg.norm(matrix, axis=0)
+    if not np.all(norms > 0):
+        raise MeasureError("a noise fit column is all zero")
+    solution, *_ = np.linalg.lstsq(matrix / norms, target, rcond=None)
+    return solution / norms
+
+
 def fit_noise(f, density, f_high):
     """White and flicker parts of a current noise density in A/sqrt(Hz), up to f_high.
 
@@ -149,7 +158,7 @@ def fit_noise(f, density, f_high):
     power = density**2
 
     matrix = np.stack([1.0 / power, 1.0 / (f * power)], axis=1)
-    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(f), rcond=None)
+    white, flicker = _scaled_lstsq(matrix, np.ones_like(f))
     if not (white > 0 and flicker >= 0):
         raise MeasureError("the noise fit gives a negative density")
     return float(white), float(flicker)
@@ -194,3 +203,46 @@ def admittances(x1, x2, f_low, f_mid):
         c_x1_to_x2=value_at(x1["frequency"], x1["y21_im"], f_mid) / w,
         c_x2_to_x1=value_at(x2["frequency"], x2["y12_im"], f_mid) / w,
     )
+
+
+
+
+class LoopNoise(NamedTuple):
+    """Fit of the closed-loop input noise: shares of the node sources and the F source."""
+
+    white_share: float
+    flicker_share: float
+    f_white: float
+
+
+def loop_noise_shares(f, input_density, x1, x2, x2_to_input, lowpass, f_high):
+    """Shares of the node noise that reach the input in the closed loop, and the noise at F.
+
+    x1 and x2 are (white, flicker) pairs of the two nodes' short-circuit noise, x2_to_input(f)
+    the squared gain from X2 to the input and lowpass(f) the complex LP gain. A current at F
+    splits between the feedback and ilp, so it reaches the input as half of (1/H - 1). Fits
+    S_in = a_w (w1 + |H2|^2 w2) + a_f (k1 + |H2|^2 k2) / f + w_f |1/H - 1|^2 / 4 up to f_high.
+    """
+    f = np.asarray(f, dtype=float)
+    density = np.asarray(input_density, dtype=float)
+    if f.shape != density.shape:
+        raise MeasureError("noise frequencies and densities differ in length")
+    band = f <= f_high
+    if np.count_nonzero(band) < 6:
+        raise MeasureError(f"fewer than 6 noise points at or below {f_high:g} Hz")
+    f, density = f[band], density[band]
+    if not (np.all(np.isfinite(density)) and np.all(density > 0) and np.all(f > 0)):
+        raise MeasureError("a noise density is zero, negative or not finite")
+
+    power = density**2
+    gain = np.asarray(x2_to_input(f), dtype=float)
+    columns = [
+        x1[0] + gain * x2[0],
+        (x1[1] + gain * x2[1]) / f,
+        np.abs(1.0 / np.asarray(lowpass(f)) - 1.0) ** 2 / 4.0,
+    ]
+    matrix = np.stack([column / power for column in columns], axis=1)
+    white_share, flicker_share, f_white = _scaled_lstsq(matrix, np.ones_like(f))
+    if not (white_share > 0 and flicker_share > 0 and f_white >= 0):
+        raise MeasureError("the closed-loop noise fit gives a share at or below zero")
+    return LoopNoise(float(white_share), float(flicker_share), float(f_white))

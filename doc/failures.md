@@ -180,3 +180,9 @@ Fix: node F is a first-order lag of tau5 in the model, taken from that imaginary
 Cause: MN3, the BP copy, has a little more gm than the whole X1 node holds, so g1 (the X1 conductance left over by the MN1 law) came out at -100 nS. Against the photodiode's 10 Mohm that gave the model a second DC solution with X1 at -60 kV, and ngspice took it at ss_cold and ff_hot.
 
 Fix: the model bench scales MN1's law down to the X1 node where MN3's law gives more, and g1 is at least zero in the model.
+
+## The model's noise came out 1.4 to 1.85 times the transistors'
+
+Cause: the node sources were the short-circuit noise currents of X1 and X2, and 93% of X1's came from the bias lines (MPB1, MPB2, MB1, MB2). In the closed loop that noise reaches X1 and the feedback together and largely cancels, so two independent sources counted it in full (4.8 nA against 2.9 nA at tt, from the model records). The transistors' input noise also rises from 40 kHz on, which no node source gave: MN5 and MPQ add noise at F, and the split sends it to X1 and ilp alike.
+
+Fix: the model bench fits the transistors' closed-loop input noise up to 300 kHz with the two node sources scaled by one white and one flicker share (0.09 to 0.18) and a white source at F that the model splits like MN5's current. The model's noise is now 12% under the transistors' over 1 to 150 kHz at every corner (2.59 against 2.96 nA at tt).
