@@ -130,6 +130,21 @@ def fit_law(v, current, ut, scale=1.0, with_offset=False):
     return Law(float(coefficients[0]), float(params[0]), float(params[1]), offset)
 
 
+
+def _noise_band(f, density, f_high, least):
+    # frequencies and noise powers up to f_high, refusing a short or garbled sweep
+    f = np.asarray(f, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if f.shape != density.shape:
+        raise MeasureError("noise frequencies and densities differ in length")
+    band = f <= f_high
+    if np.count_nonzero(band) < least:
+        raise MeasureError(f"fewer than {least} noise points at or below {f_high:g} Hz")
+    f, density = f[band], density[band]
+    if not (np.all(np.isfinite(density)) and np.all(density > 0) and np.all(f > 0)):
+        raise MeasureError("a noise density is zero, negative or not finite")
+    return f, density**2
+
 def _scaled_lstsq(matrix, target):
     # Columns differ by twenty decades, so each is brought to unit length first.
     norms = np.linalg.norm(matrix, axis=0)
@@ -145,17 +160,7 @@ def fit_noise(f, density, f_high):
     Returns (white in A^2/Hz, flicker in A^2 at 1 Hz) from a fit of S = white + flicker / f
     that weighs every point by its own size.
     """
-    f = np.asarray(f, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if f.shape != density.shape:
-        raise MeasureError("noise frequencies and densities differ in length")
-    band = f <= f_high
-    if np.count_nonzero(band) < 4:
-        raise MeasureError(f"fewer than 4 noise points at or below {f_high:g} Hz")
-    f, density = f[band], density[band]
-    if not (np.all(np.isfinite(density)) and np.all(density > 0) and np.all(f > 0)):
-        raise MeasureError("a noise density is zero, negative or not finite")
-    power = density**2
+    f, power = _noise_band(f, density, f_high, 4)
 
     matrix = np.stack([1.0 / power, 1.0 / (f * power)], axis=1)
     white, flicker = _scaled_lstsq(matrix, np.ones_like(f))
@@ -223,18 +228,7 @@ def loop_noise_shares(f, input_density, x1, x2, x2_to_input, lowpass, f_high):
     splits between the feedback and ilp, so it reaches the input as half of (1/H - 1). Fits
     S_in = a_w (w1 + |H2|^2 w2) + a_f (k1 + |H2|^2 k2) / f + w_f |1/H - 1|^2 / 4 up to f_high.
     """
-    f = np.asarray(f, dtype=float)
-    density = np.asarray(input_density, dtype=float)
-    if f.shape != density.shape:
-        raise MeasureError("noise frequencies and densities differ in length")
-    band = f <= f_high
-    if np.count_nonzero(band) < 6:
-        raise MeasureError(f"fewer than 6 noise points at or below {f_high:g} Hz")
-    f, density = f[band], density[band]
-    if not (np.all(np.isfinite(density)) and np.all(density > 0) and np.all(f > 0)):
-        raise MeasureError("a noise density is zero, negative or not finite")
-
-    power = density**2
+    f, power = _noise_band(f, input_density, f_high, 6)
     gain = np.asarray(x2_to_input(f), dtype=float)
     columns = [
         x1[0] + gain * x2[0],
