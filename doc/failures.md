@@ -186,3 +186,15 @@ Fix: the model bench scales MN1's law down to the X1 node where MN3's law gives 
 Cause: the node sources were the short-circuit noise currents of X1 and X2, and 93% of X1's came from the bias lines (MPB1, MPB2, MB1, MB2). In the closed loop that noise reaches X1 and the feedback together and largely cancels, so two independent sources counted it in full (4.8 nA against 2.9 nA at tt, from the model records). The transistors' input noise also rises from 40 kHz on, which no node source gave: MN5 and MPQ add noise at F, and the split sends it to X1 and ilp alike.
 
 Fix: the model bench fits the transistors' closed-loop input noise up to 300 kHz with the two node sources scaled by one white and one flicker share (0.09 to 0.18) and a white source at F that the model splits like MN5's current. The model's noise is now 12% under the transistors' over 1 to 150 kHz at every corner (2.59 against 2.96 nA at tt).
+
+## MP3 and MP4 leave saturation with ss transistors against low resistors at 105 C
+
+Cause: the cascodes hold the MP3 and MP4 drains at VSG(MPK) - VSG(MC3) below vdd, which follows MPK's current, while MP3's own Vdsat grows faster with the high bias current that low resistors give at 105 C. At ss with res and cap low, 105 C and 1.62 V, MP4 is 42 mV and MP3 37 mV into triode at code 4 (headroom bench of crossings/crossings_schematic.toml, schematic). The LP gain, fc and Q still hold there.
+
+Attempts, each on the schematic with the headroom bench at that crossing and at tt, ss_cold, ff_hot and ff with res and cap high, each at 1.62 and 1.98 V and -40 and 105 C:
+
+1. MP3 and MP4 units at W = 16 (lower Vdsat) alone: the MP3 loop gain margin fell to 4.3 dB at ff_hot, and 4.8 pF at d2 to restore it lifted the pilot gain to +0.34 dB.
+2. The same units with CD2 at 49 x 49 um: the crossing reaches +36 mV, but ff with res and cap high at 105 C and 1.98 V falls to -11 mV.
+3. MPK narrower, for more VSD at MP3 and MP4: W = 30 gives -6 mV at the crossing and 42.9 mV at ff_hot, 105 C, 1.62 V (under the 50 mV row); W = 20 gives +24 mV and 14.9 mV there.
+
+Fix: not done. One drain reference for MP3 and MP4 can't follow both the ss, low-resistor Vdsat and the MC3 and MC4 room at ff with high resistors within 1.62 V. The best figure stays the present design's -42 mV at that crossing, with every locked corner at 60.9 mV or more.
