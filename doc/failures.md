@@ -180,3 +180,28 @@ Fix: node F is a first-order lag of tau5 in the model, taken from that imaginary
 Cause: MN3, the BP copy, has a little more gm than the whole X1 node holds, so g1 (the X1 conductance left over by the MN1 law) came out at -100 nS. Against the photodiode's 10 Mohm that gave the model a second DC solution with X1 at -60 kV, and ngspice took it at ss_cold and ff_hot.
 
 Fix: the model bench scales MN1's law down to the X1 node where MN3's law gives more, and g1 is at least zero in the model.
+
+## The untrimmed cutoff drifts out of its window over temperature
+
+Cause: at every corner fc falls about 9% from 27 C to 105 C and rises as much at -40 C, so the extracted core spans 106.1 to 200.0 kHz over the five corners of the tempco runs, against 115 to 190 kHz. About a third of the drift is the +514 ppm/K of res_high_po. The rest comes from the signal devices in moderate inversion. On the schematic at tt, gm1 rises 12.8% and gm5 17.6% from 105 C to -40 C while the ladder falls only 7.3%, and MN5 also carries a photocurrent share that does not follow the bias. A flat fc needs the bias current to rise about 2.5 times over the range, against 1.7 times now.
+
+We tried four changes to the bias, each with the ladder rescaled to centre the cutoff:
+
+1. K = 2 (two MB2 units, ladder at 0.57 times its length). The core sits nearer strong inversion, where the current follows 1/(mu R^2) and rises faster with temperature. K = 8 moved the other way (9.5% drift at tt on the schematic).
+2. MPB2 as one short device (W = 4.9, L = 2). At a fixed VSG a short pfet gains less current with temperature than the L = 32 pair of MPB1, so the MPB1 to MPB2 ratio rises with temperature, and the beta multiplier multiplies that ratio about three times into the current. It steepens the cutoff against the resistor corner as well (200.4 against 111.3 kHz at 27 C, from 184.8 and 116.3).
+3. A thick-oxide nfet_g5v0d10v5 (W = 60, L = 1) beside MB2. Its VGS falls 1.4 mV/K at low density, while MB1 sits near its zero-temperature-coefficient point, so it conducts only when hot and raises K with temperature.
+4. A thick-oxide leg (W = 160, L = 1, gate on vbn) from nb over its own 130 kohm res_high_po to ground, ladder at 1.31 times its length. It adds a current that is near zero at -40 C, rises steeply, and follows R only in part.
+
+Extracted cutoff at -40, 27 and 105 C (kHz), with the worst headroom row value at tt, ss_cold and ff_hot:
+
+| Attempt | tt | ss_cold | ff_hot | ss, res and cap low | ff, res and cap high | tt drift | Worst headroom |
+|---|---|---|---|---|---|---|---|
+| As built | 157.1, 144.7, 132.1 | 128.3, 118.1, 108.2 | 198.5, 183.0, 165.5 | 200.0, 184.8, 167.5 | 126.4, 116.3, 106.1 | 8.7% | 60.9 mV |
+| 1 | 158.1, 146.8, 135.1 | 128.9, 119.8, 110.8 | 199.7, 185.3, 168.7 | 200.7, 186.7, 169.8 | 126.3, 117.4, 108.1 | 8.0% | 49.8 mV |
+| 2 | 151.5, 146.9, 139.4 | 124.5, 120.0, 113.8 | 191.7, 187.4, 176.8 | 206.3, 200.4, 103.2 | 114.4, 111.3, 105.9 | 5.1% | 10.9 mV |
+| 3 | 152.6, 144.1, 140.9 | 124.6, 116.7, 113.1 | 193.0, 184.8, 181.2 | 193.6, 183.0, 169.5 | 123.2, 116.9, 114.6 | 5.9% | -39.1 mV |
+| 4 | 148.3, 147.0, 139.9 | 119.1, 118.6, 113.9 | 191.0, 188.6, 176.5 | 186.7, 186.7, 170.8 | 120.8, 119.5, 113.5 | 4.8% | -0.5 mV |
+
+Attempt 4 came closest. Every version that flattens the drift raises the hot current, and the worst headroom falls at ff_hot, 105 C and 1.62 V (MN2C) and at ss_cold, 105 C and 1.98 V (MP3 and MP4, 40 mV in attempt 4). Attempts 1 and 2 also widened the trim steps to 7.8 and 9.3% at tt. In attempt 4 the leg does not follow the taps, so the trim span differs by corner. With the taps refitted, the largest step is 7.2% at tt and 7.7% at ss_cold while ff_hot reaches only -19.3% and +18.5%, and no single ladder fits both. Attempt 4 also raised the offset to 100.8 nA at tt and 125.7 nA at ff_hot (from 91.3 and 112.8) and moved the pilot tone at ss_cold from -0.14 to -0.55 dB. The ac, dc, loop, startup and dark power-up rows held.
+
+Fix: not done, and the bias is as built. The bias can only choose the current, because every current in the core follows the vbn and vbp lines, and at ss_cold and 105 C no current meets both the window and the headroom row. With the ladder at 0.90 times its length the cutoff there reaches 115.4 kHz, but MP3 and MP4 keep only 36.0 mV at 1.62 V and 32.5 mV at 1.98 V. The window needs more room in the lossless integrator at 105 C first. A temperature shape like that of attempt 4 can then follow, with a leg that the taps also scale.
