@@ -167,7 +167,13 @@ Fix: the startup, darkup and lowlight benches use Gear integration.
 
 Cause: d2 = vdd - VSG(MP3) + VGS(MF3) follows vdd, and at code 7 and 105 C the bias current is near 3 times its tt value at ff. At tt, 1.62 V, 105 C, code 7 MN2C is 43 mV into triode, and at ff it loses the loop. The MP3 cascodes add the same trade: a wider MPK gives MC4 room at 1.62 V and code 4, but takes VSD from MP3 and MP4 at code 7 and 105 C (-34 mV at ss and -31 mV at ff, 1.98 V). The same limit shows at code 4 with ss transistors against low resistors at 105 C and 1.62 V, where MP4 is 42 mV short (doc/crossings.md). MP3 and MP4 units at W = 16 fix that point but take the MP3 loop gain margin to 4.3 dB at ff_hot, and 4.8 pF at d2 to restore it lifts the pilot gain to +0.34 dB, so they were not taken.
 
-Fix: not done. Code 7 is the upward trim, which a part at 105 C and ff does not need; doc/crossings.md and signoff/pending carry it.
+Attempts, each with the trim bench of crossings/crossings.toml at ff, 105 C and 1.62 V on the schematic:
+
+1. A wider MPK, above: MC4 gains room at code 4, and MP3 and MP4 lose 31 to 34 mV at code 7 and 105 C.
+2. MF3 at W = 30 (more VGS, so d2 sits higher for MN2C): code 6 holds (+3.0% from code 4) and code 7 still collapses, -47.7% from code 4. The headroom row keeps 61.6 mV and the MP3 loop 7.9 dB and 63 degrees at ff_hot.
+3. MF3 at W = 15: code 7 at -33.5% and code 6 at +8.2% against the +12.8% it needs for the 7% step. Headroom 59.9 mV, loop 8.3 dB and 63 degrees.
+
+Fix: not done. d2 follows vdd - VSG(MP3), which at ff, 105 C and code 7 leaves no room for MN2C at 1.62 V, and a higher follower VGS takes it from MC3. Code 7 is the upward trim, which a part at 105 C and ff does not need; doc/crossings.md and signoff/pending carry it.
 
 ## The two-node model put the cutoff 4.8% off
 
@@ -223,3 +229,30 @@ Extracted cutoff at -40, 27 and 105 C (kHz), with the worst headroom row value a
 Attempt 4 came closest. Every version that flattens the drift raises the hot current, and the worst headroom falls at ff_hot, 105 C and 1.62 V (MN2C) and at ss_cold, 105 C and 1.98 V (MP3 and MP4, 40 mV in attempt 4). Attempts 1 and 2 also widened the trim steps to 7.8 and 9.3% at tt. In attempt 4 the leg does not follow the taps, so the trim span differs by corner. With the taps refitted, the largest step is 7.2% at tt and 7.7% at ss_cold while ff_hot reaches only -19.3% and +18.5%, and no single ladder fits both. Attempt 4 also raised the offset to 100.8 nA at tt and 125.7 nA at ff_hot (from 91.3 and 112.8) and moved the pilot tone at ss_cold from -0.14 to -0.55 dB. The ac, dc, loop, startup and dark power-up rows held.
 
 Fix: not done, and the bias is as built. The bias can only choose the current, because every current in the core follows the vbn and vbp lines, and at ss_cold and 105 C no current meets both the window and the headroom row. With the ladder at 0.90 times its length the cutoff there reaches 115.4 kHz, but MP3 and MP4 keep only 36.0 mV at 1.62 V and 32.5 mV at 1.98 V. The window needs more room in the lossless integrator at 105 C first. A temperature shape like that of attempt 4 can then follow, with a leg that the taps also scale.
+
+## The trim rows miss at the crossings
+
+Cause: the cutoff moves less than the ladder resistance in moderate inversion, and by how much less depends on the corner. Over the three upper steps the transistors with high resistors at 105 C give 6.04% a step (+19.2% at code 7) and ss with low resistors at -40 C gives 7.38% (+23.8%), a ratio of 1.22. One ladder needs a ratio of at most 1.116 to give +20% at the first within 7% steps at the second.
+
+Attempts, each keeping the code 4 resistance and with the trim bench of crossings/crossings.toml on the extracted core at ss, 105 C, 1.62 V (res and cap high), ff with res and cap high at 105 C, ss with res and cap low at -40 C, and ff_hot at -40 C:
+
+| Upper ladder steps | Code 7 at ss, 105 C (%) | Code 7 at ff, high RC, 105 C (%) | Largest step, ss low RC (%) | Largest step, ff, -40 C (%) |
+|---|---|---|---|---|
+| as built | 19.24 | 19.21 | 7.44 | 7.18 |
+| 1. all three 5% shorter | 18.32 | 18.28 | 7.05 | 6.89 |
+| 2. all three 5% longer | 20.18 | 20.14 | 7.86 | 7.48 |
+| 3. 8%, 3% longer and 3% shorter from code 4 up | 19.85 | 19.81 | 7.85 | 7.67 |
+
+Fix: not done. Each ladder trades one row for the other at these crossings, and at the three locked corners the as-built ladder meets all three trim rows. The ladder stays as built.
+
+## The offset row misses at ff_hot
+
+Cause: the sign-off run holds the offset row at typical process (at -40, 27 and 105 C). At ff_hot the bias current is about 1.9 times tt, sigma(I) = gm sigma(VT) grows with it, and the systematic offset reaches 20 nA at 105 C. The extracted core gives 112.8 nA (sigma 29.8 nA) at ff_hot and 105 C, and ss with res and cap low gives -133.5 nA at 105 C, where MP3 and MP4 also leave saturation. ss_cold gives 75.4 nA and ff with res and cap high 78.0 nA. A copy of the offset budget at ff_hot (schematic) puts 22.2 of the 28.8 nA sigma in MP3 and MP4, 19.9 nA of it in MP4.
+
+Attempts, with the offset bench on the schematic (50 samples, fixed seeds) at ff_hot, where the as-built design gives 106.2 nA:
+
+1. MP3 and MP4 units at W = 16: 106.3 nA. In moderate inversion gm rises with W almost as fast as sigma(VT) falls.
+2. Every MP3 and MP4 unit as a series pair of W = 20, L = 20 (four times the area at the same W/L): 83.0 nA at ff_hot and 68.2 nA at tt, but four times the gate load on g3 takes the MP3 loop to 6.9 to 24.7 degrees and 1.0 to 4.0 dB, and the ac post refuses the g3 response (12 to 20 dB of peaking).
+3. MP4 alone as such a pair: the stacked device no longer matches the single MP3 units, the offset row reads -296 to -500 nA at ff_hot, Q rises to 0.78 to 0.81 and the pilot gain to +0.37 to +0.96 dB.
+
+Fix: not done. The series pairs of attempt 2 need a follower for g3 with four times the gm (about 90 uA more supply current at tt, against 61 uA of margin) or a slower MP3 diode, which the pilot row does not leave room for.
