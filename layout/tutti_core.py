@@ -6,8 +6,8 @@ from pathlib import Path
 
 # Devices: kind, drain, gate, source, W, L, fingers (W is the total over the fingers)
 DEVICES = {
-    "MP1T": ("pfet", "iin", "vbp", "mp1m1", 96, 16, 4),
-    "MP1U": ("pfet", "mp1m1", "vbp", "vdd", 96, 16, 4),
+    "MP1T": ("pfet", "iin", "vbp", "mp1m1", 95.84, 16, 4),
+    "MP1U": ("pfet", "mp1m1", "vbp", "vdd", 95.84, 16, 4),
     "MPX1": ("pfet", "iin", "vbx", "vdd", 40, 8, 1),
     "MPX2": ("pfet", "no", "vbx", "vdd", 40, 8, 1),
     "MPRA": ("pfet", "vpd", "vbp", "vdd", 12, 4, 1),

@@ -245,7 +245,7 @@ Attempts, each keeping the code 4 resistance and with the trim bench of crossing
 
 Fix: not done. Each ladder trades one row for the other at these crossings, and at the three locked corners the as-built ladder meets all three trim rows. The ladder stays as built.
 
-## The offset row misses at ff_hot
+## The offset row missed at ff_hot
 
 Cause: the sign-off run holds the offset row at typical process (at -40, 27 and 105 C). At ff_hot the bias current is about 1.9 times tt, sigma(I) = gm sigma(VT) grows with it, and the systematic offset reaches 20 nA at 105 C. The extracted core gives 112.8 nA (sigma 29.8 nA) at ff_hot and 105 C, and ss with res and cap low gives -133.5 nA at 105 C, where MP3 and MP4 also leave saturation. ss_cold gives 75.4 nA and ff with res and cap high 78.0 nA. A copy of the offset budget at ff_hot (schematic) puts 22.2 of the 28.8 nA sigma in MP3 and MP4, 19.9 nA of it in MP4.
 
@@ -255,4 +255,6 @@ Attempts, with the offset bench on the schematic (50 samples, fixed seeds) at ff
 2. Every MP3 and MP4 unit as a series pair of W = 20, L = 20 (four times the area at the same W/L): 83.0 nA at ff_hot and 68.2 nA at tt, but four times the gate load on g3 takes the MP3 loop to 6.9 to 24.7 degrees and 1.0 to 4.0 dB, and the ac post refuses the g3 response (12 to 20 dB of peaking).
 3. MP4 alone as such a pair: the stacked device no longer matches the single MP3 units, the offset row reads -296 to -500 nA at ff_hot, Q rises to 0.78 to 0.81 and the pilot gain to +0.37 to +0.96 dB.
 
-Fix: not done. The series pairs of attempt 2 need a follower for g3 with four times the gm (about 90 uA more supply current at tt, against 61 uA of margin) or a slower MP3 diode, which the pilot row does not leave room for.
+The series pairs of attempt 2 need a follower for g3 with four times the gm (about 90 uA more supply current at tt, against 61 uA of margin) or a slower MP3 diode, which the pilot row does not leave room for.
+
+Fix: the systematic part. It is 0.15 to 0.2% of I_B1 at every corner (10.5 nA at tt, 20.3 nA at ff_hot and 105 C), so MP1 is drawn 0.17% narrower than MPB1 (W = 95.84 against 96). On the extracted core the row now reads 78.5 nA at tt, 93.1 nA at ff_hot (96.6 nA at 1.62 V), 73.2 nA at ss_cold and 67.8 nA at ff with res and cap high. ss with res and cap low still reads -154 nA at 105 C, where MP3 and MP4 are in triode (see MP3 and MP4 leave saturation with ss transistors against low resistors at 105 C).

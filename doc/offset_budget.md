@@ -15,23 +15,23 @@ Each device's threshold is moved by 1 mV through a source in series with its gat
 | low-light sources MPX1, MPX2 and their line | 4.3 | 4.5 | 4.7 |
 | MNC against MNO with cascodes | 2.5 | 2.5 | 2.5 |
 | vpd replica (MPR, MNR) | 0.1 | 0.1 | 0.1 |
-| MN5, MPQ, the F line and the power-up aid | 0.0 | 0.0 | 0.1 |
+| MN5, MPQ, the F line and the power-up aid | 0.1 | 0.1 | 0.1 |
 | followers and their loads | 0.0 | 0.0 | 0.0 |
 | other devices (xmn3a, xmn3b, xmnxb, xmnxt, xms0, xms1, xms2, xms3, xms4, xms5, xms6, xms7, xmsi, xmsn, xmsp) | 0.0 | 0.0 | 0.0 |
 | total, root sum square | 25.5 | 25.3 | 24.8 |
-| systematic offset, no mismatch | 7.7 | 10.5 | 14.7 |
+| systematic offset, no mismatch | -0.9 | -1.0 | -0.1 |
 
 Largest single devices at 27 C (sensitivity in nA per mV, sigma in nA):
 
 | Device | nA/mV | sigma (nA) |
 |---|---|---|
-| MP4 | -41.74 | 17.3 |
-| MN4A | -28.84 | 9.1 |
-| MP1T | -33.53 | 5.0 |
-| MPB1T | 33.33 | 5.0 |
-| MN2A | 28.69 | 4.5 |
+| MP4 | -41.73 | 17.3 |
+| MN4A | -28.83 | 9.1 |
+| MP1T | -33.46 | 5.0 |
+| MPB1T | 33.44 | 5.0 |
+| MN2A | 28.70 | 4.5 |
 | MN1A | -28.58 | 4.5 |
-| MP3A | 10.41 | 4.3 |
-| MP3B | 10.41 | 4.3 |
-| MP3C | 10.41 | 4.3 |
-| MP3D | 10.41 | 4.3 |
+| MP3A | 10.40 | 4.3 |
+| MP3B | 10.40 | 4.3 |
+| MP3C | 10.40 | 4.3 |
+| MP3D | 10.40 | 4.3 |
