@@ -9,47 +9,56 @@ tutti-pilot is a current-mode Butterworth biquad in SKY130 (1.8 V devices, 1.62 
                                 └──► MNO ► MNOC ──────────────────────────────────────────────────────────────────► ilp
     trim[2:0] ─► tutti_trim ─► sel[7:0] ─► tutti_bias (ladder, start-up) ─► vbn, vbp, vcg, vbx
 
-The signal and bias nfets run in moderate inversion (gm/ID near 6.5 for a series pair at tt), so the bias current is about 7 uA at tt and spreads about 2x over process, temperature and trim. MN1 and MN2 are cascoded by low-VT devices whose gates sit on X1, and MP3 and MP4 by low-VT pfets on one gate, so both mirrors keep equal drain voltages at every supply. The filter core (both integrators, the mirrors and the MIM array) is drawn by one gdstk script and passes DRC and LVS. The Verilog-A model, the decoder's bench and flow, and the datasheet are not built yet (see Open items). During a 20 uA overload at ss_cold the vpd replica (18 uA there) runs out and vpd falls to -0.74 V, and ilp recovers within 10.8 us of the overload's end.
+The signal and bias nfets run in moderate inversion (gm/ID near 6.5 for a series pair at tt), so the bias current is about 7 uA at tt and spreads about 2x over process, temperature and trim. MN1 and MN2 are cascoded by low-VT devices whose gates sit on X1, and MP3 and MP4 by low-VT pfets on one gate, so both mirrors keep equal drain voltages at every supply. The filter core (both integrators, the mirrors and the MIM array) is drawn by one gdstk script and passes DRC and LVS. A Verilog-A model, fitted at each corner to block runs of the extracted core, agrees with the transistors on the LP cutoff within 1.3% and carries the records too long for CI. The trim decoder has a self-checking bench around the model in Icarus and goes through the stock OpenROAD flow. doc/datasheet.md is the datasheet. During a 20 uA overload at ss_cold the vpd replica (18 uA there) runs out and vpd falls to -0.74 V, and ilp recovers within 10.8 us of the overload's end.
 
 ## Results
 
-The figures come from `signoff run signoff/tutti.toml` of 2026-12-24, which simulates the extracted core (Magic, capacitance only) with the bias and the decoder as schematic, at tt, ss_cold and ff_hot. signoff's own table says "on the schematic" for these rows, because the bias and the decoder are schematic; its runs print "Schematic of tutti_trim, tutti_bias", and the core in them is the extracted netlist. The headroom and X2 gain rows come from `signoff run signoff/tutti_schematic.toml` of the same day on the schematic, because they read devices by name. Worst is the figure furthest toward the limit, and the offset is over 50 mismatch samples at -40, 27 and 105 C.
+The figures come from `signoff run signoff/tutti.toml` of 2026-12-24, which simulates the extracted core (Magic, capacitance only) with the bias and the decoder as schematic, at tt, ss_cold and ff_hot. signoff's own table says "on the schematic" for these rows, because the bias and the decoder are schematic; its runs print "Schematic of tutti_trim, tutti_bias", and the core in them is the extracted netlist. The model row compares the Verilog-A model with the extracted core at each corner, and the decoder rows come from its RTL in Icarus and its routed layout. The headroom and X2 gain rows come from `signoff run signoff/tutti_schematic.toml` of the same day on the schematic, because they read devices by name. Worst is the figure furthest toward the limit, and the offset is over 50 mismatch samples at -40, 27 and 105 C. doc/datasheet.md has every row with its source, and the trim table at every corner.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
 | LP -3 dB frequency (kHz) | 115 to 190 | 144.5 | 128.1 | ss_cold | met |
 | BP Q | 0.6 to 0.85 | 0.747 | 0.750 | ss_cold | met |
-| LP DC gain at 2.5 uA (dB) | -0.5 to 0.5 | 0.028 | 0.077 | ff_hot | met |
-| Offset, \|mean\| + 3 sigma (nA) | at most 100 | 87.4 (27 C) | 91.3 | tt, 105 C | met |
+| LP DC gain at 2.5 uA (dB) | -0.5 to 0.5 | -0.012 | -0.032 | ss_cold | met |
+| Offset, \|mean\| + 3 sigma (nA) | at most 100 | 78.5 (27 C) | 78.5 | tt, -40 C | met |
 | LP THD, 10 kHz, 0.7 uA rms (%) | at most 2 | 0.16 | 0.29 | ss_cold | met |
 | LP THD, stretch (%) | at most 1 | 0.16 | 0.29 | ss_cold | met |
 | Input noise, 1 to 150 kHz (nA rms) | at most 5 | 2.94 | 3.38 | ff_hot | met |
 | Supply current (uA) | at most 200 | 138.9 | | tt only | met |
 | Largest trim step (%) | at most 7 | 6.90 | 6.90 | tt | met |
 | Lowest trim code (%) | at most -20 | -22.3 | -21.2 | ss_cold | met |
-| Highest trim code (%) | at least 20 | 22.1 | 20.6 | ff_hot | met |
+| Highest trim code (%) | at least 20 | 22.1 | 20.7 | ff_hot | met |
 | BP gain at the 150 kHz pilot tone, tt (dB) | -0.5 to 0.5 | 0.20 | | tt only | met |
 | BP gain at the pilot tone (dB) | -1.5 to 0.5 | 0.20 | 0.31 | ff_hot | met |
 | Settling after a supply ramp (us) | at most 100 | 6.9 | 8.8 | ss_cold | met |
+| Model against transistors, LP cutoff (%) | at most 3 | 0.98 | 1.27 | ss_cold | met |
+| Decoder bench failures | 0 | 0 | | Icarus and the model | met |
+| Decoder reset test, unknown outputs | 0 | 0 | | Icarus | met |
+| Decoder routing and DRC violations | 0 | 0 | | routed layout | met |
+| Decoder slack, slow corner, 5% derate (ns) | at least 0 | 0.62 | | routed layout | met |
+| Decoder slack, fast corner, 5% derate (ns) | at least 0 | 0.21 | | routed layout | met |
 | Cutoff drift over temperature, stretch (%) | at most 5 | 8.7 | | tt only | missed (stretch, gates nothing) |
-| Verilog-A model against transistors, cutoff (%) | at most 3 | | | | not built |
-| Decoder bench failures | 0 | | | | not built |
-| Decoder reset test, unknown outputs | 0 | | | | not built |
-| Decoder routing and DRC violations | 0 | | | | not built |
-| Decoder slack, slow and fast, 5% derate (ns) | at least 0 | | | | not built |
-| Settling after a dark to 0.5 uA step (us) | at most 30 | 3.0 | 5.4 | ff_hot | met |
-| Settling after a 1 us ramp with 0.5 uA of light (us) | at most 100 | 10.5 | 12.4 | ss_cold | met |
+| Settling after a dark to 0.5 uA step (us) | at most 30 | 3.1 | 3.7 | ss_cold | met |
+| Settling after a 1 us ramp with 0.5 uA of light (us) | at most 100 | 10.8 | 12.3 | ss_cold | met |
 | Recovery after 100 us of 20 uA overload (us) | at most 30 | 8.1 | 10.8 | ss_cold | met |
 | Phase margin of the pfet diode loops (deg) | at least 45 | 69.2 | 64.6 | ff_hot | met |
 | Gain margin of the pfet diode loops (dB) | at least 6 | 9.1 | 7.8 | ff_hot | met |
 | ilp current change at 1.0 V (%) | -3 to 3 | -0.07 | -0.18 | ff_hot | met |
 | ibp current change at 0.75 V (%) | -3 to 3 | -0.39 | -0.49 | ff_hot | met |
-| LP DC gain at 1.62/1.98 V and -40/105 C (dB) | -0.5 to 0.5 | 0.066 | 0.077 | ff_hot, 105 C, 1.98 V | met |
+| LP DC gain at 1.62/1.98 V and -40/105 C (dB) | -0.5 to 0.5 | -0.027 | -0.044 | ff_hot, 105 C, 1.62 V | met |
 | BP Q at 1.62/1.98 V and -40/105 C | 0.6 to 0.85 | 0.770 | 0.795 | ff_hot, -40 C, 1.62 V | met |
-| Worst saturation margin at 1.62/1.98 V and -40/105 C (mV), schematic | at least 50 | | 60.9 | ff_hot, 105 C, 1.62 V | met |
-| X2 gain gm5/g2, schematic | at least 500 | | 7050 | ff_hot | met |
+| Worst saturation margin at 1.62/1.98 V and -40/105 C (mV), schematic | at least 50 | 66.9 | 60.9 | ff_hot, 105 C, 1.62 V | met |
+| X2 gain gm5/g2, schematic | at least 500 | 8816 | 7050 | ff_hot | met |
 
-The rows after the not-built ones are the project's own. The offset budget of each matched group is in doc/offset_budget.md (`make offset-budget`), the runs at the crossings of the operating range are in doc/crossings.md (`make crossings`), and the review of the design with the run that covers each finding is in doc/design_review.rst. The response at tt is in doc/response_tt.png.
+The rows after the decoder's are the project's own. The four planted faults (the MP3 loop resistor drawn ten times long, a typo in the trim ladder, MNO drawn 69 um wide in place of 96, and two trim bits swapped in the decoder) are each caught by the row named in signoff/tutti.toml. The offset budget of each matched group is in doc/offset_budget.md (`make offset-budget`), the runs at the crossings of the operating range are in doc/crossings.md (`make crossings`), and the review of the design with the run that covers each finding is in doc/design_review.rst.
+
+## Model
+
+model/tutti_biquad.va is the two-node model: X1 with the EKV law of MN1, its conductance and C1, X2 with the mirror ratio k, g2 and C2, the split that returns half of MN5's current to X1, the lag of node F, the input offset, and current noise at X1, X2 and F. The model bench (`signoff sim signoff/tutti.toml model --corner tt`, tutti/model_bench.py) runs the extracted core at the corner it is given: an operating point and a sweep for MN5's law, a sweep with X2 held for MN1's law, ac runs with one node shorted at a time for the admittances, and short-circuit and closed-loop noise. It fits the model, runs it, and prints the cutoff error with the parameters. The model sits 0.67 to 1.27% above the transistors at the three corners, and within 1.5% at 1.62 and 1.98 V and -40 and 105 C. Its input noise is 12% under the transistors'. The records too long for CI run on the model: `make model-thd` (doc/model_thd.md, THD against amplitude) and `make model-pilot` (doc/model_pilot.md, a 21 ms pilot-tone record with seeded input noise).
+
+## Decoder
+
+rtl/tutti_trim.sv is the 3-to-8 one-hot decoder. The logic bench (`make logic`, logic/run_logic.py) runs it in Icarus through d_cosim in ngspice, drives the model's select pins from it, and checks at every code that one select is high and that the model's cutoff moves by one trim step; a reset test starts the pins unknown and floating and counts unknown selects once they are driven. The flow bench (`make flow`, flow/run_flow.py) takes the decoder through the stock OpenROAD flow on sky130hd with the slow and fast corners and reads the router and antenna violations, the KLayout DRC and the slack at each corner with a 5% derate from the routed result (flow/README.md).
 
 ## Layout
 
@@ -87,14 +96,14 @@ The ports nb and nbf of the bias, and d2 and d2f of the core, are the two ends o
 
 ## Getting started
 
-The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`), together with ngspice, Magic, netgen, KLayout, Yosys and the SKY130 kit under PDK_ROOT, and Python 3.11 with numpy and gdstk (pytest for the tests, matplotlib for `make plots`). Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the run ends in SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`), together with ngspice, OpenVAF, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD-flow-scripts under FLOW_HOME and the SKY130 kit under PDK_ROOT, and Python 3.11 with numpy and gdstk (pytest for the tests, matplotlib for `make plots`, `make datasheet` and the model records). Only a run whose last line is SIGNOFF PASS is signed off.
 
 On a fresh machine, from the project root:
 
     python3 -m pip install numpy gdstk && make layout pilot   # main job: the pilot tone through the whole circuit at tt
-    bash .ci/run                                               # tests: tables, decoder and layout rebuilt, pytest, signoff run
+    bash .ci/run                                               # tests: tables, decoder, layout and model rebuilt, pytest, signoff run
 
-`make bench BENCH=ac CORNER=ss_cold` runs one bench at one corner, `make sizing` prints the device sizes from the gm/ID tables, `make tables` and `make trim` rebuild the generated files (sizing/*.csv and spice/tutti_trim.spice), `make layout` draws the core into build/layout/, and `make layout-png` redraws doc/layout_core.png. Outside CI, `make crossings` (a few minutes) rewrites doc/crossings.md and `make offset-budget` (about a minute) rewrites doc/offset_budget.md; `make plots` needs `python3 -m pip install matplotlib`.
+`make bench BENCH=ac CORNER=ss_cold` runs one bench at one corner, `make sizing` prints the device sizes from the gm/ID tables, `make tables` and `make trim` rebuild the generated files (sizing/*.csv and spice/tutti_trim.spice), `make layout` draws the core into build/layout/, `make model` compiles the Verilog-A model, and `make layout-png` redraws doc/layout_core.png. Outside CI, `make crossings` (about 25 minutes) rewrites doc/crossings.md, `make offset-budget` (about two minutes) rewrites doc/offset_budget.md, `make model-thd` (about a minute) and `make model-pilot` (about eight minutes) rewrite the model records, and `make datasheet` rewrites doc/datasheet.md from the last sign-off runs.
 
 ## Layout of the project
 
@@ -102,9 +111,12 @@ On a fresh machine, from the project root:
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the generated decoder netlist |
 | layout/ | the gdstk script that draws the core, and the deck of the core's own row |
-| rtl/, synth/, tools/ | decoder RTL, its Yosys script, the gate-netlist to SPICE converter, the response plot, the offset budget |
+| rtl/, synth/ | decoder RTL and its Yosys script |
+| model/ | the Verilog-A model and the decks of the model bench |
+| logic/, flow/ | the decoder's bench and reset test, and its OpenROAD flow script and constraints |
+| tools/ | the gate-netlist to SPICE converter, the offset budget, the model records, the datasheet generator and the response plot |
 | benches/ | plain ngspice decks, one a bench, with shared supply, trim pin and load fixtures |
-| tutti/ | measurements (post of every bench), gm/ID tables and sizing |
+| tutti/ | measurements (post of every bench), the model bench and its fits, gm/ID tables and sizing |
 | sizing/ | gm/ID tables, generated by `python3 -m tutti.gmid` |
 | signoff/ | configurations (the filter on its extracted core, the drawn core, the schematic margins), the locked limits and the pending list |
 | crossings/ | the crossing-run script and its configurations of the passives-against-transistors corners |
@@ -113,4 +125,4 @@ On a fresh machine, from the project root:
 
 ## Open items
 
-signoff/pending lists every row still missed with its reason, and every part not built yet. The Verilog-A model and its bench, the decoder's Icarus bench, reset test and OpenROAD flow, the planted model and decoder faults, and the datasheet are not built, so the model and logic rows are not measured. Trim code 7 at 1.62 V and 105 C runs out of headroom (MN2C, and at 105 C MP3 and MP4 by up to 34 mV at 1.98 V), which code 4 does not except with ss transistors against low resistors at 105 C and 1.62 V (MP4 42 mV short). At the RC-worst crossings the cutoff leaves its window untrimmed and one trim code brings it back, and the trim rows miss by up to 0.8% there (doc/crossings.md). The stretch tempco row reads 8.7% against 5%.
+signoff/pending lists every figure still missed, with its best figure and where its attempts are recorded (doc/failures.md). All of them lie at combinations of the operating range that no locked corner holds. The untrimmed cutoff leaves its window at the RC-worst crossings over temperature (105.8 to 200.0 kHz), and one trim code brings each back. The trim rows miss by up to 0.8% at some crossings, because the cutoff follows the ladder by a different share at each. With ss transistors against low resistors at 105 C and 1.62 V, MP3 and MP4 leave saturation at code 4, and there the offset row reads -154 nA and the pilot gain +0.51 dB. Code 7 at 1.62 V and 105 C runs out of headroom. The stretch tempco row reads 8.7% against 5%.
