@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work. The review worked concrete cases through it and kept only faults with a failing case, and a second reading later added three cases (rows 11 to 13). The first circuit was then read again and tried over the whole operating range (rows 14 to 19). Its change of topology for headroom and offset (moderate inversion, the self-cascode of MN1 and MN2) was reviewed by a reviewer with no part in it, who read the specification and the changed netlists and worked cases through them by simulation (rows 20 to 27), and the follow-up change (the MP3 and MP4 cascodes and the X2 power-up aid) was reviewed the same way (rows 28 to 31). The table keeps each finding with its failing case, how much it matters, what was done, and the run that covers it.
+The architecture was reviewed before any design work. The review worked concrete cases through it and kept only faults with a failing case, and a second reading later added three cases (rows 11 to 13). The first circuit was then read again and tried over the whole operating range (rows 14 to 19). Its change of topology for headroom and offset (moderate inversion, the self-cascode of MN1 and MN2) was reviewed by a reviewer with no part in it, who read the specification and the changed netlists and worked cases through them by simulation (rows 20 to 27), and the follow-up change (the MP3 and MP4 cascodes and the X2 power-up aid) was reviewed the same way (rows 28 to 31). Offset runs at the slow and fast corners, made while the cutoff drift was worked on, found one more (row 32). The table keeps each finding with its failing case, how much it matters, what was done, and the run that covers it.
 
 Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-24, which simulates the extracted core with the bias and the decoder as schematic at tt, ss_cold and ff_hot, and to ``signoff run signoff/tutti_schematic.toml`` for the saturation margins, which read devices by name and so run on the schematic. Rows 1 to 13 first held for the first circuit; their status is the present design's.
 
@@ -169,5 +169,10 @@ Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-24, which simulat
      - check could fail without a fault
      - Gear integration in the startup, darkup and lowlight benches.
      - those benches at every corner.
+   * - 32
+     - The offset row runs at typical process only. At ff_hot the bias current is about 1.9 times tt and the systematic offset reaches 20 nA at 105 C, so the extracted core read 112.8 nA there.
+     - blocks offset at a corner no locked row held
+     - MP1 drawn 0.17% narrower than MPB1, which takes out the systematic part (0.15 to 0.2% of I_B1 at every corner).
+     - own row offset_corners (50 samples at ss_cold and ff_hot, -40, 27 and 105 C): 93.1 nA at ff_hot and 73.2 nA at ss_cold; the offset row 78.5 nA at tt. ss with res and cap low at 105 C still reads -154 nA (signoff/pending, crossing_headroom).
 
 Noted and not counted as faults: a floating trim pin has no defined code and can draw shoot-through current, so the pins must be driven; decoder glitches on a code change last far less than the bias time constant. The review found the loop sign, both transfer functions, THD, thermal noise and supply current to hold, and the runs agree: THD 0.07 to 0.29%, noise 2.5 to 3.4 nA rms, supply 139 uA at tt. The second reviews found the bias free of a latched wrong state with and without light, noise and THD unchanged by the cascodes, and the vpd replica within -67 to +35 mV of X1 with a 130 kHz tone at ss_cold.
