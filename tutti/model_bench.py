@@ -12,7 +12,7 @@ import numpy as np
 from tutti.datafile import DataError
 from tutti.measure import MeasureError, cutoff_3db, integrate_noise
 from tutti.model_fit import admittances, fit_law, fit_noise, loop_noise_shares, thermal_voltage
-from tutti.post import PostError, Run, check_bias_resistor_voltage
+from tutti.post import NOISE_BAND, PostError, Run, check_bias_resistor_voltage
 
 INPUT_CURRENT = 2.5e-6
 LAW5_SWEEP = (0.25e-6, 5.0e-6, 0.125e-6)
@@ -21,7 +21,6 @@ LAW1_STEPS = 20
 CONDUCTANCE_FREQ = 1e3
 CAPACITANCE_FREQ = 10e3
 NOISE_TOP_FREQ = 100e3
-NOISE_BAND = (1e3, 150e3)
 LOOP_NOISE_TOP_FREQ = 300e3
 PHOTODIODE_C = 2e-12
 PHOTODIODE_G = 1e-7

@@ -8,41 +8,41 @@ At each corner the model bench of signoff/tutti.toml fits the Verilog-A model to
 
 | Corner | THD at 0.7 uA rms, model (%) | THD at 0.7 uA rms, transistors (%) | 1% THD point | 2% THD point | Noise, transistors (nA rms) | Noise, model (nA rms) | DR at 1%, transistor noise (dB) | DR at 2%, transistor noise (dB) | DR at 1%, model noise (dB) | DR at 2%, model noise (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.158 | 0.158 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 2.94 | 4.76 | above 55.2 | above 55.2 | above 51.0 | above 51.0 |
-| ss_cold | 0.292 | 0.289 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 2.53 | 3.59 | above 56.5 | above 56.5 | above 53.5 | above 53.5 |
-| ff_hot | 0.0609 | 0.065 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 3.38 | 6.26 | above 54.0 | above 54.0 | above 48.7 | above 48.7 |
+| tt | 0.158 | 0.159 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 2.94 | 2.53 | above 55.2 | above 55.2 | above 56.5 | above 56.5 |
+| ss_cold | 0.292 | 0.289 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 2.53 | 2.2 | above 56.5 | above 56.5 | above 57.7 | above 57.7 |
+| ff_hot | 0.0613 | 0.0655 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 3.38 | 2.91 | above 54.0 | above 54.0 | above 55.3 | above 55.3 |
 
-At 0.7 uA rms the model's THD is highest at ss_cold (0.292%), within the specification's 2% limit and its 1% stretch. The rows themselves are judged on the transistors' thd bench. The ratio of the model's input-referred noise to the transistors' is 1.62 at tt, 1.42 at ss_cold and 1.85 at ff_hot. The model carries independent noise sources at X1 and X2, fitted to short-circuit currents, so noise that reaches both nodes from one source (the bias lines) counts in full, where in the transistors part of it cancels at the LP output. The noise row is judged on the transistors, and their noise gives the design's dynamic range.
+At 0.7 uA rms the model's THD is highest at ss_cold (0.292%), within the specification's 2% limit and its 1% stretch. The rows themselves are judged on the transistors' thd bench. The ratio of the model's input-referred noise to the transistors' is 0.86 at tt, 0.87 at ss_cold and 0.86 at ff_hot. The noise row is judged on the transistors, and their noise gives the design's dynamic range.
 
 ## Sweep
 
 | Amplitude (uA peak) | Amplitude (uA rms) | THD at tt (%) | THD at ss_cold (%) | THD at ff_hot (%) |
 |---|---|---|---|---|
-| 0.1 | 0.0707 | 0.0159 | 0.02933 | 0.006151 |
-| 0.128 | 0.0903 | 0.0203 | 0.03745 | 0.007854 |
-| 0.163 | 0.115 | 0.02593 | 0.04782 | 0.01003 |
-| 0.208 | 0.147 | 0.03311 | 0.06107 | 0.01281 |
-| 0.266 | 0.188 | 0.04228 | 0.07799 | 0.01635 |
-| 0.34 | 0.24 | 0.05399 | 0.09961 | 0.02088 |
-| 0.434 | 0.307 | 0.06895 | 0.1272 | 0.02667 |
-| 0.554 | 0.391 | 0.08806 | 0.1626 | 0.03405 |
-| 0.707 | 0.5 | 0.1125 | 0.2078 | 0.04348 |
-| 0.903 | 0.638 | 0.1437 | 0.2657 | 0.05553 |
-| 0.99 | 0.7 | 0.1577 | 0.2916 | 0.06091 |
-| 1.15 | 0.815 | 0.1837 | 0.34 | 0.07092 |
-| 1.47 | 1.04 | 0.2348 | 0.4358 | 0.09059 |
-| 1.88 | 1.33 | 0.3006 | 0.5599 | 0.1157 |
-| 2.4 | 1.7 | 0.3853 | 0.7223 | 0.1479 |
+| 0.1 | 0.0707 | 0.01593 | 0.02937 | 0.006193 |
+| 0.128 | 0.0903 | 0.02034 | 0.0375 | 0.007908 |
+| 0.163 | 0.115 | 0.02597 | 0.04789 | 0.0101 |
+| 0.208 | 0.147 | 0.03317 | 0.06116 | 0.01289 |
+| 0.266 | 0.188 | 0.04235 | 0.0781 | 0.01646 |
+| 0.34 | 0.24 | 0.05409 | 0.09975 | 0.02102 |
+| 0.434 | 0.307 | 0.06908 | 0.1274 | 0.02685 |
+| 0.554 | 0.391 | 0.08822 | 0.1628 | 0.03428 |
+| 0.707 | 0.5 | 0.1127 | 0.208 | 0.04378 |
+| 0.903 | 0.638 | 0.144 | 0.266 | 0.05591 |
+| 0.99 | 0.7 | 0.1579 | 0.292 | 0.06132 |
+| 1.15 | 0.815 | 0.184 | 0.3405 | 0.07141 |
+| 1.47 | 1.04 | 0.2353 | 0.4364 | 0.09121 |
+| 1.88 | 1.33 | 0.3011 | 0.5607 | 0.1165 |
+| 2.4 | 1.7 | 0.386 | 0.7234 | 0.1489 |
 
 ## Model fit
 
 The model bench's own row at each corner, which compares the fitted model with the transistors on LP cutoff:
 
-- tt: model_cutoff met on the schematic: 0.984279 % (at most 3) at tt
-- ss_cold: model_cutoff met on the schematic: 1.27436 % (at most 3) at ss_cold
-- ff_hot: model_cutoff met on the schematic: 0.681003 % (at most 3) at ff_hot
+- tt: model_cutoff met on the schematic: 0.980427 % (at most 3) at tt
+- ss_cold: model_cutoff met on the schematic: 1.2717 % (at most 3) at ss_cold
+- ff_hot: model_cutoff met on the schematic: 0.674012 % (at most 3) at ff_hot
 
-The model's operating point gives ilp of tt 2.508 uA, ss_cold 2.498 uA, ff_hot 2.522 uA at 2.5 uA in.
+The model's operating point gives ilp of tt 2.497 uA, ss_cold 2.491 uA, ff_hot 2.502 uA at 2.5 uA in.
 
 ## Failures
 
