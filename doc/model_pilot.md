@@ -8,42 +8,42 @@ At each corner the model bench of signoff/tutti.toml fits the Verilog-A model to
 
 | Corner | Noise density at 150 kHz, transistors (pA/sqrt(Hz)) | Mean BP tone (uA peak) | BP gain (dB) | Standard deviation (%) | Standard deviation (dB) | Worst deviation (%) | Worst deviation (dB) | Expected standard deviation (%) | Noiseless tone (uA peak) | Noiseless worst deviation (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11.2 | 0.3079 | 0.224 | 0.101 | 0.00879 | 0.209 | 0.0182 | 0.118 | 0.3077 | 1.7e-07 |
-| ss_cold | 9.85 | 0.2969 | -0.090 | 0.0888 | 0.00772 | 0.184 | 0.016 | 0.104 | 0.2968 | 8.4e-08 |
-| ff_hot | 12.7 | 0.3113 | 0.320 | 0.114 | 0.00995 | 0.237 | 0.0206 | 0.134 | 0.3111 | 4.3e-07 |
+| tt | 11.2 | 0.3079 | 0.225 | 0.101 | 0.00879 | 0.209 | 0.0182 | 0.118 | 0.3077 | 7.7e-08 |
+| ss_cold | 9.85 | 0.2969 | -0.090 | 0.0888 | 0.00772 | 0.184 | 0.016 | 0.104 | 0.2968 | 1e-07 |
+| ff_hot | 12.7 | 0.3113 | 0.322 | 0.114 | 0.00995 | 0.237 | 0.0206 | 0.134 | 0.3112 | 4e-07 |
 
 ## Windows
 
 | Window (ms) | BP tone at tt (uA peak) | BP tone at ss_cold (uA peak) | BP tone at ff_hot (uA peak) |
 |---|---|---|---|
-| 1 to 2 | 0.30773 | 0.29682 | 0.31111 |
-| 2 to 3 | 0.30811 | 0.29714 | 0.31155 |
-| 3 to 4 | 0.30803 | 0.29707 | 0.31146 |
-| 4 to 5 | 0.30778 | 0.29685 | 0.31118 |
-| 5 to 6 | 0.30783 | 0.2969 | 0.31122 |
-| 6 to 7 | 0.30802 | 0.29706 | 0.31145 |
-| 7 to 8 | 0.3077 | 0.29678 | 0.31109 |
-| 8 to 9 | 0.30797 | 0.29702 | 0.31139 |
-| 9 to 10 | 0.30818 | 0.29719 | 0.31163 |
-| 10 to 11 | 0.30752 | 0.29664 | 0.31087 |
-| 11 to 12 | 0.30796 | 0.29702 | 0.31138 |
-| 12 to 13 | 0.3083 | 0.2973 | 0.31177 |
-| 13 to 14 | 0.30721 | 0.29638 | 0.31052 |
-| 14 to 15 | 0.30783 | 0.2969 | 0.31124 |
-| 15 to 16 | 0.30764 | 0.29674 | 0.31102 |
-| 16 to 17 | 0.30772 | 0.29681 | 0.31111 |
-| 17 to 18 | 0.30721 | 0.29637 | 0.31052 |
-| 18 to 19 | 0.30776 | 0.29684 | 0.31115 |
-| 19 to 20 | 0.30818 | 0.29719 | 0.31163 |
-| 20 to 21 | 0.30832 | 0.29732 | 0.31179 |
+| 1 to 2 | 0.30776 | 0.29682 | 0.3112 |
+| 2 to 3 | 0.30815 | 0.29714 | 0.31163 |
+| 3 to 4 | 0.30807 | 0.29708 | 0.31155 |
+| 4 to 5 | 0.30781 | 0.29686 | 0.31126 |
+| 5 to 6 | 0.30786 | 0.2969 | 0.31131 |
+| 6 to 7 | 0.30806 | 0.29707 | 0.31153 |
+| 7 to 8 | 0.30773 | 0.29679 | 0.31117 |
+| 8 to 9 | 0.308 | 0.29702 | 0.31147 |
+| 9 to 10 | 0.30821 | 0.2972 | 0.31171 |
+| 10 to 11 | 0.30755 | 0.29664 | 0.31095 |
+| 11 to 12 | 0.308 | 0.29702 | 0.31147 |
+| 12 to 13 | 0.30834 | 0.29731 | 0.31186 |
+| 13 to 14 | 0.30725 | 0.29638 | 0.3106 |
+| 14 to 15 | 0.30787 | 0.2969 | 0.31132 |
+| 15 to 16 | 0.30768 | 0.29674 | 0.3111 |
+| 16 to 17 | 0.30776 | 0.29681 | 0.31119 |
+| 17 to 18 | 0.30724 | 0.29637 | 0.3106 |
+| 18 to 19 | 0.3078 | 0.29685 | 0.31124 |
+| 19 to 20 | 0.30821 | 0.2972 | 0.31171 |
+| 20 to 21 | 0.30835 | 0.29732 | 0.31187 |
 
 ## Model fit
 
 The model bench's own row at each corner:
 
-- tt: model_cutoff met on the schematic: 0.984279 % (at most 3) at tt
-- ss_cold: model_cutoff met on the schematic: 1.27436 % (at most 3) at ss_cold
-- ff_hot: model_cutoff met on the schematic: 0.681003 % (at most 3) at ff_hot
+- tt: model_cutoff met on the schematic: 0.980427 % (at most 3) at tt
+- ss_cold: model_cutoff met on the schematic: 1.2717 % (at most 3) at ss_cold
+- ff_hot: model_cutoff met on the schematic: 0.674012 % (at most 3) at ff_hot
 
 For reference, the noise bench's integrated input noise from 1 to 150 kHz is tt 2.94 nA, ss_cold 2.53 nA, ff_hot 3.38 nA rms.
 
