@@ -428,7 +428,7 @@ def open_items(pending, shown):
         count += 1
     if not count:
         return "signoff/pending lists nothing beyond the rows above."
-    return "signoff/pending also lists these parts:\n\n" + "\n".join(lines)
+    return "signoff/pending also lists these items:\n\n" + "\n".join(lines)
 
 
 def model_section(root):

@@ -52,30 +52,30 @@ ss, -40 C, 1.62 V, res and cap high, on the ss_cold corner.
 
 | Bench | Result | Netlist |
 |---|---|---|
-| startup | settle_fast_us = 8.8051, settle_slow_us = 0, settle_us = 8.8051 | Schematic of tutti_trim, tutti_bias |
-| darkup | settle_us = 12.386 | Schematic of tutti_trim, tutti_bias |
-| loop | pm_mp3_deg = 72.083, pm_vbp_deg = 86.013, pm_deg = 72.083, gm_mp3_db = 11.056, gm_vbp_db = 19.436, gm_db = 11.056 | Schematic of tutti_trim, tutti_bias |
-| trim | fc_code0_khz = 101.12, fc_code1_khz = 107.25, fc_code2_khz = 113.83, fc_code3_khz = 120.83, fc_code4_khz = 128.26, fc_code5_khz = 136.6, fc_code6_khz = 145.47, fc_code7_khz = 154.93, max_step_pct = 6.5056, low_pct = -21.162, high_pct = 20.799 | Schematic of tutti_trim, tutti_bias |
-| dc | lp_gain_db = -0.0071089 | Schematic of tutti_trim, tutti_bias |
-| headroom | x2_gain = 9523.5, headroom_mv = 82.751 | Schematic of tutti_trim, tutti_bias, tutti_lossy, tutti_lossless, tutti_mirrors and 1 more |
-| ac | lp_fc_khz = 128.13, bp_q = 0.75, mp3_pole_mhz = 1.6047 | Schematic of tutti_trim, tutti_bias |
+| startup | settle_fast_us = 8.7668, settle_slow_us = 0, settle_us = 8.7668 | Schematic of tutti_trim, tutti_bias |
+| darkup | settle_us = 12.286 | Schematic of tutti_trim, tutti_bias |
+| loop | pm_mp3_deg = 72.083, pm_vbp_deg = 86.021, pm_deg = 72.083, gm_mp3_db = 11.056, gm_vbp_db = 19.434, gm_db = 11.056 | Schematic of tutti_trim, tutti_bias |
+| trim | fc_code0_khz = 101.09, fc_code1_khz = 107.22, fc_code2_khz = 113.8, fc_code3_khz = 120.79, fc_code4_khz = 128.22, fc_code5_khz = 136.56, fc_code6_khz = 145.43, fc_code7_khz = 154.89, max_step_pct = 6.5061, low_pct = -21.16, high_pct = 20.8 | Schematic of tutti_trim, tutti_bias |
+| dc | lp_gain_db = -0.031644 | Schematic of tutti_trim, tutti_bias |
+| headroom | x2_gain = 9519.9, headroom_mv = 82.779 | Schematic of tutti_trim, tutti_bias, tutti_lossy, tutti_lossless, tutti_mirrors and 1 more |
+| ac | lp_fc_khz = 128.1, bp_q = 0.74993, mp3_pole_mhz = 1.6047 | Schematic of tutti_trim, tutti_bias |
 
 | Row | Verdict | Trim |
 |---|---|---|
-| startup | met on the schematic: 8.80513 us (at most 100) at ss_cold temp=-40.0 vdd=1.62 |  |
-| dark_power_up | met on the schematic: 12.3865 us (at most 100) at ss_cold temp=-40.0 vdd=1.62 |  |
-| diode_loop_margin | met on the schematic: 72.0829 deg (at least 45) at ss_cold temp=-40.0 vdd=1.62 |  |
+| startup | met on the schematic: 8.76679 us (at most 100) at ss_cold temp=-40.0 vdd=1.62 |  |
+| dark_power_up | met on the schematic: 12.2856 us (at most 100) at ss_cold temp=-40.0 vdd=1.62 |  |
+| diode_loop_margin | met on the schematic: 72.083 deg (at least 45) at ss_cold temp=-40.0 vdd=1.62 |  |
 | diode_loop_gain_margin | met on the schematic: 11.0565 dB (at least 6) at ss_cold temp=-40.0 vdd=1.62 |  |
-| trim_step | met on the schematic: 6.50555 % (at most 7) at ss_cold temp=-40.0 vdd=1.62 |  |
-| trim_low | met on the schematic: -21.1621 % (at most -20) at ss_cold temp=-40.0 vdd=1.62 |  |
-| trim_high | met on the schematic: 20.7994 % (at least 20) at ss_cold temp=-40.0 vdd=1.62 |  |
-| lp_dc_gain | met on the schematic: -0.00710886 dB (at least -0.5, at most 0.5) at ss_cold temp=-40.0 vdd=1.62 |  |
-| lp_dc_gain_range | met on the schematic: -0.00710886 dB (at least -0.5, at most 0.5) at ss_cold temp=-40.0 vdd=1.62 |  |
-| headroom | met on the schematic: 82.7513 mV (at least 50) at ss_cold temp=-40.0 vdd=1.62 |  |
-| x2_gain | met on the schematic: 9523.46 (at least 500) at ss_cold temp=-40.0 vdd=1.62 |  |
-| lp_cutoff | met on the schematic: 128.13 kHz (at least 115, at most 190) at ss_cold temp=-40.0 vdd=1.62 |  |
-| bp_q | met on the schematic: 0.750004 (at least 0.6, at most 0.85) at ss_cold temp=-40.0 vdd=1.62 |  |
-| bp_q_range | met on the schematic: 0.750004 (at least 0.6, at most 0.85) at ss_cold temp=-40.0 vdd=1.62 |  |
+| trim_step | met on the schematic: 6.50607 % (at most 7) at ss_cold temp=-40.0 vdd=1.62 |  |
+| trim_low | met on the schematic: -21.1604 % (at most -20) at ss_cold temp=-40.0 vdd=1.62 |  |
+| trim_high | met on the schematic: 20.8002 % (at least 20) at ss_cold temp=-40.0 vdd=1.62 |  |
+| lp_dc_gain | met on the schematic: -0.0316442 dB (at least -0.5, at most 0.5) at ss_cold temp=-40.0 vdd=1.62 |  |
+| lp_dc_gain_range | met on the schematic: -0.0316442 dB (at least -0.5, at most 0.5) at ss_cold temp=-40.0 vdd=1.62 |  |
+| headroom | met on the schematic: 82.7793 mV (at least 50) at ss_cold temp=-40.0 vdd=1.62 |  |
+| x2_gain | met on the schematic: 9519.92 (at least 500) at ss_cold temp=-40.0 vdd=1.62 |  |
+| lp_cutoff | met on the schematic: 128.098 kHz (at least 115, at most 190) at ss_cold temp=-40.0 vdd=1.62 |  |
+| bp_q | met on the schematic: 0.749926 (at least 0.6, at most 0.85) at ss_cold temp=-40.0 vdd=1.62 |  |
+| bp_q_range | met on the schematic: 0.749926 (at least 0.6, at most 0.85) at ss_cold temp=-40.0 vdd=1.62 |  |
 
 Commands:
 
@@ -95,30 +95,30 @@ ff, 105 C, 1.62 V, res and cap low, on the ff_hot corner.
 
 | Bench | Result | Netlist |
 |---|---|---|
-| startup | settle_fast_us = 9.5702, settle_slow_us = 0, settle_us = 9.5702 | Schematic of tutti_trim, tutti_bias |
-| darkup | settle_us = 13.971 | Schematic of tutti_trim, tutti_bias |
-| loop | pm_mp3_deg = 65.236, pm_vbp_deg = 86.964, pm_deg = 65.236, gm_mp3_db = 9.7215, gm_vbp_db = 18.682, gm_db = 9.7215 | Schematic of tutti_trim, tutti_bias |
-| trim | fc_code0_khz = 127.19, fc_code1_khz = 135.64, fc_code2_khz = 144.64, fc_code3_khz = 154.1, fc_code4_khz = 164.01, fc_code5_khz = 173.68, fc_code6_khz = 155.11, fc_code7_khz = 67.189, max_step_pct = 56.684, low_pct = -22.449, high_pct = -59.033 | Schematic of tutti_trim, tutti_bias |
-| dc | lp_gain_db = 0.022271 | Schematic of tutti_trim, tutti_bias |
-| headroom | x2_gain = 5431.2, headroom_mv = 60.921 | Schematic of tutti_trim, tutti_bias, tutti_lossy, tutti_lossless, tutti_mirrors and 1 more |
-| ac | lp_fc_khz = 163.7, bp_q = 0.75809, mp3_pole_mhz = 2.9185 | Schematic of tutti_trim, tutti_bias |
+| startup | settle_fast_us = 9.5056, settle_slow_us = 0, settle_us = 9.5056 | Schematic of tutti_trim, tutti_bias |
+| darkup | settle_us = 13.861 | Schematic of tutti_trim, tutti_bias |
+| loop | pm_mp3_deg = 65.236, pm_vbp_deg = 86.973, pm_deg = 65.236, gm_mp3_db = 9.7215, gm_vbp_db = 18.68, gm_db = 9.7215 | Schematic of tutti_trim, tutti_bias |
+| trim | fc_code0_khz = 127.17, fc_code1_khz = 135.62, fc_code2_khz = 144.62, fc_code3_khz = 154.09, fc_code4_khz = 164, fc_code5_khz = 173.68, fc_code6_khz = 155.14, fc_code7_khz = 68.355, max_step_pct = 55.94, low_pct = -22.457, high_pct = -58.322 | Schematic of tutti_trim, tutti_bias |
+| dc | lp_gain_db = -0.044297 | Schematic of tutti_trim, tutti_bias |
+| headroom | x2_gain = 5433.4, headroom_mv = 60.921 | Schematic of tutti_trim, tutti_bias, tutti_lossy, tutti_lossless, tutti_mirrors and 1 more |
+| ac | lp_fc_khz = 163.7, bp_q = 0.75819, mp3_pole_mhz = 2.9185 | Schematic of tutti_trim, tutti_bias |
 
 | Row | Verdict | Trim |
 |---|---|---|
-| startup | met on the schematic: 9.57016 us (at most 100) at ff_hot temp=105.0 vdd=1.62 |  |
-| dark_power_up | met on the schematic: 13.9713 us (at most 100) at ff_hot temp=105.0 vdd=1.62 |  |
-| diode_loop_margin | met on the schematic: 65.2361 deg (at least 45) at ff_hot temp=105.0 vdd=1.62 |  |
+| startup | met on the schematic: 9.50561 us (at most 100) at ff_hot temp=105.0 vdd=1.62 |  |
+| dark_power_up | met on the schematic: 13.8607 us (at most 100) at ff_hot temp=105.0 vdd=1.62 |  |
+| diode_loop_margin | met on the schematic: 65.2356 deg (at least 45) at ff_hot temp=105.0 vdd=1.62 |  |
 | diode_loop_gain_margin | met on the schematic: 9.72153 dB (at least 6) at ff_hot temp=105.0 vdd=1.62 |  |
-| trim_step | missed on the schematic: 56.6843 % (at most 7) at ff_hot temp=105.0 vdd=1.62 | no code, the trim run gives fc only |
-| trim_low | met on the schematic: -22.4489 % (at most -20) at ff_hot temp=105.0 vdd=1.62 |  |
-| trim_high | missed on the schematic: -59.0335 % (at least 20) at ff_hot temp=105.0 vdd=1.62 | no code, the trim run gives fc only |
-| lp_dc_gain | met on the schematic: 0.0222715 dB (at least -0.5, at most 0.5) at ff_hot temp=105.0 vdd=1.62 |  |
-| lp_dc_gain_range | met on the schematic: 0.0222715 dB (at least -0.5, at most 0.5) at ff_hot temp=105.0 vdd=1.62 |  |
-| headroom | met on the schematic: 60.921 mV (at least 50) at ff_hot temp=105.0 vdd=1.62 |  |
-| x2_gain | met on the schematic: 5431.19 (at least 500) at ff_hot temp=105.0 vdd=1.62 |  |
-| lp_cutoff | met on the schematic: 163.701 kHz (at least 115, at most 190) at ff_hot temp=105.0 vdd=1.62 |  |
-| bp_q | met on the schematic: 0.758092 (at least 0.6, at most 0.85) at ff_hot temp=105.0 vdd=1.62 |  |
-| bp_q_range | met on the schematic: 0.758092 (at least 0.6, at most 0.85) at ff_hot temp=105.0 vdd=1.62 |  |
+| trim_step | missed on the schematic: 55.9398 % (at most 7) at ff_hot temp=105.0 vdd=1.62 | no code, the trim run gives fc only |
+| trim_low | met on the schematic: -22.4575 % (at most -20) at ff_hot temp=105.0 vdd=1.62 |  |
+| trim_high | missed on the schematic: -58.3215 % (at least 20) at ff_hot temp=105.0 vdd=1.62 | no code, the trim run gives fc only |
+| lp_dc_gain | met on the schematic: -0.0442968 dB (at least -0.5, at most 0.5) at ff_hot temp=105.0 vdd=1.62 |  |
+| lp_dc_gain_range | met on the schematic: -0.0442968 dB (at least -0.5, at most 0.5) at ff_hot temp=105.0 vdd=1.62 |  |
+| headroom | met on the schematic: 60.9211 mV (at least 50) at ff_hot temp=105.0 vdd=1.62 |  |
+| x2_gain | met on the schematic: 5433.36 (at least 500) at ff_hot temp=105.0 vdd=1.62 |  |
+| lp_cutoff | met on the schematic: 163.697 kHz (at least 115, at most 190) at ff_hot temp=105.0 vdd=1.62 |  |
+| bp_q | met on the schematic: 0.758187 (at least 0.6, at most 0.85) at ff_hot temp=105.0 vdd=1.62 |  |
+| bp_q_range | met on the schematic: 0.758187 (at least 0.6, at most 0.85) at ff_hot temp=105.0 vdd=1.62 |  |
 
 Commands:
 
@@ -138,30 +138,30 @@ ss, 105 C, 1.62 V, res and cap high, on the ss_cold corner.
 
 | Bench | Result | Netlist |
 |---|---|---|
-| startup | settle_fast_us = 10.687, settle_slow_us = 0, settle_us = 10.687 | Schematic of tutti_trim, tutti_bias |
-| darkup | settle_us = 14.261 | Schematic of tutti_trim, tutti_bias |
-| loop | pm_mp3_deg = 70.707, pm_vbp_deg = 90.563, pm_deg = 70.707, gm_mp3_db = 10.782, gm_vbp_db = 20.159, gm_db = 10.782 | Schematic of tutti_trim, tutti_bias |
-| trim | fc_code0_khz = 85.466, fc_code1_khz = 90.73, fc_code2_khz = 96.303, fc_code3_khz = 102.14, fc_code4_khz = 108.24, fc_code5_khz = 114.96, fc_code6_khz = 121.9, fc_code7_khz = 129.06, max_step_pct = 6.2108, low_pct = -21.039, high_pct = 19.233 | Schematic of tutti_trim, tutti_bias |
-| dc | lp_gain_db = 0.01651 | Schematic of tutti_trim, tutti_bias |
-| headroom | x2_gain = 7499.3, headroom_mv = 66.734 | Schematic of tutti_trim, tutti_bias, tutti_lossy, tutti_lossless, tutti_mirrors and 1 more |
-| ac | lp_fc_khz = 108, bp_q = 0.71886, mp3_pole_mhz = 1.6161 | Schematic of tutti_trim, tutti_bias |
+| startup | settle_fast_us = 10.616, settle_slow_us = 0, settle_us = 10.616 | Schematic of tutti_trim, tutti_bias |
+| darkup | settle_us = 14.07 | Schematic of tutti_trim, tutti_bias |
+| loop | pm_mp3_deg = 70.707, pm_vbp_deg = 90.571, pm_deg = 70.707, gm_mp3_db = 10.782, gm_vbp_db = 20.157, gm_db = 10.782 | Schematic of tutti_trim, tutti_bias |
+| trim | fc_code0_khz = 85.449, fc_code1_khz = 90.712, fc_code2_khz = 96.284, fc_code3_khz = 102.12, fc_code4_khz = 108.22, fc_code5_khz = 114.94, fc_code6_khz = 121.88, fc_code7_khz = 129.04, max_step_pct = 6.2127, low_pct = -21.042, high_pct = 19.241 | Schematic of tutti_trim, tutti_bias |
+| dc | lp_gain_db = -0.024494 | Schematic of tutti_trim, tutti_bias |
+| headroom | x2_gain = 7497, headroom_mv = 66.808 | Schematic of tutti_trim, tutti_bias, tutti_lossy, tutti_lossless, tutti_mirrors and 1 more |
+| ac | lp_fc_khz = 107.98, bp_q = 0.71884, mp3_pole_mhz = 1.6161 | Schematic of tutti_trim, tutti_bias |
 
 | Row | Verdict | Trim |
 |---|---|---|
-| startup | met on the schematic: 10.6866 us (at most 100) at ss_cold temp=105.0 vdd=1.62 |  |
-| dark_power_up | met on the schematic: 14.2612 us (at most 100) at ss_cold temp=105.0 vdd=1.62 |  |
+| startup | met on the schematic: 10.6158 us (at most 100) at ss_cold temp=105.0 vdd=1.62 |  |
+| dark_power_up | met on the schematic: 14.0699 us (at most 100) at ss_cold temp=105.0 vdd=1.62 |  |
 | diode_loop_margin | met on the schematic: 70.7066 deg (at least 45) at ss_cold temp=105.0 vdd=1.62 |  |
 | diode_loop_gain_margin | met on the schematic: 10.7816 dB (at least 6) at ss_cold temp=105.0 vdd=1.62 |  |
-| trim_step | met on the schematic: 6.21079 % (at most 7) at ss_cold temp=105.0 vdd=1.62 |  |
-| trim_low | met on the schematic: -21.039 % (at most -20) at ss_cold temp=105.0 vdd=1.62 |  |
-| trim_high | missed on the schematic: 19.2327 % (at least 20) at ss_cold temp=105.0 vdd=1.62 | no code, the trim run gives fc only |
-| lp_dc_gain | met on the schematic: 0.0165102 dB (at least -0.5, at most 0.5) at ss_cold temp=105.0 vdd=1.62 |  |
-| lp_dc_gain_range | met on the schematic: 0.0165102 dB (at least -0.5, at most 0.5) at ss_cold temp=105.0 vdd=1.62 |  |
-| headroom | met on the schematic: 66.7337 mV (at least 50) at ss_cold temp=105.0 vdd=1.62 |  |
-| x2_gain | met on the schematic: 7499.29 (at least 500) at ss_cold temp=105.0 vdd=1.62 |  |
-| lp_cutoff | missed on the schematic: 108.001 kHz (at least 115, at most 190) at ss_cold temp=105.0 vdd=1.62 | code 7 (3'b111), 129.06 kHz in the trim run |
-| bp_q | met on the schematic: 0.718858 (at least 0.6, at most 0.85) at ss_cold temp=105.0 vdd=1.62 |  |
-| bp_q_range | met on the schematic: 0.718858 (at least 0.6, at most 0.85) at ss_cold temp=105.0 vdd=1.62 |  |
+| trim_step | met on the schematic: 6.21273 % (at most 7) at ss_cold temp=105.0 vdd=1.62 |  |
+| trim_low | met on the schematic: -21.0424 % (at most -20) at ss_cold temp=105.0 vdd=1.62 |  |
+| trim_high | missed on the schematic: 19.241 % (at least 20) at ss_cold temp=105.0 vdd=1.62 | no code, the trim run gives fc only |
+| lp_dc_gain | met on the schematic: -0.0244943 dB (at least -0.5, at most 0.5) at ss_cold temp=105.0 vdd=1.62 |  |
+| lp_dc_gain_range | met on the schematic: -0.0244943 dB (at least -0.5, at most 0.5) at ss_cold temp=105.0 vdd=1.62 |  |
+| headroom | met on the schematic: 66.8084 mV (at least 50) at ss_cold temp=105.0 vdd=1.62 |  |
+| x2_gain | met on the schematic: 7496.98 (at least 500) at ss_cold temp=105.0 vdd=1.62 |  |
+| lp_cutoff | missed on the schematic: 107.982 kHz (at least 115, at most 190) at ss_cold temp=105.0 vdd=1.62 | code 7 (3'b111), 129.04 kHz in the trim run |
+| bp_q | met on the schematic: 0.718843 (at least 0.6, at most 0.85) at ss_cold temp=105.0 vdd=1.62 |  |
+| bp_q_range | met on the schematic: 0.718843 (at least 0.6, at most 0.85) at ss_cold temp=105.0 vdd=1.62 |  |
 
 Commands:
 
@@ -181,30 +181,30 @@ ff, -40 C, 1.98 V, res and cap low, on the ff_hot corner.
 
 | Bench | Result | Netlist |
 |---|---|---|
-| startup | settle_fast_us = 6.059, settle_slow_us = 0, settle_us = 6.059 | Schematic of tutti_trim, tutti_bias |
-| darkup | settle_us = 7.4742 | Schematic of tutti_trim, tutti_bias |
-| loop | pm_mp3_deg = 66.333, pm_vbp_deg = 90.566, pm_deg = 66.333, gm_mp3_db = 7.1531, gm_vbp_db = 15.228, gm_db = 7.1531 | Schematic of tutti_trim, tutti_bias |
-| trim | fc_code0_khz = 152.3, fc_code1_khz = 162.65, fc_code2_khz = 173.82, fc_code3_khz = 185.76, fc_code4_khz = 198.5, fc_code5_khz = 212.76, fc_code6_khz = 227.87, fc_code7_khz = 244.03, max_step_pct = 7.1846, low_pct = -23.272, high_pct = 22.94 | Schematic of tutti_trim, tutti_bias |
-| dc | lp_gain_db = 0.041491 | Schematic of tutti_trim, tutti_bias |
-| headroom | x2_gain = 8850.3, headroom_mv = 93.84 | Schematic of tutti_trim, tutti_bias, tutti_lossy, tutti_lossless, tutti_mirrors and 1 more |
-| ac | lp_fc_khz = 198.43, bp_q = 0.78446, mp3_pole_mhz = 3.1055 | Schematic of tutti_trim, tutti_bias |
+| startup | settle_fast_us = 6.113, settle_slow_us = 0, settle_us = 6.113 | Schematic of tutti_trim, tutti_bias |
+| darkup | settle_us = 7.5612 | Schematic of tutti_trim, tutti_bias |
+| loop | pm_mp3_deg = 66.333, pm_vbp_deg = 90.573, pm_deg = 66.333, gm_mp3_db = 7.1531, gm_vbp_db = 15.227, gm_db = 7.1531 | Schematic of tutti_trim, tutti_bias |
+| trim | fc_code0_khz = 152.27, fc_code1_khz = 162.61, fc_code2_khz = 173.78, fc_code3_khz = 185.71, fc_code4_khz = 198.45, fc_code5_khz = 212.72, fc_code6_khz = 227.82, fc_code7_khz = 243.99, max_step_pct = 7.1882, low_pct = -23.272, high_pct = 22.948 | Schematic of tutti_trim, tutti_bias |
+| dc | lp_gain_db = 0.0030145 | Schematic of tutti_trim, tutti_bias |
+| headroom | x2_gain = 8846.7, headroom_mv = 93.882 | Schematic of tutti_trim, tutti_bias, tutti_lossy, tutti_lossless, tutti_mirrors and 1 more |
+| ac | lp_fc_khz = 198.38, bp_q = 0.78444, mp3_pole_mhz = 3.1055 | Schematic of tutti_trim, tutti_bias |
 
 | Row | Verdict | Trim |
 |---|---|---|
-| startup | met on the schematic: 6.05902 us (at most 100) at ff_hot temp=-40.0 vdd=1.98 |  |
-| dark_power_up | met on the schematic: 7.47419 us (at most 100) at ff_hot temp=-40.0 vdd=1.98 |  |
-| diode_loop_margin | met on the schematic: 66.3332 deg (at least 45) at ff_hot temp=-40.0 vdd=1.98 |  |
+| startup | met on the schematic: 6.11302 us (at most 100) at ff_hot temp=-40.0 vdd=1.98 |  |
+| dark_power_up | met on the schematic: 7.5612 us (at most 100) at ff_hot temp=-40.0 vdd=1.98 |  |
+| diode_loop_margin | met on the schematic: 66.3328 deg (at least 45) at ff_hot temp=-40.0 vdd=1.98 |  |
 | diode_loop_gain_margin | met on the schematic: 7.1531 dB (at least 6) at ff_hot temp=-40.0 vdd=1.98 |  |
-| trim_step | missed on the schematic: 7.1846 % (at most 7) at ff_hot temp=-40.0 vdd=1.98 | no code, the trim run gives fc only |
-| trim_low | met on the schematic: -23.2718 % (at most -20) at ff_hot temp=-40.0 vdd=1.98 |  |
-| trim_high | met on the schematic: 22.9399 % (at least 20) at ff_hot temp=-40.0 vdd=1.98 |  |
-| lp_dc_gain | met on the schematic: 0.0414907 dB (at least -0.5, at most 0.5) at ff_hot temp=-40.0 vdd=1.98 |  |
-| lp_dc_gain_range | met on the schematic: 0.0414907 dB (at least -0.5, at most 0.5) at ff_hot temp=-40.0 vdd=1.98 |  |
-| headroom | met on the schematic: 93.8399 mV (at least 50) at ff_hot temp=-40.0 vdd=1.98 |  |
-| x2_gain | met on the schematic: 8850.26 (at least 500) at ff_hot temp=-40.0 vdd=1.98 |  |
-| lp_cutoff | missed on the schematic: 198.431 kHz (at least 115, at most 190) at ff_hot temp=-40.0 vdd=1.98 | code 0 (3'b000), 152.3 kHz in the trim run |
-| bp_q | met on the schematic: 0.784461 (at least 0.6, at most 0.85) at ff_hot temp=-40.0 vdd=1.98 |  |
-| bp_q_range | met on the schematic: 0.784461 (at least 0.6, at most 0.85) at ff_hot temp=-40.0 vdd=1.98 |  |
+| trim_step | missed on the schematic: 7.18824 % (at most 7) at ff_hot temp=-40.0 vdd=1.98 | no code, the trim run gives fc only |
+| trim_low | met on the schematic: -23.2723 % (at most -20) at ff_hot temp=-40.0 vdd=1.98 |  |
+| trim_high | met on the schematic: 22.9477 % (at least 20) at ff_hot temp=-40.0 vdd=1.98 |  |
+| lp_dc_gain | met on the schematic: 0.00301453 dB (at least -0.5, at most 0.5) at ff_hot temp=-40.0 vdd=1.98 |  |
+| lp_dc_gain_range | met on the schematic: 0.00301453 dB (at least -0.5, at most 0.5) at ff_hot temp=-40.0 vdd=1.98 |  |
+| headroom | met on the schematic: 93.8825 mV (at least 50) at ff_hot temp=-40.0 vdd=1.98 |  |
+| x2_gain | met on the schematic: 8846.72 (at least 500) at ff_hot temp=-40.0 vdd=1.98 |  |
+| lp_cutoff | missed on the schematic: 198.382 kHz (at least 115, at most 190) at ff_hot temp=-40.0 vdd=1.98 | code 0 (3'b000), 152.27 kHz in the trim run |
+| bp_q | met on the schematic: 0.784439 (at least 0.6, at most 0.85) at ff_hot temp=-40.0 vdd=1.98 |  |
+| bp_q_range | met on the schematic: 0.784439 (at least 0.6, at most 0.85) at ff_hot temp=-40.0 vdd=1.98 |  |
 
 Commands:
 
@@ -224,30 +224,30 @@ ss, -40 C, 1.62 V, res and cap low, on the ss_passives_low corner.
 
 | Bench | Result | Netlist |
 |---|---|---|
-| startup | settle_fast_us = 8.2913, settle_slow_us = 0, settle_us = 8.2913 | Schematic of tutti_trim, tutti_bias |
-| darkup | settle_us = 13.373 | Schematic of tutti_trim, tutti_bias |
-| loop | pm_mp3_deg = 65.119, pm_vbp_deg = 82.377, pm_deg = 65.119, gm_mp3_db = 9.4563, gm_vbp_db = 18.244, gm_db = 9.4563 | Schematic of tutti_trim, tutti_bias |
-| trim | fc_code0_khz = 152.52, fc_code1_khz = 163.11, fc_code2_khz = 174.59, fc_code3_khz = 186.9, fc_code4_khz = 200.04, fc_code5_khz = 214.73, fc_code6_khz = 230.53, fc_code7_khz = 247.67, max_step_pct = 7.4334, low_pct = -23.757, high_pct = 23.808 | Schematic of tutti_trim, tutti_bias |
-| dc | lp_gain_db = -0.010544 | Schematic of tutti_trim, tutti_bias |
-| headroom | x2_gain = 8456.4, headroom_mv = 69.992 | Schematic of tutti_trim, tutti_bias, tutti_lossy, tutti_lossless, tutti_mirrors and 1 more |
-| ac | lp_fc_khz = 200.02, bp_q = 0.7942, mp3_pole_mhz = 2.9406 | Schematic of tutti_trim, tutti_bias |
+| startup | settle_fast_us = 8.2634, settle_slow_us = 0, settle_us = 8.2634 | Schematic of tutti_trim, tutti_bias |
+| darkup | settle_us = 13.348 | Schematic of tutti_trim, tutti_bias |
+| loop | pm_mp3_deg = 65.119, pm_vbp_deg = 82.386, pm_deg = 65.119, gm_mp3_db = 9.4563, gm_vbp_db = 18.242, gm_db = 9.4563 | Schematic of tutti_trim, tutti_bias |
+| trim | fc_code0_khz = 152.48, fc_code1_khz = 163.07, fc_code2_khz = 174.55, fc_code3_khz = 186.86, fc_code4_khz = 200, fc_code5_khz = 214.69, fc_code6_khz = 230.49, fc_code7_khz = 247.62, max_step_pct = 7.4345, low_pct = -23.759, high_pct = 23.812 | Schematic of tutti_trim, tutti_bias |
+| dc | lp_gain_db = -0.050694 | Schematic of tutti_trim, tutti_bias |
+| headroom | x2_gain = 8453, headroom_mv = 70.196 | Schematic of tutti_trim, tutti_bias, tutti_lossy, tutti_lossless, tutti_mirrors and 1 more |
+| ac | lp_fc_khz = 199.98, bp_q = 0.79418, mp3_pole_mhz = 2.9406 | Schematic of tutti_trim, tutti_bias |
 
 | Row | Verdict | Trim |
 |---|---|---|
-| startup | met on the schematic: 8.29129 us (at most 100) at ss_passives_low temp=-40.0 vdd=1.62 |  |
-| dark_power_up | met on the schematic: 13.3732 us (at most 100) at ss_passives_low temp=-40.0 vdd=1.62 |  |
-| diode_loop_margin | met on the schematic: 65.1189 deg (at least 45) at ss_passives_low temp=-40.0 vdd=1.62 |  |
-| diode_loop_gain_margin | met on the schematic: 9.45627 dB (at least 6) at ss_passives_low temp=-40.0 vdd=1.62 |  |
-| trim_step | missed on the schematic: 7.43339 % (at most 7) at ss_passives_low temp=-40.0 vdd=1.62 | no code, the trim run gives fc only |
-| trim_low | met on the schematic: -23.7567 % (at most -20) at ss_passives_low temp=-40.0 vdd=1.62 |  |
-| trim_high | met on the schematic: 23.8079 % (at least 20) at ss_passives_low temp=-40.0 vdd=1.62 |  |
-| lp_dc_gain | met on the schematic: -0.0105438 dB (at least -0.5, at most 0.5) at ss_passives_low temp=-40.0 vdd=1.62 |  |
-| lp_dc_gain_range | met on the schematic: -0.0105438 dB (at least -0.5, at most 0.5) at ss_passives_low temp=-40.0 vdd=1.62 |  |
-| headroom | met on the schematic: 69.9917 mV (at least 50) at ss_passives_low temp=-40.0 vdd=1.62 |  |
-| x2_gain | met on the schematic: 8456.39 (at least 500) at ss_passives_low temp=-40.0 vdd=1.62 |  |
-| lp_cutoff | missed on the schematic: 200.017 kHz (at least 115, at most 190) at ss_passives_low temp=-40.0 vdd=1.62 | code 0 (3'b000), 152.52 kHz in the trim run |
-| bp_q | met on the schematic: 0.794198 (at least 0.6, at most 0.85) at ss_passives_low temp=-40.0 vdd=1.62 |  |
-| bp_q_range | met on the schematic: 0.794198 (at least 0.6, at most 0.85) at ss_passives_low temp=-40.0 vdd=1.62 |  |
+| startup | met on the schematic: 8.26338 us (at most 100) at ss_passives_low temp=-40.0 vdd=1.62 |  |
+| dark_power_up | met on the schematic: 13.3481 us (at most 100) at ss_passives_low temp=-40.0 vdd=1.62 |  |
+| diode_loop_margin | met on the schematic: 65.1186 deg (at least 45) at ss_passives_low temp=-40.0 vdd=1.62 |  |
+| diode_loop_gain_margin | met on the schematic: 9.45628 dB (at least 6) at ss_passives_low temp=-40.0 vdd=1.62 |  |
+| trim_step | missed on the schematic: 7.43447 % (at most 7) at ss_passives_low temp=-40.0 vdd=1.62 | no code, the trim run gives fc only |
+| trim_low | met on the schematic: -23.759 % (at most -20) at ss_passives_low temp=-40.0 vdd=1.62 |  |
+| trim_high | met on the schematic: 23.8116 % (at least 20) at ss_passives_low temp=-40.0 vdd=1.62 |  |
+| lp_dc_gain | met on the schematic: -0.0506944 dB (at least -0.5, at most 0.5) at ss_passives_low temp=-40.0 vdd=1.62 |  |
+| lp_dc_gain_range | met on the schematic: -0.0506944 dB (at least -0.5, at most 0.5) at ss_passives_low temp=-40.0 vdd=1.62 |  |
+| headroom | met on the schematic: 70.1958 mV (at least 50) at ss_passives_low temp=-40.0 vdd=1.62 |  |
+| x2_gain | met on the schematic: 8453.03 (at least 500) at ss_passives_low temp=-40.0 vdd=1.62 |  |
+| lp_cutoff | missed on the schematic: 199.977 kHz (at least 115, at most 190) at ss_passives_low temp=-40.0 vdd=1.62 | code 0 (3'b000), 152.48 kHz in the trim run |
+| bp_q | met on the schematic: 0.794178 (at least 0.6, at most 0.85) at ss_passives_low temp=-40.0 vdd=1.62 |  |
+| bp_q_range | met on the schematic: 0.794178 (at least 0.6, at most 0.85) at ss_passives_low temp=-40.0 vdd=1.62 |  |
 
 Commands:
 
@@ -267,30 +267,30 @@ ss, 105 C, 1.62 V, res and cap low, on the ss_passives_low corner.
 
 | Bench | Result | Netlist |
 |---|---|---|
-| startup | settle_fast_us = 11.582, settle_slow_us = 0, settle_us = 11.582 | Schematic of tutti_trim, tutti_bias |
-| darkup | settle_us = 20.395 | Schematic of tutti_trim, tutti_bias |
-| loop | pm_mp3_deg = 62.087, pm_vbp_deg = 85.629, pm_deg = 62.087, gm_mp3_db = 8.7195, gm_vbp_db = 19.197, gm_db = 8.7195 | Schematic of tutti_trim, tutti_bias |
+| startup | settle_fast_us = 11.527, settle_slow_us = 0, settle_us = 11.527 | Schematic of tutti_trim, tutti_bias |
+| darkup | settle_us = 21.906 | Schematic of tutti_trim, tutti_bias |
+| loop | pm_mp3_deg = 62.086, pm_vbp_deg = 85.638, pm_deg = 62.086, gm_mp3_db = 8.7195, gm_vbp_db = 19.194, gm_db = 8.7195 | Schematic of tutti_trim, tutti_bias |
 | trim | failed: the post of bench trim exited with 1: post trim: trim_7.dat: response never falls 3 dB below its value at 1000 Hz; see build/crossings/ss_passives_low_105c_1v62/trim/spec/trim/ss_passives_low_temp_105.0_vdd_1.62/post.log | Schematic of tutti_trim, tutti_bias |
-| dc | lp_gain_db = -0.11572 | Schematic of tutti_trim, tutti_bias |
-| headroom | x2_gain = 2695.1, headroom_mv = -42.362 | Schematic of tutti_trim, tutti_bias, tutti_lossy, tutti_lossless, tutti_mirrors and 1 more |
-| ac | lp_fc_khz = 167, bp_q = 0.76883, mp3_pole_mhz = 2.8476 | Schematic of tutti_trim, tutti_bias |
+| dc | lp_gain_db = -0.18917 | Schematic of tutti_trim, tutti_bias |
+| headroom | x2_gain = 2696.7, headroom_mv = -42.355 | Schematic of tutti_trim, tutti_bias, tutti_lossy, tutti_lossless, tutti_mirrors and 1 more |
+| ac | lp_fc_khz = 166.99, bp_q = 0.76893, mp3_pole_mhz = 2.8476 | Schematic of tutti_trim, tutti_bias |
 
 | Row | Verdict | Trim |
 |---|---|---|
-| startup | met on the schematic: 11.5817 us (at most 100) at ss_passives_low temp=105.0 vdd=1.62 |  |
-| dark_power_up | met on the schematic: 20.3952 us (at most 100) at ss_passives_low temp=105.0 vdd=1.62 |  |
-| diode_loop_margin | met on the schematic: 62.0868 deg (at least 45) at ss_passives_low temp=105.0 vdd=1.62 |  |
-| diode_loop_gain_margin | met on the schematic: 8.71951 dB (at least 6) at ss_passives_low temp=105.0 vdd=1.62 |  |
+| startup | met on the schematic: 11.5266 us (at most 100) at ss_passives_low temp=105.0 vdd=1.62 |  |
+| dark_power_up | met on the schematic: 21.9056 us (at most 100) at ss_passives_low temp=105.0 vdd=1.62 |  |
+| diode_loop_margin | met on the schematic: 62.0862 deg (at least 45) at ss_passives_low temp=105.0 vdd=1.62 |  |
+| diode_loop_gain_margin | met on the schematic: 8.7195 dB (at least 6) at ss_passives_low temp=105.0 vdd=1.62 |  |
 | trim_step | not measured: 1 of 1 runs gave no value: at ss_passives_low temp=105.0 vdd=1.62, the post of bench trim exited with 1: post trim: trim_7.dat: response never falls 3 dB below its value at 1000 Hz; see build/crossings/ss_passives_low_105c_1v62/trim/spec/trim/ss_passives_low_temp_105.0_vdd_1.62/post.log |  |
 | trim_low | not measured: 1 of 1 runs gave no value: at ss_passives_low temp=105.0 vdd=1.62, the post of bench trim exited with 1: post trim: trim_7.dat: response never falls 3 dB below its value at 1000 Hz; see build/crossings/ss_passives_low_105c_1v62/trim/spec/trim/ss_passives_low_temp_105.0_vdd_1.62/post.log |  |
 | trim_high | not measured: 1 of 1 runs gave no value: at ss_passives_low temp=105.0 vdd=1.62, the post of bench trim exited with 1: post trim: trim_7.dat: response never falls 3 dB below its value at 1000 Hz; see build/crossings/ss_passives_low_105c_1v62/trim/spec/trim/ss_passives_low_temp_105.0_vdd_1.62/post.log |  |
-| lp_dc_gain | met on the schematic: -0.11572 dB (at least -0.5, at most 0.5) at ss_passives_low temp=105.0 vdd=1.62 |  |
-| lp_dc_gain_range | met on the schematic: -0.11572 dB (at least -0.5, at most 0.5) at ss_passives_low temp=105.0 vdd=1.62 |  |
-| headroom | missed on the schematic: -42.3622 mV (at least 50) at ss_passives_low temp=105.0 vdd=1.62 | no code, the trim run gives fc only |
-| x2_gain | met on the schematic: 2695.12 (at least 500) at ss_passives_low temp=105.0 vdd=1.62 |  |
-| lp_cutoff | met on the schematic: 166.998 kHz (at least 115, at most 190) at ss_passives_low temp=105.0 vdd=1.62 |  |
-| bp_q | met on the schematic: 0.768829 (at least 0.6, at most 0.85) at ss_passives_low temp=105.0 vdd=1.62 |  |
-| bp_q_range | met on the schematic: 0.768829 (at least 0.6, at most 0.85) at ss_passives_low temp=105.0 vdd=1.62 |  |
+| lp_dc_gain | met on the schematic: -0.189169 dB (at least -0.5, at most 0.5) at ss_passives_low temp=105.0 vdd=1.62 |  |
+| lp_dc_gain_range | met on the schematic: -0.189169 dB (at least -0.5, at most 0.5) at ss_passives_low temp=105.0 vdd=1.62 |  |
+| headroom | missed on the schematic: -42.3552 mV (at least 50) at ss_passives_low temp=105.0 vdd=1.62 | no code, the trim run gives fc only |
+| x2_gain | met on the schematic: 2696.7 (at least 500) at ss_passives_low temp=105.0 vdd=1.62 |  |
+| lp_cutoff | met on the schematic: 166.989 kHz (at least 115, at most 190) at ss_passives_low temp=105.0 vdd=1.62 |  |
+| bp_q | met on the schematic: 0.768931 (at least 0.6, at most 0.85) at ss_passives_low temp=105.0 vdd=1.62 |  |
+| bp_q_range | met on the schematic: 0.768931 (at least 0.6, at most 0.85) at ss_passives_low temp=105.0 vdd=1.62 |  |
 
 Commands:
 
@@ -310,30 +310,30 @@ ff, -40 C, 1.62 V, res and cap high, on the ff_passives_high corner.
 
 | Bench | Result | Netlist |
 |---|---|---|
-| startup | settle_fast_us = 7.8916, settle_slow_us = 0, settle_us = 7.8916 | Schematic of tutti_trim, tutti_bias |
-| darkup | settle_us = 9.7416 | Schematic of tutti_trim, tutti_bias |
-| loop | pm_mp3_deg = 72.834, pm_vbp_deg = 86.949, pm_deg = 72.834, gm_mp3_db = 10.859, gm_vbp_db = 19.12, gm_db = 10.859 | Schematic of tutti_trim, tutti_bias |
-| trim | fc_code0_khz = 99.945, fc_code1_khz = 105.95, fc_code2_khz = 112.38, fc_code3_khz = 119.2, fc_code4_khz = 126.43, fc_code5_khz = 134.52, fc_code6_khz = 143.11, fc_code7_khz = 152.25, max_step_pct = 6.403, low_pct = -20.948, high_pct = 20.427 | Schematic of tutti_trim, tutti_bias |
-| dc | lp_gain_db = 0.015444 | Schematic of tutti_trim, tutti_bias |
-| headroom | x2_gain = 9777.3, headroom_mv = 91.624 | Schematic of tutti_trim, tutti_bias, tutti_lossy, tutti_lossless, tutti_mirrors and 1 more |
-| ac | lp_fc_khz = 126.4, bp_q = 0.75306, mp3_pole_mhz = 1.5635 | Schematic of tutti_trim, tutti_bias |
+| startup | settle_fast_us = 7.8663, settle_slow_us = 0, settle_us = 7.8663 | Schematic of tutti_trim, tutti_bias |
+| darkup | settle_us = 9.6737 | Schematic of tutti_trim, tutti_bias |
+| loop | pm_mp3_deg = 72.834, pm_vbp_deg = 86.956, pm_deg = 72.834, gm_mp3_db = 10.859, gm_vbp_db = 19.118, gm_db = 10.859 | Schematic of tutti_trim, tutti_bias |
+| trim | fc_code0_khz = 99.919, fc_code1_khz = 105.92, fc_code2_khz = 112.35, fc_code3_khz = 119.17, fc_code4_khz = 126.4, fc_code5_khz = 134.49, fc_code6_khz = 143.08, fc_code7_khz = 152.22, max_step_pct = 6.4029, low_pct = -20.948, high_pct = 20.428 | Schematic of tutti_trim, tutti_bias |
+| dc | lp_gain_db = -0.0073494 | Schematic of tutti_trim, tutti_bias |
+| headroom | x2_gain = 9773.8, headroom_mv = 91.567 | Schematic of tutti_trim, tutti_bias, tutti_lossy, tutti_lossless, tutti_mirrors and 1 more |
+| ac | lp_fc_khz = 126.37, bp_q = 0.75297, mp3_pole_mhz = 1.5635 | Schematic of tutti_trim, tutti_bias |
 
 | Row | Verdict | Trim |
 |---|---|---|
-| startup | met on the schematic: 7.89163 us (at most 100) at ff_passives_high temp=-40.0 vdd=1.62 |  |
-| dark_power_up | met on the schematic: 9.74156 us (at most 100) at ff_passives_high temp=-40.0 vdd=1.62 |  |
+| startup | met on the schematic: 7.86627 us (at most 100) at ff_passives_high temp=-40.0 vdd=1.62 |  |
+| dark_power_up | met on the schematic: 9.67374 us (at most 100) at ff_passives_high temp=-40.0 vdd=1.62 |  |
 | diode_loop_margin | met on the schematic: 72.8336 deg (at least 45) at ff_passives_high temp=-40.0 vdd=1.62 |  |
 | diode_loop_gain_margin | met on the schematic: 10.8593 dB (at least 6) at ff_passives_high temp=-40.0 vdd=1.62 |  |
-| trim_step | met on the schematic: 6.40304 % (at most 7) at ff_passives_high temp=-40.0 vdd=1.62 |  |
-| trim_low | met on the schematic: -20.9479 % (at most -20) at ff_passives_high temp=-40.0 vdd=1.62 |  |
-| trim_high | met on the schematic: 20.4274 % (at least 20) at ff_passives_high temp=-40.0 vdd=1.62 |  |
-| lp_dc_gain | met on the schematic: 0.0154435 dB (at least -0.5, at most 0.5) at ff_passives_high temp=-40.0 vdd=1.62 |  |
-| lp_dc_gain_range | met on the schematic: 0.0154435 dB (at least -0.5, at most 0.5) at ff_passives_high temp=-40.0 vdd=1.62 |  |
-| headroom | met on the schematic: 91.6244 mV (at least 50) at ff_passives_high temp=-40.0 vdd=1.62 |  |
-| x2_gain | met on the schematic: 9777.31 (at least 500) at ff_passives_high temp=-40.0 vdd=1.62 |  |
-| lp_cutoff | met on the schematic: 126.402 kHz (at least 115, at most 190) at ff_passives_high temp=-40.0 vdd=1.62 |  |
-| bp_q | met on the schematic: 0.753056 (at least 0.6, at most 0.85) at ff_passives_high temp=-40.0 vdd=1.62 |  |
-| bp_q_range | met on the schematic: 0.753056 (at least 0.6, at most 0.85) at ff_passives_high temp=-40.0 vdd=1.62 |  |
+| trim_step | met on the schematic: 6.40291 % (at most 7) at ff_passives_high temp=-40.0 vdd=1.62 |  |
+| trim_low | met on the schematic: -20.9483 % (at most -20) at ff_passives_high temp=-40.0 vdd=1.62 |  |
+| trim_high | met on the schematic: 20.4279 % (at least 20) at ff_passives_high temp=-40.0 vdd=1.62 |  |
+| lp_dc_gain | met on the schematic: -0.00734943 dB (at least -0.5, at most 0.5) at ff_passives_high temp=-40.0 vdd=1.62 |  |
+| lp_dc_gain_range | met on the schematic: -0.00734943 dB (at least -0.5, at most 0.5) at ff_passives_high temp=-40.0 vdd=1.62 |  |
+| headroom | met on the schematic: 91.5666 mV (at least 50) at ff_passives_high temp=-40.0 vdd=1.62 |  |
+| x2_gain | met on the schematic: 9773.77 (at least 500) at ff_passives_high temp=-40.0 vdd=1.62 |  |
+| lp_cutoff | met on the schematic: 126.371 kHz (at least 115, at most 190) at ff_passives_high temp=-40.0 vdd=1.62 |  |
+| bp_q | met on the schematic: 0.752973 (at least 0.6, at most 0.85) at ff_passives_high temp=-40.0 vdd=1.62 |  |
+| bp_q_range | met on the schematic: 0.752973 (at least 0.6, at most 0.85) at ff_passives_high temp=-40.0 vdd=1.62 |  |
 
 Commands:
 
@@ -353,30 +353,30 @@ ff, 105 C, 1.62 V, res and cap high, on the ff_passives_high corner.
 
 | Bench | Result | Netlist |
 |---|---|---|
-| startup | settle_fast_us = 9.805, settle_slow_us = 0, settle_us = 9.805 | Schematic of tutti_trim, tutti_bias |
-| darkup | settle_us = 11.767 | Schematic of tutti_trim, tutti_bias |
-| loop | pm_mp3_deg = 72.629, pm_vbp_deg = 91.214, pm_deg = 72.629, gm_mp3_db = 11.019, gm_vbp_db = 19.887, gm_db = 11.019 | Schematic of tutti_trim, tutti_bias |
-| trim | fc_code0_khz = 84.071, fc_code1_khz = 89.206, fc_code2_khz = 94.613, fc_code3_khz = 100.25, fc_code4_khz = 106.14, fc_code5_khz = 112.64, fc_code6_khz = 119.43, fc_code7_khz = 126.53, max_step_pct = 6.1212, low_pct = -20.794, high_pct = 19.21 | Schematic of tutti_trim, tutti_bias |
-| dc | lp_gain_db = 0.034439 | Schematic of tutti_trim, tutti_bias |
-| headroom | x2_gain = 8825.8, headroom_mv = 76.947 | Schematic of tutti_trim, tutti_bias, tutti_lossy, tutti_lossless, tutti_mirrors and 1 more |
-| ac | lp_fc_khz = 105.8, bp_q = 0.71772, mp3_pole_mhz = 1.5552 | Schematic of tutti_trim, tutti_bias |
+| startup | settle_fast_us = 9.7527, settle_slow_us = 0, settle_us = 9.7527 | Schematic of tutti_trim, tutti_bias |
+| darkup | settle_us = 11.632 | Schematic of tutti_trim, tutti_bias |
+| loop | pm_mp3_deg = 72.629, pm_vbp_deg = 91.222, pm_deg = 72.629, gm_mp3_db = 11.019, gm_vbp_db = 19.885, gm_db = 11.019 | Schematic of tutti_trim, tutti_bias |
+| trim | fc_code0_khz = 84.054, fc_code1_khz = 89.19, fc_code2_khz = 94.597, fc_code3_khz = 100.24, fc_code4_khz = 106.13, fc_code5_khz = 112.63, fc_code6_khz = 119.42, fc_code7_khz = 126.52, max_step_pct = 6.1233, low_pct = -20.799, high_pct = 19.219 | Schematic of tutti_trim, tutti_bias |
+| dc | lp_gain_db = -0.0034504 | Schematic of tutti_trim, tutti_bias |
+| headroom | x2_gain = 8822.9, headroom_mv = 77.016 | Schematic of tutti_trim, tutti_bias, tutti_lossy, tutti_lossless, tutti_mirrors and 1 more |
+| ac | lp_fc_khz = 105.78, bp_q = 0.71771, mp3_pole_mhz = 1.5552 | Schematic of tutti_trim, tutti_bias |
 
 | Row | Verdict | Trim |
 |---|---|---|
-| startup | met on the schematic: 9.80501 us (at most 100) at ff_passives_high temp=105.0 vdd=1.62 |  |
-| dark_power_up | met on the schematic: 11.7667 us (at most 100) at ff_passives_high temp=105.0 vdd=1.62 |  |
-| diode_loop_margin | met on the schematic: 72.6293 deg (at least 45) at ff_passives_high temp=105.0 vdd=1.62 |  |
+| startup | met on the schematic: 9.75273 us (at most 100) at ff_passives_high temp=105.0 vdd=1.62 |  |
+| dark_power_up | met on the schematic: 11.6317 us (at most 100) at ff_passives_high temp=105.0 vdd=1.62 |  |
+| diode_loop_margin | met on the schematic: 72.6294 deg (at least 45) at ff_passives_high temp=105.0 vdd=1.62 |  |
 | diode_loop_gain_margin | met on the schematic: 11.0189 dB (at least 6) at ff_passives_high temp=105.0 vdd=1.62 |  |
-| trim_step | met on the schematic: 6.12118 % (at most 7) at ff_passives_high temp=105.0 vdd=1.62 |  |
-| trim_low | met on the schematic: -20.7935 % (at most -20) at ff_passives_high temp=105.0 vdd=1.62 |  |
-| trim_high | missed on the schematic: 19.2103 % (at least 20) at ff_passives_high temp=105.0 vdd=1.62 | no code, the trim run gives fc only |
-| lp_dc_gain | met on the schematic: 0.0344391 dB (at least -0.5, at most 0.5) at ff_passives_high temp=105.0 vdd=1.62 |  |
-| lp_dc_gain_range | met on the schematic: 0.0344391 dB (at least -0.5, at most 0.5) at ff_passives_high temp=105.0 vdd=1.62 |  |
-| headroom | met on the schematic: 76.9473 mV (at least 50) at ff_passives_high temp=105.0 vdd=1.62 |  |
-| x2_gain | met on the schematic: 8825.82 (at least 500) at ff_passives_high temp=105.0 vdd=1.62 |  |
-| lp_cutoff | missed on the schematic: 105.796 kHz (at least 115, at most 190) at ff_passives_high temp=105.0 vdd=1.62 | code 7 (3'b111), 126.53 kHz in the trim run |
-| bp_q | met on the schematic: 0.717719 (at least 0.6, at most 0.85) at ff_passives_high temp=105.0 vdd=1.62 |  |
-| bp_q_range | met on the schematic: 0.717719 (at least 0.6, at most 0.85) at ff_passives_high temp=105.0 vdd=1.62 |  |
+| trim_step | met on the schematic: 6.1233 % (at most 7) at ff_passives_high temp=105.0 vdd=1.62 |  |
+| trim_low | met on the schematic: -20.7988 % (at most -20) at ff_passives_high temp=105.0 vdd=1.62 |  |
+| trim_high | missed on the schematic: 19.2193 % (at least 20) at ff_passives_high temp=105.0 vdd=1.62 | no code, the trim run gives fc only |
+| lp_dc_gain | met on the schematic: -0.00345044 dB (at least -0.5, at most 0.5) at ff_passives_high temp=105.0 vdd=1.62 |  |
+| lp_dc_gain_range | met on the schematic: -0.00345044 dB (at least -0.5, at most 0.5) at ff_passives_high temp=105.0 vdd=1.62 |  |
+| headroom | met on the schematic: 77.0164 mV (at least 50) at ff_passives_high temp=105.0 vdd=1.62 |  |
+| x2_gain | met on the schematic: 8822.92 (at least 500) at ff_passives_high temp=105.0 vdd=1.62 |  |
+| lp_cutoff | missed on the schematic: 105.78 kHz (at least 115, at most 190) at ff_passives_high temp=105.0 vdd=1.62 | code 7 (3'b111), 126.52 kHz in the trim run |
+| bp_q | met on the schematic: 0.717706 (at least 0.6, at most 0.85) at ff_passives_high temp=105.0 vdd=1.62 |  |
+| bp_q_range | met on the schematic: 0.717706 (at least 0.6, at most 0.85) at ff_passives_high temp=105.0 vdd=1.62 |  |
 
 Commands:
 

@@ -56,7 +56,7 @@ Every bench drives the photodiode model (a current source with 2 pF and 10 Mohm 
 
 ## Using the trim
 
-The pins trim2, trim1 and trim0 select one of eight taps of the bias resistor ladder. They are static 1.8 V CMOS inputs that go straight to the decoder's gates with no pull resistor, so they must be tied or driven from a register. Code 3'b100 is the untrimmed cutoff. Each code up raises the cutoff by 6 to 7% and each code down lowers it by as much, so the codes span a little over 20% either way at the three sign-off corners. At some crossings of the operating range the steps reach 7.4% or the top code only +19.2% (doc/crossings.md), and code 3'b111 at 1.62 V and 105 C leaves the core short of headroom, as the open items below describe.
+The pins trim2, trim1 and trim0 select one of eight taps of the bias resistor ladder. They are static 1.8 V CMOS inputs that go straight to the decoder's gates with no pull resistor, so they must be tied or driven from a register. Code 3'b100 is the untrimmed cutoff. Each code up raises the cutoff by 6 to 7% and each code down lowers it by as much, so the codes span a little over 20% either way at the three sign-off corners. At some crossings of the operating range the steps reach 7.43% or the top code only +19.2% (doc/crossings.md), and code 3'b111 at 1.62 V and 105 C leaves the core short of headroom, as the open items below describe.
 
 To trim a part, we measure the low-pass -3 dB frequency at code 3'b100, take the ratio of the target to it, and choose the code whose ratio to code 4 in the table below comes nearest. For example, a part that reads 12% low at code 3'b100 takes code 3'b110, two steps up, which lands within 1% of the target.
 
@@ -83,6 +83,8 @@ The source says what was simulated. "extracted core, schematic bias" is the draw
 The drawn core holds both integrators, the feedback and output mirrors and the common-centroid array of C1 and C2 units inside a ring of dummies. The matched groups (MN1, MN2 and MN3, MP3 and MP4, MNC and MNO) are interdigitated or in common centroid with their cascodes beside them.
 
 ## Model
+
+The Verilog-A model (model/tutti_biquad.va) is fitted at each corner to block runs of the extracted core by the model bench, whose cutoff row (model_cutoff) is in the results above. The records too long for CI run on it. The plot and tables below are THD against amplitude at 10 kHz on 2.5 uA DC from `make model-thd` (doc/model_thd.md), with the transistors' THD and noise from the thd and noise benches at the same corner. The 21 ms pilot-tone record with seeded input noise is in doc/model_pilot.md.
 
 {{model}}
 

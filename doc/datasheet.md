@@ -62,7 +62,7 @@ Every bench drives the photodiode model (a current source with 2 pF and 10 Mohm 
 
 ## Using the trim
 
-The pins trim2, trim1 and trim0 select one of eight taps of the bias resistor ladder. They are static 1.8 V CMOS inputs that go straight to the decoder's gates with no pull resistor, so they must be tied or driven from a register. Code 3'b100 is the untrimmed cutoff. Each code up raises the cutoff by 6 to 7% and each code down lowers it by as much, so the codes span a little over 20% either way at every corner. Note that code 3'b111 at 1.62 V and 105 C leaves the core short of headroom, as the open items below describe.
+The pins trim2, trim1 and trim0 select one of eight taps of the bias resistor ladder. They are static 1.8 V CMOS inputs that go straight to the decoder's gates with no pull resistor, so they must be tied or driven from a register. Code 3'b100 is the untrimmed cutoff. Each code up raises the cutoff by 6 to 7% and each code down lowers it by as much, so the codes span a little over 20% either way at the three sign-off corners. At some crossings of the operating range the steps reach 7.43% or the top code only +19.2% (doc/crossings.md), and code 3'b111 at 1.62 V and 105 C leaves the core short of headroom, as the open items below describe.
 
 To trim a part, we measure the low-pass -3 dB frequency at code 3'b100, take the ratio of the target to it, and choose the code whose ratio to code 4 in the table below comes nearest. For example, a part that reads 12% low at code 3'b100 takes code 3'b110, two steps up, which lands within 1% of the target.
 
@@ -70,14 +70,14 @@ The table gives the LP -3 dB frequency at 2.5 uA for every code, from the trim b
 
 | Code | trim[2:0] | tt fc (kHz) | tt step (%) | ss_cold fc (kHz) | ss_cold step (%) | ff_hot fc (kHz) | ff_hot step (%) |
 |---|---|---|---|---|---|---|---|
-| 0 | 3'b000 | 112.5 |  | 101.1 |  | 128.2 |  |
-| 1 | 3'b001 | 119.7 | +6.46 | 107.2 | +6.06 | 136.7 | +6.62 |
+| 0 | 3'b000 | 112.4 |  | 101.1 |  | 128.2 |  |
+| 1 | 3'b001 | 119.7 | +6.47 | 107.2 | +6.06 | 136.7 | +6.63 |
 | 2 | 3'b010 | 127.5 | +6.52 | 113.8 | +6.14 | 145.8 | +6.63 |
-| 3 | 3'b011 | 135.8 | +6.51 | 120.8 | +6.15 | 155.4 | +6.58 |
-| 4 (untrimmed) | 3'b100 | 144.7 | +6.51 | 128.3 | +6.15 | 165.5 | +6.53 |
-| 5 | 3'b101 | 154.6 | +6.89 | 136.6 | +6.50 | 176.8 | +6.82 |
-| 6 | 3'b110 | 165.3 | +6.89 | 145.5 | +6.49 | 188.3 | +6.53 |
-| 7 | 3'b111 | 176.7 | +6.90 | 154.9 | +6.51 | 199.6 | +6.00 |
+| 3 | 3'b011 | 135.8 | +6.51 | 120.8 | +6.14 | 155.4 | +6.58 |
+| 4 (untrimmed) | 3'b100 | 144.6 | +6.51 | 128.2 | +6.15 | 165.5 | +6.53 |
+| 5 | 3'b101 | 154.6 | +6.89 | 136.6 | +6.51 | 176.8 | +6.82 |
+| 6 | 3'b110 | 165.3 | +6.89 | 145.4 | +6.49 | 188.4 | +6.54 |
+| 7 | 3'b111 | 176.7 | +6.90 | 154.9 | +6.51 | 199.7 | +6.01 |
 
 ## Results
 
@@ -87,40 +87,41 @@ The source says what was simulated. "extracted core, schematic bias" is the draw
 
 ### Whole filter on the extracted core
 
-From `signoff run signoff/tutti.toml` of 2026-12-24, verdict OPEN.
+From `signoff run signoff/tutti.toml` of 2026-12-24, verdict PASS.
 
 | Row | Description | Limit | tt | Worst | Where | Status | Source | Set by |
 |---|---|---|---|---|---|---|---|---|
 | `lp_cutoff` | Low-pass -3 dB frequency, untrimmed, 2.5 uA input | 115 to 190 kHz | 144.5 | 128.1 | ss_cold | met | extracted core, schematic bias | specification |
-| `bp_q` | Band-pass Q, 2.5 uA input | 0.6 to 0.85 | 0.7467 | 0.75 | ss_cold | met | extracted core, schematic bias | specification |
-| `lp_dc_gain` | Low-pass DC gain at 2.5 uA input | -0.5 to 0.5 dB | 0.02789 | 0.0766 | ff_hot | met | extracted core, schematic bias | specification |
-| `offset` | Input-referred DC offset, untrimmed, \|mean\| + 3 sigma | -100 to 100 nA | 87.35 | 91.27 | tt temp=105, 3sigma of 50 samples | met | extracted core, schematic bias | specification |
-| `lp_thd` | Low-pass THD, 10 kHz, 0.7 uA rms on 2.5 uA | at most 2% | 0.1585 | 0.2887 | ss_cold | met | extracted core, schematic bias | specification |
-| `noise` | Input-referred noise, 1 to 150 kHz | at most 5 nA | 2.936 | 3.376 | ff_hot | met | extracted core, schematic bias | specification |
+| `bp_q` | Band-pass Q, 2.5 uA input | 0.6 to 0.85 | 0.7467 | 0.7499 | ss_cold | met | extracted core, schematic bias | specification |
+| `lp_dc_gain` | Low-pass DC gain at 2.5 uA input | -0.5 to 0.5 dB | -0.01194 | -0.03164 | ss_cold | met | extracted core, schematic bias | specification |
+| `offset` | Input-referred DC offset, untrimmed, \|mean\| + 3 sigma | -100 to 100 nA | -78.49 | -78.51 | tt temp=-40, 3sigma of 50 samples | met | extracted core, schematic bias | specification |
+| `lp_thd` | Low-pass THD, 10 kHz, 0.7 uA rms on 2.5 uA | at most 2% | 0.1588 | 0.2891 | ss_cold | met | extracted core, schematic bias | specification |
+| `noise` | Input-referred noise, 1 to 150 kHz | at most 5 nA | 2.936 | 3.375 | ff_hot | met | extracted core, schematic bias | specification |
 | `supply_current` | Supply current at typical process, 1.8 V and 27 C | at most 200 uA | 138.9 | 138.9 | tt | met | extracted core, schematic bias | specification |
-| `trim_step` | Largest cutoff step between adjacent trim codes | at most 7% | 6.898 | 6.898 | tt | met | extracted core, schematic bias | specification |
+| `trim_step` | Largest cutoff step between adjacent trim codes | at most 7% | 6.9 | 6.9 | tt | met | extracted core, schematic bias | specification |
 | `trim_low` | Cutoff at the lowest trim code, from the untrimmed code | at most -20% | -22.27 | -21.16 | ss_cold | met | extracted core, schematic bias | specification |
-| `trim_high` | Cutoff at the highest trim code, from the untrimmed code | at least 20% | 22.13 | 20.63 | ff_hot | met | extracted core, schematic bias | specification |
-| `pilot_tt` | Band-pass gain at the 150 kHz pilot tone, typical corner | -0.5 to 0.5 dB | 0.2003 | 0.2003 | tt | met | extracted core, schematic bias | specification |
-| `pilot` | Band-pass gain at the 150 kHz pilot tone | -1.5 to 0.5 dB | 0.2003 | 0.312 | ff_hot | met | extracted core, schematic bias | specification |
-| `startup` | Settling after a supply ramp, from the end of the ramp | at most 100 us | 6.905 | 8.805 | ss_cold | met | extracted core, schematic bias | specification |
-| `model_cutoff` | Verilog-A model against transistors, low-pass cutoff | at most 3% |  |  |  | not measured: the Verilog-A model and its command bench are not built yet | model against transistors | specification |
-| `logic_bench` | Trim decoder bench failures | at most 0 |  |  |  | not measured: the decoder's self-checking Icarus bench is not built yet | decoder RTL in Icarus | specification |
-| `logic_reset` | Unknown decoder outputs in the reset test | at most 0 |  |  |  | not measured: the decoder's reset test in Icarus is not built yet | decoder RTL in Icarus | specification |
-| `flow_violations` | Routing and DRC violations of the decoder | at most 0 |  |  |  | not measured: the decoder has not been through the OpenROAD flow yet | decoder layout from OpenROAD | specification |
-| `slack_slow` | Worst slack at the slow corner with 5% derate | at least 0 ns |  |  |  | not measured: the decoder has not been through the OpenROAD flow yet | decoder layout from OpenROAD | specification |
-| `slack_fast` | Worst slack at the fast corner with 5% derate | at least 0 ns |  |  |  | not measured: the decoder has not been through the OpenROAD flow yet | decoder layout from OpenROAD | specification |
-| `lp_thd_stretch` | Low-pass THD, stretch | at most 1% | 0.1585 | 0.2887 | ss_cold | met (stretch) | extracted core, schematic bias | specification |
-| `cutoff_tempco` | Cutoff drift from its 27 C value over -40 to 105 C, typical process | at most 5% | 8.706 | 8.706 | tt | missed (stretch, gates nothing) | extracted core, schematic bias | specification |
-| `lowlight_settle` | Settling of the LP output after an input step from dark to 0.5 uA | at most 30 us | 2.988 | 5.352 | ff_hot | met | extracted core, schematic bias | project |
+| `trim_high` | Cutoff at the highest trim code, from the untrimmed code | at least 20% | 22.13 | 20.65 | ff_hot | met | extracted core, schematic bias | specification |
+| `pilot_tt` | Band-pass gain at the 150 kHz pilot tone, typical corner | -0.5 to 0.5 dB | 0.2013 | 0.2013 | tt | met | extracted core, schematic bias | specification |
+| `pilot` | Band-pass gain at the 150 kHz pilot tone | -1.5 to 0.5 dB | 0.2013 | 0.3143 | ff_hot | met | extracted core, schematic bias | specification |
+| `startup` | Settling after a supply ramp, from the end of the ramp | at most 100 us | 6.878 | 8.767 | ss_cold | met | extracted core, schematic bias | specification |
+| `model_cutoff` | Verilog-A model against transistors, low-pass cutoff | at most 3% | 0.9804 | 1.272 | ss_cold | met | model against transistors | specification |
+| `logic_bench` | Trim decoder bench failures | at most 0 | 0 | 0 | tt | met | decoder RTL in Icarus | specification |
+| `logic_reset` | Unknown decoder outputs in the reset test | at most 0 | 0 | 0 | tt | met | decoder RTL in Icarus | specification |
+| `flow_violations` | Routing and DRC violations of the decoder | at most 0 | 0 | 0 | tt | met | decoder layout from OpenROAD | specification |
+| `slack_slow` | Worst slack at the slow corner with 5% derate | at least 0 ns | 0.6175 | 0.6175 | tt | met | decoder layout from OpenROAD | specification |
+| `slack_fast` | Worst slack at the fast corner with 5% derate | at least 0 ns | 0.2132 | 0.2132 | tt | met | decoder layout from OpenROAD | specification |
+| `lp_thd_stretch` | Low-pass THD, stretch | at most 1% | 0.1588 | 0.2891 | ss_cold | met (stretch) | extracted core, schematic bias | specification |
+| `cutoff_tempco` | Cutoff drift from its 27 C value over -40 to 105 C, typical process | at most 5% | 8.698 | 8.698 | tt | missed (stretch, gates nothing) | extracted core, schematic bias | specification |
+| `lowlight_settle` | Settling of the LP output after an input step from dark to 0.5 uA | at most 30 us | 3.089 | 3.655 | ss_cold | met | extracted core, schematic bias | project |
 | `diode_loop_margin` | Phase margin of the level-shifted pfet diode loops, MP3 and the vbp diode | at least 45 deg | 69.24 | 64.62 | ff_hot | met | extracted core, schematic bias | project |
-| `ilp_low_voltage` | LP output current change with the ilp pin at 1.0 V, within half the DC gain window | -3 to 3% | -0.06699 | -0.1758 | ff_hot | met | extracted core, schematic bias | project |
+| `ilp_low_voltage` | LP output current change with the ilp pin at 1.0 V, within half the DC gain window | -3 to 3% | -0.06712 | -0.1761 | ff_hot | met | extracted core, schematic bias | project |
 | `ibp_low_voltage` | BP output current change with the ibp pin at 0.75 V, within half the DC gain window | -3 to 3% | -0.3862 | -0.4865 | ff_hot | met | extracted core, schematic bias | project |
 | `diode_loop_gain_margin` | Gain margin of the level-shifted pfet diode loops, worst over every -180 degree crossing | at least 6 dB | 9.062 | 7.803 | ff_hot | met | extracted core, schematic bias | project |
-| `dark_power_up` | Settling of ilp after a 1 us supply ramp with 0.5 uA of light, from the end of the ramp | at most 100 us | 10.51 | 12.39 | ss_cold | met | extracted core, schematic bias | project |
-| `lp_dc_gain_range` | LP DC gain at 2.5 uA at both supply and temperature ends of every corner | -0.5 to 0.5 dB | 0.06565 (temp=105 vdd=1.98) | 0.0766 | ff_hot temp=105 vdd=1.98 | met | extracted core, schematic bias | project |
-| `bp_q_range` | Band-pass Q at both supply and temperature ends of every corner | 0.6 to 0.85 | 0.7697 (temp=-40 vdd=1.62) | 0.7949 | ff_hot temp=-40 vdd=1.62 | met | extracted core, schematic bias | project |
-| `overload_recovery` | Settling of ilp to 2.5 uA after a 100 us overload of 20 uA | at most 30 us | 8.098 | 10.79 | ss_cold | met | extracted core, schematic bias | project |
+| `dark_power_up` | Settling of ilp after a 1 us supply ramp with 0.5 uA of light, from the end of the ramp | at most 100 us | 10.84 | 12.29 | ss_cold | met | extracted core, schematic bias | project |
+| `lp_dc_gain_range` | LP DC gain at 2.5 uA at both supply and temperature ends of every corner | -0.5 to 0.5 dB | -0.02728 (temp=105 vdd=1.62) | -0.0443 | ff_hot temp=105 vdd=1.62 | met | extracted core, schematic bias | project |
+| `bp_q_range` | Band-pass Q at both supply and temperature ends of every corner | 0.6 to 0.85 | 0.7696 (temp=-40 vdd=1.62) | 0.7948 | ff_hot temp=-40 vdd=1.62 | met | extracted core, schematic bias | project |
+| `offset_corners` | Input-referred DC offset, \|mean\| + 3 sigma, at the slow and fast corners | -100 to 100 nA |  | 93.08 | ff_hot temp=105, 3sigma of 50 samples | met | extracted core, schematic bias | project |
+| `overload_recovery` | Settling of ilp to 2.5 uA after a 100 us overload of 20 uA | at most 30 us | 8.123 | 10.81 | ss_cold | met | extracted core, schematic bias | project |
 
 ### Drawn core
 
@@ -128,7 +129,7 @@ From `signoff run signoff/tutti_core.toml` of 2026-12-24, verdict PASS.
 
 | Row | Description | Limit | tt | Worst | Where | Status | Source | Set by |
 |---|---|---|---|---|---|---|---|---|
-| `core_lp_dc_gain` | LP DC gain at 2.5 uA with the drawn core, bias and decoder as schematic | -0.5 to 0.5 dB | 0.02789 | 0.0766 | ff_hot | met | extracted core, schematic bias | project |
+| `core_lp_dc_gain` | LP DC gain at 2.5 uA with the drawn core, bias and decoder as schematic | -0.5 to 0.5 dB | -0.01194 | -0.03164 | ss_cold | met | extracted core, schematic bias | project |
 
 ### Schematic margins
 
@@ -137,7 +138,7 @@ From `signoff run signoff/tutti_schematic.toml` of 2026-12-24, verdict PASS.
 | Row | Description | Limit | tt | Worst | Where | Status | Source | Set by |
 |---|---|---|---|---|---|---|---|---|
 | `headroom` | Worst saturation margin of the devices that must be saturated, at 2.5 uA | at least 50 mV | 66.89 (temp=105 vdd=1.62) | 60.92 | ff_hot temp=105 vdd=1.62 | met | schematic | project |
-| `x2_gain` | DC gain gm5/g2 of the lossless integrator node X2 | at least 500 | 8820 | 7053 | ff_hot | met | schematic | project |
+| `x2_gain` | DC gain gm5/g2 of the lossless integrator node X2 | at least 500 | 8816 | 7050 | ff_hot | met | schematic | project |
 
 ## Response
 
@@ -153,22 +154,42 @@ The drawn core holds both integrators, the feedback and output mirrors and the c
 
 ## Model
 
-The model's THD-against-amplitude record has not been run yet, so this section has neither its plot (doc/model_thd.png) nor its table (doc/model_thd.md).
+The Verilog-A model (model/tutti_biquad.va) is fitted at each corner to block runs of the extracted core by the model bench, whose cutoff row (model_cutoff) is in the results above. The records too long for CI run on it. The plot and tables below are THD against amplitude at 10 kHz on 2.5 uA DC from `make model-thd` (doc/model_thd.md), with the transistors' THD and noise from the thd and noise benches at the same corner. The 21 ms pilot-tone record with seeded input noise is in doc/model_pilot.md.
+
+![THD against amplitude, model](model_thd.png)
+
+| Corner | THD at 0.7 uA rms, model (%) | THD at 0.7 uA rms, transistors (%) | 1% THD point | 2% THD point | Noise, transistors (nA rms) | Noise, model (nA rms) | DR at 1%, transistor noise (dB) | DR at 2%, transistor noise (dB) | DR at 1%, model noise (dB) | DR at 2%, model noise (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.158 | 0.159 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 2.94 | 2.53 | above 55.2 | above 55.2 | above 56.5 | above 56.5 |
+| ss_cold | 0.292 | 0.289 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 2.53 | 2.2 | above 56.5 | above 56.5 | above 57.7 | above 57.7 |
+| ff_hot | 0.0613 | 0.0655 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 3.38 | 2.91 | above 54.0 | above 54.0 | above 55.3 | above 55.3 |
+
+| Amplitude (uA peak) | Amplitude (uA rms) | THD at tt (%) | THD at ss_cold (%) | THD at ff_hot (%) |
+|---|---|---|---|---|
+| 0.1 | 0.0707 | 0.01593 | 0.02937 | 0.006193 |
+| 0.128 | 0.0903 | 0.02034 | 0.0375 | 0.007908 |
+| 0.163 | 0.115 | 0.02597 | 0.04789 | 0.0101 |
+| 0.208 | 0.147 | 0.03317 | 0.06116 | 0.01289 |
+| 0.266 | 0.188 | 0.04235 | 0.0781 | 0.01646 |
+| 0.34 | 0.24 | 0.05409 | 0.09975 | 0.02102 |
+| 0.434 | 0.307 | 0.06908 | 0.1274 | 0.02685 |
+| 0.554 | 0.391 | 0.08822 | 0.1628 | 0.03428 |
+| 0.707 | 0.5 | 0.1127 | 0.208 | 0.04378 |
+| 0.903 | 0.638 | 0.144 | 0.266 | 0.05591 |
+| 0.99 | 0.7 | 0.1579 | 0.292 | 0.06132 |
+| 1.15 | 0.815 | 0.184 | 0.3405 | 0.07141 |
+| 1.47 | 1.04 | 0.2353 | 0.4364 | 0.09121 |
+| 1.88 | 1.33 | 0.3011 | 0.5607 | 0.1165 |
+| 2.4 | 1.7 | 0.386 | 0.7234 | 0.1489 |
 
 ## Open items
 
-signoff/pending also lists these parts:
+signoff/pending also lists these items:
 
 | Item | Reason |
 |---|---|
-| `verilog_a_model` | the OpenVAF model, its block runs for parameters, the THD-against-amplitude sweep and the long pilot-tone record are not built |
-| `decoder_bench` | the decoder's Icarus bench and reset test are not built |
-| `decoder_flow` | the decoder's OpenROAD flow script with slow and fast corners at 5% derate is not built |
-| `fault_circuit_model` | planted circuit fault that must move a figure of the model, not built |
-| `fault_logic` | planted decoder fault, not built |
-| `datasheet` | the datasheet with every row, its source and the trim table is not written |
-| `crossing_cutoff` | the RC-worst crossings move the untrimmed cutoff out of its window, and one trim code brings each back (doc/crossings.md): 108.0 kHz at ss 105 C 1.62 V (code 7, 129.1 kHz), 105.8 kHz at ff with res and cap high 105 C 1.62 V (code 7, 126.5 kHz), 198.4 kHz at ff -40 C 1.98 V (code 0, 152.3 kHz), 200.0 kHz at ss with res and cap low -40 C 1.62 V (code 0, 152.5 kHz) |
-| `crossing_trim` | the trim rows miss at the crossings: trim_step 7.18% at ff -40 C 1.98 V and 7.43% at ss with res and cap low -40 C 1.62 V, trim_high 19.2% at ss 105 C 1.62 V and at ff with res and cap high 105 C 1.62 V, and code 7 collapses at ff 105 C 1.62 V (trim_code7_low_supply_hot) |
-| `crossing_headroom` | at ss with res and cap low, 105 C and 1.62 V the high bias current leaves MP4 and MP3 42 and 37 mV short of saturation at code 4 (VSD set by VSG(MPK) - VSG(MC3)) and the trim run fails at code 7; the LP gain, fc and Q rows hold there. Wider MP3/MP4 units (W = 16) fix it but take the MP3 loop gain margin to 4.3 dB at ff_hot, and 4.8 pF at d2 to restore it lifts the pilot gain to +0.34 dB; not done |
-| `trim_code7_low_supply_hot` | at 1.62 V and 105 C, code 7 puts MN2C into triode (d2 follows vdd) and at ff the loop dies, and at 105 C and code 7 MP3 and MP4 are up to 34 mV short of saturation at 1.98 V; code 4 holds at least 58 mV everywhere |
-| `cutoff_tempco_stretch` | stretch row, 8.1 to 8.7% drift at tt against 5%; the cutoff falls with temperature as res_high_po rises (+514 ppm/K) and is not compensated |
+| `crossing_cutoff` | the untrimmed cutoff leaves 115 to 190 kHz at the RC-worst crossings over temperature; best figure as built, 105.8 kHz at ff with res and cap high, 105 C, 1.62 V and 200.0 kHz at ss with res and cap low, -40 C, 1.62 V (extracted core, doc/crossings.md), and one trim code brings each back. The kit's R times C spread alone is 1.67 against the window's 1.65. Four attempts at the bias in doc/failures.md (The untrimmed cutoff drifts out of its window over temperature) |
+| `crossing_trim` | the trim rows miss at the crossings: trim_step 7.43% at ss with res and cap low, -40 C and 7.18% at ff_hot, -40 C, 1.98 V; trim_high 19.2% at ss_cold and ff with res and cap high, 105 C, 1.62 V (extracted core, doc/crossings.md). The step compression differs by 1.22 between those corners against 1.116 that one ladder allows; three ladder attempts in doc/failures.md (The trim rows miss at the crossings) |
+| `crossing_headroom` | at ss with res and cap low, 105 C and 1.62 V, MP4 and MP3 are 42 and 37 mV into triode at code 4 (schematic headroom bench of crossings/crossings_schematic.toml); LP gain, fc and Q hold there, the offset row reads -154 nA at 105 C (50 samples, extracted core) and the pilot row +0.51 dB at 105 C and 1.62 V. Three attempts in doc/failures.md (MP3 and MP4 leave saturation with ss transistors against low resistors at 105 C) |
+| `trim_code7_low_supply_hot` | at ff, 105 C and 1.62 V code 7 puts MN2C into triode and the loop collapses (code 7 at -56.7% from code 4, extracted core); at 105 C and code 7, MP3 and MP4 are up to 34 mV short at 1.98 V. Code 4 holds 60.9 mV at every locked corner. Three attempts in doc/failures.md (Code 7 at 1.62 V and 105 C is short of headroom) |
+| `cutoff_tempco_stretch` | stretch row, 8.7% drift at tt against 5% (extracted core). Attempt 4 of doc/failures.md (The untrimmed cutoff drifts out of its window over temperature) reached 4.8% but took the headroom row to -0.5 mV and the offset to 100.8 nA at tt, so the bias stays as built |

@@ -238,7 +238,7 @@ Attempts, each keeping the code 4 resistance and with the trim bench of crossing
 
 | Upper ladder steps | Code 7 at ss, 105 C (%) | Code 7 at ff, high RC, 105 C (%) | Largest step, ss low RC (%) | Largest step, ff, -40 C (%) |
 |---|---|---|---|---|
-| as built | 19.24 | 19.21 | 7.44 | 7.18 |
+| as built | 19.24 | 19.21 | 7.43 | 7.18 |
 | 1. all three 5% shorter | 18.32 | 18.28 | 7.05 | 6.89 |
 | 2. all three 5% longer | 20.18 | 20.14 | 7.86 | 7.48 |
 | 3. 8%, 3% longer and 3% shorter from code 4 up | 19.85 | 19.81 | 7.85 | 7.67 |
