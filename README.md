@@ -125,4 +125,4 @@ On a fresh machine, from the project root:
 
 ## Open items
 
-signoff/pending lists every figure still missed, with its best figure and where its attempts are recorded (doc/failures.md). All of them lie at combinations of the operating range that no locked corner holds. The untrimmed cutoff leaves its window at the RC-worst crossings over temperature (105.8 to 200.0 kHz), and one trim code brings each back. The trim rows miss by up to 0.8% at some crossings, because the cutoff follows the ladder by a different share at each. With ss transistors against low resistors at 105 C and 1.62 V, MP3 and MP4 leave saturation at code 4, and there the offset row reads -154 nA and the pilot gain +0.51 dB. Code 7 at 1.62 V and 105 C runs out of headroom. The stretch tempco row reads 8.7% against 5%.
+signoff/pending lists every figure still missed, with its best figure and where its attempts are recorded (doc/failures.md). Apart from the stretch row, they lie at combinations of the operating range that no locked corner holds. The untrimmed cutoff leaves its window at the RC-worst crossings over temperature (105.8 to 200.0 kHz), and one trim code brings each back. The trim rows miss by up to 0.8% at some crossings, because the cutoff follows the ladder by a different share at each. With ss transistors against low resistors at 105 C and 1.62 V, MP3 and MP4 leave saturation at code 4, and there the offset row reads -154 nA and the pilot gain +0.51 dB. Code 7 at 1.62 V and 105 C runs out of headroom. The stretch tempco row reads 8.7% against 5%.
