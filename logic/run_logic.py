@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from tutti.datafile import DataError, read_table
+from tutti.datafile import NUMBER, DataError, read_table
 from tutti.measure import MeasureError, cutoff_3db
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,7 +40,6 @@ TRAN_STEP = 2e-9
 TIMESCALE = "+timescale+1ns/1ps\n"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SAMPLE_LINE = re.compile(rf"^\s*sel(?P<pin>\d)_code(?P<code>\d)\s*=\s*(?P<value>\S+)\s*$")
 UNKNOWN_LINE = re.compile(r"^unknown_outputs = (?P<count>\S+)$")
 DONE_LINE = re.compile(r"^reset test done: (?P<samples>\d+) samples after the pins were driven$")
@@ -119,7 +118,7 @@ def check_compile(text, source):
 
 
 def _finite(text, source, what):
-    if not re.fullmatch(NUMBER, text):
+    if not NUMBER.fullmatch(text):
         raise LogicError(f"{source}: {what} reads '{text}', not a number")
     value = float(text)
     if not math.isfinite(value):

@@ -52,21 +52,17 @@ class Bench:
 
     @classmethod
     def from_environment(cls):
-        values = {}
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        run = Run.from_environment()
+        files = {}
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             value = os.environ.get(name)
             if not value:
                 raise PostError(f"{name} is not set")
-            values[name] = value
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not Path(values[name]).is_file():
-                raise PostError(f"{name} {values[name]} is not a file")
-        try:
-            temperature = float(values["SIGNOFF_TEMP"])
-        except ValueError:
-            raise PostError(f"SIGNOFF_TEMP '{values['SIGNOFF_TEMP']}' is not a number") from None
-        return cls(Path.cwd(), values["SIGNOFF_DIR"], values["SIGNOFF_HEADER"],
-                   values["SIGNOFF_NETLIST"], temperature)
+            if not Path(value).is_file():
+                raise PostError(f"{name} {value} is not a file")
+            files[name] = value
+        return cls(Path.cwd(), run.directory, files["SIGNOFF_HEADER"], files["SIGNOFF_NETLIST"],
+                   run.temperature)
 
     # decks
 
@@ -85,12 +81,13 @@ class Bench:
         self._fill("core.inc", {})
         self._fill(f"{deck}.sp", values)
         log = self.directory / f"{deck}.log"
-        result = subprocess.run(
-            ["ngspice", "-b", f"{deck}.sp"],
-            cwd=self.directory,
-            stdout=log.open("w"),
-            stderr=subprocess.STDOUT,
-        )
+        with log.open("w") as stream:
+            result = subprocess.run(
+                ["ngspice", "-b", f"{deck}.sp"],
+                cwd=self.directory,
+                stdout=stream,
+                stderr=subprocess.STDOUT,
+            )
         text = log.read_text()
         failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
         if result.returncode != 0 or failed:

@@ -6,9 +6,7 @@ from typing import NamedTuple
 import numpy as np
 
 from tutti.measure import MeasureError
-
-BOLTZMANN_OVER_CHARGE = 8.617333262e-5
-ZERO_CELSIUS = 273.15
+from tutti.post import BOLTZMANN_OVER_CHARGE, ZERO_CELSIUS
 
 # A law must follow its sweep this closely, as a share of the sweep's largest current.
 LAW_FIT_TOLERANCE = 0.01
@@ -128,7 +126,6 @@ def fit_law(v, current, ut, scale=1.0, with_offset=False):
         raise MeasureError("the law fit gives no specific current")
     offset = float(coefficients[1]) if with_offset else 0.0
     return Law(float(coefficients[0]), float(params[0]), float(params[1]), offset)
-
 
 
 def _noise_band(f, density, f_high, least):
