@@ -8,6 +8,11 @@ $(error PDK_ROOT is not set)
 endif
 TUTTI_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
+# The SDC reads the select load that flow/run_flow.py computes from the kit
+ifeq ($(TUTTI_SELECT_LOAD_PF),)
+$(error TUTTI_SELECT_LOAD_PF is not set, run the flow through flow/run_flow.py)
+endif
+
 export DESIGN_NAME = tutti_trim
 export PLATFORM = sky130hd
 

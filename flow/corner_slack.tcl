@@ -1,4 +1,4 @@
-# Worst setup and hold slack of the routed decoder at one corner
+# Worst slack of the routed decoder at one corner
 
 read_liberty $::env(FLOW_LIBERTY)
 read_db $::env(FLOW_ODB)
@@ -14,4 +14,11 @@ set_timing_derate -late 1.05
 
 check_setup -verbose
 report_worst_slack -max -digits 4
-report_worst_slack -min -digits 4
+
+# Hold is timed only where a register exists. The count goes out first, so a register without
+# a hold line fails the read of this log.
+set registers [llength [all_registers]]
+puts "registers $registers"
+if {$registers > 0} {
+    report_worst_slack -min -digits 4
+}
