@@ -6,7 +6,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 from tutti.datafile import NUMBER, DataError, read_table
@@ -21,15 +20,18 @@ SELECT_DECK = LOGIC / "trim_select.sp"
 CUTOFF_DECK = LOGIC / "trim_cutoff.sp"
 LOADS = ROOT / "benches" / "loads.inc"
 MODEL = ROOT / "build" / "model" / "tutti_biquad.osdi"
-LIMITS = ROOT / "signoff" / "tutti.limits.toml"
 KIT_LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 DEFAULT_WORK = ROOT / "build" / "logic"
 
 CODES = 8
-UNTRIMMED_CODE = 4
+TRIM_BITS = 3
 SELECT_HIGH = 1.8
 HIGH_SHARE = 0.9
 LOW_SHARE = 0.1
+
+# A code fails when its cutoff sits further from the reference than this share of the smallest
+# step between neighbouring codes of the reference.
+STEP_SHARE = 0.25
 
 # one code a slot, edges on the trim pins, samples late in each slot
 SLOT = 1e-6
@@ -37,10 +39,20 @@ EDGE = 1e-9
 SAMPLE_SHARE = 0.9
 TRAN_STEP = 2e-9
 
+# Trim pins have the 1 kohm of the pin fixture and the input pins of the eight decoder cells. Each
+# select is driven like a sky130_fd_sc_hd x1 cell (0.5 ns ramps behind 5 kohm) into the gate of its
+# ladder switch (W = 10 um, L = 0.5 um).
+TRIM_SOURCE_R = "1k"
+TRIM_LOAD_C = "15f"
+SELECT_EDGE = "0.5n"
+SELECT_SOURCE_R = "5k"
+SELECT_LOAD_C = "50f"
+
 TIMESCALE = "+timescale+1ns/1ps\n"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
-SAMPLE_LINE = re.compile(rf"^\s*sel(?P<pin>\d)_code(?P<code>\d)\s*=\s*(?P<value>\S+)\s*$")
+SAMPLE_LINE = re.compile(r"^\s*sel(?P<pin>\d)_code(?P<code>\d)\s*=\s*(?P<value>\S+)\s*$")
+TRIM_LINE = re.compile(r"^\s*trim(?P<bit>\d)_code(?P<code>\d)\s*=\s*(?P<value>\S+)\s*$")
 UNKNOWN_LINE = re.compile(r"^unknown_outputs = (?P<count>\S+)$")
 DONE_LINE = re.compile(r"^reset test done: (?P<samples>\d+) samples after the pins were driven$")
 UNDRIVEN_LINE = re.compile(r"^trim pins (?P<state>unknown|floating): trim (?P<trim>\S+), sel (?P<sel>\S+), ")
@@ -62,33 +74,6 @@ FATAL = re.compile(
 
 class LogicError(RuntimeError):
     """A run failed or its output cannot be read."""
-
-
-# Limits of the specification
-
-def trim_limits(path=LIMITS):
-    """Largest trim step and the end-code spans, in percent, from the locked limits."""
-    try:
-        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except FileNotFoundError:
-        raise LogicError(f"{path}: file not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LogicError(f"{path}: {error}") from None
-
-    def bound(name, key):
-        for row in rows:
-            if row.get("name") == name:
-                value = row.get(key)
-                if not isinstance(value, (int, float)) or isinstance(value, bool):
-                    raise LogicError(f"{path}: row {name} has no numeric {key}")
-                return float(value)
-        raise LogicError(f"{path}: row {name} not found")
-
-    return {
-        "step_max": bound("trim_step", "max"),
-        "low_max": bound("trim_low", "max"),
-        "high_min": bound("trim_high", "min"),
-    }
 
 
 # Log readers
@@ -126,27 +111,51 @@ def _finite(text, source, what):
     return value
 
 
-def parse_select_levels(text, source="select log"):
-    """Select pin voltages at each code, as levels[code][pin], from the measure lines."""
+def _samples(text, source, pattern, prefix, pins, what):
+    # values[slot][pin] from the measure lines that match pattern
     check_log(text, source)
-    levels = {}
+    values = {}
     for line in text.splitlines():
-        match = SAMPLE_LINE.match(line)
+        match = pattern.match(line)
         if not match:
             continue
-        key = (int(match["code"]), int(match["pin"]))
-        if key in levels:
-            raise LogicError(f"{source}: sel{key[1]} at code {key[0]} is measured twice")
-        levels[key] = _finite(match["value"], source, f"sel{key[1]} at code {key[0]}")
+        key = (int(match["code"]), int(match[1]))
+        if key in values:
+            raise LogicError(f"{source}: {prefix}{key[1]} at code {key[0]} is measured twice")
+        values[key] = _finite(match["value"], source, f"{prefix}{key[1]} at code {key[0]}")
 
-    missing = [f"sel{pin}_code{code}" for code in range(CODES) for pin in range(CODES)
-               if (code, pin) not in levels]
+    missing = [f"{prefix}{pin}_code{code}" for code in range(CODES) for pin in range(pins)
+               if (code, pin) not in values]
     if missing:
-        raise LogicError(f"{source}: {len(missing)} select samples missing (first {missing[0]})")
-    extra = [key for key in levels if not (0 <= key[0] < CODES and 0 <= key[1] < CODES)]
+        raise LogicError(f"{source}: {len(missing)} {what} samples missing (first {missing[0]})")
+    extra = [key for key in values if not (0 <= key[0] < CODES and 0 <= key[1] < pins)]
     if extra:
-        raise LogicError(f"{source}: sample of sel{extra[0][1]} at unknown code {extra[0][0]}")
-    return [[levels[(code, pin)] for pin in range(CODES)] for code in range(CODES)]
+        raise LogicError(f"{source}: sample of {prefix}{extra[0][1]} at unknown code {extra[0][0]}")
+    return [[values[(code, pin)] for pin in range(pins)] for code in range(CODES)]
+
+
+def parse_select_levels(text, source="select log"):
+    """Select pin voltages in each slot, as levels[slot][pin], from the measure lines."""
+    return _samples(text, source, SAMPLE_LINE, "sel", CODES, "select")
+
+
+def parse_trim_codes(text, source="select log"):
+    """Code on the trim pins in each slot, by the rule code = 4 trim2 + 2 trim1 + trim0."""
+    codes = []
+    for slot, volts in enumerate(_samples(text, source, TRIM_LINE, "trim", TRIM_BITS, "trim pin")):
+        bits = []
+        for bit, level in enumerate(volts):
+            if level >= HIGH_SHARE * SELECT_HIGH:
+                bits.append(1)
+            elif level <= LOW_SHARE * SELECT_HIGH:
+                bits.append(0)
+            else:
+                raise LogicError(f"{source}: trim{bit} at code {slot} sits at {level:.3g} V, "
+                                 "between the logic levels")
+        codes.append(4 * bits[2] + 2 * bits[1] + bits[0])
+    if sorted(codes) != list(range(CODES)):
+        raise LogicError(f"{source}: the trim pins carry codes {codes}, not every code once")
+    return codes
 
 
 def parse_reset_log(text, source="reset log"):
@@ -178,12 +187,12 @@ def parse_reset_log(text, source="reset log"):
 
 # Checks
 
-def select_faults(levels):
-    """Codes whose select pins are not one-hot on their own pin, with what was seen."""
+def select_faults(levels, codes):
+    """Codes whose select pins are not one-hot on the pin of the code, with what was seen."""
     high = HIGH_SHARE * SELECT_HIGH
     low = LOW_SHARE * SELECT_HIGH
     faults = {}
-    for code, pins in enumerate(levels):
+    for pins, code in zip(levels, codes, strict=True):
         wrong = [pin for pin, volts in enumerate(pins)
                  if not (volts >= high if pin == code else volts <= low)]
         if wrong:
@@ -191,21 +200,33 @@ def select_faults(levels):
     return faults
 
 
-def cutoff_faults(fc, limits):
-    """Failed cutoff checks, keyed by a short label, from the cutoff at each code."""
-    if len(fc) != CODES or any(not value > 0 for value in fc):
-        raise LogicError("cutoffs missing or not positive")
+def reference_levels(codes):
+    """Select levels of the reference run, the select of each code high alone."""
+    return [[SELECT_HIGH if pin == code else 0.0 for pin in range(CODES)] for code in codes]
+
+
+def cutoff_faults(fc, reference, codes):
+    """Codes whose cutoff with the decoder's selects misses the reference, with the error.
+
+    fc and reference hold the cutoff in each slot and codes the code of each slot.
+    """
+    if not (len(fc) == len(reference) == len(codes) == CODES):
+        raise LogicError("cutoffs missing")
+    if any(not value > 0 for value in [*fc, *reference]):
+        raise LogicError("cutoffs not positive")
+
+    # A reference whose cutoff does not rise code by code could not tell a wrong select.
+    ladder = [reference[codes.index(code)] for code in range(CODES)]
+    steps = [100.0 * (ladder[code] / ladder[code - 1] - 1.0) for code in range(1, CODES)]
+    if not min(steps) > 0:
+        raise LogicError(f"reference cutoffs do not rise code by code (steps {steps})")
+    tolerance = STEP_SHARE * min(steps)
+
     faults = {}
-    for code in range(1, CODES):
-        step = 100.0 * (fc[code] / fc[code - 1] - 1.0)
-        if not 0.0 < step <= limits["step_max"]:
-            faults[f"step {code - 1} to {code}"] = f"{step:+.2f}%"
-    low = 100.0 * (fc[0] / fc[UNTRIMMED_CODE] - 1.0)
-    if not low <= limits["low_max"]:
-        faults["lowest code"] = f"{low:+.2f}% from code {UNTRIMMED_CODE}"
-    high = 100.0 * (fc[-1] / fc[UNTRIMMED_CODE] - 1.0)
-    if not high >= limits["high_min"]:
-        faults["highest code"] = f"{high:+.2f}% from code {UNTRIMMED_CODE}"
+    for value, expected, code in zip(fc, reference, codes):
+        error = 100.0 * (value / expected - 1.0)
+        if not abs(error) <= tolerance:
+            faults[code] = f"{error:+.2f}% from the reference, allowed {tolerance:.2f}%"
     return faults
 
 
@@ -223,7 +244,7 @@ def fill(template, values, source):
 
 def trim_sources():
     lines = []
-    for bit in range(3):
+    for bit in range(TRIM_BITS):
         points = [f"0 {SELECT_HIGH * (0 >> bit & 1):g}"]
         for code in range(1, CODES):
             before = SELECT_HIGH * ((code - 1) >> bit & 1)
@@ -232,22 +253,38 @@ def trim_sources():
                 start = code * SLOT
                 points.append(f"{start:.9g} {before:g}")
                 points.append(f"{start + EDGE:.9g} {after:g}")
-        lines.append(f"VTRIM{bit} trim{bit} 0 PWL({' '.join(points)})")
+        lines.append(f"VTRIM{bit} trim{bit}_src 0 PWL({' '.join(points)})")
     return "\n".join(lines)
 
 
-def sample_lines():
+def trim_loads():
     return "\n".join(
-        f"meas tran sel{pin}_code{code} find v(sel{pin}) at={(code + SAMPLE_SHARE) * SLOT:.9g}"
-        for code in range(CODES) for pin in range(CODES))
+        f"RTRIM{bit} trim{bit}_src trim{bit} {TRIM_SOURCE_R}\nCTRIM{bit} trim{bit} 0 {TRIM_LOAD_C}"
+        for bit in range(TRIM_BITS))
 
 
-def cutoff_lines(levels):
+def select_loads():
+    return "\n".join(
+        f"RSEL{pin} drv{pin} sel{pin} {SELECT_SOURCE_R}\nCSEL{pin} sel{pin} 0 {SELECT_LOAD_C}"
+        for pin in range(CODES))
+
+
+def sample_lines():
     lines = []
-    for code, pins in enumerate(levels):
-        lines.append(f"* code {code}")
-        lines += [f"alter vsel{pin} dc = {volts:.9g}" for pin, volts in enumerate(pins)]
-        lines += ["ac dec 40 1k 10meg", "let lp = mag(i(vilp))", f"wrdata cutoff_{code}.dat lp", ""]
+    for code in range(CODES):
+        at = f"at={(code + SAMPLE_SHARE) * SLOT:.9g}"
+        lines += [f"meas tran trim{bit}_code{code} find v(trim{bit}) {at}" for bit in range(TRIM_BITS)]
+        lines += [f"meas tran sel{pin}_code{code} find v(sel{pin}) {at}" for pin in range(CODES)]
+    return "\n".join(lines)
+
+
+def cutoff_lines(levels, reference):
+    lines = []
+    for name, table in (("cutoff", levels), ("reference", reference)):
+        for code, pins in enumerate(table):
+            lines.append(f"* {name}, code {code}")
+            lines += [f"alter vsel{pin} dc = {volts:.9g}" for pin, volts in enumerate(pins)]
+            lines += ["ac dec 40 1k 10meg", "let lp = mag(i(vilp))", f"wrdata {name}_{code}.dat lp", ""]
     return "\n".join(lines)
 
 
@@ -301,6 +338,9 @@ def select_run(work, header):
         "HEADER": header,
         "LOADS": LOADS,
         "TRIM_SOURCES": trim_sources(),
+        "TRIM_LOADS": trim_loads(),
+        "SELECT_EDGE": SELECT_EDGE,
+        "SELECT_LOADS": select_loads(),
         "DECODER": work / "trim_decoder",
         "MODEL": MODEL,
         "STEP": f"{TRAN_STEP:.9g}",
@@ -309,34 +349,36 @@ def select_run(work, header):
     }, SELECT_DECK.name)
     (work / "trim_select.sp").write_text(deck)
     run(["ngspice", "-b", "trim_select.sp"], work, "trim_select.log")
-    return parse_select_levels(read_log(work / "trim_select.log"), "trim_select.log")
+    text = read_log(work / "trim_select.log")
+    return parse_select_levels(text, "trim_select.log"), parse_trim_codes(text, "trim_select.log")
 
 
-def cutoff_run(work, header, levels):
+def cutoff_run(work, header, levels, reference):
     # d_cosim runs Icarus once in an ngspice process. A later op or ac finds the simulation spent
     # and the decoder without ports, so we take the cutoffs from a deck of their own whose select
-    # pins hold the levels that the decoder run left on the model.
-    for code in range(CODES):
-        (work / f"cutoff_{code}.dat").unlink(missing_ok=True)
+    # pins hold the levels that the decoder run left on the model, then the reference levels.
+    names = [f"{name}_{code}.dat" for name in ("cutoff", "reference") for code in range(CODES)]
+    for name in names:
+        (work / name).unlink(missing_ok=True)
     deck = fill(CUTOFF_DECK.read_text(), {
         "HEADER": header,
         "LOADS": LOADS,
         "MODEL": MODEL,
-        "CODES": cutoff_lines(levels),
+        "SELECT_LOADS": select_loads(),
+        "CODES": cutoff_lines(levels, reference),
     }, CUTOFF_DECK.name)
     (work / "trim_cutoff.sp").write_text(deck)
     run(["ngspice", "-b", "trim_cutoff.sp"], work, "trim_cutoff.log")
     check_log(read_log(work / "trim_cutoff.log"), "trim_cutoff.log")
 
     fc = []
-    for code in range(CODES):
-        name = f"cutoff_{code}.dat"
+    for name in names:
         try:
             data = read_table(work / name, ["frequency", "lp"], min_rows=3)
             fc.append(cutoff_3db(data["frequency"], data["lp"]))
         except (DataError, MeasureError) as error:
-            raise LogicError(f"code {code}: {error}") from None
-    return fc
+            raise LogicError(f"{name}: {error}") from None
+    return fc[:CODES], fc[CODES:]
 
 
 def work_folder():
@@ -353,27 +395,33 @@ def bench():
             raise LogicError(f"{tool} is not on PATH")
     if not MODEL.is_file():
         raise LogicError(f"{MODEL.relative_to(ROOT)} is missing (run make model first)")
-    limits = trim_limits()
     work = work_folder()
     header = kit_header(work)
 
     unknown = reset_test(work)
 
     # Lines go out in a form that signoff does not read as figures.
-    levels = select_run(work, header)
-    selects = select_faults(levels)
+    levels, codes = select_run(work, header)
+    selects = select_faults(levels, codes)
     for code, seen in selects.items():
         print(f"failed: select at code {code}, {seen}")
 
-    fc = cutoff_run(work, header, levels)
-    cutoffs = cutoff_faults(fc, limits)
-    for label, seen in cutoffs.items():
-        print(f"failed: {label}, {seen}")
+    # The model's cutoff with the decoder's selects is judged against the same model with the
+    # select of each code set by the rule code = 4 trim2 + 2 trim1 + trim0 on the trim pins. The
+    # model's trim scales cancel, so a run judges the decoder and not the scales, while a wrong or
+    # weak select still moves the cutoff by a step or a share of one. The ladder itself is judged
+    # by the trim rows, on the transistors.
+    fc, reference = cutoff_run(work, header, levels, reference_levels(codes))
+    cutoffs = cutoff_faults(fc, reference, codes)
+    for code, seen in cutoffs.items():
+        print(f"failed: cutoff at code {code}, {seen}")
 
-    for code in range(CODES):
-        step = "" if code == 0 else f", step {100.0 * (fc[code] / fc[code - 1] - 1.0):+.2f}%"
+    for slot in sorted(range(CODES), key=codes.__getitem__):
+        code = codes[slot]
         select = "wrong select" if code in selects else f"sel{code} alone high"
-        print(f"code {code}: {select}, LP cutoff {fc[code] / 1e3:.2f} kHz{step}")
+        error = 100.0 * (fc[slot] / reference[slot] - 1.0)
+        print(f"code {code}: {select}, LP cutoff {fc[slot] / 1e3:.2f} kHz, "
+              f"reference {reference[slot] / 1e3:.2f} kHz ({error:+.3f}%)")
 
     return len(selects) + len(cutoffs), unknown
 

@@ -1,4 +1,4 @@
-* tutti-pilot biquad model: LP response at the select levels of the decoder run
+* tutti-pilot biquad model: LP response at the select levels of the decoder run and of the reference
 .include "@HEADER@"
 .include "@LOADS@"
 
@@ -8,15 +8,16 @@ IPD vpd iin DC 2.5u AC 1
 CPD vpd iin 2p
 RPD vpd iin 10Meg
 
-* select pins, set code by code to the levels of the decoder run
-VSEL0 sel0 0 0
-VSEL1 sel1 0 0
-VSEL2 sel2 0 0
-VSEL3 sel3 0 0
-VSEL4 sel4 0 0
-VSEL5 sel5 0 0
-VSEL6 sel6 0 0
-VSEL7 sel7 0 0
+* select drivers, set code by code, into the gates of the ladder switches
+VSEL0 drv0 0 0
+VSEL1 drv1 0 0
+VSEL2 drv2 0 0
+VSEL3 drv3 0 0
+VSEL4 drv4 0 0
+VSEL5 drv5 0 0
+VSEL6 drv6 0 0
+VSEL7 drv7 0 0
+@SELECT_LOADS@
 
 N1 iin vpd ilp ibp vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 tutti_model
 .model tutti_model tutti_biquad

@@ -1,4 +1,4 @@
-* model bench: operating point, MN5 law and LP response of the transistors
+* model bench: operating point, MN5 law, LP and BP response of the transistors
 .include @HEADER@
 .include @NETLIST@
 .include core.inc
@@ -29,6 +29,7 @@ wrdata law5.dat v2 ilp
 
 ac dec 20 100 1e9
 let lp = mag(i(vilp))
-wrdata lp.dat lp
+let bp = mag(i(vibp))
+wrdata lp.dat lp bp
 .endc
 .end

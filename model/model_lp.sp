@@ -1,4 +1,4 @@
-* model bench: LP response and input noise of the Verilog-A model at the untrimmed code
+* model bench: LP and BP response and input noise of the Verilog-A model at the untrimmed code
 .include @HEADER@
 .include @ROOT@/benches/supply.inc
 .include @ROOT@/benches/loads.inc
@@ -24,7 +24,8 @@ let ilp = i(vilp)
 wrdata model_op.dat ilp
 ac dec 20 100 1e9
 let lp = mag(i(vilp))
-wrdata model_lp.dat lp
+let bp = mag(i(vibp))
+wrdata model_lp.dat lp bp
 noise v(nlp) ipd dec 5 10 1meg
 setplot noise1
 let sin = inoise_spectrum

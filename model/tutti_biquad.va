@@ -9,38 +9,39 @@ module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5,
     electrical sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7;
     electrical x2, xf, xn;
 
-    // Defaults are the model bench's figures at tt on the extracted core, and the trim scales
-    // are the cutoff ratios of the transistors' trim run at tt.
+    // Defaults are placeholders near the model bench's fit at tt, and the trim scales near the
+    // cutoff ratios of the transistors' trim run at tt. The model bench and the model records pass
+    // the fit of their own run, and the logic bench compares the model only with itself.
 
     // X1: MN1 law, MP1 source, output conductance and capacitance
     parameter real is1 = 1.7075e-07 from (0:inf);
     parameter real vt1 = 5.2217e-01;
     parameter real n1 = 1.0000e+00 from (0:inf);
     parameter real g1 = 0.0 from [0:inf);
-    parameter real c1 = 3.1860e-11 from [0:inf);
+    parameter real c1 = 3.2244e-11 from [0:inf);
 
     // X2: mirror ratio, MN5 law, MPQ bias, output conductance and capacitance
     parameter real k = 2.4918e-01 from (0:inf);
-    parameter real is5 = 1.5919e-06 from (0:inf);
-    parameter real vt5 = 4.8416e-01;
-    parameter real n5 = 1.4684e+00 from (0:inf);
-    parameter real iq = 2.7532e-05;
+    parameter real is5 = 1.5892e-06 from (0:inf);
+    parameter real vt5 = 4.8444e-01;
+    parameter real n5 = 1.4665e+00 from (0:inf);
+    parameter real iq = 2.7504e-05;
     parameter real g2 = 2.1455e-08 from [0:inf);
     parameter real c2 = 3.6250e-11 from [0:inf);
-    parameter real cff = 6.0202e-13 from [0:inf);
-    parameter real tau5 = 1.0284e-07 from [0:inf);
+    parameter real cff = 6.0223e-13 from [0:inf);
+    parameter real tau5 = 1.0446e-07 from [0:inf);
 
     // operating point and input offset
     parameter real v1q = 8.5459e-01;
-    parameter real v2q = 8.2679e-01;
-    parameter real ioff = 8.0413e-09;
+    parameter real v2q = 8.2667e-01;
+    parameter real ioff = -3.4342e-09;
 
     // current noise at the two nodes and at F, white in A^2/Hz and flicker as A^2 at 1 Hz
-    parameter real sw1 = 1.5885e-23 from [0:inf);
-    parameter real kf1 = 1.2924e-20 from [0:inf);
-    parameter real sw2 = 2.6829e-25 from [0:inf);
-    parameter real kf2 = 1.8993e-22 from [0:inf);
-    parameter real swf = 8.4912e-23 from [0:inf);
+    parameter real sw1 = 2.0945e-23 from [0:inf);
+    parameter real kf1 = 1.2592e-20 from [0:inf);
+    parameter real sw2 = 4.2037e-25 from [0:inf);
+    parameter real kf2 = 1.7591e-22 from [0:inf);
+    parameter real swf = 4.1960e-23 from [0:inf);
 
     // bias scale of each trim code against code 4, and the select high level
     parameter real t0 = 0.7773;

@@ -10,7 +10,6 @@ import pytest
 from logic.run_logic import (
     CODES,
     EDGE,
-    LIMITS,
     RESET_BENCH,
     RTL,
     SAMPLE_SHARE,
@@ -25,18 +24,21 @@ from logic.run_logic import (
     fill,
     parse_reset_log,
     parse_select_levels,
+    parse_trim_codes,
     read_log,
+    reference_levels,
     sample_lines,
     select_faults,
-    trim_limits,
+    select_loads,
+    trim_loads,
     trim_sources,
 )
 
 CASES = Path(__file__).resolve().parent / "cases" / "logic"
 
-LIMITS_OF_SPEC = {"step_max": 7.0, "low_max": -20.0, "high_min": 20.0}
+IN_ORDER = list(range(CODES))
 
-# cutoffs in kHz with steps of 6.2 to 6.9%, -21.5% and +21.8% about code 4
+# cutoffs in kHz with steps of 5.9 to 6.9%
 LADDER = [114.73, 121.78, 129.37, 137.49, 146.18, 156.04, 166.65, 178.08]
 
 
@@ -50,23 +52,23 @@ def test_select_log_one_hot_at_every_code():
     levels = levels_of("select_ok.log")
     assert len(levels) == CODES
     assert all(levels[code][code] == pytest.approx(SELECT_HIGH) for code in range(CODES))
-    assert select_faults(levels) == {}
+    assert select_faults(levels, IN_ORDER) == {}
 
 
 def test_swapped_selects_fail_at_four_codes():
-    faults = select_faults(levels_of("select_swapped.log"))
+    faults = select_faults(levels_of("select_swapped.log"), IN_ORDER)
     assert sorted(faults) == [1, 2, 5, 6]
     assert "sel2 at 1.8 V" in faults[1]
 
 
 def test_two_selects_high_fail_once():
-    faults = select_faults(levels_of("select_two_high.log"))
+    faults = select_faults(levels_of("select_two_high.log"), IN_ORDER)
     assert list(faults) == [5]
     assert "sel6" in faults[5]
 
 
 def test_select_between_the_rails_fails():
-    faults = select_faults(levels_of("select_slow_edge.log"))
+    faults = select_faults(levels_of("select_slow_edge.log"), IN_ORDER)
     assert list(faults) == [3]
     assert "sel2 at 0.388 V" in faults[3] and "sel3 at 1.41 V" in faults[3]
 
@@ -82,6 +84,39 @@ def test_select_between_the_rails_fails():
 def test_broken_select_log_fails(name, message):
     with pytest.raises(LogicError, match=re.escape(message)):
         levels_of(name)
+
+
+def test_selects_are_judged_against_the_code_on_the_pins():
+    # Slots in reverse order: the one-hot levels of select_ok.log are then wrong at every slot.
+    levels = levels_of("select_ok.log")
+    assert sorted(select_faults(levels, IN_ORDER[::-1])) == IN_ORDER
+
+
+# Trim pin codes
+
+def trim_log(codes, high=SELECT_HIGH):
+    lines = ["Circuit: trim"]
+    for slot, code in enumerate(codes):
+        lines += [f"trim{bit}_code{slot}          =  {high * (code >> bit & 1):.6e}" for bit in range(3)]
+    return "\n".join(lines) + "\n"
+
+
+def test_trim_codes_follow_the_binary_weights():
+    # trim2 alone high is code 4 and trim0 alone code 1, so weights in the wrong order show.
+    codes = [4, 1, 2, 0, 7, 6, 5, 3]
+    assert parse_trim_codes(trim_log(codes), "log") == codes
+
+
+@pytest.mark.parametrize("text, message", [
+    (trim_log(IN_ORDER).replace("trim1_code5 ", "trim1_codeX "), "1 trim pin samples missing (first trim1_code5)"),
+    (trim_log(IN_ORDER).replace("1.800000e+00", "1.8e+0x", 1), "reads '1.8e+0x'"),
+    (trim_log(IN_ORDER, high=0.9), "between the logic levels"),
+    (trim_log([0, 1, 2, 3, 4, 5, 6, 6]), "not every code once"),
+    ("", "empty output"),
+])
+def test_broken_trim_samples_fail(text, message):
+    with pytest.raises(LogicError, match=re.escape(message)):
+        parse_trim_codes(text, "log")
 
 
 def test_missing_log_fails(tmp_path):
@@ -137,44 +172,51 @@ def test_ngspice_warning_fails():
 
 # Cutoff checks
 
-def test_limits_come_from_the_specification():
-    assert trim_limits(LIMITS) == LIMITS_OF_SPEC
+def test_reference_raises_the_select_of_each_code():
+    levels = reference_levels([3, 0])
+    assert levels[0] == [0.0, 0.0, 0.0, SELECT_HIGH, 0.0, 0.0, 0.0, 0.0]
+    assert levels[1] == [SELECT_HIGH] + [0.0] * 7
 
 
-def test_limits_without_a_row_fail():
-    with pytest.raises(LogicError, match="row trim_high not found"):
-        trim_limits(CASES / "limits_no_trim_high.toml")
-    with pytest.raises(LogicError, match="file not found"):
-        trim_limits(CASES / "no_such_limits.toml")
+def test_cutoffs_on_the_reference_pass():
+    assert cutoff_faults(LADDER, LADDER, IN_ORDER) == {}
 
 
-def test_ladder_passes():
-    assert cutoff_faults(LADDER, LIMITS_OF_SPEC) == {}
-
-
-def test_swapped_codes_fail_six_steps():
+def test_swapped_codes_fail_at_four_codes():
     swapped = [LADDER[code] for code in (0, 2, 1, 3, 4, 6, 5, 7)]
-    faults = cutoff_faults(swapped, LIMITS_OF_SPEC)
-    assert sorted(faults) == sorted(f"step {code - 1} to {code}" for code in (1, 2, 3, 5, 6, 7))
+    faults = cutoff_faults(swapped, LADDER, IN_ORDER)
+    assert sorted(faults) == [1, 2, 5, 6]
+    assert faults[1].startswith("+6.23%")
+    assert faults[2].startswith("-5.87%")
 
 
-def test_step_just_under_the_limit_passes_and_a_flat_step_fails():
-    fc = [100.0 * 1.0699 ** code for code in range(CODES)]
-    assert cutoff_faults(fc, LIMITS_OF_SPEC) == {}
-    fc[3] = fc[2]
-    assert "step 2 to 3" in cutoff_faults(fc, LIMITS_OF_SPEC)
+def test_slots_in_any_order_match_their_own_reference():
+    order = [5, 0, 7, 2, 1, 6, 3, 4]
+    reference = [LADDER[code] for code in order]
+    assert cutoff_faults(reference, reference, order) == {}
 
 
-def test_narrow_span_fails_both_ends():
-    fc = [100.0 * 1.05 ** code for code in range(CODES)]
-    assert sorted(cutoff_faults(fc, LIMITS_OF_SPEC)) == ["highest code", "lowest code"]
+def test_tolerance_is_a_quarter_of_the_smallest_reference_step():
+    # The smallest step, code 0 to 1, is 6.145%, so 1.536% passes and 1.54% fails.
+    fc = list(LADDER)
+    fc[4] = LADDER[4] * 1.01536
+    assert cutoff_faults(fc, LADDER, IN_ORDER) == {}
+    fc[4] = LADDER[4] * (1 - 0.0154)
+    assert list(cutoff_faults(fc, LADDER, IN_ORDER)) == [4]
+
+
+def test_reference_that_does_not_rise_fails():
+    flat = list(LADDER)
+    flat[3] = flat[2]
+    with pytest.raises(LogicError, match="do not rise"):
+        cutoff_faults(flat, flat, IN_ORDER)
 
 
 def test_missing_cutoff_fails():
-    with pytest.raises(LogicError):
-        cutoff_faults(LADDER[:-1], LIMITS_OF_SPEC)
-    with pytest.raises(LogicError):
-        cutoff_faults(LADDER[:-1] + [0.0], LIMITS_OF_SPEC)
+    with pytest.raises(LogicError, match="missing"):
+        cutoff_faults(LADDER[:-1], LADDER, IN_ORDER)
+    with pytest.raises(LogicError, match="not positive"):
+        cutoff_faults(LADDER[:-1] + [0.0], LADDER, IN_ORDER)
 
 
 # Deck text
@@ -200,15 +242,33 @@ def test_trim_pins_hold_each_code_at_its_sample():
 
 def test_every_sample_is_measured_once():
     names = re.findall(r"meas tran (\S+) ", sample_lines())
-    assert sorted(names) == sorted(f"sel{pin}_code{code}" for code in range(CODES) for pin in range(CODES))
+    expected = [f"sel{pin}_code{code}" for code in range(CODES) for pin in range(CODES)]
+    expected += [f"trim{bit}_code{code}" for code in range(CODES) for bit in range(3)]
+    assert sorted(names) == sorted(expected)
 
 
-def test_cutoff_deck_sets_every_pin_at_every_code():
-    levels = [[SELECT_HIGH if pin == code else 0.0 for pin in range(CODES)] for code in range(CODES)]
-    text = cutoff_lines(levels)
-    assert text.count("alter vsel") == CODES * CODES
-    assert "alter vsel3 dc = 1.8" in text.split("* code 3")[1].split("* code 4")[0]
+def test_cutoff_deck_sets_every_pin_at_every_code_twice():
+    levels = reference_levels(IN_ORDER)
+    reference = reference_levels(IN_ORDER[::-1])
+    text = cutoff_lines(levels, reference)
+    assert text.count("alter vsel") == 2 * CODES * CODES
+    assert "alter vsel3 dc = 1.8" in text.split("* cutoff, code 3")[1].split("* cutoff, code 4")[0]
+    assert "alter vsel4 dc = 1.8" in text.split("* reference, code 3")[1].split("* reference, code 4")[0]
     assert text.count("wrdata cutoff_") == CODES
+    assert text.count("wrdata reference_") == CODES
+
+
+def test_every_pin_has_a_source_impedance_and_a_load():
+    selects = select_loads()
+    for pin in range(CODES):
+        assert re.search(rf"^RSEL{pin} drv{pin} sel{pin} \S+$", selects, re.MULTILINE)
+        assert re.search(rf"^CSEL{pin} sel{pin} 0 \S+$", selects, re.MULTILINE)
+    trims = trim_loads()
+    sources = trim_sources()
+    for bit in range(3):
+        assert re.search(rf"^RTRIM{bit} trim{bit}_src trim{bit} \S+$", trims, re.MULTILINE)
+        assert re.search(rf"^CTRIM{bit} trim{bit} 0 \S+$", trims, re.MULTILINE)
+        assert f"VTRIM{bit} trim{bit}_src 0 PWL(" in sources
 
 
 def test_unfilled_placeholder_fails():

@@ -3,10 +3,12 @@ import math
 import numpy as np
 import pytest
 
+from tutti.datafile import DataError
 from tutti.measure import MeasureError
-from tutti.model_bench import Bench, BenchError
+from tutti.model_bench import Bench, BenchError, error_pct, response
 from tutti.model_fit import (
     Law,
+    _nonnegative_lstsq,
     admittances,
     fit_law,
     fit_noise,
@@ -161,6 +163,67 @@ def test_value_at_refuses_a_missing_frequency():
         value_at(f, [1.0, 2.0, 3.0], 1e3)
 
 
+# LP cutoff and BP Q
+
+def _biquad(q, f0=150e3):
+    f = np.logspace(2, 9, 141)
+    s = 1j * f / f0
+    denominator = 1.0 + s / q + s * s
+    a = 1.0 - 1.0 / (2.0 * q * q)
+    cutoff = f0 * math.sqrt(a + math.sqrt(a * a + 1.0))
+    columns = {"frequency": f, "lp": np.abs(1.0 / denominator), "bp": np.abs(s / q / denominator)}
+    return columns, cutoff
+
+
+@pytest.mark.parametrize("q", [0.5, 0.75])
+def test_response_of_a_known_biquad(q):
+    columns, cutoff = _biquad(q)
+    fc, measured_q = response(columns)
+    assert fc == pytest.approx(cutoff, rel=5e-3)
+    assert measured_q == pytest.approx(q, rel=5e-3)
+
+
+def test_response_refuses_swapped_columns():
+    columns, _ = _biquad(0.75)
+    swapped = {"frequency": columns["frequency"], "lp": columns["bp"], "bp": columns["lp"]}
+    with pytest.raises(MeasureError):
+        response(swapped)
+
+
+def _write_table(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{v:.6e}" for v in row) + "\n" for row in rows))
+
+
+def test_response_from_a_run_table(tmp_path):
+    columns, cutoff = _biquad(0.75)
+    _write_table(tmp_path / "lp.dat", columns)
+    bench = Bench(tmp_path, tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 27.0)
+    fc, q = response(bench.table("lp.dat", ["frequency", "lp", "bp"], min_rows=10))
+    assert (fc, q) == (pytest.approx(cutoff, rel=5e-3), pytest.approx(0.75, rel=5e-3))
+
+    _write_table(tmp_path / "lp.dat", {"frequency": columns["frequency"], "lp": columns["lp"]})
+    with pytest.raises(DataError, match="column 'bp' missing"):
+        bench.table("lp.dat", ["frequency", "lp", "bp"], min_rows=10)
+    text = (tmp_path / "lp.dat").read_text().replace("e-", "x-", 1)
+    (tmp_path / "lp.dat").write_text(text)
+    with pytest.raises(DataError, match="non-numeric"):
+        bench.table("lp.dat", ["frequency", "lp"], min_rows=10)
+
+
+def test_error_is_signed_percent_of_the_transistors():
+    assert error_pct(0.77, 0.75) == pytest.approx(2.6667, rel=1e-4)
+    assert error_pct(0.73, 0.75) == pytest.approx(-2.6667, rel=1e-4)
+    assert error_pct(1.5, 0.75) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model, transistors", [(0.75, 0.0), (0.0, 0.75), (-0.7, 0.75), (math.nan, 0.75)])
+def test_error_refuses_a_figure_that_is_not_positive(model, transistors):
+    with pytest.raises(MeasureError, match="not both positive"):
+        error_pct(model, transistors)
+
+
 # bench plumbing
 
 def test_bench_needs_its_environment(monkeypatch, tmp_path):
@@ -240,3 +303,21 @@ def test_loop_noise_refuses_a_garbled_density():
         loop_noise_shares(f, density, x1, x2, x2_to_input, lowpass, 3e5)
     with pytest.raises(MeasureError, match="fewer than 6"):
         loop_noise_shares(f, np.sqrt(np.abs(density)), x1, x2, x2_to_input, lowpass, 20.0)
+
+
+def test_nonnegative_fit_holds_a_coefficient_at_zero():
+    # The free fit is (1, -1); with the second held at zero the first is 0.5.
+    matrix = np.array([[1.0, 0.0], [0.0, 1.0], [1.0, 1.0]])
+    assert _nonnegative_lstsq(matrix, np.array([1.0, -1.0, 0.0])) == pytest.approx([0.5, 0.0])
+    assert _nonnegative_lstsq(matrix, np.array([2.0, 3.0, 5.0])) == pytest.approx([2.0, 3.0])
+
+
+def test_loop_noise_takes_no_negative_noise_at_f():
+    f, density, x1, x2, x2_to_input, lowpass = _loop_case(0.15, 0.11, 0.0)
+    band = f <= 2e5
+    f = f[band]
+    power = density[band] ** 2 - 3e-24 * np.abs(1.0 / lowpass(f) - 1.0) ** 2 / 4.0
+    fitted = loop_noise_shares(f, np.sqrt(power), x1, x2, x2_to_input, lowpass, 2e5)
+    assert fitted.f_white == 0.0
+    assert fitted.white_share == pytest.approx(0.15, rel=0.1)
+    assert fitted.flicker_share == pytest.approx(0.11, rel=0.1)

@@ -1,4 +1,4 @@
-"""Model bench: fit the Verilog-A model to block runs of the core and compare LP cutoffs."""
+"""Model bench: fit the Verilog-A model to block runs of the core, compare LP cutoff and BP Q."""
 
 import math
 import os
@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from tutti.datafile import DataError
-from tutti.measure import MeasureError, cutoff_3db, integrate_noise
+from tutti.measure import MeasureError, bandpass_q, cutoff_3db, integrate_noise
 from tutti.model_fit import admittances, fit_law, fit_noise, loop_noise_shares, thermal_voltage
 from tutti.post import NOISE_BAND, PostError, Run, check_bias_resistor_voltage
 
@@ -19,7 +19,10 @@ LAW5_SWEEP = (0.25e-6, 5.0e-6, 0.125e-6)
 LAW1_SPAN = 0.4
 LAW1_STEPS = 20
 CONDUCTANCE_FREQ = 1e3
-CAPACITANCE_FREQ = 10e3
+
+# Capacitances are read near the cutoff. The bias lines reach the core through low-passes, and below
+# their corner the lines follow X1 through the gates on them, which adds to C1.
+CAPACITANCE_FREQ = 100e3
 NOISE_TOP_FREQ = 100e3
 LOOP_NOISE_TOP_FREQ = 300e3
 PHOTODIODE_C = 2e-12
@@ -113,11 +116,24 @@ def _amps(value):
     return f"{value:.6e}"
 
 
+def response(table):
+    """LP cutoff and BP Q of one ac run, from its frequency, lp and bp columns."""
+    f = table["frequency"]
+    return cutoff_3db(f, table["lp"]), bandpass_q(f, table["bp"])
+
+
+def error_pct(model, transistors):
+    """Signed error of a model figure in percent of the transistors' figure."""
+    if not (math.isfinite(model) and math.isfinite(transistors) and model > 0 and transistors > 0):
+        raise MeasureError(f"model {model:.4g} and transistors {transistors:.4g} are not both positive")
+    return 100.0 * (model / transistors - 1.0)
+
+
 def extract(bench):
-    """Run the block decks and return the model parameters and the transistors' LP cutoff."""
+    """Run the block decks and return the model parameters and the transistors' figures."""
     ut = thermal_voltage(bench.temperature)
 
-    # operating point, MN5 law, LP response
+    # operating point, MN5 law, LP and BP response
     bench.simulate("core_free", IIN=_amps(INPUT_CURRENT),
                    SWEEP5=" ".join(_amps(value) for value in LAW5_SWEEP))
     check_bias_resistor_voltage(bench.run, rows=1)
@@ -128,8 +144,8 @@ def extract(bench):
         raise MeasureError(f"op.dat: output currents {ilp0:.4g} and {ibp0:.4g} A are not positive")
     law5_data = bench.table("law5.dat", ["v2", "ilp"], min_rows=10)
     law5 = fit_law(law5_data["v2"], law5_data["ilp"], ut, scale=0.5, with_offset=True)
-    lp = bench.table("lp.dat", ["frequency", "lp"], min_rows=10)
-    fc_transistors = cutoff_3db(lp["frequency"], lp["lp"])
+    lp = bench.table("lp.dat", ["frequency", "lp", "bp"], min_rows=10)
+    fc_transistors, q_transistors = response(lp)
 
     # MN1 law with X2 held
     span = LAW1_SPAN * ibp0
@@ -219,6 +235,7 @@ def extract(bench):
     parameters["swf"] = loop_noise.f_white
     context = {
         "fc_transistors": fc_transistors,
+        "q_transistors": q_transistors,
         "gm1": gm1,
         "gm3": gm3,
         "gm5_half_ac": gm5_half,
@@ -230,15 +247,14 @@ def extract(bench):
     return parameters, context
 
 
-def model_cutoff(bench, parameters):
+def model_response(bench, parameters):
     osdi = bench.compile_model()
     text = " ".join(f"{name}={parameters[name]:.6e}" for name in PARAMETERS)
     bench.simulate("model_lp", IIN=_amps(INPUT_CURRENT), OSDI=str(osdi), PARAMS=text)
     op = bench.table("model_op.dat", ["ilp"], rows=1)
-    lp = bench.table("model_lp.dat", ["frequency", "lp"], min_rows=10)
+    fc, q = response(bench.table("model_lp.dat", ["frequency", "lp", "bp"], min_rows=10))
     noise = bench.table("model_inoise.dat", ["frequency", "sin"], min_rows=10)
-    return (cutoff_3db(lp["frequency"], lp["lp"]), float(op["ilp"][0]),
-            integrate_noise(noise["frequency"], noise["sin"], *NOISE_BAND))
+    return fc, q, float(op["ilp"][0]), integrate_noise(noise["frequency"], noise["sin"], *NOISE_BAND)
 
 
 def write_parameters(bench, parameters):
@@ -249,14 +265,19 @@ def write_parameters(bench, parameters):
 def figures(bench):
     parameters, context = extract(bench)
     write_parameters(bench, parameters)
-    fc_model, ilp_model, noise_model = model_cutoff(bench, parameters)
-    fc_transistors = context["fc_transistors"]
-    error = 100.0 * (fc_model / fc_transistors - 1.0)
+    fc_model, q_model, ilp_model, noise_model = model_response(bench, parameters)
+    fc_transistors, q_transistors = context["fc_transistors"], context["q_transistors"]
+    fc_error = error_pct(fc_model, fc_transistors)
+    q_error = error_pct(q_model, q_transistors)
     return [
-        ("fc_error_pct", abs(error)),
-        ("fc_error_signed_pct", error),
+        ("fc_error_pct", abs(fc_error)),
+        ("fc_error_signed_pct", fc_error),
         ("fc_transistors_khz", fc_transistors / 1e3),
         ("fc_model_khz", fc_model / 1e3),
+        ("q_error_pct", abs(q_error)),
+        ("q_error_signed_pct", q_error),
+        ("q_transistors", q_transistors),
+        ("q_model", q_model),
         ("ilp_model_ua", ilp_model * 1e6),
         ("gm1_us", context["gm1"] * 1e6),
         ("gm3_us", context["gm3"] * 1e6),

@@ -1,5 +1,6 @@
 """Parameters of the Verilog-A model from block runs of the transistors."""
 
+import itertools
 import math
 from typing import NamedTuple
 
@@ -142,6 +143,7 @@ def _noise_band(f, density, f_high, least):
         raise MeasureError("a noise density is zero, negative or not finite")
     return f, density**2
 
+
 def _scaled_lstsq(matrix, target):
     # Columns differ by twenty decades, so each is brought to unit length first.
     norms = np.linalg.norm(matrix, axis=0)
@@ -149,6 +151,31 @@ def _scaled_lstsq(matrix, target):
         raise MeasureError("a noise fit column is all zero")
     solution, *_ = np.linalg.lstsq(matrix / norms, target, rcond=None)
     return solution / norms
+
+
+def _nonnegative_lstsq(matrix, target):
+    """Least squares with every coefficient at or above zero, for a handful of columns.
+
+    Every subset of columns is solved on its own, and the best one whose coefficients are all
+    positive wins, with the columns left out at zero.
+    """
+    norms = np.linalg.norm(matrix, axis=0)
+    if not np.all(norms > 0):
+        raise MeasureError("a noise fit column is all zero")
+    scaled = matrix / norms
+    count = scaled.shape[1]
+    best, best_residual = np.zeros(count), float(np.linalg.norm(target))
+    for size in range(1, count + 1):
+        for columns in itertools.combinations(range(count), size):
+            part, *_ = np.linalg.lstsq(scaled[:, columns], target, rcond=None)
+            if not np.all(part > 0):
+                continue
+            solution = np.zeros(count)
+            solution[list(columns)] = part
+            residual = float(np.linalg.norm(scaled @ solution - target))
+            if residual < best_residual:
+                best, best_residual = solution, residual
+    return best / norms
 
 
 def fit_noise(f, density, f_high):
@@ -224,6 +251,8 @@ def loop_noise_shares(f, input_density, x1, x2, x2_to_input, lowpass, f_high):
     the squared gain from X2 to the input and lowpass(f) the complex LP gain. A current at F
     splits between the feedback and ilp, so it reaches the input as half of (1/H - 1). Fits
     S_in = a_w (w1 + |H2|^2 w2) + a_f (k1 + |H2|^2 k2) / f + w_f |1/H - 1|^2 / 4 up to f_high.
+    The shares are held at or above zero. The noise of the filtered bias lines follows none of the
+    three terms and can pull a free fit below zero, which the model would take as negative noise.
     """
     f, power = _noise_band(f, input_density, f_high, 6)
     gain = np.asarray(x2_to_input(f), dtype=float)
@@ -233,7 +262,7 @@ def loop_noise_shares(f, input_density, x1, x2, x2_to_input, lowpass, f_high):
         np.abs(1.0 / np.asarray(lowpass(f)) - 1.0) ** 2 / 4.0,
     ]
     matrix = np.stack([column / power for column in columns], axis=1)
-    white_share, flicker_share, f_white = _scaled_lstsq(matrix, np.ones_like(f))
+    white_share, flicker_share, f_white = _nonnegative_lstsq(matrix, np.ones_like(f))
     if not (white_share > 0 and flicker_share > 0 and f_white >= 0):
         raise MeasureError("the closed-loop noise fit gives a share at or below zero")
     return LoopNoise(float(white_share), float(flicker_share), float(f_white))
