@@ -17,7 +17,8 @@ DEVICES = {
     "MPQA": ("pfet", "f", "vbp", "vdd", 12, 4, 1),
     "MPQB": ("pfet", "f", "vbp", "vdd", 12, 4, 1),
     "MPQC": ("pfet", "f", "vbp", "vdd", 12, 4, 1),
-    "MPK": ("pfet", "vcp", "vcp", "vdd", 50, 4, 5),
+    "MPK": ("plvt", "vcp", "vcp", "vdd", 0.95, 4, 1),
+    "MPKR": ("pfet", "vcp", "vcp", "vdd", 3, 4, 1),
     "MP3A": ("pfet", "x3", "g3", "vdd", 10, 20, 1),
     "MP3B": ("pfet", "x3", "g3", "vdd", 10, 20, 1),
     "MP3C": ("pfet", "x3", "g3", "vdd", 10, 20, 1),
@@ -44,7 +45,7 @@ DEVICES = {
     "MNCC": ("nlvt", "iin", "vcg", "nc", 60, 1, 4),
     "MNOC": ("nlvt", "ilp", "vcg", "no", 60, 1, 4),
     "MNS": ("nfet", "vdd", "f", "x2", 2, 1, 1),
-    "MF3": ("nlvt", "vdd", "d2f", "g3", 60, 1, 6),
+    "MF3": ("nlvt", "vdd", "d2f", "g3", 120, 1, 12),
 }
 
 # Placement: bands from the top down, each a list of rows side by side, each row a list of
@@ -52,11 +53,12 @@ DEVICES = {
 BANDS = [
     [["MPX1", "MPX2"],
      ["MP1T"] * 4 + ["MP1U"] * 4,
-     ["MPK"] * 5 + ["MPRA", "MPRB", "MPRC", "MPRD", "MPQA", "MPQB", "MPQC"],
+     ["MPKR", "MPRA", "MPRB", "MPRC", "MPRD", "MPQA", "MPQB", "MPQC"],
+     ["MPK"],
      ["MN4A", "MN4B", "MNKB", "MNKA"]],
     [["dummy", "MP3A", "MP3B", "MP4", "MP3C", "MP3D", "dummy"],
      ["MC3", "MC3", "MC4", "MC3", "MC3"],
-     ["MF3"] * 6],
+     ["MF3"] * 12],
     [["MNC", "MNO", "MNO", "MNC"] * 2 + ["MN5", "MN5", "MNR", "MNS"],
      ["MNCC", "MNOC", "MNOC", "MNCC"] * 2],
     [["dummy", "MN1A", "MN2A", "MN3A", "MN3B", "MN2B", "MN1B", "dummy"],
@@ -66,7 +68,7 @@ BANDS = [
 # Poly resistors at a kit width (plus, minus) and single MIM capacitors (top, bottom)
 RESISTORS = {
     "RS3": ("g3", "vss", 1.41, 55.69),
-    "RZ": ("nz", "vss", 1.41, 8.1),
+    "RZ": ("nz", "vdd", 1.41, 8.1),
 }
 CAPACITORS = {
     "CD2": ("d2", "nz", 40, 40),

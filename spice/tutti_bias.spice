@@ -3,35 +3,36 @@
 .subckt tutti_bias vdd vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vbn vbp vcg vbx nb nbf
 
 * beta multiplier
-XMB1AT vbn vbn nb1a vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83       $ four series pairs, W/L = 0.56 in all, moderate inversion (gm/ID near 6.5 at tt) for a low VGS at ff_hot
-XMB1AB nb1a vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
-XMB1BT vbn vbn nb1b vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
-XMB1BB nb1b vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
-XMB1CT vbn vbn nb1c vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
-XMB1CB nb1c vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
-XMB1DT vbn vbn nb1d vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
-XMB1DB nb1d vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
-XMB2A nb vbn ns vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08           $ K = 4, each device four MB1 units
-XMB2B nb vbn ns vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMB2C nb vbn ns vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMB2D nb vbn ns vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
-XMPB1T vbn vbp mpb1m1 vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58   $ vbp density of MP1, two 1536 um2 devices for the vbn to vbp line match
-XMPB1U mpb1m1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XMPB2T nb vbp mpb2m1 vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58    $ diode of the vbp line
-XMPB2U mpb2m1 vbp vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XMB1AT vbni vbni nb1a vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83       $ four series pairs, W/L = 0.56 in all, moderate inversion (gm/ID near 6.5 at tt) for a low VGS at ff_hot
+XMB1AB nb1a vbni vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1BT vbni vbni nb1b vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1BB nb1b vbni vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1CT vbni vbni nb1c vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1CB nb1c vbni vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1DT vbni vbni nb1d vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB1DB nb1d vbni vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMB2A nb vbni ns vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08           $ K = 4, each device four MB1 units
+XMB2B nb vbni ns vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+XMB2C nb vbni ns vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+XMB2D nb vbni ns vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+XMPB1T vbni vbpi mpb1m1 vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58   $ vbp density of MP1, two 1536 um2 devices for the vbn to vbp line match
+XMPB1U mpb1m1 vbpi vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XMPB2T nb vbpi mpb2m1 vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58    $ diode of the vbp line
+XMPB2U mpb2m1 vbpi vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * level shift of the vbp diode
-XMFB vdd nbf vbp vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58                $ follower from nb to vbp, weak inversion for gm at 8 uA
-XRSB vbp vss vss sky130_fd_pr__res_high_po W=1 L=174 mult=1 $ follower load, 57 kohm; a vbn sink leaves saturation at ff_hot
-XCNB nb vss sky130_fd_pr__cap_mim_m3_1 W=80 L=80                                                         $ dominant pole of the diode loop, 12.8 pF against 75 pF of vbp gates
+XMFB vdd nbf vbpi vbpi sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58              $ follower from nb to vbp, weak inversion for gm at 8 uA; in its own p-well on deep n-well, bulk on its source, so vbp follows nb without the body effect
+CPW vbpi vdd 80f                                                                                          $ that p-well against the deep n-well on vdd, 30 x 8 um at 1.3 V reverse; the kit's pw2dn diode stalls the operating point
+XRSB vbpi vss vss sky130_fd_pr__res_high_po W=1 L=174 mult=1 $ follower load, 57 kohm; a vbn sink leaves saturation at ff_hot
+XCNB nb vdd sky130_fd_pr__cap_mim_m3_1 W=80 L=80                                                         $ dominant pole of the diode loop, 1.8 pF; on vdd, so nb follows supply ripple
 
 * start-up
 XMSP nst vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ weak pull-up, about 0.5 uA
-XMSN nst vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ holds nst low once vbn is up
-XMSI vbp nst vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                 $ pulls vbp down while nst is high, so every pfet turns on
+XMSN nst vbni vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                 $ holds nst low once vbn is up
+XMSI nb nst vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ pulls nb, and through the follower vbp, down while nst is high, so every pfet turns on
 
 * cascode gate line for MNC and MNO
-XMPG vcg vbp vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58              $ about 7.7 uA at tt, vbp density
+XMPG vcg vbpi vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=4 ad=3.48 as=3.48 pd=24.58 ps=24.58              $ about 7.7 uA at tt, vbp density
 XMNG vcg vcg nf vss sky130_fd_pr__nfet_01v8 W=270 L=12 ad=78.3 as=78.3 pd=540.58 ps=540.58               $ MNC replica at a lower density, so vcg leaves MPG its saturation at 1.62 V and 105 C
 XMNH nf nf vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58                  $ low-VT diode sets F near 0.5 V, one VT_lvt plus part of Vov5, so F follows trim and corner
 
@@ -39,8 +40,8 @@ XMNH nf nf vss vss sky130_fd_pr__nfet_01v8_lvt W=20 L=4 ad=5.8 as=5.8 pd=40.58 p
 XMPXDA vbx vbx vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58            $ three units of MPX1
 XMPXDB vbx vbx vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMPXDC vbx vbx vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMNXT vbx vbn nxm vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83         $ one MB1 unit, two in series
-XMNXB nxm vbn vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
+XMNXT vbx vbni nxm vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83         $ one MB1 unit, two in series
+XMNXB nxm vbni vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
 
 * trim ladder, tap 7 nearest the top; the lengths are fitted so that fc steps about 6.5% below code 4
 * and 6.8% above it at tt, because fc moves only 0.6 to 0.95 times as far as R in moderate inversion
@@ -63,9 +64,18 @@ XMS5 t5 sel5 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 p
 XMS6 t6 sel6 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMS7 t7 sel7 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* bias lines to the core through low-passes against the rail that each line's sources sit on, so
+* ripple that the bias loop lets through above a few kHz does not reach the core
+XRF vbpi vbp vss sky130_fd_pr__res_high_po W=1 L=300 mult=1                                      $ about 100 kohm against 30 pF of core pfet gates and MCP
+XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=20 ad=29 as=29 pd=200.58 ps=200.58           $ gate capacitor to vdd, about 17 pF
+XRN vbni vbn vss sky130_fd_pr__res_high_po W=1 L=300 mult=1                                      $ about 100 kohm against 4 pF of core nfet gates and MCN
+XMCN vss vbn vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 ad=29 as=29 pd=200.58 ps=200.58           $ gate capacitor to vss, about 17 pF
+
 * wire loads
 CWVBN vbn vss 30f
+CWVBNI vbni vss 20f
 CWVBP vbp vss 40f
+CWVBPI vbpi vss 20f
 CWNB nb vss 10f
 CWNS ns vss 10f
 CWVCG vcg vss 20f

@@ -6,6 +6,7 @@ import pytest
 from tutti.measure import (
     MeasureError,
     _fall_through,
+    band_peak,
     bandpass_peak,
     bandpass_q,
     cutoff_3db,
@@ -676,6 +677,51 @@ def test_noise_empty_band():
     f = sweep(per_decade=10, start=100.0, stop=1e6)
     with pytest.raises(MeasureError, match="band is empty"):
         integrate_noise(f, np.ones_like(f), 150e3, 1e3)
+
+
+def test_band_peak_inside():
+    f = sweep(per_decade=40, start=1e3, stop=1e7)
+    mag = 1e-6 / np.sqrt(1.0 + (2.0 * (f / 150e3 - 150e3 / f)) ** 2)
+    peak, where = band_peak(f, mag, 10e3, 1e6)
+    assert peak == pytest.approx(1e-6, rel=1e-3)
+    assert where == pytest.approx(150e3, rel=0.03)
+
+
+def test_band_peak_at_an_edge_is_interpolated():
+    # rising through the top edge, so the worst sits at 1 MHz between two points
+    f = sweep(per_decade=7, start=1e3, stop=1e7)
+    peak, where = band_peak(f, f * 1e-12, 10e3, 1e6)
+    assert where == pytest.approx(1e6)
+    assert peak == pytest.approx(1e-6, rel=1e-9)
+
+
+def test_band_peak_picks_the_larger_of_two():
+    f = sweep(per_decade=40, start=1e3, stop=1e7)
+    near_30k = np.abs(f / 30e3 - 1) < 0.05
+    near_300k = np.abs(f / 300e3 - 1) < 0.05
+    for low, high in ((2e-6, 3e-6), (3e-6, 2e-6)):
+        mag = np.where(near_30k, low, np.where(near_300k, high, 1e-7))
+        peak, where = band_peak(f, mag, 10e3, 1e6)
+        assert peak == pytest.approx(3e-6)
+        assert where == pytest.approx(300e3 if high > low else 30e3, rel=0.05)
+
+
+def test_band_peak_sweep_must_cover_band():
+    f = sweep(per_decade=10, start=20e3, stop=1e7)
+    with pytest.raises(MeasureError, match="does not cover"):
+        band_peak(f, np.ones_like(f), 10e3, 1e6)
+
+
+def test_band_peak_refuses_swapped_columns():
+    f = sweep(per_decade=10, start=1e3, stop=1e7)
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        band_peak(np.full_like(f, 1e-6), f, 10e3, 1e6)
+
+
+def test_band_peak_empty_band():
+    f = sweep(per_decade=10, start=1e3, stop=1e7)
+    with pytest.raises(MeasureError, match="band is empty"):
+        band_peak(f, np.ones_like(f), 1e6, 10e3)
 
 
 def test_line_intercept_sign():

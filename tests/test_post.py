@@ -196,6 +196,27 @@ def make_pilot(directory, periods=15):
     write_live_bias(directory, "pilot")
 
 
+def make_pilot_ripple(directory):
+    make_pilot(directory)
+    write_live_bias(directory, "pilot_ripple")
+
+
+def supply_response(f, peak, centre, floor):
+    # a resonance of the given height over a flat floor, in A/V
+    detune = f / centre - centre / f
+    return floor + peak / np.sqrt(1.0 + (2.0 * detune) ** 2)
+
+
+def make_psrr(directory, ilp=(3e-6, 150e3), ibp=(2e-6, 400e3)):
+    f = sweep(start=1e3, stop=1e7)
+    write_table(directory / "psrr.dat", {
+        "frequency": f,
+        "ilp": supply_response(f, *ilp, 1e-8),
+        "ibp": supply_response(f, *ibp, 1e-8),
+    })
+    write_live_bias(directory, "psrr")
+
+
 def make_startup(directory):
     write_startup(directory / "startup_fast.dat", 10e-6, 60e-6, 30e-6, 20e-6)
     write_startup(directory / "startup_slow.dat", 10e-6, 110e-6, 60e-6, 30e-6)
@@ -258,6 +279,23 @@ def make_range(directory):
     write_live_bias(directory, "range")
 
 
+# LP cutoff, BP Q and BP centre at each photocurrent, no two alike
+PHOTOCURRENT_RESPONSE = {
+    "0": (96e3, 1.3, 119e3),
+    "0p5": (121e3, 0.65, 133e3),
+    "2p5": (128e3, 0.7, 141e3),
+    "5": (140e3, 0.8, 150e3),
+}
+
+
+def make_photocurrent(directory):
+    f = sweep(per_decade=40, stop=1e7)
+    for label, (fc, q, centre) in PHOTOCURRENT_RESPONSE.items():
+        write_table(directory / f"photocurrent_{label}ua.dat",
+                    {"frequency": f, "lp": butterworth(f, fc), "bp": bandpass(f, q, centre)})
+    write_live_bias(directory, "photocurrent")
+
+
 MAKERS = {
     "ac": make_ac,
     "dc": make_dc,
@@ -267,6 +305,8 @@ MAKERS = {
     "noise": make_noise,
     "supply": make_supply,
     "pilot": make_pilot,
+    "pilot_ripple": make_pilot_ripple,
+    "psrr": make_psrr,
     "startup": make_startup,
     "darkup": make_darkup,
     "overload": make_overload,
@@ -275,6 +315,7 @@ MAKERS = {
     "lowlight": make_lowlight,
     "loop": make_loop,
     "range": make_range,
+    "photocurrent": make_photocurrent,
 }
 
 
@@ -442,6 +483,68 @@ def test_loop_takes_smaller(tmp_path, mp3, vbp):
 def test_loop_without_phase_reversal_fails(tmp_path):
     make_loop(tmp_path, vbp=(300.0, [1e3, 2e6]))
     assert_fails(run_post("loop", tmp_path), "loop_vbp.dat: loop phase never reaches -180 degrees")
+
+
+def test_photocurrent(tmp_path):
+    make_photocurrent(tmp_path)
+    figures = figures_of(run_post("photocurrent", tmp_path))
+    assert len(figures) == 2 * len(PHOTOCURRENT_RESPONSE)
+    for label, (fc, q, _) in PHOTOCURRENT_RESPONSE.items():
+        assert figures[f"lp_fc_khz_{label}ua"] == pytest.approx(butterworth_cutoff(fc) / 1e3, rel=2e-3)
+        assert figures[f"bp_q_{label}ua"] == pytest.approx(q / math.sqrt(10 ** 0.3 - 1), rel=5e-3)
+
+
+def test_photocurrent_dark_lp_without_a_cutoff_fails(tmp_path):
+    # no zero in place of a figure the finder cannot find
+    make_photocurrent(tmp_path)
+    f = sweep(per_decade=40, stop=1e7)
+    write_table(tmp_path / "photocurrent_0ua.dat", {"frequency": f, "lp": np.full_like(f, 0.78),
+                                                    "bp": bandpass(f, 1.3, 119e3)})
+    assert_fails(run_post("photocurrent", tmp_path), "photocurrent_0ua.dat column lp: response never falls")
+
+
+def test_photocurrent_bp_peak_at_the_sweep_end_fails(tmp_path):
+    make_photocurrent(tmp_path)
+    f = sweep(per_decade=40, stop=1e7)
+    write_table(tmp_path / "photocurrent_5ua.dat", {"frequency": f, "lp": butterworth(f, 140e3), "bp": f / f[-1]})
+    assert_fails(run_post("photocurrent", tmp_path), "photocurrent_5ua.dat column bp: band-pass peak lies at the sweep end")
+
+
+def test_psrr(tmp_path):
+    make_psrr(tmp_path)
+    figures = figures_of(run_post("psrr", tmp_path))
+    assert figures["ilp_ua_per_v"] == pytest.approx(3.01, rel=2e-3)
+    assert figures["ilp_worst_khz"] == pytest.approx(150.0, rel=0.05)
+    assert figures["ibp_ua_per_v"] == pytest.approx(2.01, rel=2e-3)
+    assert figures["ibp_worst_khz"] == pytest.approx(400.0, rel=0.05)
+    assert figures["worst_ua_per_v"] == pytest.approx(3.01, rel=2e-3)
+
+
+def test_psrr_worst_of_either_output(tmp_path):
+    make_psrr(tmp_path, ilp=(1e-6, 150e3), ibp=(4e-6, 300e3))
+    figures = figures_of(run_post("psrr", tmp_path))
+    assert figures["worst_ua_per_v"] == pytest.approx(figures["ibp_ua_per_v"])
+    assert figures["worst_ua_per_v"] == pytest.approx(4.01, rel=2e-3)
+
+
+def test_psrr_peak_outside_the_band_is_not_read(tmp_path):
+    # a resonance at 3 MHz reads at the band edge, 1 MHz, not at its own height
+    make_psrr(tmp_path, ilp=(5e-6, 3e6))
+    figures = figures_of(run_post("psrr", tmp_path))
+    assert figures["ilp_worst_khz"] == pytest.approx(1000.0)
+    assert figures["ilp_ua_per_v"] < 5.0 / 3
+
+
+def test_psrr_sweep_short_of_the_band_fails(tmp_path):
+    make_psrr(tmp_path)
+    f = sweep(start=1e3, stop=5e5)
+    write_table(tmp_path / "psrr.dat", {"frequency": f, "ilp": f / f, "ibp": f / f})
+    assert_fails(run_post("psrr", tmp_path), "psrr.dat column ilp: sweep")
+
+
+def test_pilot_ripple_reads_like_the_pilot(tmp_path):
+    make_pilot_ripple(tmp_path)
+    assert figures_of(run_post("pilot_ripple", tmp_path)) == pytest.approx({"bp_tone_db": -6.0206}, abs=2e-3)
 
 
 def test_range(tmp_path):
@@ -730,6 +833,8 @@ BENCH_FILES = {
     "noise": ["noise.dat"],
     "supply": ["supply.dat"],
     "pilot": ["pilot.dat"],
+    "pilot_ripple": ["pilot.dat"],
+    "psrr": ["psrr.dat"],
     "startup": ["startup_fast.dat", "startup_slow.dat"],
     "darkup": ["darkup.dat"],
     "overload": ["overload.dat"],
@@ -738,6 +843,7 @@ BENCH_FILES = {
     "lowlight": ["lowlight.dat"],
     "loop": ["loop_mp3.dat", "loop_vbp.dat"],
     "range": ["range.dat"],
+    "photocurrent": [f"photocurrent_{label}ua.dat" for label in PHOTOCURRENT_RESPONSE],
 }
 GARBLES = {
     "missing": (remove, "file not found"),

@@ -9,6 +9,7 @@ from pathlib import Path
 from tutti.datafile import DataError, read_table
 from tutti.measure import (
     MeasureError,
+    band_peak,
     bandpass_q,
     cutoff_3db,
     drift_percent,
@@ -27,6 +28,7 @@ from tutti.measure import (
 THD_FREQ = 10e3
 PILOT_FREQ = 150e3
 NOISE_BAND = (1e3, 150e3)
+SUPPLY_BAND = (10e3, 1e6)
 SUPPLY_WINDOW = 10e-6
 SUPPLY_MIN_RECORD = 100e-6
 SETTLE_BAND = 0.1
@@ -34,6 +36,8 @@ SETTLE_MIN_AFTER = 10e-6
 TRIM_CODES = 8
 TRIM_CENTRE = 4
 TEMPCO_TEMPS = {"m40": -40.0, "27": 27.0, "105": 105.0}
+# photocurrent in uA by the label of its file and figures
+PHOTOCURRENTS = {"0": 0.0, "0p5": 0.5, "2p5": 2.5, "5": 5.0}
 
 # Bias resistor floor. The beta multiplier sets the voltage across its ladder to the VGS difference
 # of MB1 and the K = 4 times wider MB2. With MB2's bulk at vss that is Ut ln K in deep weak
@@ -217,6 +221,18 @@ def bench_pilot(run):
     return [("bp_tone_db", 20.0 * math.log10(tone_out / tone_in))]
 
 
+def bench_psrr(run):
+    data = run.table("psrr.dat", ["frequency", "ilp", "ibp"], min_rows=3)
+    figures, peaks = [], []
+    for output in ("ilp", "ibp"):
+        with _about(f"psrr.dat column {output}"):
+            peak, frequency = band_peak(data["frequency"], data[output], *SUPPLY_BAND)
+        peaks.append(peak)
+        figures += [(f"{output}_ua_per_v", 1e6 * peak), (f"{output}_worst_khz", frequency / 1e3)]
+    figures.append(("worst_ua_per_v", 1e6 * max(peaks)))
+    return figures
+
+
 def bench_startup(run):
     fast = _startup_settle_us(run, "startup_fast.dat")
     slow = _startup_settle_us(run, "startup_slow.dat")
@@ -290,6 +306,19 @@ def bench_range(run):
     ]
 
 
+def bench_photocurrent(run):
+    figures = []
+    for label in PHOTOCURRENTS:
+        filename = f"photocurrent_{label}ua.dat"
+        data = run.table(filename, ["frequency", "lp", "bp"], min_rows=3)
+        with _about(f"{filename} column lp"):
+            lp_fc = cutoff_3db(data["frequency"], data["lp"])
+        with _about(f"{filename} column bp"):
+            bp_q = bandpass_q(data["frequency"], data["bp"])
+        figures += [(f"lp_fc_khz_{label}ua", lp_fc / 1e3), (f"bp_q_{label}ua", bp_q)]
+    return figures
+
+
 BENCHES = {
     "ac": bench_ac,
     "dc": bench_dc,
@@ -299,6 +328,8 @@ BENCHES = {
     "noise": bench_noise,
     "supply": bench_supply,
     "pilot": bench_pilot,
+    "pilot_ripple": bench_pilot,
+    "psrr": bench_psrr,
     "startup": bench_startup,
     "darkup": bench_darkup,
     "trim": bench_trim,
@@ -307,6 +338,7 @@ BENCHES = {
     "overload": bench_overload,
     "loop": bench_loop,
     "range": bench_range,
+    "photocurrent": bench_photocurrent,
 }
 
 # Rows of bias.dat, one for each operating point or bias copy that the bench simulates
@@ -319,6 +351,8 @@ BIAS_ROWS = {
     "noise": 1,
     "supply": 1,
     "pilot": 1,
+    "pilot_ripple": 1,
+    "psrr": 1,
     "startup": 2,
     "darkup": 1,
     "trim": TRIM_CODES,
@@ -327,6 +361,7 @@ BIAS_ROWS = {
     "overload": 1,
     "loop": 2,
     "range": 2,
+    "photocurrent": len(PHOTOCURRENTS),
 }
 
 # The tempco bench sets each temperature itself, whatever the run's own.

@@ -1,0 +1,32 @@
+* tutti-pilot pilot bench with supply ripple: 150 kHz tone of 0.3 uA on 2.5 uA, 1 mV of 150 kHz on vdd
+.include ../spice/tutti_pilot.spice
+.include pins.inc
+.include loads.inc
+
+* IP supply through 1 ohm with the ripple in phase with the tone; the loads keep a quiet supply
+VDD vdd_src 0 DC {vdd} SIN({vdd} 1m 150k)
+RDD vdd_src vdd 1
+VSS vss 0 0
+
+* photodiode with the pilot tone
+IPD vpd iin DC 2.5u SIN(2.5u 0.3u 150k)
+CPD vpd iin 2p
+RPD vpd iin 10Meg
+
+XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 tutti_pilot
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vibp) v(xdut.xbias.ns)
+tran 20n 140u 0 20n
+let iin = 2.5e-6 + 0.3e-6 * sin(2 * pi * 150e3 * time)
+let ibp = i(vibp)
+wrdata pilot.dat iin ibp
+let row = vector(1)
+let vres = v(xdut.xbias.ns)[length(time) - 1]
+setscale row
+wrdata bias.dat vres
+.endc
+.end
