@@ -23,6 +23,10 @@ CROSSINGS = [
     ("ss_passives_low", 105, 1.62),
     ("ff_passives_high", -40, 1.62),
     ("ff_passives_high", 105, 1.62),
+    ("sf", 105, 1.62),
+    ("sf", 105, 1.98),
+    ("fs", 105, 1.98),
+    ("fs", -40, 1.98),
 ]
 
 TRIM_CODES = 8
@@ -154,9 +158,11 @@ def write_doc(results, corners, cutoff):
         "The shortest bench of each block runs once at each crossing of the specification's ranges, outside CI. "
         "Every figure below comes from `signoff sim` on crossings/crossings.toml, which includes signoff/tutti.toml "
         "(the drawn core from its extracted netlist, the bias and decoder as schematic) "
-        "and adds the two corners that set the passives against the transistors. "
+        "and adds the two corners that set the passives against the transistors and the mixed process corners "
+        "sf and fs with typical passives. "
         "The headroom bench reads devices by name, so it runs on crossings/crossings_schematic.toml, "
-        "which includes signoff/tutti_schematic.toml and adds the same two corners. "
+        "which includes signoff/tutti_schematic.toml (where sf and fs are corners of their own) and adds the same "
+        "two passives corners. "
         "Each run has its own folder under build/crossings/, and the row verdicts are signoff's own lines. "
         "A run that failed is listed with its error and has no figures.",
         "",
@@ -171,7 +177,7 @@ def write_doc(results, corners, cutoff):
     lines += [
         "",
         "The first crossing is the locked ss_cold corner itself. The others run a locked corner at another "
-        "temperature or supply, or one of the passives corners of crossings/crossings.toml.",
+        "temperature or supply, or one of the passives or mixed corners of crossings/crossings.toml.",
         "",
         "## Benches",
         "",
