@@ -81,8 +81,8 @@ crossings:
 plots:
 	$(PYTHON) -m tools.plot_response build/signoff/tutti/spec/ac/tt/ac.dat doc/response_tt.png
 
-# datasheet from the last signoff run of each configuration, outside CI (rewrites doc/datasheet.md and its plot)
-datasheet:
+# datasheet from the last signoff run of each configuration and a fresh photocurrent sweep, outside CI (rewrites doc/datasheet.md and its plots)
+datasheet: layout
 	$(PYTHON) -m tools.datasheet
 
 clean:

@@ -6,12 +6,16 @@ import fnmatch
 import json
 import math
 import re
+import subprocess
 import sys
 import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
+import numpy as np
+
 from tutti.datafile import DataError, read_table
+from tutti.post import PHOTOCURRENTS
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -25,6 +29,7 @@ CONFIGS = [
 TEMPLATE = "doc/datasheet.in.md"
 OUT = "doc/datasheet.md"
 RESPONSE_PNG = "doc/datasheet_response.png"
+PSRR_PNG = "doc/datasheet_psrr.png"
 MODEL_PNG = "doc/model_thd.png"
 MODEL_TABLE = "doc/model_thd.md"
 PENDING = "signoff/pending"
@@ -33,6 +38,18 @@ TRIM_CONFIG = "tutti"
 TRIM_CODES = 8
 UNTRIMMED_CODE = 4
 TYPICAL = "tt"
+
+# No row reads the photocurrent bench, so signoff run skips it and the datasheet runs it itself.
+PHOTOCURRENT_BENCH = "photocurrent"
+SIM_CORES = 2
+
+PSRR_BENCH = "psrr"
+PSRR_OUTPUTS = ("ilp", "ibp")
+PSRR_FIGURES = {"ilp": "psrr.ilp_ua_per_v", "ibp": "psrr.ibp_ua_per_v"}
+PSRR_BAND = (10e3, 1e6)
+PSRR_TABLE_FREQUENCIES = (10e3, 100e3, 150e3, 1e6)
+# The rows hold the band's worst to six digits, and a slip of unit or column lands far outside 1%.
+PSRR_MATCH = 0.01
 
 SOURCE_SCHEMATIC = "schematic"
 SOURCE_LAYOUT = {("tutti_core",): "extracted core, schematic bias"}
@@ -192,8 +209,8 @@ def pending_reason(pending, config, row):
     return None
 
 
-def read_trim_log(path):
-    """Cutoff in kHz at each trim code, from the trim bench's post.log."""
+def read_post_log(path):
+    """Figures of a bench's post.log, one 'name = number' a line."""
     figures = {}
     for number, line in enumerate(_read_text(path).splitlines(), 1):
         if not line.strip():
@@ -205,7 +222,12 @@ def read_trim_log(path):
         if name in figures:
             raise DatasheetError(f"{path}: {name} is printed twice")
         figures[name] = _number(match.group(2), f"{path}: line {number}")
+    return figures
 
+
+def read_trim_log(path):
+    """Cutoff in kHz at each trim code, from the trim bench's post.log."""
+    figures = read_post_log(path)
     fc = []
     for code in range(TRIM_CODES):
         name = f"fc_code{code}_khz"
@@ -217,14 +239,121 @@ def read_trim_log(path):
     return fc
 
 
-def run_source(build, config):
+def read_photocurrent_log(path):
+    """LP cutoff in kHz and BP Q at each photocurrent label, from the photocurrent bench's post.log."""
+    figures = read_post_log(path)
+    response = {}
+    for label in PHOTOCURRENTS:
+        pair = []
+        for name in (f"lp_fc_khz_{label}ua", f"bp_q_{label}ua"):
+            if name not in figures:
+                raise DatasheetError(f"{path}: {name} missing")
+            if figures[name] <= 0:
+                raise DatasheetError(f"{path}: {name} is not positive")
+            pair.append(figures[name])
+        response[label] = tuple(pair)
+    return response
+
+
+def read_photocurrent_runs(folder, corners):
+    """Photocurrent figures at each corner, and the UTC day of the newest run."""
+    response, times = {}, []
+    for corner in corners:
+        path = Path(folder) / "spec" / PHOTOCURRENT_BENCH / corner / "post.log"
+        response[corner] = read_photocurrent_log(path)
+        times.append(path.stat().st_mtime)
+    date = datetime.fromtimestamp(max(times), timezone.utc).strftime("%Y-%m-%d")
+    return response, date
+
+
+def read_psrr(path):
+    """psrr.dat as numpy columns, checked to cover the table's frequencies with positive magnitudes."""
+    try:
+        data = read_table(path, ["frequency", *PSRR_OUTPUTS], min_rows=3)
+    except DataError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    frequency = data["frequency"]
+    if (frequency <= 0).any() or (frequency[1:] <= frequency[:-1]).any():
+        raise DatasheetError(f"{path}: frequencies are not positive and strictly increasing")
+    low = min(PSRR_BAND[0], *PSRR_TABLE_FREQUENCIES)
+    high = max(PSRR_BAND[1], *PSRR_TABLE_FREQUENCIES)
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise DatasheetError(f"{path}: sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover "
+                             f"{low:g} to {high:g} Hz")
+    for output in PSRR_OUTPUTS:
+        if not (data[output] > 0).all():
+            raise DatasheetError(f"{path}: {output} is not positive at every frequency")
+    return data
+
+
+def psrr_at(data, output, frequency):
+    """Current per volt of vdd in A/V at one frequency, interpolated on log scales."""
+    return float(10 ** np.interp(math.log10(frequency), np.log10(data["frequency"]), np.log10(data[output])))
+
+
+def psrr_worst(data, output):
+    """Largest current per volt over PSRR_BAND, with the band edges interpolated."""
+    frequency, magnitude = data["frequency"], data[output]
+    inside = (frequency > PSRR_BAND[0]) & (frequency < PSRR_BAND[1])
+    grid = np.concatenate(([PSRR_BAND[0]], frequency[inside], [PSRR_BAND[1]]))
+    return float(np.interp(grid, frequency, magnitude).max())
+
+
+def check_psrr_rows(config, values, psrr):
+    """Names of the rows that judge the supply rejection, each checked against psrr.dat at every corner."""
+    corners = {corner["name"]: corner for corner in config["corners"]}
+    named = {}
+    for output, figure in PSRR_FIGURES.items():
+        rows = [row for row in config["rows"] if row["figure"] == figure]
+        if not rows:
+            raise DatasheetError(f"signoff/{config['name']}.toml: no row reads {figure}, so signoff run "
+                                 f"makes no {PSRR_BENCH} runs")
+        for row in rows:
+            seen = set()
+            for where, value in values.get(row["name"], []):
+                corner, settings = parse_where(where, corners)
+                if settings or corner not in psrr:
+                    continue
+                expected = 1e6 * psrr_worst(psrr[corner], output)
+                if abs(value - expected) > PSRR_MATCH * expected:
+                    raise DatasheetError(f"{row['name']} at {corner}: values.csv has {value:g} uA/V, but "
+                                         f"{PSRR_BENCH}.dat's worst {output} over the band is {expected:g} uA/V")
+                seen.add(corner)
+            missing = [corner for corner in psrr if corner not in seen]
+            if missing:
+                raise DatasheetError(f"{row['name']}: values.csv has no value at {', '.join(missing)}")
+        named[output] = [row["name"] for row in rows]
+    return named
+
+
+def run_photocurrent(root, config, corners):
+    """Run the photocurrent bench at the corners through signoff sim, failing on any failed run."""
+    command = photocurrent_command(config, corners).split() + ["-j", str(SIM_CORES)]
+    try:
+        result = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise DatasheetError(f"{command[0]} is not installed") from None
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
+        raise DatasheetError(f"{' '.join(command)} failed (exit {result.returncode}):\n{tail}")
+
+
+def photocurrent_command(config, corners):
+    return f"signoff sim signoff/{config}.toml {PHOTOCURRENT_BENCH} --corner {','.join(corners)}"
+
+
+def photocurrent_folder(build, config):
+    return Path(build) / f"{config}.sim.{PHOTOCURRENT_BENCH}"
+
+
+def run_source(build, config, folder=None):
     """What the configuration's benches simulate, checked against the netlists of the run."""
     if not config["drawn"]:
         return SOURCE_SCHEMATIC
     if config["drawn"] not in SOURCE_LAYOUT:
         raise DatasheetError(f"{config['name']}: no source wording for the drawn cells {', '.join(config['drawn'])}")
     for cell in config["drawn"]:
-        netlist = Path(build) / config["name"] / "netlists" / f"{cell}.spice"
+        netlist = Path(build) / (folder or config["name"]) / "netlists" / f"{cell}.spice"
         lines = _read_text(netlist).splitlines()
         if not lines or EXTRACTED_MARK not in lines[0]:
             raise DatasheetError(f"{netlist}: first line does not say '{EXTRACTED_MARK}'")
@@ -416,6 +545,47 @@ def trim_table(trim):
     return "\n".join(lines)
 
 
+def photocurrent_table(response):
+    corners = list(response)
+    header = "| Photocurrent (uA) | " + " | ".join(f"{corner} fc (kHz) | {corner} Q" for corner in corners) + " |"
+    lines = [header, "|---|" + "---|---|" * len(corners)]
+    for label, current in PHOTOCURRENTS.items():
+        cells = [f"{current:g}" + (" (dark)" if current == 0 else "")]
+        for corner in corners:
+            fc, q = response[corner][label]
+            cells += [f"{fc:.1f}", f"{q:.3f}"]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def photocurrent_section(response, date, command, source):
+    return (f"{photocurrent_table(response)}\n\n"
+            f"The LP -3 dB frequency (fc) and the BP Q at each photocurrent come from the {PHOTOCURRENT_BENCH} "
+            f"bench ({source}), run by tools/datasheet.py as `{command}` on {date}. No row reads this bench, "
+            f"so `signoff run` leaves it out.")
+
+
+def psrr_table(psrr):
+    corners = list(psrr)
+    header = "| Frequency (kHz) | " + " | ".join(f"{corner} ilp (uA/V) | {corner} ibp (uA/V)" for corner in corners) + " |"
+    lines = [header, "|---|" + "---|---|" * len(corners)]
+    for frequency in PSRR_TABLE_FREQUENCIES:
+        cells = [f"{frequency / 1e3:g}"]
+        for corner in corners:
+            cells += [f"{1e6 * psrr_at(psrr[corner], output, frequency):.3g}" for output in PSRR_OUTPUTS]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def psrr_section(picture, psrr, rows, config, source):
+    names = _joined([f"`{name}`" for output in PSRR_OUTPUTS for name in rows[output]])
+    return (f"![ilp and ibp current per volt of vdd at {_joined(list(psrr))}]({Path(picture).name})\n\n"
+            f"{psrr_table(psrr)}\n\n"
+            f"The currents per volt of ac on vdd come from the {PSRR_BENCH} bench ({source}), psrr.dat of "
+            f"`signoff run signoff/{config}.toml`. Their worst from {PSRR_BAND[0] / 1e3:g} kHz to "
+            f"{PSRR_BAND[1] / 1e6:g} MHz is judged by {names} in the results above.")
+
+
 def open_items(pending, shown):
     """Pending rows that are not a spec row of a configuration in the datasheet."""
     lines = ["| Item | Reason |", "|---|---|"]
@@ -534,20 +704,48 @@ def plot_response(runs, corners, out):
     plt.close(figure)
 
 
+def plot_psrr(psrr, out):
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        raise DatasheetError("the supply rejection plot needs matplotlib (python3 -m pip install matplotlib)") from None
+
+    figure, axes = plt.subplots(1, 2, figsize=(7.0, 2.8), dpi=90, sharex=True, sharey=True)
+    for corner, data in psrr.items():
+        for axis, output in zip(axes, PSRR_OUTPUTS):
+            axis.loglog(data["frequency"], 1e6 * data[output], label=corner, linewidth=1)
+
+    for axis, output in zip(axes, PSRR_OUTPUTS):
+        axis.set_title(f"{output} per volt of vdd", fontsize=9)
+        axis.set_xlabel("frequency (Hz)", fontsize=8)
+        axis.axvspan(*PSRR_BAND, color="0.9", linewidth=0)
+        axis.grid(True, which="both", linewidth=0.3)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("current (uA/V)", fontsize=8)
+    axes[0].legend(loc="upper left", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, metadata={"Software": None})
+    plt.close(figure)
+
+
 # Whole datasheet
 
-def generate(root, build=None, plot=True, configs=CONFIGS, trim_config=TRIM_CONFIG):
+def generate(root, build=None, plot=True, configs=CONFIGS, trim_config=TRIM_CONFIG, template=TEMPLATE):
     root = Path(root)
     build = Path(build) if build else root / "build" / "signoff"
     pending = read_pending(root / PENDING)
 
-    loaded, sections = {}, []
+    loaded, loaded_values, sources, sections = {}, {}, {}, []
     for name, title in configs:
         config = load_config(root, name)
         values = read_values(build / name / "spec" / "values.csv")
         report = read_report(build / name / "report.json")
-        entries = build_rows(config, values, report, pending, run_source(build, config))
+        sources[name] = run_source(build, config)
+        entries = build_rows(config, values, report, pending, sources[name])
         loaded[name] = config
+        loaded_values[name] = values
         sections.append(f"### {title}\n\nFrom `signoff run signoff/{name}.toml` of {report['date']}, "
                         f"verdict {report['verdict']}.\n\n{rows_table(entries)}")
 
@@ -556,18 +754,31 @@ def generate(root, build=None, plot=True, configs=CONFIGS, trim_config=TRIM_CONF
     corners = [corner["name"] for corner in loaded[trim_config]["corners"]]
     trim = {corner: read_trim_log(build / trim_config / "spec" / "trim" / corner / "post.log") for corner in corners}
 
+    folder = photocurrent_folder(build, trim_config)
+    response, date = read_photocurrent_runs(folder, corners)
+    photocurrent_source = run_source(build, loaded[trim_config], folder.name)
+
+    psrr = {}
+    for corner in corners:
+        psrr[corner] = read_psrr(build / trim_config / "spec" / PSRR_BENCH / corner / "psrr.dat")
+    psrr_rows = check_psrr_rows(loaded[trim_config], loaded_values[trim_config], psrr)
+
     parts = {
         "corners": corners_table(loaded[trim_config]),
         "trim": trim_table(trim),
         "rows": "\n\n".join(sections),
         "response": response_section(RESPONSE_PNG, corners, trim_config),
+        "photocurrent": photocurrent_section(response, date, photocurrent_command(trim_config, corners),
+                                             photocurrent_source),
+        "psrr": psrr_section(PSRR_PNG, psrr, psrr_rows, trim_config, sources[trim_config]),
         "model": model_section(root),
         "open": open_items(pending, list(loaded)),
     }
-    text = fill(_read_text(root / TEMPLATE), parts)
+    text = fill(_read_text(root / template), parts)
 
     if plot:
         plot_response(build / trim_config / "spec" / "ac", corners, root / RESPONSE_PNG)
+        plot_psrr(psrr, root / PSRR_PNG)
     return text
 
 
@@ -575,9 +786,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md from the last sign-off runs.")
     parser.add_argument("--root", default=str(ROOT), help="project root")
     parser.add_argument("--out", default=None, help=f"output file (default {OUT})")
+    parser.add_argument("--no-sim", action="store_true",
+                        help=f"read the {PHOTOCURRENT_BENCH} runs already in build/signoff/ instead of running them")
     args = parser.parse_args(argv)
 
     try:
+        if not args.no_sim:
+            config = load_config(args.root, TRIM_CONFIG)
+            run_photocurrent(args.root, TRIM_CONFIG, [corner["name"] for corner in config["corners"]])
         text = generate(args.root)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)

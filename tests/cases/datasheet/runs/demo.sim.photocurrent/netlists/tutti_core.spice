@@ -1,0 +1,3 @@
+* tutti_core, extracted by Magic
+.subckt tutti_core vdd vss
+.ends

@@ -76,6 +76,18 @@ The source says what was simulated. "extracted core, schematic bias" is the draw
 
 {{response}}
 
+## Response against photocurrent
+
+The results above judge the cutoff and Q at 2.5 uA, but both move with the light level. MN5 carries I_Q + 2 i_in, so its gm rises with the photocurrent and the cutoff rises with it. In the dark MNOC cuts off, which raises Q and also drops the LP small-signal gain below one, so the dark cutoff is taken 3 dB below that lower level. No row holds these figures.
+
+{{photocurrent}}
+
+## Supply rejection
+
+The table and plot give the small-signal ilp and ibp currents for each volt of ac on vdd, with 2.5 uA of photocurrent. For example, 1 uA/V at 150 kHz means that 1 mV of ripple at the pilot frequency puts 1 nA of false tone on ibp.
+
+{{psrr}}
+
 ## Layout
 
 ![drawn core](layout_core.png)
