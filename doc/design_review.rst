@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work. The review worked concrete cases through it and kept only faults with a failing case, and a second reading later added three cases (rows 11 to 13). The first circuit was then read again and tried over the whole operating range (rows 14 to 19). Its change of topology for headroom and offset (moderate inversion, the self-cascode of MN1 and MN2) was reviewed by a reviewer with no part in it, who read the specification and the changed netlists and worked cases through them by simulation (rows 20 to 27), and the follow-up change (the MP3 and MP4 cascodes and the X2 power-up aid) was reviewed the same way (rows 28 to 31). Offset runs at the slow and fast corners, made while the cutoff drift was worked on, found one more (row 32). The table keeps each finding with its failing case, how much it matters, what was done, and the run that covers it.
+The architecture was reviewed before any design work. The review worked concrete cases through it and kept only faults with a failing case, and a second reading later added three cases (rows 11 to 13). The first circuit was then read again and tried over the whole operating range (rows 14 to 19). Its change of topology for headroom and offset (moderate inversion, the self-cascode of MN1 and MN2) was reviewed by a reviewer with no part in it, who read the specification and the changed netlists and worked cases through them by simulation (rows 20 to 27), and the follow-up change (the MP3 and MP4 cascodes and the X2 power-up aid) was reviewed the same way (rows 28 to 31). Offset runs at the slow and fast corners, made while the cutoff drift was worked on, found one more (row 32). A review of the signed-off design, tried as a new user would and by reading its netlists, benches and checks and running cases that no bench held, found rows 33 to 38. The table keeps each finding with its failing case, how much it matters, what was done, and the run that covers it.
 
 Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-24, which simulates the extracted core with the bias and the decoder as schematic at tt, ss_cold and ff_hot, and to ``signoff run signoff/tutti_schematic.toml`` for the saturation margins, which read devices by name and so run on the schematic. Rows 1 to 13 first held for the first circuit; their status is the present design's.
 
@@ -174,5 +174,36 @@ Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-24, which simulat
      - blocks offset at a corner no locked row held
      - MP1 drawn 0.17% narrower than MPB1, which takes out the systematic part (0.15 to 0.2% of I_B1 at every corner).
      - own row offset_corners (50 samples at ss_cold and ff_hot, -40, 27 and 105 C): 93.1 nA at ff_hot and 73.2 nA at ss_cold; the offset row 78.5 nA at tt. ss with res and cap low at 105 C still reads -154 nA (signoff/pending, crossing_headroom).
+
+   * - 33
+     - Supply ripple reaches both outputs almost unattenuated. With 1 V of ac on the IP's vdd alone, ilp carries 59 to 64 uA/V and ibp 70 uA/V at 150 kHz on the extracted core, and 1 mV of 150 kHz ripple moves the pilot gain to +1.67 to +1.99 dB. XCNB returns nb, and through the follower vbp, to vss, so the vbp pfets see 0.57 V of every volt of vdd.
+     - degrades the pilot tone's accuracy, with no row to catch it
+     - XCNB and the MP3 loop's lead resistor RZ return to vdd. The vbp follower MFB sits in its own p-well with its bulk on its source, so vbp follows nb at unity, and vbp and vbn reach the core through 100 kohm low-passes with 17 pF gate capacitors on their own rails. The start-up now pulls nb down.
+     - own rows supply_rejection_ilp, supply_rejection_ibp (worst over 10 kHz to 1 MHz, at most 5 uA/V at every corner), supply_rejection_range (both supply and temperature ends) and pilot_ripple (1 mV of 150 kHz on vdd, within 0.5 dB), met: at most 1.60 and 2.36 uA/V at the corners, 3.28 uA/V at ff_hot, 105 C, 1.62 V, pilot +0.21, -0.13 and +0.33 dB. doc/failures.md, Supply ripple reached both outputs.
+   * - 34
+     - The mixed process corners were never run. With sf and fs and typical passives the headroom row reads 10.6 mV (MP4) at sf, 1.62 V, 105 C, 8.0 mV at sf, 1.98 V, 105 C and 16.5 mV (MC3) at fs, 1.98 V, 105 C. At sf, 105 C, 1.62 V the offset reads 99.8 nA and at fs, -40 C, 1.98 V the gain margin of the diode loops 6.95 dB.
+     - blocks headroom at corners no locked row held
+     - vcp from a low-VT diode MPK (W = 0.95, L = 4) that follows MC3 and MC4 across process, with a regular-VT shunt MPKR (W = 3, L = 4) that conducts only when hot, and MF3 widened to 120 um for the MC3 room at fs.
+     - headroom row with sf and fs as corners of signoff/tutti_schematic.toml, at 1.62 and 1.98 V and -40 and 105 C, met: worst 60.3 mV (MN2A at ff_hot, 105 C, 1.62 V). Offset at sf, 105 C, 1.62 V -85.2 nA and gain margin at fs, -40 C, 1.98 V 7.5 dB (crossings/crossings.toml, extracted core). sf and fs crossings in doc/crossings.md.
+   * - 35
+     - The decoder's slack is a path delay, not a margin. Zero minimum delays on a virtual clock and the smaller of setup and hold make slack_fast_ns the 0.21 ns of the shortest path, which can't go negative, and each select carries 10 fF where it drives a tap switch of about 40 fF.
+     - check could not fail
+     - The constraints time setup against half a 19.2 MHz period (10 ns at the inputs, 26.04 ns kept at the outputs for the route to the ladder), load each select with its tap switch's gate charge simulated from the kit at each corner (32.6 and 34.0 fF), and leave hold out because the decoder holds no register. The flow fails if a register appears without a hold figure.
+     - flow bench, slack_slow and slack_fast rows (the setup slack at each corner, also printed as setup_slack_slow_ns and setup_slack_fast_ns), met: 14.87 and 15.64 ns. tests/test_flow_figures.py.
+   * - 36
+     - The logic bench runs the model compiled from its typed-in defaults, so its one-trim-step check judges the constants t0 to t7 and not a run. The model's source claims its defaults are a tt fit, which no longer holds, and the selects reach the model with 0.2 ns ideal edges.
+     - check judged constants
+     - The bench compares, at every code, the model's cutoff with the decoder's select levels against the same model with the select for that code set by the rule 4 trim2 + 2 trim1 + trim0, so the typed scales cancel. The selects have 0.5 ns edges behind 5 kohm into 50 fF. The source says its defaults are placeholders near a tt fit.
+     - logic_bench and logic_reset rows, met (0 and 0). The decoder_swapped_bits fault gives 8 failures.
+   * - 37
+     - The model row compares the cutoff alone and is nearly blind to C1: C1 scaled by 1.1 in the fit moved the cutoff error at ss_cold from 1.27% to 0.70%, while C2 scaled by 1.1 gave -7.9%.
+     - check could pass with a wrong model
+     - The model bench prints the model's and the transistors' BP Q and their difference, and reads the capacitances at 100 kHz.
+     - own row model_q (at most 3%), met at every corner. Planted fault model_fit_c1 (C1 scaled by 1.2 in the fit) is caught by it at 8.2 to 9.2% while model_cutoff stays met.
+   * - 38
+     - The cutoff moves with the photocurrent (120.5, 128.1 and 140.2 kHz at 0.5, 2.5 and 5 uA at ss_cold) because MN5 carries I_Q + 2 i_in, and at 0 uA Q reads 0.89 at tt and 0.99 at ss_cold because MNOC cuts off. The datasheet gave neither.
+     - datasheet incomplete
+     - None in the circuit. The datasheet gives the cutoff and Q at 0, 0.5, 2.5 and 5 uA at each corner.
+     - photocurrent bench (benches/photocurrent.sp), run by ``make datasheet`` through ``signoff sim signoff/tutti.toml photocurrent``. No row holds it.
 
 Noted and not counted as faults: a floating trim pin has no defined code and can draw shoot-through current, so the pins must be driven; decoder glitches on a code change last far less than the bias time constant. The review found the loop sign, both transfer functions, THD, thermal noise and supply current to hold, and the runs agree: THD 0.07 to 0.29%, noise 2.5 to 3.4 nA rms, supply 139 uA at tt. The second reviews found the bias free of a latched wrong state with and without light, noise and THD unchanged by the cascodes, and the vpd replica within -67 to +35 mV of X1 with a 130 kHz tone at ss_cold.

@@ -203,7 +203,9 @@ Attempts, each on the schematic with the headroom bench at that crossing and at 
 2. The same units with CD2 at 49 x 49 um: the crossing reaches +36 mV, but ff with res and cap high at 105 C and 1.98 V falls to -11 mV.
 3. MPK narrower, for more VSD at MP3 and MP4: W = 30 gives -6 mV at the crossing and 42.9 mV at ff_hot, 105 C, 1.62 V (under the 50 mV row); W = 20 gives +24 mV and 14.9 mV there.
 
-Fix: not done. One drain reference for MP3 and MP4 can't follow both the ss, low-resistor Vdsat and the MC3 and MC4 room at ff with high resistors within 1.62 V. The best figure stays the present design's -42 mV at that crossing, with every locked corner at 60.9 mV or more.
+Fix: not done at the time. One drain reference for MP3 and MP4 couldn't follow both the ss, low-resistor Vdsat and the MC3 and MC4 room at ff with high resistors within 1.62 V.
+
+The low-VT MPK with its regular-VT shunt MPKR, made later for the mixed corners (see The cascode reference failed at the mixed corners sf and fs), also lifts MP3 and MP4 to 52.8 and 59.0 mV at this crossing at 1.62 and 1.98 V. The row still misses there, now on MPG of the bias (37.5 mV at 1.62 V) and MN1A (49.2 mV at 1.98 V). The offset row reads -105.1 nA at 105 C and 1.62 V (50 samples, extracted core), where it read -154 nA, and the pilot gain +0.39 dB, where it read +0.51 dB.
 
 ## The untrimmed cutoff drifts out of its window over temperature
 
@@ -258,3 +260,38 @@ Attempts, with the offset bench on the schematic (50 samples, fixed seeds) at ff
 The series pairs of attempt 2 need a follower for g3 with four times the gm (about 90 uA more supply current at tt, against 61 uA of margin) or a slower MP3 diode, which the pilot row does not leave room for.
 
 Fix: the systematic part. It is 0.15 to 0.2% of I_B1 at every corner (10.5 nA at tt, 20.3 nA at ff_hot and 105 C), so MP1 is drawn 0.17% narrower than MPB1 (W = 95.84 against 96). On the extracted core the row now reads 78.5 nA at tt, 93.1 nA at ff_hot (96.6 nA at 1.62 V), 73.2 nA at ss_cold and 67.8 nA at ff with res and cap high. ss with res and cap low still reads -154 nA at 105 C, where MP3 and MP4 are in triode (see MP3 and MP4 leave saturation with ss transistors against low resistors at 105 C).
+
+## Supply ripple reached both outputs at 60 to 75 uA/V
+
+Cause: the bias lines did not follow the rail that their devices' sources sit on. XCNB returned nb to vss, so above the vbp loop's bandwidth nb, and vbp through its follower, stayed put while vdd moved, and the vbp pfets (MP1, MPQ, MPR) turned 0.57 V of every volt of vdd into current at X1 and F. CD2's lead resistor RZ returned the MP3 loop to vss the same way, which moved the source-gate voltage of MP3 and MP4. Even with both on vdd, the nfet follower MFB passes only about 0.8 of nb to vbp because of its body effect, and the vbn line copies what is left through MPB1. The psrr bench (ac on the IP's vdd alone) read 68 to 75 uA/V at tt, ss_cold and ff_hot on the extracted core, and the pilot bench with 1 mV of 150 kHz ripple read up to +1.99 dB.
+
+Attempts, with the psrr bench on the extracted core at tt unless named (ilp and ibp, worst over 10 kHz to 1 MHz):
+
+1. XCNB and RZ on vdd: 15.8 and 16.8 uA/V (schematic core).
+2. With that, XCNB cut to 1.8 pF for a faster vbp loop and a 100 kohm low-pass from the bias into the core's vbp: 2.7 and 3.1 uA/V, but the loop bench read a phase margin of 4.7 degrees at tt and -2.2 degrees at ff_hot for the vbp loop. At 4.5 pF it read 5.0 and 5.6 uA/V with 37 degrees at ff_hot, and at 7.2 pF 7.8 and 8.5 uA/V with 70 degrees, so the loop speed alone cannot do it.
+3. XCNB back at 12.8 pF on vdd, with 1 Mohm low-passes into the core's vbp and vbn, each with a 9 pF gate capacitor to its own rail: 1.3 and 1.7 uA/V, and the input noise fell to 2.05 nA because the low-passes also take out the bias's own noise. The lines then charge through 1 Mohm at power-up, so start-up took 131 us and dark power-up 169 us. With 300 kohm: 2.3 and 3.3 uA/V, and still 65 and 77 us.
+4. MFB in its own p-well on deep n-well with its bulk on its source, so vbp follows nb at unity, and 100 kohm low-passes with 17 pF gate capacitors: 1.26 and 1.89 uA/V at tt, 1.67 and 2.42 at ss_cold, 1.23 and 1.87 at ff_hot, and at most 3.41 uA/V at 1.62 and 1.98 V, -40 and 105 C (ff_hot, 105 C, 1.62 V). Start-up takes 12.5 to 17.1 us and dark power-up 21 to 22 us, the input noise is 1.96 to 2.70 nA, and the vbp loop keeps 79 to 82 degrees.
+
+Two side failures came with attempt 4. The kit's pw2dn diode at the new p-well stalled the operating point for minutes and then left the bias dead, so the junction is carried as its capacitance (80 fF at 1.3 V reverse). With XCNB on vdd, nb starts at vdd, the follower holds vbp near vdd, and the operating point settled with the bias dead, so the start-up device MSI now pulls nb down instead of vbp.
+
+Fix: attempt 4, with XCNB and RZ on vdd. The pilot bench with 1 mV of 150 kHz ripple reads +0.21 dB at tt, -0.13 dB at ss_cold and +0.33 dB at ff_hot, within 0.07 dB of the pilot bench without ripple at every supply and temperature end.
+
+## The cascode reference failed at the mixed corners sf and fs
+
+Cause: MP3 and MP4 keep VSG(MPK) - VSG(MC3) of drain room, with MPK a regular-VT pfet and MC3 and MC4 low-VT ones. In this kit the low-VT pfet moves about 0.15 V further than the regular one between sf and fs, so the split between MP3 and MC3 moved the wrong way with process. On the schematic headroom bench, MP3 and MP4 read 9.3 to 12.1 mV at sf, 105 C (1.62 and 1.98 V) and MC3 14.3 mV at fs, 105 C, 1.98 V, against the 50 mV row. The total room of the stack was enough at every point.
+
+Attempts, each on the schematic headroom bench at tt, ss_cold, ff_hot, sf and fs, nominal and at 1.62 and 1.98 V and -40 and 105 C (25 points, worst margin):
+
+1. MPK as a single low-VT diode, swept over W = 0.42 to 4 um and L = 0.5 to 20 um, with MF3 at W = 60 and 120: best 54.7 mV (W = 3.5, L = 12), and 46.8 mV at W = 1, L = 4 (MC4 at ff_hot, 105 C, 1.62 V). One size trades MP4 at sf, -40 C against MC4 at ff_hot, 105 C, and 0.1 um of width moves the worst by 10 to 30 mV.
+2. A low-VT MPK with a res_high_po resistor of 20 to 80 um at its source: best 46.0 mV. The drop grows with the bias current when hot, which pushes the split the wrong way.
+3. A low-VT MPK under a copy of MC4 with a 130 to 300 kohm resistor at its source (the drop tracking Vdsat): -137 to +28 mV, with far too much rise with temperature.
+4. A self-cascode reference (a regular-VT pfet with its gate on vcp under a low-VT diode), W = 2 to 40 um at L = 20: -635 to -123 mV. Its drop has to exceed VT of the regular device less VSG(MC3), about 0.45 V.
+5. A low-VT MPK with a regular-VT pfet in parallel: wide or short shunts (W = 4 to 50 um at L = 1, W = 16 to 50 um at L = 4) clamp vcp and collapse sf at 105 C (-133 to +35 mV). A narrow one (W = 2 to 3.5 um, L = 4) that conducts only when hot gives 56.9 to 60.3 mV.
+
+Fix: attempt 5 with MPK at W = 0.95, L = 4 (low-VT) and MPKR at W = 3, L = 4 (regular VT), and MF3 widened from 60 to 120 um, because with MF3 at 60 um the same pair gave 35.4 mV (MC3 at fs, 105 C, 1.98 V). The worst of the 25 points is 60.3 mV (MN2A at ff_hot, 105 C, 1.62 V), and the lossless integrator's own devices keep 64.2 mV or more. MPK's width sits in a narrow optimum: 0.90 and 1.00 um give 54.5 and 56.7 mV. MPKR takes 0.2 to 1% of MNK's current at -40 C and 11 to 18% at 105 C, which holds vcp up when hot, where MC4 needs the room. The offset at sf, 105 C, 1.62 V now reads -85.2 nA (50 samples, extracted core, 99.8 nA before) and the gain margin of the diode loops at fs, -40 C, 1.98 V reads 7.5 dB (6.95 dB before).
+
+## The model fit broke when the bias lines got low-passes
+
+Cause: with the bias lines reaching the core through RC low-passes (1 Mohm in an intermediate version), the core's pfet gates on vbp made the capacitance at X1 depend on frequency, so C1 read at 10 kHz came out up to 3 pF high and the model's Q sat 3.01% from the transistors' at tt, 1.62 V, 105 C. The resistors' noise also has a shape that none of the model's noise terms follows, so the closed-loop noise fit returned a negative share and the model bench failed at ff_hot and at tt, 1.98 V, -40 C.
+
+Fix: the fit reads the capacitances at 100 kHz, near the cutoff, and fits the closed-loop noise shares with each one held at or above zero. With the 100 kohm low-passes of the present bias the model rows are met at every corner, and the model's input noise is within 4% of the transistors'.
