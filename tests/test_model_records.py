@@ -10,6 +10,7 @@ from tools.model_records import (
     check_operating_point,
     density_at,
     dynamic_range_db,
+    logged_figures,
     noise_samples,
     parse_signoff,
     pwl_edge,
@@ -233,7 +234,8 @@ def signoff_output(name):
 
 
 def test_signoff_figures_and_rows():
-    figures, rows = parse_signoff("model", "tt", 0, signoff_output("signoff_model_tt.txt"), "")
+    figures, rows, hidden = parse_signoff("model", "tt", 0, signoff_output("signoff_model_tt.txt"), "")
+    assert hidden == 0
     assert figures["fc_error_pct"] == pytest.approx(0.98428)
     assert figures["x2_white_pa"] == pytest.approx(1.3682)
     assert rows == [("model_cutoff", "met on the schematic: 0.984279 % (at most 3) at tt")]
@@ -241,9 +243,38 @@ def test_signoff_figures_and_rows():
 
 def test_signoff_missed_row_with_exit_one():
     text = signoff_output("signoff_thd_tt.txt").replace("row lp_thd_stretch, met", "row lp_thd_stretch, missed")
-    figures, rows = parse_signoff("thd", "tt", 1, text, "")
+    figures, rows, _ = parse_signoff("thd", "tt", 1, text, "")
     assert figures == {"lp_thd_pct": pytest.approx(0.15849)}
     assert rows[1][1].startswith("missed")
+
+
+def test_signoff_shortened_line_is_filled_from_the_log():
+    figures, rows, hidden = parse_signoff("model", "tt", 0, signoff_output("signoff_model_tt_shortened.txt"), "")
+    assert (len(figures), hidden) == (30, 1)
+    assert [name for name, _ in rows] == ["model_cutoff", "model_q"]
+    full = logged_figures(CASES / "model_tt_command.log", figures, hidden)
+    assert len(full) == 31
+    assert full["f_white_pa"] == pytest.approx(3.76386)
+    assert full["q_error_pct"] == pytest.approx(0.25471)
+
+
+def test_logged_figures_must_agree_with_signoff(tmp_path):
+    figures, _, hidden = parse_signoff("model", "tt", 0, signoff_output("signoff_model_tt_shortened.txt"), "")
+    log = (CASES / "model_tt_command.log").read_text()
+
+    for edit, message in [
+        (("q_error_pct = 0.25471", "q_error_pct = 0.52471"), "q_error_pct disagrees"),
+        (("f_white_pa = 3.76386\n", ""), "30 figures, signoff showed 30 and 1 more"),
+        (("f_white_pa = 3.76386", "f_white_pa = 3.76386\nf_white_pa = 3.8"), "f_white_pa printed twice"),
+        (("k = 0.249224", "k = 0.2492x4"), "is not 'name = number'"),
+    ]:
+        path = tmp_path / "command.log"
+        path.write_text(log.replace(*edit))
+        with pytest.raises(RecordError, match=message):
+            logged_figures(path, figures, hidden)
+
+    with pytest.raises(RecordError, match="cannot be read"):
+        logged_figures(tmp_path / "missing.log", figures, hidden)
 
 
 @pytest.mark.parametrize("bench, corner, returncode, edit, stderr, message", [

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -70,10 +71,19 @@ class Spread(NamedTuple):
 
 # signoff sim
 
+# signoff sim shows at most 30 figures of a run and ends its line with "and N more"
+SHORTENED = re.compile(r"^(?P<part>.*) and (?P<count>[1-9]\d*) more$")
+LOGGED_FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)$")
+
+
 def parse_signoff(bench, corner, returncode, stdout, stderr):
-    """Figures and row verdicts that `signoff sim` printed for one bench at one corner."""
+    """Figures and row verdicts that `signoff sim` printed for one bench at one corner.
+
+    The third value is how many figures signoff left off its line, which the run's own log holds.
+    """
     problems = []
     figures = None
+    hidden = 0
     rows = []
     lead = f"{bench} {corner}: "
 
@@ -83,7 +93,10 @@ def parse_signoff(bench, corner, returncode, stdout, stderr):
             continue
         if text.startswith(lead) and figures is None:
             figures = {}
-            for part in text[len(lead):].split(", "):
+            parts = text[len(lead):].split(", ")
+            if match := SHORTENED.fullmatch(parts[-1]):
+                parts[-1], hidden = match["part"], int(match["count"])
+            for part in parts:
                 name, equals, value = part.partition("=")
                 if not equals or not name.isidentifier() or not NUMBER.fullmatch(value):
                     problems.append(f"unreadable figure '{part}'")
@@ -104,15 +117,46 @@ def parse_signoff(bench, corner, returncode, stdout, stderr):
         problems.append(f"exit status {returncode}")
     if problems:
         raise RecordError(f"signoff sim {bench} --corner {corner}: {'; '.join(problems)}")
-    return figures, rows
+    return figures, rows, hidden
+
+
+def logged_figures(path, shown, hidden):
+    """Every figure of a run from its log, which must agree with the ones signoff showed."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RecordError(f"{path.name}: cannot be read ({error.strerror})") from None
+
+    figures = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = LOGGED_FIGURE.fullmatch(line.strip())
+        if not match or not NUMBER.fullmatch(match["value"]):
+            raise RecordError(f"{path.name}: line {number} is not 'name = number': {line.strip()}")
+        if match["name"] in figures:
+            raise RecordError(f"{path.name}: {match['name']} printed twice")
+        figures[match["name"]] = float(match["value"])
+
+    if len(figures) != len(shown) + hidden:
+        raise RecordError(f"{path.name}: {len(figures)} figures, signoff showed {len(shown)} and {hidden} more")
+    for name, value in shown.items():
+        # signoff rounds to five significant digits
+        if name not in figures or not math.isclose(figures[name], value, rel_tol=1e-4, abs_tol=1e-12):
+            raise RecordError(f"{path.name}: {name} disagrees with signoff's {value:g}")
+    return figures
 
 
 def run_signoff(bench, corner, out):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
                "--out", str(out.relative_to(ROOT))]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    figures, rows = parse_signoff(bench, corner, done.returncode, done.stdout, done.stderr)
-    return SignoffRun(command, figures, rows, out / "spec" / bench / corner)
+    figures, rows, hidden = parse_signoff(bench, corner, done.returncode, done.stdout, done.stderr)
+    folder = out / "spec" / bench / corner
+    if hidden:
+        figures = logged_figures(folder / "command.log", figures, hidden)
+    return SignoffRun(command, figures, rows, folder)
 
 
 def signoff_figure(run, name):

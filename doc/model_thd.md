@@ -8,41 +8,41 @@ At each corner the model bench of signoff/tutti.toml fits the Verilog-A model to
 
 | Corner | THD at 0.7 uA rms, model (%) | THD at 0.7 uA rms, transistors (%) | 1% THD point | 2% THD point | Noise, transistors (nA rms) | Noise, model (nA rms) | DR at 1%, transistor noise (dB) | DR at 2%, transistor noise (dB) | DR at 1%, model noise (dB) | DR at 2%, model noise (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.158 | 0.159 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 2.94 | 2.53 | above 55.2 | above 55.2 | above 56.5 | above 56.5 |
-| ss_cold | 0.292 | 0.289 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 2.53 | 2.2 | above 56.5 | above 56.5 | above 57.7 | above 57.7 |
-| ff_hot | 0.0613 | 0.0655 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 3.38 | 2.91 | above 54.0 | above 54.0 | above 55.3 | above 55.3 |
+| tt | 0.159 | 0.16 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 2.3 | 2.25 | above 57.4 | above 57.4 | above 57.5 | above 57.5 |
+| ss_cold | 0.294 | 0.291 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 1.96 | 1.96 | above 58.8 | above 58.8 | above 58.8 | above 58.8 |
+| ff_hot | 0.0621 | 0.0658 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 2.7 | 2.62 | above 56.0 | above 56.0 | above 56.2 | above 56.2 |
 
-At 0.7 uA rms the model's THD is highest at ss_cold (0.292%), within the specification's 2% limit and its 1% stretch. The rows themselves are judged on the transistors' thd bench. The ratio of the model's input-referred noise to the transistors' is 0.86 at tt, 0.87 at ss_cold and 0.86 at ff_hot. The noise row is judged on the transistors, and their noise gives the design's dynamic range.
+At 0.7 uA rms the model's THD is highest at ss_cold (0.294%), within the specification's 2% limit and its 1% stretch. The rows themselves are judged on the transistors' thd bench. The ratio of the model's input-referred noise to the transistors' is 0.98 at tt, 1.00 at ss_cold and 0.97 at ff_hot. The noise row is judged on the transistors, and their noise gives the design's dynamic range.
 
 ## Sweep
 
 | Amplitude (uA peak) | Amplitude (uA rms) | THD at tt (%) | THD at ss_cold (%) | THD at ff_hot (%) |
 |---|---|---|---|---|
-| 0.1 | 0.0707 | 0.01593 | 0.02937 | 0.006193 |
-| 0.128 | 0.0903 | 0.02034 | 0.0375 | 0.007908 |
-| 0.163 | 0.115 | 0.02597 | 0.04789 | 0.0101 |
-| 0.208 | 0.147 | 0.03317 | 0.06116 | 0.01289 |
-| 0.266 | 0.188 | 0.04235 | 0.0781 | 0.01646 |
-| 0.34 | 0.24 | 0.05409 | 0.09975 | 0.02102 |
-| 0.434 | 0.307 | 0.06908 | 0.1274 | 0.02685 |
-| 0.554 | 0.391 | 0.08822 | 0.1628 | 0.03428 |
-| 0.707 | 0.5 | 0.1127 | 0.208 | 0.04378 |
-| 0.903 | 0.638 | 0.144 | 0.266 | 0.05591 |
-| 0.99 | 0.7 | 0.1579 | 0.292 | 0.06132 |
-| 1.15 | 0.815 | 0.184 | 0.3405 | 0.07141 |
-| 1.47 | 1.04 | 0.2353 | 0.4364 | 0.09121 |
-| 1.88 | 1.33 | 0.3011 | 0.5607 | 0.1165 |
-| 2.4 | 1.7 | 0.386 | 0.7234 | 0.1489 |
+| 0.1 | 0.0707 | 0.01606 | 0.02958 | 0.006267 |
+| 0.128 | 0.0903 | 0.0205 | 0.03777 | 0.008002 |
+| 0.163 | 0.115 | 0.02618 | 0.04823 | 0.01022 |
+| 0.208 | 0.147 | 0.03344 | 0.06159 | 0.01305 |
+| 0.266 | 0.188 | 0.0427 | 0.07866 | 0.01666 |
+| 0.34 | 0.24 | 0.05453 | 0.1005 | 0.02128 |
+| 0.434 | 0.307 | 0.06963 | 0.1283 | 0.02717 |
+| 0.554 | 0.391 | 0.08894 | 0.1639 | 0.03469 |
+| 0.707 | 0.5 | 0.1136 | 0.2095 | 0.04431 |
+| 0.903 | 0.638 | 0.1451 | 0.2679 | 0.05658 |
+| 0.99 | 0.7 | 0.1592 | 0.2941 | 0.06206 |
+| 1.15 | 0.815 | 0.1855 | 0.3429 | 0.07226 |
+| 1.47 | 1.04 | 0.2372 | 0.4396 | 0.0923 |
+| 1.88 | 1.33 | 0.3036 | 0.5648 | 0.1179 |
+| 2.4 | 1.7 | 0.3891 | 0.7287 | 0.1507 |
 
 ## Model fit
 
 The model bench's own row at each corner, which compares the fitted model with the transistors on LP cutoff:
 
-- tt: model_cutoff met on the schematic: 0.980427 % (at most 3) at tt
-- ss_cold: model_cutoff met on the schematic: 1.2717 % (at most 3) at ss_cold
-- ff_hot: model_cutoff met on the schematic: 0.674012 % (at most 3) at ff_hot
+- tt: model_cutoff met on the schematic: 1.29444 % (at most 3) at tt; model_q met on the schematic: 0.25471 % (at most 3) at tt
+- ss_cold: model_cutoff met on the schematic: 1.53259 % (at most 3) at ss_cold; model_q met on the schematic: 0.0497728 % (at most 3) at ss_cold
+- ff_hot: model_cutoff met on the schematic: 1.04147 % (at most 3) at ff_hot; model_q met on the schematic: 0.493846 % (at most 3) at ff_hot
 
-The model's operating point gives ilp of tt 2.497 uA, ss_cold 2.491 uA, ff_hot 2.502 uA at 2.5 uA in.
+The model's operating point gives ilp of tt 2.497 uA, ss_cold 2.491 uA, ff_hot 2.501 uA at 2.5 uA in.
 
 ## Failures
 
