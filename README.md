@@ -7,64 +7,70 @@ tutti-pilot is a current-mode Butterworth biquad in SKY130 (1.8 V devices, 1.62 
              │                                                                                                    │
              └── MNCC ◄ MNC ◄── F ◄── MN5 (gate X2), MPQ feeds F                                                  │
                                 └──► MNO ► MNOC ──────────────────────────────────────────────────────────────────► ilp
-    trim[2:0] ─► tutti_trim ─► sel[7:0] ─► tutti_bias (ladder, start-up) ─► vbn, vbp, vcg, vbx
+    trim[2:0] ─► tutti_trim ─► sel[7:0] ─► tutti_bias (ladder, start-up, line low-passes) ─► vbn, vbp, vcg, vbx
 
-The signal and bias nfets run in moderate inversion (gm/ID near 6.5 for a series pair at tt), so the bias current is about 7 uA at tt and spreads about 2x over process, temperature and trim. MN1 and MN2 are cascoded by low-VT devices whose gates sit on X1, and MP3 and MP4 by low-VT pfets on one gate, so both mirrors keep equal drain voltages at every supply. The filter core (both integrators, the mirrors and the MIM array) is drawn by one gdstk script and passes DRC and LVS. A Verilog-A model, fitted at each corner to block runs of the extracted core, agrees with the transistors on the LP cutoff within 1.3% and carries the records too long for CI. The trim decoder has a self-checking bench around the model in Icarus and goes through the stock OpenROAD flow. doc/datasheet.md is the datasheet. During a 20 uA overload at ss_cold the vpd replica (18 uA there) runs out and vpd falls to -0.74 V, and ilp recovers within 10.8 us of the overload's end.
+The signal and bias nfets run in moderate inversion (gm/ID near 6.5 for a series pair at tt), so the bias current is about 7 uA at tt and spreads about 2x over process, temperature and trim. MN1 and MN2 are cascoded by low-VT devices whose gates sit on X1, and MP3 and MP4 by low-VT pfets on one gate, so both mirrors keep equal drain voltages at every supply. That gate comes from a low-VT diode with a small regular-VT shunt, so the drain room of MP3 and MC3 holds at the mixed corners sf and fs too. Every bias line follows the rail that its devices' sources sit on: the vbp follower has its bulk on its own source, the loop capacitors return to vdd, and vbp and vbn reach the core through 100 kohm low-passes. Supply ripple therefore reaches ilp and ibp at 3.3 uA/V or less between 10 kHz and 1 MHz. The filter core (both integrators, the mirrors and the MIM array) is drawn by one gdstk script and passes DRC and LVS. A Verilog-A model, fitted at each corner to block runs of the extracted core, agrees with the transistors on the LP cutoff within 1.6% and on the BP Q within 0.5%, and carries the records too long for CI. The trim decoder has a self-checking bench around the model in Icarus and goes through the stock OpenROAD flow. doc/datasheet.md is the datasheet. During a 20 uA overload at ss_cold the vpd replica (18 uA there) runs out and vpd falls to -0.74 V, and ilp recovers within 10.8 us of the overload's end.
 
 ## Results
 
-The figures come from `signoff run signoff/tutti.toml` of 2026-12-24, which simulates the extracted core (Magic, capacitance only) with the bias and the decoder as schematic, at tt, ss_cold and ff_hot. signoff's own table says "on the schematic" for these rows, because the bias and the decoder are schematic; its runs print "Schematic of tutti_trim, tutti_bias", and the core in them is the extracted netlist. The model row compares the Verilog-A model with the extracted core at each corner, and the decoder rows come from its RTL in Icarus and its routed layout. The headroom and X2 gain rows come from `signoff run signoff/tutti_schematic.toml` of the same day on the schematic, because they read devices by name. Worst is the figure furthest toward the limit, and the offset is over 50 mismatch samples at -40, 27 and 105 C. doc/datasheet.md has every row with its source, and the trim table at every corner.
+The figures come from `signoff run signoff/tutti.toml` of 2026-12-24, which simulates the extracted core (Magic, capacitance only) with the bias and the decoder as schematic, at tt, ss_cold and ff_hot. signoff's own table says "on the schematic" for these rows, because the bias and the decoder are schematic; its runs print "Schematic of tutti_trim, tutti_bias", and the core in them is the extracted netlist. The model row compares the Verilog-A model with the extracted core at each corner, and the decoder rows come from its RTL in Icarus and its routed layout. The headroom and X2 gain rows come from `signoff run signoff/tutti_schematic.toml` of the same day on the schematic, because they read devices by name, and that configuration adds the mixed corners sf and fs with typical passives. Worst is the figure furthest toward the limit, and the offset is over 50 mismatch samples at -40, 27 and 105 C. doc/datasheet.md has every row with its source, and the trim table at every corner.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| LP -3 dB frequency (kHz) | 115 to 190 | 144.5 | 128.1 | ss_cold | met |
-| BP Q | 0.6 to 0.85 | 0.747 | 0.750 | ss_cold | met |
-| LP DC gain at 2.5 uA (dB) | -0.5 to 0.5 | -0.012 | -0.032 | ss_cold | met |
-| Offset, \|mean\| + 3 sigma (nA) | at most 100 | 78.5 (27 C) | 78.5 | tt, -40 C | met |
+| LP -3 dB frequency (kHz) | 115 to 190 | 143.9 | 127.7 | ss_cold | met |
+| BP Q | 0.6 to 0.85 | 0.745 | 0.750 | ss_cold | met |
+| LP DC gain at 2.5 uA (dB) | -0.5 to 0.5 | -0.011 | -0.032 | ss_cold | met |
+| Offset, \|mean\| + 3 sigma (nA) | at most 100 | 67.9 (27 C) | 69.6 | tt, 105 C | met |
 | LP THD, 10 kHz, 0.7 uA rms (%) | at most 2 | 0.16 | 0.29 | ss_cold | met |
 | LP THD, stretch (%) | at most 1 | 0.16 | 0.29 | ss_cold | met |
-| Input noise, 1 to 150 kHz (nA rms) | at most 5 | 2.94 | 3.38 | ff_hot | met |
-| Supply current (uA) | at most 200 | 138.9 | | tt only | met |
-| Largest trim step (%) | at most 7 | 6.90 | 6.90 | tt | met |
-| Lowest trim code (%) | at most -20 | -22.3 | -21.2 | ss_cold | met |
-| Highest trim code (%) | at least 20 | 22.1 | 20.7 | ff_hot | met |
-| BP gain at the 150 kHz pilot tone, tt (dB) | -0.5 to 0.5 | 0.20 | | tt only | met |
-| BP gain at the pilot tone (dB) | -1.5 to 0.5 | 0.20 | 0.31 | ff_hot | met |
-| Settling after a supply ramp (us) | at most 100 | 6.9 | 8.8 | ss_cold | met |
-| Model against transistors, LP cutoff (%) | at most 3 | 0.98 | 1.27 | ss_cold | met |
+| Input noise, 1 to 150 kHz (nA rms) | at most 5 | 2.30 | 2.70 | ff_hot | met |
+| Supply current (uA) | at most 200 | 138.3 | | tt only | met |
+| Largest trim step (%) | at most 7 | 6.86 | 6.86 | tt | met |
+| Lowest trim code (%) | at most -20 | -22.2 | -21.1 | ss_cold | met |
+| Highest trim code (%) | at least 20 | 22.0 | 20.5 | ff_hot | met |
+| BP gain at the 150 kHz pilot tone, tt (dB) | -0.5 to 0.5 | 0.19 | | tt only | met |
+| BP gain at the pilot tone (dB) | -1.5 to 0.5 | 0.19 | 0.30 | ff_hot | met |
+| Settling after a supply ramp (us) | at most 100 | 15.7 | 17.1 | ff_hot | met |
+| Model against transistors, LP cutoff (%) | at most 3 | 1.29 | 1.53 | ss_cold | met |
 | Decoder bench failures | 0 | 0 | | Icarus and the model | met |
 | Decoder reset test, unknown outputs | 0 | 0 | | Icarus | met |
 | Decoder routing and DRC violations | 0 | 0 | | routed layout | met |
-| Decoder slack, slow corner, 5% derate (ns) | at least 0 | 0.62 | | routed layout | met |
-| Decoder slack, fast corner, 5% derate (ns) | at least 0 | 0.21 | | routed layout | met |
-| Cutoff drift over temperature, stretch (%) | at most 5 | 8.7 | | tt only | missed (stretch, gates nothing) |
+| Decoder setup slack, slow corner, 5% derate (ns) | at least 0 | 14.87 | | routed layout | met |
+| Decoder setup slack, fast corner, 5% derate (ns) | at least 0 | 15.64 | | routed layout | met |
+| Cutoff drift over temperature, stretch (%) | at most 5 | 8.9 | | tt only | missed (stretch, gates nothing) |
+| Model against transistors, BP Q (%) | at most 3 | 0.25 | 0.49 | ff_hot | met |
 | Settling after a dark to 0.5 uA step (us) | at most 30 | 3.1 | 3.7 | ss_cold | met |
-| Settling after a 1 us ramp with 0.5 uA of light (us) | at most 100 | 10.8 | 12.3 | ss_cold | met |
-| Recovery after 100 us of 20 uA overload (us) | at most 30 | 8.1 | 10.8 | ss_cold | met |
-| Phase margin of the pfet diode loops (deg) | at least 45 | 69.2 | 64.6 | ff_hot | met |
-| Gain margin of the pfet diode loops (dB) | at least 6 | 9.1 | 7.8 | ff_hot | met |
+| Settling after a 1 us ramp with 0.5 uA of light (us) | at most 100 | 22.0 | 22.3 | ff_hot | met |
+| Recovery after 100 us of 20 uA overload (us) | at most 30 | 8.2 | 10.9 | ss_cold | met |
+| Phase margin of the pfet diode loops (deg) | at least 45 | 68.8 | 65.8 | ff_hot | met |
+| Gain margin of the pfet diode loops (dB) | at least 6 | 8.9 | 7.9 | ff_hot | met |
 | ilp current change at 1.0 V (%) | -3 to 3 | -0.07 | -0.18 | ff_hot | met |
 | ibp current change at 0.75 V (%) | -3 to 3 | -0.39 | -0.49 | ff_hot | met |
-| LP DC gain at 1.62/1.98 V and -40/105 C (dB) | -0.5 to 0.5 | -0.027 | -0.044 | ff_hot, 105 C, 1.62 V | met |
-| BP Q at 1.62/1.98 V and -40/105 C | 0.6 to 0.85 | 0.770 | 0.795 | ff_hot, -40 C, 1.62 V | met |
-| Worst saturation margin at 1.62/1.98 V and -40/105 C (mV), schematic | at least 50 | 66.9 | 60.9 | ff_hot, 105 C, 1.62 V | met |
-| X2 gain gm5/g2, schematic | at least 500 | 8816 | 7050 | ff_hot | met |
+| LP DC gain at 1.62/1.98 V and -40/105 C (dB) | -0.5 to 0.5 | -0.029 | -0.046 | ff_hot, 105 C, 1.62 V | met |
+| BP Q at 1.62/1.98 V and -40/105 C | 0.6 to 0.85 | 0.769 | 0.794 | ff_hot, -40 C, 1.62 V | met |
+| Offset at ss_cold and ff_hot, -40/27/105 C (nA) | at most 100 | | 81.2 | ff_hot, 105 C | met |
+| ilp per volt of ac on vdd, 10 kHz to 1 MHz (uA/V) | at most 5 | 1.20 | 1.60 | ss_cold | met |
+| ibp per volt of ac on vdd, 10 kHz to 1 MHz (uA/V) | at most 5 | 1.84 | 2.36 | ss_cold | met |
+| Worse of the two at 1.62/1.98 V and -40/105 C (uA/V) | at most 5 | 2.91 | 3.28 | ff_hot, 105 C, 1.62 V | met |
+| BP gain at the pilot tone with 1 mV of 150 kHz on vdd (dB) | -0.5 to 0.5 | 0.23 | 0.34 | ff_hot | met |
+| Worst saturation margin at 1.62/1.98 V and -40/105 C, five corners (mV), schematic | at least 50 | 66.6 | 60.3 | ff_hot, 105 C, 1.62 V | met |
+| X2 gain gm5/g2, five corners, schematic | at least 500 | 8485 | 7199 | ff_hot | met |
 
-The rows after the decoder's are the project's own. The four planted faults (the MP3 loop resistor drawn ten times long, a typo in the trim ladder, MNO drawn 69 um wide in place of 96, and two trim bits swapped in the decoder) are each caught by the row named in signoff/tutti.toml. The offset budget of each matched group is in doc/offset_budget.md (`make offset-budget`), the runs at the crossings of the operating range are in doc/crossings.md (`make crossings`), and the review of the design with the run that covers each finding is in doc/design_review.rst.
+The rows after the decoder's are the project's own. The five planted faults (the MP3 loop resistor drawn ten times long, a typo in the trim ladder, MNO drawn 69 um wide in place of 96, two trim bits swapped in the decoder, and C1 taken 1.2 times too large in the model fit) are each caught by the row named in signoff/tutti.toml. The offset budget of each matched group is in doc/offset_budget.md (`make offset-budget`), the runs at the crossings of the operating range are in doc/crossings.md (`make crossings`), and the review of the design with the run that covers each finding is in doc/design_review.rst.
 
 ## Model
 
-model/tutti_biquad.va is the two-node model: X1 with the EKV law of MN1, its conductance and C1, X2 with the mirror ratio k, g2 and C2, the split that returns half of MN5's current to X1, the lag of node F, the input offset, and current noise at X1, X2 and F. The model bench (`signoff sim signoff/tutti.toml model --corner tt`, tutti/model_bench.py) runs the extracted core at the corner it is given: an operating point and a sweep for MN5's law, a sweep with X2 held for MN1's law, ac runs with one node shorted at a time for the admittances, and short-circuit and closed-loop noise. It fits the model, runs it, and prints the cutoff error with the parameters. The model sits 0.67 to 1.27% above the transistors at the three corners, and within 1.5% at 1.62 and 1.98 V and -40 and 105 C. Its input noise is 12% under the transistors'. The records too long for CI run on the model: `make model-thd` (doc/model_thd.md, THD against amplitude) and `make model-pilot` (doc/model_pilot.md, a 21 ms pilot-tone record with seeded input noise).
+model/tutti_biquad.va is the two-node model: X1 with the EKV law of MN1, its conductance and C1, X2 with the mirror ratio k, g2 and C2, the split that returns half of MN5's current to X1, the lag of node F, the input offset, and current noise at X1, X2 and F. The model bench (`signoff sim signoff/tutti.toml model --corner tt`, tutti/model_bench.py) runs the extracted core at the corner it is given: an operating point and a sweep for MN5's law, a sweep with X2 held for MN1's law, ac runs with one node shorted at a time for the admittances, and short-circuit and closed-loop noise. It fits the model, runs it, and prints the cutoff and BP Q errors with the parameters. The model's cutoff sits 1.04 to 1.53% above the transistors' at the three corners and within 1.8% at 1.62 and 1.98 V and -40 and 105 C at every corner, and its Q within 0.5% at the corners and 0.81% at those ends. Its input noise is within 3% of the transistors' (doc/model_thd.md). The model's defaults are placeholders near a tt fit; every bench passes the fit of its own run. The records too long for CI run on the model: `make model-thd` (doc/model_thd.md, THD against amplitude) and `make model-pilot` (doc/model_pilot.md, a 21 ms pilot-tone record with seeded input noise).
 
 ## Decoder
 
-rtl/tutti_trim.sv is the 3-to-8 one-hot decoder. The logic bench (`make logic`, logic/run_logic.py) runs it in Icarus through d_cosim in ngspice, drives the model's select pins from it, and checks at every code that one select is high and that the model's cutoff moves by one trim step; a reset test starts the pins unknown and floating and counts unknown selects once they are driven. The flow bench (`make flow`, flow/run_flow.py) takes the decoder through the stock OpenROAD flow on sky130hd with the slow and fast corners and reads the router and antenna violations, the KLayout DRC and the slack at each corner with a 5% derate from the routed result (flow/README.md).
+rtl/tutti_trim.sv is the 3-to-8 one-hot decoder. The logic bench (`make logic`, logic/run_logic.py) runs it in Icarus through d_cosim in ngspice, drives the model's select pins from it, and checks at every code that exactly the select of that code is high, the code read from the trim pins by 4 trim2 + 2 trim1 + trim0. It then compares the model's cutoff under the decoder's select levels with the same model whose select is set by that rule, so the model's trim scales cancel and the check judges the decoder alone (the ladder's steps are the trim rows' job on the transistors). The selects reach the model with 0.5 ns edges through 5 kohm into 50 fF. A reset test starts the pins unknown and floating and counts unknown selects once they are driven. The flow bench (`make flow`, flow/run_flow.py) takes the decoder through the stock OpenROAD flow on sky130hd with the slow and fast corners and reads the router and antenna violations, the KLayout DRC and the setup slack at each corner with a 5% derate from the routed result. The constraints time a code change against half a 19.2 MHz period and load each select with the gate charge of its tap switch, simulated from the kit at each corner. The decoder holds no register, so no hold slack is timed (flow/README.md).
 
 ## Layout
 
 ![drawn core](doc/layout_core.png)
 
-The core is 373 x 354 um (132,000 um2), most of it the common-centroid array of 20 C1 and 40 C2 units of 20 x 20 um MIM inside a ring of dummies. MN1, MN2 and MN3 are interdigitated with end dummies, MP3's four units and MP4 share one row in common centroid with their cascodes beside them, and MNC and MNO are interdigitated with their cascodes in the same order. `signoff run signoff/tutti_core.toml` reports zero DRC errors in KLayout's and Magic's rules, an LVS match of 103 devices and 13 ports, 2.9 pF of extracted wiring, and the core's own LP DC gain row at tt, ss_cold and ff_hot.
+The core is 365 x 354 um (129,000 um2), most of it the common-centroid array of 20 C1 and 40 C2 units of 20 x 20 um MIM inside a ring of dummies. MN1, MN2 and MN3 are interdigitated with end dummies, MP3's four units and MP4 share one row in common centroid with their cascodes beside them, and MNC and MNO are interdigitated with their cascodes in the same order. `signoff run signoff/tutti_core.toml` reports zero DRC errors in KLayout's and Magic's rules, an LVS match of 104 devices and 13 ports, 2.9 pF of extracted wiring, and the core's own LP DC gain row at tt, ss_cold and ff_hot.
 
 ## Pins
 
@@ -103,7 +109,7 @@ On a fresh machine, from the project root:
     python3 -m pip install numpy gdstk && make layout pilot   # main job: the pilot tone through the whole circuit at tt
     bash .ci/run                                               # tests: tables, decoder, layout and model rebuilt, pytest, signoff run
 
-`make bench BENCH=ac CORNER=ss_cold` runs one bench at one corner, `make sizing` prints the device sizes from the gm/ID tables, `make tables` and `make trim` rebuild the generated files (sizing/*.csv and spice/tutti_trim.spice), `make layout` draws the core into build/layout/, `make model` compiles the Verilog-A model, and `make layout-png` redraws doc/layout_core.png. Outside CI, `make crossings` (about 25 minutes) rewrites doc/crossings.md, `make offset-budget` (about two minutes) rewrites doc/offset_budget.md, `make model-thd` (about a minute) and `make model-pilot` (about eight minutes) rewrite the model records, and `make datasheet` rewrites doc/datasheet.md from the last sign-off runs.
+`make bench BENCH=ac CORNER=ss_cold` runs one bench at one corner, `make sizing` prints the device sizes from the gm/ID tables, `make tables` and `make trim` rebuild the generated files (sizing/*.csv and spice/tutti_trim.spice), `make layout` draws the core into build/layout/, `make model` compiles the Verilog-A model, and `make layout-png` redraws doc/layout_core.png. Outside CI, `make crossings` (about 40 minutes) rewrites doc/crossings.md, `make offset-budget` (about two minutes) rewrites doc/offset_budget.md, `make model-thd` (about a minute) and `make model-pilot` (about eight minutes) rewrite the model records, and `make datasheet` rewrites doc/datasheet.md from the last sign-off runs and a fresh photocurrent sweep (`signoff sim signoff/tutti.toml photocurrent`).
 
 ## Layout of the project
 
@@ -119,7 +125,7 @@ On a fresh machine, from the project root:
 | tutti/ | measurements (post of every bench), the model bench and its fits, gm/ID tables and sizing |
 | sizing/ | gm/ID tables, generated by `python3 -m tutti.gmid` |
 | signoff/ | configurations (the filter on its extracted core, the drawn core, the schematic margins), the locked limits and the pending list |
-| crossings/ | the crossing-run script and its configurations of the passives-against-transistors corners |
+| crossings/ | the crossing-run script and its configurations of the passives-against-transistors and mixed corners |
 | tests/ | pytest suite, with our own inputs and the planted fault patches in tests/cases/ |
 | doc/ | the datasheet (doc/datasheet.md, `make datasheet`), design review, design failures, offset budget, crossing runs, plots |
 

@@ -54,6 +54,8 @@ Every bench drives the photodiode model (a current source with 2 pF and 10 Mohm 
 
 {{corners}}
 
+The saturation margins (signoff/tutti_schematic.toml) also run the mixed corners sf and fs (1.8 V, 27 C, typical resistors and capacitors), and like the three above each of them at 1.62 and 1.98 V and -40 and 105 C.
+
 ## Using the trim
 
 The pins trim2, trim1 and trim0 select one of eight taps of the bias resistor ladder. They are static 1.8 V CMOS inputs that go straight to the decoder's gates with no pull resistor, so they must be tied or driven from a register. Code 3'b100 is the untrimmed cutoff. Each code up raises the cutoff by 6 to 7% and each code down lowers it by as much, so the codes span a little over 20% either way at the three sign-off corners. At some crossings of the operating range the steps reach 7.43% or the top code only +19.2% (doc/crossings.md), and code 3'b111 at 1.62 V and 105 C leaves the core short of headroom, as the open items below describe.
@@ -84,7 +86,7 @@ The results above judge the cutoff and Q at 2.5 uA, but both move with the light
 
 ## Supply rejection
 
-The table and plot give the small-signal ilp and ibp currents for each volt of ac on vdd, with 2.5 uA of photocurrent. For example, 1 uA/V at 150 kHz means that 1 mV of ripple at the pilot frequency puts 1 nA of false tone on ibp.
+The table and plot give the small-signal ilp and ibp currents for each volt of ac on vdd, with 2.5 uA of photocurrent. For example, 1 uA/V at 150 kHz means that 1 mV of ripple at the pilot frequency puts 1 nA of false tone on ibp. Every bias line follows the rail that its devices' sources sit on, and vbp and vbn reach the core through 100 kohm low-passes, so little ripple is left above a few kHz. The rejection is worst near the centre frequency, because there the bias current's small supply dependence, which cancels between X1 and X2 at DC, reaches the outputs through the two nodes' different transfer functions. The next stage's supply is not included: the benches keep the loads on a quiet supply.
 
 {{psrr}}
 

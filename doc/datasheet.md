@@ -60,6 +60,8 @@ Every bench drives the photodiode model (a current source with 2 pF and 10 Mohm 
 | ss_cold | ss | 1.62 | -40 | res high, cap high |
 | ff_hot | ff | 1.98 | 105 | res low, cap low |
 
+The saturation margins (signoff/tutti_schematic.toml) also run the mixed corners sf and fs (1.8 V, 27 C, typical resistors and capacitors), and like the three above each of them at 1.62 and 1.98 V and -40 and 105 C.
+
 ## Using the trim
 
 The pins trim2, trim1 and trim0 select one of eight taps of the bias resistor ladder. They are static 1.8 V CMOS inputs that go straight to the decoder's gates with no pull resistor, so they must be tied or driven from a register. Code 3'b100 is the untrimmed cutoff. Each code up raises the cutoff by 6 to 7% and each code down lowers it by as much, so the codes span a little over 20% either way at the three sign-off corners. At some crossings of the operating range the steps reach 7.43% or the top code only +19.2% (doc/crossings.md), and code 3'b111 at 1.62 V and 105 C leaves the core short of headroom, as the open items below describe.
@@ -70,14 +72,14 @@ The table gives the LP -3 dB frequency at 2.5 uA for every code, from the trim b
 
 | Code | trim[2:0] | tt fc (kHz) | tt step (%) | ss_cold fc (kHz) | ss_cold step (%) | ff_hot fc (kHz) | ff_hot step (%) |
 |---|---|---|---|---|---|---|---|
-| 0 | 3'b000 | 112.4 |  | 101.1 |  | 128.2 |  |
-| 1 | 3'b001 | 119.7 | +6.47 | 107.2 | +6.06 | 136.7 | +6.63 |
-| 2 | 3'b010 | 127.5 | +6.52 | 113.8 | +6.14 | 145.8 | +6.63 |
-| 3 | 3'b011 | 135.8 | +6.51 | 120.8 | +6.14 | 155.4 | +6.58 |
-| 4 (untrimmed) | 3'b100 | 144.6 | +6.51 | 128.2 | +6.15 | 165.5 | +6.53 |
-| 5 | 3'b101 | 154.6 | +6.89 | 136.6 | +6.51 | 176.8 | +6.82 |
-| 6 | 3'b110 | 165.3 | +6.89 | 145.4 | +6.49 | 188.4 | +6.54 |
-| 7 | 3'b111 | 176.7 | +6.90 | 154.9 | +6.51 | 199.7 | +6.01 |
+| 0 | 3'b000 | 112.0 |  | 100.9 |  | 127.6 |  |
+| 1 | 3'b001 | 119.3 | +6.46 | 107.0 | +6.04 | 136.0 | +6.61 |
+| 2 | 3'b010 | 127.0 | +6.50 | 113.5 | +6.11 | 145.0 | +6.61 |
+| 3 | 3'b011 | 135.3 | +6.49 | 120.5 | +6.12 | 154.5 | +6.54 |
+| 4 (untrimmed) | 3'b100 | 144.0 | +6.48 | 127.8 | +6.13 | 164.5 | +6.47 |
+| 5 | 3'b101 | 153.9 | +6.86 | 136.1 | +6.48 | 175.6 | +6.74 |
+| 6 | 3'b110 | 164.4 | +6.85 | 144.9 | +6.47 | 186.9 | +6.47 |
+| 7 | 3'b111 | 175.7 | +6.86 | 154.3 | +6.48 | 198.1 | +6.00 |
 
 ## Results
 
@@ -91,37 +93,42 @@ From `signoff run signoff/tutti.toml` of 2026-12-24, verdict PASS.
 
 | Row | Description | Limit | tt | Worst | Where | Status | Source | Set by |
 |---|---|---|---|---|---|---|---|---|
-| `lp_cutoff` | Low-pass -3 dB frequency, untrimmed, 2.5 uA input | 115 to 190 kHz | 144.5 | 128.1 | ss_cold | met | extracted core, schematic bias | specification |
-| `bp_q` | Band-pass Q, 2.5 uA input | 0.6 to 0.85 | 0.7467 | 0.7499 | ss_cold | met | extracted core, schematic bias | specification |
-| `lp_dc_gain` | Low-pass DC gain at 2.5 uA input | -0.5 to 0.5 dB | -0.01194 | -0.03164 | ss_cold | met | extracted core, schematic bias | specification |
-| `offset` | Input-referred DC offset, untrimmed, \|mean\| + 3 sigma | -100 to 100 nA | -78.49 | -78.51 | tt temp=-40, 3sigma of 50 samples | met | extracted core, schematic bias | specification |
-| `lp_thd` | Low-pass THD, 10 kHz, 0.7 uA rms on 2.5 uA | at most 2% | 0.1588 | 0.2891 | ss_cold | met | extracted core, schematic bias | specification |
-| `noise` | Input-referred noise, 1 to 150 kHz | at most 5 nA | 2.936 | 3.375 | ff_hot | met | extracted core, schematic bias | specification |
-| `supply_current` | Supply current at typical process, 1.8 V and 27 C | at most 200 uA | 138.9 | 138.9 | tt | met | extracted core, schematic bias | specification |
-| `trim_step` | Largest cutoff step between adjacent trim codes | at most 7% | 6.9 | 6.9 | tt | met | extracted core, schematic bias | specification |
-| `trim_low` | Cutoff at the lowest trim code, from the untrimmed code | at most -20% | -22.27 | -21.16 | ss_cold | met | extracted core, schematic bias | specification |
-| `trim_high` | Cutoff at the highest trim code, from the untrimmed code | at least 20% | 22.13 | 20.65 | ff_hot | met | extracted core, schematic bias | specification |
-| `pilot_tt` | Band-pass gain at the 150 kHz pilot tone, typical corner | -0.5 to 0.5 dB | 0.2013 | 0.2013 | tt | met | extracted core, schematic bias | specification |
-| `pilot` | Band-pass gain at the 150 kHz pilot tone | -1.5 to 0.5 dB | 0.2013 | 0.3143 | ff_hot | met | extracted core, schematic bias | specification |
-| `startup` | Settling after a supply ramp, from the end of the ramp | at most 100 us | 6.878 | 8.767 | ss_cold | met | extracted core, schematic bias | specification |
-| `model_cutoff` | Verilog-A model against transistors, low-pass cutoff | at most 3% | 0.9804 | 1.272 | ss_cold | met | model against transistors | specification |
+| `lp_cutoff` | Low-pass -3 dB frequency, untrimmed, 2.5 uA input | 115 to 190 kHz | 143.9 | 127.7 | ss_cold | met | extracted core, schematic bias | specification |
+| `bp_q` | Band-pass Q, 2.5 uA input | 0.6 to 0.85 | 0.7454 | 0.7495 | ss_cold | met | extracted core, schematic bias | specification |
+| `lp_dc_gain` | Low-pass DC gain at 2.5 uA input | -0.5 to 0.5 dB | -0.011 | -0.0323 | ss_cold | met | extracted core, schematic bias | specification |
+| `offset` | Input-referred DC offset, untrimmed, \|mean\| + 3 sigma | -100 to 100 nA | -67.91 | -69.59 | tt temp=105, 3sigma of 50 samples | met | extracted core, schematic bias | specification |
+| `lp_thd` | Low-pass THD, 10 kHz, 0.7 uA rms on 2.5 uA | at most 2% | 0.1597 | 0.2906 | ss_cold | met | extracted core, schematic bias | specification |
+| `noise` | Input-referred noise, 1 to 150 kHz | at most 5 nA | 2.296 | 2.697 | ff_hot | met | extracted core, schematic bias | specification |
+| `supply_current` | Supply current at typical process, 1.8 V and 27 C | at most 200 uA | 138.3 | 138.3 | tt | met | extracted core, schematic bias | specification |
+| `trim_step` | Largest cutoff step between adjacent trim codes | at most 7% | 6.862 | 6.862 | tt | met | extracted core, schematic bias | specification |
+| `trim_low` | Cutoff at the lowest trim code, from the untrimmed code | at most -20% | -22.22 | -21.08 | ss_cold | met | extracted core, schematic bias | specification |
+| `trim_high` | Cutoff at the highest trim code, from the untrimmed code | at least 20% | 22.02 | 20.47 | ff_hot | met | extracted core, schematic bias | specification |
+| `pilot_tt` | Band-pass gain at the 150 kHz pilot tone, typical corner | -0.5 to 0.5 dB | 0.1881 | 0.1881 | tt | met | extracted core, schematic bias | specification |
+| `pilot` | Band-pass gain at the 150 kHz pilot tone | -1.5 to 0.5 dB | 0.1881 | 0.2996 | ff_hot | met | extracted core, schematic bias | specification |
+| `startup` | Settling after a supply ramp, from the end of the ramp | at most 100 us | 15.72 | 17.13 | ff_hot | met | extracted core, schematic bias | specification |
+| `model_cutoff` | Verilog-A model against transistors, low-pass cutoff | at most 3% | 1.294 | 1.533 | ss_cold | met | model against transistors | specification |
 | `logic_bench` | Trim decoder bench failures | at most 0 | 0 | 0 | tt | met | decoder RTL in Icarus | specification |
 | `logic_reset` | Unknown decoder outputs in the reset test | at most 0 | 0 | 0 | tt | met | decoder RTL in Icarus | specification |
 | `flow_violations` | Routing and DRC violations of the decoder | at most 0 | 0 | 0 | tt | met | decoder layout from OpenROAD | specification |
-| `slack_slow` | Worst slack at the slow corner with 5% derate | at least 0 ns | 0.6175 | 0.6175 | tt | met | decoder layout from OpenROAD | specification |
-| `slack_fast` | Worst slack at the fast corner with 5% derate | at least 0 ns | 0.2132 | 0.2132 | tt | met | decoder layout from OpenROAD | specification |
-| `lp_thd_stretch` | Low-pass THD, stretch | at most 1% | 0.1588 | 0.2891 | ss_cold | met (stretch) | extracted core, schematic bias | specification |
-| `cutoff_tempco` | Cutoff drift from its 27 C value over -40 to 105 C, typical process | at most 5% | 8.698 | 8.698 | tt | missed (stretch, gates nothing) | extracted core, schematic bias | specification |
-| `lowlight_settle` | Settling of the LP output after an input step from dark to 0.5 uA | at most 30 us | 3.089 | 3.655 | ss_cold | met | extracted core, schematic bias | project |
-| `diode_loop_margin` | Phase margin of the level-shifted pfet diode loops, MP3 and the vbp diode | at least 45 deg | 69.24 | 64.62 | ff_hot | met | extracted core, schematic bias | project |
-| `ilp_low_voltage` | LP output current change with the ilp pin at 1.0 V, within half the DC gain window | -3 to 3% | -0.06712 | -0.1761 | ff_hot | met | extracted core, schematic bias | project |
-| `ibp_low_voltage` | BP output current change with the ibp pin at 0.75 V, within half the DC gain window | -3 to 3% | -0.3862 | -0.4865 | ff_hot | met | extracted core, schematic bias | project |
-| `diode_loop_gain_margin` | Gain margin of the level-shifted pfet diode loops, worst over every -180 degree crossing | at least 6 dB | 9.062 | 7.803 | ff_hot | met | extracted core, schematic bias | project |
-| `dark_power_up` | Settling of ilp after a 1 us supply ramp with 0.5 uA of light, from the end of the ramp | at most 100 us | 10.84 | 12.29 | ss_cold | met | extracted core, schematic bias | project |
-| `lp_dc_gain_range` | LP DC gain at 2.5 uA at both supply and temperature ends of every corner | -0.5 to 0.5 dB | -0.02728 (temp=105 vdd=1.62) | -0.0443 | ff_hot temp=105 vdd=1.62 | met | extracted core, schematic bias | project |
-| `bp_q_range` | Band-pass Q at both supply and temperature ends of every corner | 0.6 to 0.85 | 0.7696 (temp=-40 vdd=1.62) | 0.7948 | ff_hot temp=-40 vdd=1.62 | met | extracted core, schematic bias | project |
-| `offset_corners` | Input-referred DC offset, \|mean\| + 3 sigma, at the slow and fast corners | -100 to 100 nA |  | 93.08 | ff_hot temp=105, 3sigma of 50 samples | met | extracted core, schematic bias | project |
-| `overload_recovery` | Settling of ilp to 2.5 uA after a 100 us overload of 20 uA | at most 30 us | 8.123 | 10.81 | ss_cold | met | extracted core, schematic bias | project |
+| `slack_slow` | Worst slack at the slow corner with 5% derate | at least 0 ns | 14.87 | 14.87 | tt | met | decoder layout from OpenROAD | specification |
+| `slack_fast` | Worst slack at the fast corner with 5% derate | at least 0 ns | 15.64 | 15.64 | tt | met | decoder layout from OpenROAD | specification |
+| `lp_thd_stretch` | Low-pass THD, stretch | at most 1% | 0.1597 | 0.2906 | ss_cold | met (stretch) | extracted core, schematic bias | specification |
+| `cutoff_tempco` | Cutoff drift from its 27 C value over -40 to 105 C, typical process | at most 5% | 8.861 | 8.861 | tt | missed (stretch, gates nothing) | extracted core, schematic bias | specification |
+| `model_q` | Verilog-A model against transistors, band-pass Q | at most 3% | 0.2547 | 0.4938 | ff_hot | met | model against transistors | project |
+| `lowlight_settle` | Settling of the LP output after an input step from dark to 0.5 uA | at most 30 us | 3.099 | 3.67 | ss_cold | met | extracted core, schematic bias | project |
+| `diode_loop_margin` | Phase margin of the level-shifted pfet diode loops, MP3 and the vbp diode | at least 45 deg | 68.82 | 65.77 | ff_hot | met | extracted core, schematic bias | project |
+| `ilp_low_voltage` | LP output current change with the ilp pin at 1.0 V, within half the DC gain window | -3 to 3% | -0.06705 | -0.1759 | ff_hot | met | extracted core, schematic bias | project |
+| `ibp_low_voltage` | BP output current change with the ibp pin at 0.75 V, within half the DC gain window | -3 to 3% | -0.3881 | -0.488 | ff_hot | met | extracted core, schematic bias | project |
+| `diode_loop_gain_margin` | Gain margin of the level-shifted pfet diode loops, worst over every -180 degree crossing | at least 6 dB | 8.937 | 7.88 | ff_hot | met | extracted core, schematic bias | project |
+| `dark_power_up` | Settling of ilp after a 1 us supply ramp with 0.5 uA of light, from the end of the ramp | at most 100 us | 21.97 | 22.35 | ff_hot | met | extracted core, schematic bias | project |
+| `lp_dc_gain_range` | LP DC gain at 2.5 uA at both supply and temperature ends of every corner | -0.5 to 0.5 dB | -0.02857 (temp=105 vdd=1.62) | -0.04624 | ff_hot temp=105 vdd=1.62 | met | extracted core, schematic bias | project |
+| `bp_q_range` | Band-pass Q at both supply and temperature ends of every corner | 0.6 to 0.85 | 0.7691 (temp=-40 vdd=1.62) | 0.7941 | ff_hot temp=-40 vdd=1.62 | met | extracted core, schematic bias | project |
+| `offset_corners` | Input-referred DC offset, \|mean\| + 3 sigma, at the slow and fast corners | -100 to 100 nA |  | 81.19 | ff_hot temp=105, 3sigma of 50 samples | met | extracted core, schematic bias | project |
+| `overload_recovery` | Settling of ilp to 2.5 uA after a 100 us overload of 20 uA | at most 30 us | 8.188 | 10.9 | ss_cold | met | extracted core, schematic bias | project |
+| `supply_rejection_ilp` | ilp current per volt of ac on the IP's vdd, worst over 10 kHz to 1 MHz, at 2.5 uA | at most 5 uA/V | 1.199 | 1.604 | ss_cold | met | extracted core, schematic bias | project |
+| `supply_rejection_ibp` | ibp current per volt of ac on the IP's vdd, worst over 10 kHz to 1 MHz, at 2.5 uA | at most 5 uA/V | 1.844 | 2.361 | ss_cold | met | extracted core, schematic bias | project |
+| `supply_rejection_range` | Worse of the ilp and ibp currents per volt of vdd at both supply and temperature ends of every corner | at most 5 uA/V | 2.907 (temp=105 vdd=1.62) | 3.282 | ff_hot temp=105 vdd=1.62 | met | extracted core, schematic bias | project |
+| `pilot_ripple` | Band-pass gain at the 150 kHz pilot tone with 1 mV of 150 kHz ripple on vdd | -0.5 to 0.5 dB | 0.2276 | 0.3416 | ff_hot | met | extracted core, schematic bias | project |
 
 ### Drawn core
 
@@ -129,7 +136,7 @@ From `signoff run signoff/tutti_core.toml` of 2026-12-24, verdict PASS.
 
 | Row | Description | Limit | tt | Worst | Where | Status | Source | Set by |
 |---|---|---|---|---|---|---|---|---|
-| `core_lp_dc_gain` | LP DC gain at 2.5 uA with the drawn core, bias and decoder as schematic | -0.5 to 0.5 dB | -0.01194 | -0.03164 | ss_cold | met | extracted core, schematic bias | project |
+| `core_lp_dc_gain` | LP DC gain at 2.5 uA with the drawn core, bias and decoder as schematic | -0.5 to 0.5 dB | -0.011 | -0.0323 | ss_cold | met | extracted core, schematic bias | project |
 
 ### Schematic margins
 
@@ -137,14 +144,42 @@ From `signoff run signoff/tutti_schematic.toml` of 2026-12-24, verdict PASS.
 
 | Row | Description | Limit | tt | Worst | Where | Status | Source | Set by |
 |---|---|---|---|---|---|---|---|---|
-| `headroom` | Worst saturation margin of the devices that must be saturated, at 2.5 uA | at least 50 mV | 66.89 (temp=105 vdd=1.62) | 60.92 | ff_hot temp=105 vdd=1.62 | met | schematic | project |
-| `x2_gain` | DC gain gm5/g2 of the lossless integrator node X2 | at least 500 | 8816 | 7050 | ff_hot | met | schematic | project |
+| `headroom` | Worst saturation margin of the devices that must be saturated, at 2.5 uA | at least 50 mV | 66.61 (temp=105 vdd=1.62) | 60.28 | ff_hot temp=105 vdd=1.62 | met | schematic | project |
+| `x2_gain` | DC gain gm5/g2 of the lossless integrator node X2 | at least 500 | 8485 | 7199 | ff_hot | met | schematic | project |
 
 ## Response
 
 ![LP and BP response at tt, ss_cold and ff_hot](datasheet_response.png)
 
 The LP and BP gains (ilp/iin and ibp/iin) at 2.5 uA come from the ac bench of the whole filter on the extracted core (ac.dat of `signoff run signoff/tutti.toml`) at tt, ss_cold and ff_hot.
+
+## Response against photocurrent
+
+The results above judge the cutoff and Q at 2.5 uA, but both move with the light level. MN5 carries I_Q + 2 i_in, so its gm rises with the photocurrent and the cutoff rises with it. In the dark MNOC cuts off, which raises Q and also drops the LP small-signal gain below one, so the dark cutoff is taken 3 dB below that lower level. No row holds these figures.
+
+| Photocurrent (uA) | tt fc (kHz) | tt Q | ss_cold fc (kHz) | ss_cold Q | ff_hot fc (kHz) | ff_hot Q |
+|---|---|---|---|---|---|---|
+| 0 (dark) | 131.6 | 0.881 | 96.0 | 0.984 | 161.6 | 0.842 |
+| 0.5 | 141.9 | 0.768 | 120.3 | 0.753 | 166.6 | 0.777 |
+| 2.5 | 144.0 | 0.745 | 127.8 | 0.749 | 164.5 | 0.745 |
+| 5 | 151.4 | 0.757 | 139.9 | 0.779 | 165.4 | 0.740 |
+
+The LP -3 dB frequency (fc) and the BP Q at each photocurrent come from the photocurrent bench (extracted core, schematic bias), run by tools/datasheet.py as `signoff sim signoff/tutti.toml photocurrent --corner tt,ss_cold,ff_hot` on 2026-12-24. No row reads this bench, so `signoff run` leaves it out.
+
+## Supply rejection
+
+The table and plot give the small-signal ilp and ibp currents for each volt of ac on vdd, with 2.5 uA of photocurrent. For example, 1 uA/V at 150 kHz means that 1 mV of ripple at the pilot frequency puts 1 nA of false tone on ibp. Every bias line follows the rail that its devices' sources sit on, and vbp and vbn reach the core through 100 kohm low-passes, so little ripple is left above a few kHz. The rejection is worst near the centre frequency, because there the bias current's small supply dependence, which cancels between X1 and X2 at DC, reaches the outputs through the two nodes' different transfer functions. The next stage's supply is not included: the benches keep the loads on a quiet supply.
+
+![ilp and ibp current per volt of vdd at tt, ss_cold and ff_hot](datasheet_psrr.png)
+
+| Frequency (kHz) | tt ilp (uA/V) | tt ibp (uA/V) | ss_cold ilp (uA/V) | ss_cold ibp (uA/V) | ff_hot ilp (uA/V) | ff_hot ibp (uA/V) |
+|---|---|---|---|---|---|---|
+| 10 | 0.0538 | 0.568 | 0.0907 | 0.51 | 0.053 | 0.743 |
+| 100 | 1.1 | 1.8 | 1.56 | 2.36 | 0.968 | 1.69 |
+| 150 | 1.18 | 1.72 | 1.52 | 2 | 1.16 | 1.8 |
+| 1000 | 0.756 | 0.267 | 1.04 | 0.302 | 0.526 | 0.238 |
+
+The currents per volt of ac on vdd come from the psrr bench (extracted core, schematic bias), psrr.dat of `signoff run signoff/tutti.toml`. Their worst from 10 kHz to 1 MHz is judged by `supply_rejection_ilp` and `supply_rejection_ibp` in the results above.
 
 ## Layout
 
@@ -160,27 +195,27 @@ The Verilog-A model (model/tutti_biquad.va) is fitted at each corner to block ru
 
 | Corner | THD at 0.7 uA rms, model (%) | THD at 0.7 uA rms, transistors (%) | 1% THD point | 2% THD point | Noise, transistors (nA rms) | Noise, model (nA rms) | DR at 1%, transistor noise (dB) | DR at 2%, transistor noise (dB) | DR at 1%, model noise (dB) | DR at 2%, model noise (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.158 | 0.159 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 2.94 | 2.53 | above 55.2 | above 55.2 | above 56.5 | above 56.5 |
-| ss_cold | 0.292 | 0.289 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 2.53 | 2.2 | above 56.5 | above 56.5 | above 57.7 | above 57.7 |
-| ff_hot | 0.0613 | 0.0655 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 3.38 | 2.91 | above 54.0 | above 54.0 | above 55.3 | above 55.3 |
+| tt | 0.159 | 0.16 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 2.3 | 2.25 | above 57.4 | above 57.4 | above 57.5 | above 57.5 |
+| ss_cold | 0.294 | 0.291 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 1.96 | 1.96 | above 58.8 | above 58.8 | above 58.8 | above 58.8 |
+| ff_hot | 0.0621 | 0.0658 | not reached within 2.4 uA peak | not reached within 2.4 uA peak | 2.7 | 2.62 | above 56.0 | above 56.0 | above 56.2 | above 56.2 |
 
 | Amplitude (uA peak) | Amplitude (uA rms) | THD at tt (%) | THD at ss_cold (%) | THD at ff_hot (%) |
 |---|---|---|---|---|
-| 0.1 | 0.0707 | 0.01593 | 0.02937 | 0.006193 |
-| 0.128 | 0.0903 | 0.02034 | 0.0375 | 0.007908 |
-| 0.163 | 0.115 | 0.02597 | 0.04789 | 0.0101 |
-| 0.208 | 0.147 | 0.03317 | 0.06116 | 0.01289 |
-| 0.266 | 0.188 | 0.04235 | 0.0781 | 0.01646 |
-| 0.34 | 0.24 | 0.05409 | 0.09975 | 0.02102 |
-| 0.434 | 0.307 | 0.06908 | 0.1274 | 0.02685 |
-| 0.554 | 0.391 | 0.08822 | 0.1628 | 0.03428 |
-| 0.707 | 0.5 | 0.1127 | 0.208 | 0.04378 |
-| 0.903 | 0.638 | 0.144 | 0.266 | 0.05591 |
-| 0.99 | 0.7 | 0.1579 | 0.292 | 0.06132 |
-| 1.15 | 0.815 | 0.184 | 0.3405 | 0.07141 |
-| 1.47 | 1.04 | 0.2353 | 0.4364 | 0.09121 |
-| 1.88 | 1.33 | 0.3011 | 0.5607 | 0.1165 |
-| 2.4 | 1.7 | 0.386 | 0.7234 | 0.1489 |
+| 0.1 | 0.0707 | 0.01606 | 0.02958 | 0.006267 |
+| 0.128 | 0.0903 | 0.0205 | 0.03777 | 0.008002 |
+| 0.163 | 0.115 | 0.02618 | 0.04823 | 0.01022 |
+| 0.208 | 0.147 | 0.03344 | 0.06159 | 0.01305 |
+| 0.266 | 0.188 | 0.0427 | 0.07866 | 0.01666 |
+| 0.34 | 0.24 | 0.05453 | 0.1005 | 0.02128 |
+| 0.434 | 0.307 | 0.06963 | 0.1283 | 0.02717 |
+| 0.554 | 0.391 | 0.08894 | 0.1639 | 0.03469 |
+| 0.707 | 0.5 | 0.1136 | 0.2095 | 0.04431 |
+| 0.903 | 0.638 | 0.1451 | 0.2679 | 0.05658 |
+| 0.99 | 0.7 | 0.1592 | 0.2941 | 0.06206 |
+| 1.15 | 0.815 | 0.1855 | 0.3429 | 0.07226 |
+| 1.47 | 1.04 | 0.2372 | 0.4396 | 0.0923 |
+| 1.88 | 1.33 | 0.3036 | 0.5648 | 0.1179 |
+| 2.4 | 1.7 | 0.3891 | 0.7287 | 0.1507 |
 
 ## Open items
 
@@ -190,6 +225,6 @@ signoff/pending also lists these items:
 |---|---|
 | `crossing_cutoff` | the untrimmed cutoff leaves 115 to 190 kHz at the RC-worst crossings over temperature; best figure as built, 105.8 kHz at ff with res and cap high, 105 C, 1.62 V and 200.0 kHz at ss with res and cap low, -40 C, 1.62 V (extracted core, doc/crossings.md), and one trim code brings each back. The kit's R times C spread alone is 1.67 against the window's 1.65. Four attempts at the bias in doc/failures.md (The untrimmed cutoff drifts out of its window over temperature) |
 | `crossing_trim` | the trim rows miss at the crossings: trim_step 7.43% at ss with res and cap low, -40 C and 7.18% at ff_hot, -40 C, 1.98 V; trim_high 19.2% at ss_cold and ff with res and cap high, 105 C, 1.62 V (extracted core, doc/crossings.md). The step compression differs by 1.22 between those corners against 1.116 that one ladder allows; three ladder attempts in doc/failures.md (The trim rows miss at the crossings) |
-| `crossing_headroom` | at ss with res and cap low, 105 C and 1.62 V, MP4 and MP3 are 42 and 37 mV into triode at code 4 (schematic headroom bench of crossings/crossings_schematic.toml); LP gain, fc and Q hold there, the offset row reads -154 nA at 105 C (50 samples, extracted core) and the pilot row +0.51 dB at 105 C and 1.62 V. Three attempts in doc/failures.md (MP3 and MP4 leave saturation with ss transistors against low resistors at 105 C) |
+| `crossing_headroom` | at ss with res and cap low and 105 C, MPG of the bias holds 37.5 mV at 1.62 V and MN1A 49.2 mV at 1.98 V against the 50 mV of the headroom row (schematic headroom bench of crossings/crossings_schematic.toml); MP3 and MP4 hold 52.8 and 59.0 mV there since the low-VT cascode reference. The offset row reads -105.1 nA at 105 C and 1.62 V (50 samples, extracted core); the pilot row +0.39 dB. Three attempts at MP3 and MP4 and the reference change in doc/failures.md (MP3 and MP4 leave saturation with ss transistors against low resistors at 105 C); none yet at MPG or MN1A |
 | `trim_code7_low_supply_hot` | at ff, 105 C and 1.62 V code 7 puts MN2C into triode and the loop collapses (code 7 at -56.7% from code 4, extracted core); at 105 C and code 7, MP3 and MP4 are up to 34 mV short at 1.98 V. Code 4 holds 60.9 mV at every locked corner. Three attempts in doc/failures.md (Code 7 at 1.62 V and 105 C is short of headroom) |
 | `cutoff_tempco_stretch` | stretch row, 8.7% drift at tt against 5% (extracted core). Attempt 4 of doc/failures.md (The untrimmed cutoff drifts out of its window over temperature) reached 4.8% but took the headroom row to -0.5 mV and the offset to 100.8 nA at tt, so the bias stays as built |
