@@ -319,22 +319,26 @@ def window_average(t, y, window, min_record=0.0):
     return _trapezoid(grid, values) / (t[-1] - begin)
 
 
-def band_peak(f, mag, f_low, f_high):
-    """Largest magnitude over f_low to f_high, with its frequency, interpolated at the band edges."""
-    f, mag = _sweep(f, mag)
+def _in_band(f, y, f_low, f_high, band):
+    """y on the sweep points inside f_low to f_high, interpolated at both edges."""
     if f_low >= f_high:
-        raise MeasureError("band is empty")
+        raise MeasureError(f"{band} is empty")
     if f[0] > f_low * (1.0 + 1e-9) or f[-1] < f_high * (1.0 - 1e-9):
         raise MeasureError(
             f"sweep {_format_hz(f[0])} to {_format_hz(f[-1])} does not cover "
             f"{_format_hz(f_low)} to {_format_hz(f_high)}"
         )
-    if np.any(mag < 0):
-        raise MeasureError("magnitude below zero")
-
     inside = (f > f_low) & (f < f_high)
     grid = np.concatenate(([f_low], f[inside], [f_high]))
-    values = np.interp(grid, f, mag)
+    return grid, np.interp(grid, f, y)
+
+
+def band_peak(f, mag, f_low, f_high):
+    """Largest magnitude over f_low to f_high, with its frequency, interpolated at the band edges."""
+    f, mag = _sweep(f, mag)
+    if np.any(mag < 0):
+        raise MeasureError("magnitude below zero")
+    grid, values = _in_band(f, mag, f_low, f_high, "band")
     index = int(np.argmax(values))
     return float(values[index]), float(grid[index])
 
@@ -344,18 +348,8 @@ def band_peak(f, mag, f_low, f_high):
 def integrate_noise(f, density, f_low, f_high):
     """RMS value of a spectral density integrated from f_low to f_high."""
     f, density = _sweep(f, density)
-    if f_low >= f_high:
-        raise MeasureError("noise band is empty")
-    if f[0] > f_low * (1.0 + 1e-9) or f[-1] < f_high * (1.0 - 1e-9):
-        raise MeasureError(
-            f"sweep {_format_hz(f[0])} to {_format_hz(f[-1])} does not cover "
-            f"{_format_hz(f_low)} to {_format_hz(f_high)}"
-        )
-
-    power = density ** 2
-    inside = (f > f_low) & (f < f_high)
-    grid = np.concatenate(([f_low], f[inside], [f_high]))
-    return float(np.sqrt(_trapezoid(grid, np.interp(grid, f, power))))
+    grid, power = _in_band(f, density ** 2, f_low, f_high, "noise band")
+    return float(np.sqrt(_trapezoid(grid, power)))
 
 
 def line_intercept(x, y):
