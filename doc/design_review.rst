@@ -18,7 +18,7 @@ Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-24, which simulat
      - A plain pfet_01v8 diode needs about 1.5 V at ss_cold and 1.62 V, which leaves MN2 in triode. MN1 then carries too much and the LP gain falls by about 13 dB.
      - blocks lp_dc_gain, lp_cutoff, bp_q
      - Level-shifted pfet diodes for MP3 and the vbp line. MN1 and MN2 are both cascoded by matched lvt devices from one vcas line, so their drains agree. The next-stage loads are pfet_01v8_lvt diodes.
-     - dc and ac benches at every corner, met. The headroom row (signoff/tutti_schematic.toml) holds every device that must be saturated to 50 mV at the three corners with 1.62 and 1.98 V and -40 and 105 C: worst 60.9 mV at ff, 1.62 V, 105 C. The architecture's 100 mV is not reached.
+     - dc and ac benches at every corner, met. The headroom row (signoff/tutti_schematic.toml) holds every device that must be saturated to 50 mV at the three corners and at sf and fs, each with 1.62 and 1.98 V and -40 and 105 C: worst 60.3 mV at ff, 1.62 V, 105 C. The architecture's 100 mV is not reached.
    * - 2
      - The MP3 and MP4 area that matching asks for puts their gate pole near 0.4 MHz. Q rises to about 1 and the BP gain at 150 kHz to +2.2 dB.
      - blocks bp_q, pilot_tt, pilot
@@ -83,7 +83,7 @@ Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-24, which simulat
      - At ff, 105 C and 1.62 V the first circuit gave fc 113.7 kHz, Q 0.596, LP gain -1.63 dB and a saturation margin of -258 mV: MN2C in triode, MPC and MPG out of saturation. At 1.62 V every process corner failed somewhere. The bias spread 3x with MN1 to MN3 at gm/ID 4.1.
      - blocks lp_cutoff, bp_q, lp_dc_gain over the range
      - Moderate inversion for the signal and bias nfets, the MN1/MN2 self-cascode in place of the vcas line, wider split pair, narrower F diode (doc/failures.md).
-     - headroom row at 12 combinations per corner, worst 60.9 mV; lp_dc_gain_range and bp_q_range on the extracted core at the same points, met.
+     - headroom row at the supply and temperature ends of every corner, worst 60.3 mV; lp_dc_gain_range and bp_q_range on the extracted core at the same points, met.
    * - 15
      - The worst saturation margin at ss_cold was 2.6 mV and no row held it.
      - check could pass without proof
@@ -173,7 +173,7 @@ Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-24, which simulat
      - The offset row runs at typical process only. At ff_hot the bias current is about 1.9 times tt and the systematic offset reaches 20 nA at 105 C, so the extracted core read 112.8 nA there.
      - blocks offset at a corner no locked row held
      - MP1 drawn 0.17% narrower than MPB1, which takes out the systematic part (0.15 to 0.2% of I_B1 at every corner).
-     - own row offset_corners (50 samples at ss_cold and ff_hot, -40, 27 and 105 C): 93.1 nA at ff_hot and 73.2 nA at ss_cold; the offset row 78.5 nA at tt. ss with res and cap low at 105 C still reads -154 nA (signoff/pending, crossing_headroom).
+     - own row offset_corners (50 samples at ss_cold and ff_hot, -40, 27 and 105 C): 81.2 nA at ff_hot and 64.9 nA at ss_cold; the offset row 69.6 nA at tt. ss with res and cap low at 105 C and 1.62 V still reads -105.1 nA (signoff/pending, crossing_headroom).
 
    * - 33
      - Supply ripple reaches both outputs almost unattenuated. With 1 V of ac on the IP's vdd alone, ilp carries 59 to 64 uA/V and ibp 70 uA/V at 150 kHz on the extracted core, and 1 mV of 150 kHz ripple moves the pilot gain to +1.67 to +1.99 dB. XCNB returns nb, and through the follower vbp, to vss, so the vbp pfets see 0.57 V of every volt of vdd.
@@ -206,4 +206,4 @@ Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-24, which simulat
      - None in the circuit. The datasheet gives the cutoff and Q at 0, 0.5, 2.5 and 5 uA at each corner.
      - photocurrent bench (benches/photocurrent.sp), run by ``make datasheet`` through ``signoff sim signoff/tutti.toml photocurrent``. No row holds it.
 
-Noted and not counted as faults: a floating trim pin has no defined code and can draw shoot-through current, so the pins must be driven; decoder glitches on a code change last far less than the bias time constant. The review found the loop sign, both transfer functions, THD, thermal noise and supply current to hold, and the runs agree: THD 0.07 to 0.29%, noise 2.5 to 3.4 nA rms, supply 139 uA at tt. The second reviews found the bias free of a latched wrong state with and without light, noise and THD unchanged by the cascodes, and the vpd replica within -67 to +35 mV of X1 with a 130 kHz tone at ss_cold.
+Noted and not counted as faults: a floating trim pin has no defined code and can draw shoot-through current, so the pins must be driven; decoder glitches on a code change last far less than the bias time constant. The review found the loop sign, both transfer functions, THD, thermal noise and supply current to hold, and the runs agree: THD 0.07 to 0.29%, noise 2.0 to 2.7 nA rms, supply 138 uA at tt. The second reviews found the bias free of a latched wrong state with and without light, noise and THD unchanged by the cascodes, and the vpd replica within -67 to +35 mV of X1 with a 130 kHz tone at ss_cold.

@@ -24,7 +24,7 @@ MATCHING_MV_UM = {"nfet": 3.36, "pfet": 5.86}
 # Matched groups: each device's share is counted once, inside its group
 GROUPS = [
     ("MP3 units against MP4", ["xmp3a", "xmp3b", "xmp3c", "xmp3d", "xmp4"]),
-    ("MP3 and MP4 cascodes and the vcp line", ["xmc3", "xmc4", "xmpk", "xmnka", "xmnkb"]),
+    ("MP3 and MP4 cascodes and the vcp line", ["xmc3", "xmc4", "xmpk", "xmpkr", "xmnka", "xmnkb"]),
     ("MN1 against MN2", ["xmn1a", "xmn1b", "xmn2a", "xmn2b", "xmn1c", "xmn2c"]),
     ("MP1 against the vbp line (MPB1, MPB2)", ["xmp1t", "xmp1u", "xmpb1t", "xmpb1u", "xmpb2t", "xmpb2u"]),
     ("MN4 against the MB1 units", ["xmn4a", "xmn4b", "xmb1at", "xmb1ab", "xmb1bt", "xmb1bb", "xmb1ct", "xmb1cb",
@@ -35,6 +35,7 @@ GROUPS = [
     ("vpd replica (MPR, MNR)", ["xmpra", "xmprb", "xmprc", "xmprd", "xmnr"]),
     ("MN5, MPQ, the F line and the power-up aid", ["xmn5", "xmpqa", "xmpqb", "xmpqc", "xmng", "xmnh", "xmpg", "xmns"]),
     ("followers and their loads", ["xmf3", "xmfb"]),
+    ("gate capacitors of the vbp and vbn low-passes", ["xmcp", "xmcn"]),
 ]
 
 HEADER = """* offset sensitivities

@@ -6,32 +6,33 @@ Each device's threshold is moved by 1 mV through a source in series with its gat
 
 | Group | sigma at -40 C (nA) | sigma at 27 C (nA) | sigma at 105 C (nA) |
 |---|---|---|---|
-| MP3 units against MP4 | 19.2 | 19.3 | 19.1 |
-| MP3 and MP4 cascodes and the vcp line | 0.3 | 0.5 | 1.2 |
-| MN1 against MN2 | 7.4 | 7.1 | 6.6 |
-| MP1 against the vbp line (MPB1, MPB2) | 7.8 | 7.9 | 8.0 |
+| MP3 units against MP4 | 18.8 | 19.1 | 19.2 |
+| MP3 and MP4 cascodes and the vcp line | 1.1 | 0.9 | 1.0 |
+| MN1 against MN2 | 7.4 | 7.0 | 6.6 |
+| MP1 against the vbp line (MPB1, MPB2) | 7.7 | 7.9 | 8.0 |
 | MN4 against the MB1 units | 11.8 | 11.2 | 10.6 |
 | MB2 (beta multiplier) | 0.0 | 0.0 | 0.0 |
-| low-light sources MPX1, MPX2 and their line | 4.3 | 4.5 | 4.7 |
+| low-light sources MPX1, MPX2 and their line | 4.2 | 4.4 | 4.6 |
 | MNC against MNO with cascodes | 2.5 | 2.5 | 2.5 |
 | vpd replica (MPR, MNR) | 0.1 | 0.1 | 0.1 |
 | MN5, MPQ, the F line and the power-up aid | 0.1 | 0.1 | 0.1 |
 | followers and their loads | 0.0 | 0.0 | 0.0 |
+| gate capacitors of the vbp and vbn low-passes | 0.0 | 0.0 | 0.0 |
 | other devices (xmn3a, xmn3b, xmnxb, xmnxt, xms0, xms1, xms2, xms3, xms4, xms5, xms6, xms7, xmsi, xmsn, xmsp) | 0.0 | 0.0 | 0.0 |
-| total, root sum square | 25.5 | 25.3 | 24.8 |
-| systematic offset, no mismatch | -0.9 | -1.0 | -0.1 |
+| total, root sum square | 25.2 | 25.1 | 24.8 |
+| systematic offset, no mismatch | 0.1 | -0.8 | -1.0 |
 
 Largest single devices at 27 C (sensitivity in nA per mV, sigma in nA):
 
 | Device | nA/mV | sigma (nA) |
 |---|---|---|
-| MP4 | -41.73 | 17.3 |
-| MN4A | -28.83 | 9.1 |
-| MP1T | -33.46 | 5.0 |
-| MPB1T | 33.44 | 5.0 |
-| MN2A | 28.70 | 4.5 |
-| MN1A | -28.58 | 4.5 |
-| MP3A | 10.40 | 4.3 |
-| MP3B | 10.40 | 4.3 |
-| MP3C | 10.40 | 4.3 |
-| MP3D | 10.40 | 4.3 |
+| MP4 | -41.27 | 17.1 |
+| MN4A | -28.73 | 9.1 |
+| MP1T | -33.33 | 5.0 |
+| MPB1T | 33.32 | 5.0 |
+| MN2A | 28.58 | 4.5 |
+| MN1A | -28.48 | 4.5 |
+| MP3A | 10.28 | 4.3 |
+| MP3B | 10.28 | 4.3 |
+| MP3C | 10.28 | 4.3 |
+| MP3D | 10.28 | 4.3 |
