@@ -8,44 +8,44 @@ At each corner the model bench of signoff/tutti.toml fits the Verilog-A model to
 
 | Corner | Noise density at 150 kHz, transistors (pA/sqrt(Hz)) | Mean BP tone (uA peak) | BP gain (dB) | Standard deviation (%) | Standard deviation (dB) | Worst deviation (%) | Worst deviation (dB) | Expected standard deviation (%) | Noiseless tone (uA peak) | Noiseless worst deviation (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11.2 | 0.3079 | 0.225 | 0.101 | 0.00879 | 0.209 | 0.0182 | 0.118 | 0.3077 | 7.7e-08 |
-| ss_cold | 9.85 | 0.2969 | -0.090 | 0.0888 | 0.00772 | 0.184 | 0.016 | 0.104 | 0.2968 | 1e-07 |
-| ff_hot | 12.7 | 0.3113 | 0.322 | 0.114 | 0.00995 | 0.237 | 0.0206 | 0.134 | 0.3112 | 4e-07 |
+| tt | 6.77 | 0.3081 | 0.233 | 0.0611 | 0.00531 | 0.126 | 0.011 | 0.0713 | 0.3081 | 1.4e-07 |
+| ss_cold | 6.08 | 0.2971 | -0.083 | 0.0548 | 0.00476 | 0.114 | 0.00987 | 0.064 | 0.297 | 4.7e-08 |
+| ff_hot | 7.61 | 0.3117 | 0.332 | 0.0687 | 0.00597 | 0.142 | 0.0123 | 0.0802 | 0.3116 | 1.6e-06 |
 
 ## Windows
 
 | Window (ms) | BP tone at tt (uA peak) | BP tone at ss_cold (uA peak) | BP tone at ff_hot (uA peak) |
 |---|---|---|---|
-| 1 to 2 | 0.30776 | 0.29682 | 0.3112 |
-| 2 to 3 | 0.30815 | 0.29714 | 0.31163 |
-| 3 to 4 | 0.30807 | 0.29708 | 0.31155 |
-| 4 to 5 | 0.30781 | 0.29686 | 0.31126 |
-| 5 to 6 | 0.30786 | 0.2969 | 0.31131 |
-| 6 to 7 | 0.30806 | 0.29707 | 0.31153 |
-| 7 to 8 | 0.30773 | 0.29679 | 0.31117 |
-| 8 to 9 | 0.308 | 0.29702 | 0.31147 |
-| 9 to 10 | 0.30821 | 0.2972 | 0.31171 |
-| 10 to 11 | 0.30755 | 0.29664 | 0.31095 |
-| 11 to 12 | 0.308 | 0.29702 | 0.31147 |
-| 12 to 13 | 0.30834 | 0.29731 | 0.31186 |
-| 13 to 14 | 0.30725 | 0.29638 | 0.3106 |
-| 14 to 15 | 0.30787 | 0.2969 | 0.31132 |
-| 15 to 16 | 0.30768 | 0.29674 | 0.3111 |
-| 16 to 17 | 0.30776 | 0.29681 | 0.31119 |
-| 17 to 18 | 0.30724 | 0.29637 | 0.3106 |
-| 18 to 19 | 0.3078 | 0.29685 | 0.31124 |
-| 19 to 20 | 0.30821 | 0.2972 | 0.31171 |
-| 20 to 21 | 0.30835 | 0.29732 | 0.31187 |
+| 1 to 2 | 0.30807 | 0.29707 | 0.31161 |
+| 2 to 3 | 0.3083 | 0.29727 | 0.31187 |
+| 3 to 4 | 0.30826 | 0.29723 | 0.31182 |
+| 4 to 5 | 0.3081 | 0.29709 | 0.31165 |
+| 5 to 6 | 0.30813 | 0.29712 | 0.31168 |
+| 6 to 7 | 0.30825 | 0.29722 | 0.31181 |
+| 7 to 8 | 0.30805 | 0.29705 | 0.31159 |
+| 8 to 9 | 0.30822 | 0.29719 | 0.31177 |
+| 9 to 10 | 0.30834 | 0.2973 | 0.31192 |
+| 10 to 11 | 0.30795 | 0.29696 | 0.31146 |
+| 11 to 12 | 0.30821 | 0.29719 | 0.31177 |
+| 12 to 13 | 0.30842 | 0.29737 | 0.31201 |
+| 13 to 14 | 0.30776 | 0.2968 | 0.31125 |
+| 14 to 15 | 0.30814 | 0.29712 | 0.31168 |
+| 15 to 16 | 0.30802 | 0.29702 | 0.31155 |
+| 16 to 17 | 0.30807 | 0.29706 | 0.31161 |
+| 17 to 18 | 0.30776 | 0.29679 | 0.31125 |
+| 18 to 19 | 0.30809 | 0.29708 | 0.31164 |
+| 19 to 20 | 0.30834 | 0.2973 | 0.31192 |
+| 20 to 21 | 0.30843 | 0.29738 | 0.31202 |
 
 ## Model fit
 
 The model bench's own row at each corner:
 
-- tt: model_cutoff met on the schematic: 0.980427 % (at most 3) at tt
-- ss_cold: model_cutoff met on the schematic: 1.2717 % (at most 3) at ss_cold
-- ff_hot: model_cutoff met on the schematic: 0.674012 % (at most 3) at ff_hot
+- tt: model_cutoff met on the schematic: 1.29444 % (at most 3) at tt; model_q met on the schematic: 0.25471 % (at most 3) at tt
+- ss_cold: model_cutoff met on the schematic: 1.53259 % (at most 3) at ss_cold; model_q met on the schematic: 0.0497728 % (at most 3) at ss_cold
+- ff_hot: model_cutoff met on the schematic: 1.04147 % (at most 3) at ff_hot; model_q met on the schematic: 0.493846 % (at most 3) at ff_hot
 
-For reference, the noise bench's integrated input noise from 1 to 150 kHz is tt 2.94 nA, ss_cold 2.53 nA, ff_hot 3.38 nA rms.
+For reference, the noise bench's integrated input noise from 1 to 150 kHz is tt 2.3 nA, ss_cold 1.96 nA, ff_hot 2.7 nA rms.
 
 ## Failures
 
