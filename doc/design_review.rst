@@ -184,7 +184,7 @@ Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-24, which simulat
      - The mixed process corners were never run. With sf and fs and typical passives the headroom row reads 10.6 mV (MP4) at sf, 1.62 V, 105 C, 8.0 mV at sf, 1.98 V, 105 C and 16.5 mV (MC3) at fs, 1.98 V, 105 C. At sf, 105 C, 1.62 V the offset reads 99.8 nA and at fs, -40 C, 1.98 V the gain margin of the diode loops 6.95 dB.
      - blocks headroom at corners no locked row held
      - vcp from a low-VT diode MPK (W = 0.95, L = 4) that follows MC3 and MC4 across process, with a regular-VT shunt MPKR (W = 3, L = 4) that conducts only when hot, and MF3 widened to 120 um for the MC3 room at fs.
-     - headroom row with sf and fs as corners of signoff/tutti_schematic.toml, at 1.62 and 1.98 V and -40 and 105 C, met: worst 60.3 mV (MN2A at ff_hot, 105 C, 1.62 V). Offset at sf, 105 C, 1.62 V -85.2 nA and gain margin at fs, -40 C, 1.98 V 7.5 dB (crossings/crossings.toml, extracted core). sf and fs crossings in doc/crossings.md.
+     - headroom row with sf and fs as corners of signoff/tutti_schematic.toml, at 1.62 and 1.98 V and -40 and 105 C, met: worst 60.3 mV (MN2A at ff_hot, 105 C, 1.62 V). Offset at sf, 105 C, 1.62 V -85.2 nA and gain margin at fs, -40 C, 1.98 V 7.5 dB (crossings/crossings.toml, extracted core). sf and fs crossings in doc/crossings.md: every row met at sf, 105 C, 1.98 V and fs, 105 C and -40 C, 1.98 V; at sf, 105 C, 1.62 V code 7 collapses (signoff/pending, trim_code7_low_supply_hot).
    * - 35
      - The decoder's slack is a path delay, not a margin. Zero minimum delays on a virtual clock and the smaller of setup and hold make slack_fast_ns the 0.21 ns of the shortest path, which can't go negative, and each select carries 10 fF where it drives a tap switch of about 40 fF.
      - check could not fail

@@ -131,4 +131,4 @@ On a fresh machine, from the project root:
 
 ## Open items
 
-signoff/pending lists every figure still missed, with its best figure and where its attempts are recorded (doc/failures.md). Apart from the stretch row, they lie at combinations of the operating range that no locked corner holds. The untrimmed cutoff leaves its window at the RC-worst crossings over temperature (105.8 to 200.0 kHz), and one trim code brings each back. The trim rows miss by up to 0.8% at some crossings, because the cutoff follows the ladder by a different share at each. With ss transistors against low resistors at 105 C and 1.62 V, MP3 and MP4 leave saturation at code 4, and there the offset row reads -154 nA and the pilot gain +0.51 dB. Code 7 at 1.62 V and 105 C runs out of headroom. The stretch tempco row reads 8.7% against 5%.
+signoff/pending lists every figure still missed, with its best figure and where its attempts are recorded (doc/failures.md). Apart from the stretch row, they lie at combinations of the operating range that no locked corner holds (doc/crossings.md, `make crossings` of 2026-12-24, extracted core, with the saturation margins on the schematic). The untrimmed cutoff leaves its window at the RC-worst crossings over temperature (105.3 to 199.3 kHz), and one trim code brings each back. The trim rows miss by up to 0.9% at some crossings, because the cutoff follows the ladder by a different share at each. With ss transistors against low resistors at 105 C, MP3 and MP4 now keep 52.8 mV or more, but MPG of the bias holds 37.5 mV at 1.62 V and MN1A 49.2 mV at 1.98 V, and the offset row reads -105.1 nA there at 1.62 V. Code 7 at 1.62 V and 105 C runs out of headroom at ff, sf and with low resistors. The sf and fs crossings at 105 C and 1.98 V and fs at -40 C meet every row they run. The stretch tempco row reads 8.9% against 5%.

@@ -223,8 +223,8 @@ signoff/pending also lists these items:
 
 | Item | Reason |
 |---|---|
-| `crossing_cutoff` | the untrimmed cutoff leaves 115 to 190 kHz at the RC-worst crossings over temperature; best figure as built, 105.8 kHz at ff with res and cap high, 105 C, 1.62 V and 200.0 kHz at ss with res and cap low, -40 C, 1.62 V (extracted core, doc/crossings.md), and one trim code brings each back. The kit's R times C spread alone is 1.67 against the window's 1.65. Four attempts at the bias in doc/failures.md (The untrimmed cutoff drifts out of its window over temperature) |
-| `crossing_trim` | the trim rows miss at the crossings: trim_step 7.43% at ss with res and cap low, -40 C and 7.18% at ff_hot, -40 C, 1.98 V; trim_high 19.2% at ss_cold and ff with res and cap high, 105 C, 1.62 V (extracted core, doc/crossings.md). The step compression differs by 1.22 between those corners against 1.116 that one ladder allows; three ladder attempts in doc/failures.md (The trim rows miss at the crossings) |
+| `crossing_cutoff` | the untrimmed cutoff leaves 115 to 190 kHz at the RC-worst crossings over temperature; best figure as built, 105.3 kHz at ff with res and cap high, 105 C, 1.62 V and 199.3 kHz at ss with res and cap low, -40 C, 1.62 V (extracted core, doc/crossings.md), and one trim code brings each back. The kit's R times C spread alone is 1.67 against the window's 1.65. Four attempts at the bias in doc/failures.md (The untrimmed cutoff drifts out of its window over temperature) |
+| `crossing_trim` | the trim rows miss at the crossings: trim_step 7.43% at ss with res and cap low, -40 C and 7.22% at ff_hot, -40 C, 1.98 V; trim_high 19.2% at ss_cold and 19.1% at ff with res and cap high, 105 C, 1.62 V (extracted core, doc/crossings.md). The step compression differs by 1.22 between those corners against 1.116 that one ladder allows; three ladder attempts in doc/failures.md (The trim rows miss at the crossings) |
 | `crossing_headroom` | at ss with res and cap low and 105 C, MPG of the bias holds 37.5 mV at 1.62 V and MN1A 49.2 mV at 1.98 V against the 50 mV of the headroom row (schematic headroom bench of crossings/crossings_schematic.toml); MP3 and MP4 hold 52.8 and 59.0 mV there since the low-VT cascode reference. The offset row reads -105.1 nA at 105 C and 1.62 V (50 samples, extracted core); the pilot row +0.39 dB. Three attempts at MP3 and MP4 and the reference change in doc/failures.md (MP3 and MP4 leave saturation with ss transistors against low resistors at 105 C); none yet at MPG or MN1A |
-| `trim_code7_low_supply_hot` | at ff, 105 C and 1.62 V code 7 puts MN2C into triode and the loop collapses (code 7 at -56.7% from code 4, extracted core); at 105 C and code 7, MP3 and MP4 are up to 34 mV short at 1.98 V. Code 4 holds 60.9 mV at every locked corner. Three attempts in doc/failures.md (Code 7 at 1.62 V and 105 C is short of headroom) |
-| `cutoff_tempco_stretch` | stretch row, 8.7% drift at tt against 5% (extracted core). Attempt 4 of doc/failures.md (The untrimmed cutoff drifts out of its window over temperature) reached 4.8% but took the headroom row to -0.5 mV and the offset to 100.8 nA at tt, so the bias stays as built |
+| `trim_code7_low_supply_hot` | at ff, 105 C and 1.62 V code 7 puts MN2C into triode (-262 mV, schematic) and the loop collapses, so the trim run there finds no cutoff at code 7 (extracted core); at 1.62 V and 105 C code 7 also leaves MN2C or MC4 in triode at tt, sf and fs, and the trim runs find code 7 at 106.7 kHz, below code 6, at sf and no cutoff at code 7 with ss transistors against low resistors (doc/crossings.md). At 1.98 V and 105 C, code 7 keeps MP3 and MP4 at 57 to 132 mV at tt, ss_cold, ff_hot and fs and MP4 at 19 mV at sf (schematic headroom bench with the trim pins at 3'b111). Code 4 holds 60.3 mV at every corner. Three attempts in doc/failures.md (Code 7 at 1.62 V and 105 C is short of headroom) |
+| `cutoff_tempco_stretch` | stretch row, 8.9% drift at tt against 5% (extracted core). Attempt 4 of doc/failures.md (The untrimmed cutoff drifts out of its window over temperature) reached 4.8% but took the headroom row to -0.5 mV and the offset to 100.8 nA at tt, so the bias stays as built |
