@@ -24,7 +24,7 @@ XMPB2U mpb2m1 vbpi vdd vdd sky130_fd_pr__pfet_01v8 W=96 L=16 nf=4 ad=27.84 as=27
 XMFB vdd nbf vbpi vbpi sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58              $ follower from nb to vbp, weak inversion for gm at 8 uA; in its own p-well on deep n-well, bulk on its source, so vbp follows nb without the body effect
 CPW vbpi vdd 80f                                                                                          $ that p-well against the deep n-well on vdd, 30 x 8 um at 1.3 V reverse; the kit's pw2dn diode stalls the operating point
 XRSB vbpi vss vss sky130_fd_pr__res_high_po W=1 L=174 mult=1 $ follower load, 57 kohm; a vbn sink leaves saturation at ff_hot
-XCNB nb vdd sky130_fd_pr__cap_mim_m3_1 W=80 L=80                                                         $ dominant pole of the diode loop, 1.8 pF; on vdd, so nb follows supply ripple
+XCNB nb vdd sky130_fd_pr__cap_mim_m3_1 W=80 L=80                                                         $ dominant pole of the diode loop, 12.8 pF; on vdd, so nb follows supply ripple
 
 * start-up
 XMSP nst vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ weak pull-up, about 0.5 uA
