@@ -144,11 +144,16 @@ def _noise_band(f, density, f_high, least):
     return f, density**2
 
 
-def _scaled_lstsq(matrix, target):
-    # Columns differ by twenty decades, so each is brought to unit length first.
+def _column_norms(matrix):
+    # Columns differ by twenty decades, so each is brought to unit length before a fit.
     norms = np.linalg.norm(matrix, axis=0)
     if not np.all(norms > 0):
         raise MeasureError("a noise fit column is all zero")
+    return norms
+
+
+def _scaled_lstsq(matrix, target):
+    norms = _column_norms(matrix)
     solution, *_ = np.linalg.lstsq(matrix / norms, target, rcond=None)
     return solution / norms
 
@@ -159,9 +164,7 @@ def _nonnegative_lstsq(matrix, target):
     Every subset of columns is solved on its own, and the best one whose coefficients are all
     positive wins, with the columns left out at zero.
     """
-    norms = np.linalg.norm(matrix, axis=0)
-    if not np.all(norms > 0):
-        raise MeasureError("a noise fit column is all zero")
+    norms = _column_norms(matrix)
     scaled = matrix / norms
     count = scaled.shape[1]
     best, best_residual = np.zeros(count), float(np.linalg.norm(target))
