@@ -11,17 +11,27 @@ all: tables trim test
 tables:
 	TMPDIR=/tmp $(PYTHON) -m tutti.gmid --out sizing
 
-# trim decoder: RTL to sky130_fd_sc_hd gates to a SPICE subcircuit
+# code select and ladder decoder: RTL to sky130_fd_sc_hd gates to a SPICE subcircuit
 trim:
 	TMPDIR=/tmp yosys -q -s synth/tutti_trim.ys
 	$(PYTHON) tools/verilog_to_spice.py build/trim/tutti_trim.v spice/tutti_trim.spice
+
+# tuning logic: Verilator library for d_cosim in spice/tutti_tune.spice, named by vlnggen after the first .v source
+VLNGGEN ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts/vlnggen
+tune: build/tune/tutti_tune_cosim.so
+
+build/tune/tutti_tune_cosim.so: logic/tutti_tune_cosim.v rtl/tutti_tune.sv
+	rm -rf $@ build/tune/tutti_tune_cosim_obj_dir
+	mkdir -p build/tune
+	cd build/tune && ngspice -- $(VLNGGEN) --top-module tutti_tune_cosim $(CURDIR)/logic/tutti_tune_cosim.v $(CURDIR)/rtl/tutti_tune.sv
+	test -f $@
 
 # trim decoder through the stock OpenROAD flow, with its violations and slow and fast slack
 flow:
 	$(PYTHON) -m flow.run_flow
 
-# trim decoder in Icarus driving the Verilog-A model, and its reset test
-logic: model
+# tuning loop around the Verilog-A model, decoder check and reset test
+logic: model tune
 	$(PYTHON) -m logic.run_logic
 
 # first-cut device sizes from the gm/ID tables

@@ -2,6 +2,7 @@
 .include ../spice/tutti_pilot.spice
 .include supply.inc
 .include pins.inc
+.include pinmode.inc
 .include loads.inc
 
 * photodiode
@@ -9,7 +10,8 @@ IPD vpd iin DC 2.5u AC 1
 CPD vpd iin 2p
 RPD vpd iin 10Meg
 
-XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 tutti_pilot
+XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 refclk tune_en locked
++ tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tutti_pilot
 
 .control
 set num_threads=1

@@ -19,6 +19,9 @@ RT0 trim0_src trim0 1k
 RT1 trim1_src trim1 1k
 RT2 trim2_src trim2 1k
 
+* refclk and tune_en held low, logic outputs into pad loads
+.include pinmode.inc
+
 * next-stage loads
 VILP ldlp ilp 0
 XMLP ldlp ldlp vload vload sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -30,7 +33,8 @@ IPD vpd iin DC 0.5u
 CPD vpd iin 2p
 RPD vpd iin 10Meg
 
-XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 tutti_pilot
+XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 refclk tune_en locked
++ tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tutti_pilot
 
 .control
 set num_threads=1

@@ -6,6 +6,8 @@
 .include ../spice/tutti_pilot.spice
 .include pins.inc
 
+* The decoder's code and active inputs sit at 0, the tuning logic's state in pin mode.
+
 * copy A: MP3 loop opened at the core pins d2 and d2f (the follower gate), which tutti_pilot joins
 VDDA vdda 0 {vdd}
 VLOADA vloada 0 {vdd}
@@ -14,8 +16,12 @@ CPDA vpda iina 2p
 RPDA vpda iina 10Meg
 XMLPA ilpa ilpa vloada vloada sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMBPA ibpa ibpa vloada vloada sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XTRIMA vdda 0 trim0 trim1 trim2 sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 tutti_trim
-XBIASA vdda 0 sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 vbna vbpa vcga vbxa nba nba tutti_bias
+XTRIMA vdda 0 trim0 trim1 trim2 0 0 0 0 0 0 0 0
++ tca0 tca1 tca2 tca3 tca4 tca5 tca6
++ ra0 ra1 ra2 ra3 ra4 ra5 ra6 ra7 ra8 ra9 ra10 ra11
++ ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 tutti_trim
+XBIASA vdda 0 ra0 ra1 ra2 ra3 ra4 ra5 ra6 ra7 ra8 ra9 ra10 ra11
++ ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 vbna vbpa vcga vbxa nba nba alivea tutti_bias
 XCOREA vdda 0 vbna vbpa vcga vbxa iina vpda ibpa ilpa d2a d2fa g3a tutti_core
 VPA d2a d2fa DC 0 AC 1
 IIA 0 d2fa DC 0 AC 0
@@ -28,8 +34,12 @@ CPDB vpdb iinb 2p
 RPDB vpdb iinb 10Meg
 XMLPB ilpb ilpb vloadb vloadb sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMBPB ibpb ibpb vloadb vloadb sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XTRIMB vddb 0 trim0 trim1 trim2 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 tutti_trim
-XBIASB vddb 0 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vbnb vbpb vcgb vbxb nbb nbfb tutti_bias
+XTRIMB vddb 0 trim0 trim1 trim2 0 0 0 0 0 0 0 0
++ tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 tcb6
++ rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9 rb10 rb11
++ cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 tutti_trim
+XBIASB vddb 0 rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9 rb10 rb11
++ cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 vbnb vbpb vcgb vbxb nbb nbfb aliveb tutti_bias
 XCOREB vddb 0 vbnb vbpb vcgb vbxb iinb vpdb ibpb ilpb d2b d2b g3b tutti_core
 VPB nbb nbfb DC 0 AC 1
 IIB 0 nbfb DC 0 AC 0

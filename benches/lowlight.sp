@@ -6,6 +6,7 @@
 .options method=gear
 .include supply.inc
 .include pins.inc
+.include pinmode.inc
 .include loads.inc
 
 * photodiode, dark until 50 us, then 0.5 uA with a 100 ns edge
@@ -13,7 +14,8 @@ IPD vpd iin PWL(0 0 50u 0 50.1u 0.5u)
 CPD vpd iin 2p
 RPD vpd iin 10Meg
 
-XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 tutti_pilot
+XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 refclk tune_en locked
++ tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tutti_pilot
 
 .control
 set num_threads=1

@@ -5,6 +5,7 @@
 .options method=gear
 .include supply.inc
 .include pins.inc
+.include pinmode.inc
 .include loads.inc
 
 * photodiode, 20 uA from 50 to 150 us with 100 ns edges
@@ -12,7 +13,8 @@ IPD vpd iin PWL(0 2.5u 50u 2.5u 50.1u 20u 150u 20u 150.1u 2.5u)
 CPD vpd iin 2p
 RPD vpd iin 10Meg
 
-XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 tutti_pilot
+XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 refclk tune_en locked
++ tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tutti_pilot
 
 .control
 set num_threads=1

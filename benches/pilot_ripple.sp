@@ -1,6 +1,7 @@
 * tutti-pilot pilot bench with supply ripple: 150 kHz tone of 0.3 uA on 2.5 uA, 1 mV of 150 kHz on vdd
 .include ../spice/tutti_pilot.spice
 .include pins.inc
+.include pinmode.inc
 .include loads.inc
 
 * IP supply through 1 ohm with the ripple in phase with the tone; the loads keep a quiet supply
@@ -13,7 +14,8 @@ IPD vpd iin DC 2.5u SIN(2.5u 0.3u 150k)
 CPD vpd iin 2p
 RPD vpd iin 10Meg
 
-XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 tutti_pilot
+XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 refclk tune_en locked
++ tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tutti_pilot
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 * tutti-pilot supply rejection bench: ilp and ibp current per volt of ac on the IP's vdd, at 2.5 uA
 .include ../spice/tutti_pilot.spice
 .include pins.inc
+.include pinmode.inc
 .include loads.inc
 
 * IP supply through 1 ohm, carrying the ac; the next-stage loads keep their own quiet supply
@@ -13,7 +14,8 @@ IPD vpd iin DC 2.5u
 CPD vpd iin 2p
 RPD vpd iin 10Meg
 
-XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 tutti_pilot
+XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 refclk tune_en locked
++ tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tutti_pilot
 
 .control
 set num_threads=1

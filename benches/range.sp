@@ -2,6 +2,7 @@
 .include ../spice/tutti_pilot.spice
 .include supply.inc
 .include pins.inc
+.include pinmode.inc
 .include loads.inc
 
 * photodiode of the loaded copy
@@ -18,8 +19,18 @@ VLPLOW flp 0 1.0
 VFBP fbp ibp2 0
 VBPLOW fbp 0 0.75
 
-XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 tutti_pilot
-XLOW vdd vss iin2 vpd2 ibp2 ilp2 trim0 trim1 trim2 tutti_pilot
+XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 refclk tune_en locked
++ tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tutti_pilot
+XLOW vdd vss iin2 vpd2 ibp2 ilp2 trim0 trim1 trim2 refclk tune_en locked2
++ tcode20 tcode21 tcode22 tcode23 tcode24 tcode25 tcode26 tutti_pilot
+CLOCKED2 locked2 0 10f
+CTC20 tcode20 0 10f
+CTC21 tcode21 0 10f
+CTC22 tcode22 0 10f
+CTC23 tcode23 0 10f
+CTC24 tcode24 0 10f
+CTC25 tcode25 0 10f
+CTC26 tcode26 0 10f
 
 .control
 set num_threads=1

@@ -2,6 +2,7 @@
 .include ../spice/tutti_pilot.spice
 .include supply.inc
 .include pins.inc
+.include pinmode.inc
 .include loads.inc
 .options reltol=1e-4 abstol=1e-13
 
@@ -10,7 +11,8 @@ IPD vpd iin DC 2.5u SIN(2.5u 0.99u 10k)
 CPD vpd iin 2p
 RPD vpd iin 10Meg
 
-XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 tutti_pilot
+XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 refclk tune_en locked
++ tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tutti_pilot
 
 .control
 set num_threads=1

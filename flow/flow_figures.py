@@ -1,4 +1,4 @@
-"""Figures read from the routed trim decoder."""
+"""Figures read from the routed tuning logic."""
 
 import dataclasses
 import json
@@ -19,9 +19,14 @@ BANNER_PREFIXES = (
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ANNOTATION_LINE = re.compile(r"Found (\d+) (unannotated|partially unannotated) drivers\.")
+OPEN_OUTPUT_LINE = re.compile(r"open output (\S+)")
+PIN_NAME = re.compile(r"\S+/\S+")
 SLACK_LINE = re.compile(rf"worst slack (max|min) ({NUMBER}|INF|-INF|inf|-inf|nan)")
-SELECT_PORT = re.compile(r"sel(\d+)")
 REGISTER_LINE = re.compile(r"registers (\d+)")
+CELL_HEADER = re.compile(r"Cell type report:\s+Count\s+Area")
+CELL_ROW = re.compile(rf"(\S(?:.*\S)?)\s+(\d+)\s+({NUMBER})")
+# Rows of report_cell_usage that hold no logic
+PHYSICAL_CELLS = ("Fill cell", "Tap cell", "Endcap cell")
 ANTENNA_LINE = re.compile(r"\[INFO (ANT-0002|ANT-0001)\] Found (\d+) (net|pin) violations\.")
 COMPATIBILITY_LINE = re.compile(r"Note: Compatibility modes selected: (.*)")
 CHARGE_LINE = re.compile(rf"(rise_charge|fall_charge)\s*=\s*({NUMBER})\s+from=.*")
@@ -76,7 +81,7 @@ def antenna_violations(text, source="check_antennas"):
     """Nets that break the antenna rule, from a check_antennas session.
 
     A net counts once however many of its pins break the rule. A pin count without violating
-    nets cannot happen, so we refuse it as a garbled report.
+    nets cannot happen, so it is refused as a garbled report.
     """
     counts = {}
     for line in _session_lines(text, source):
@@ -137,7 +142,7 @@ def klayout_drc_items(path):
 @dataclasses.dataclass(frozen=True)
 class CornerTiming:
     setup_ns: float
-    hold_ns: float | None
+    hold_ns: float
     registers: int
 
 
@@ -151,18 +156,34 @@ def _finite_slack(match, source):
 def corner_timing(text, source="timing"):
     """Worst setup and hold slack in ns, and the register count, from one corner's session.
 
-    Every driver must carry parasitics and every check must be finite, since an unconstrained
-    path reports an infinite slack. Hold slack must be there exactly when a register is.
+    Every driver must carry parasitics unless it drives nothing, and both checks must be finite,
+    since an unconstrained path reports an infinite slack. A netlist without a register has lost
+    its logic.
     """
     slacks = {}
     annotations = {}
+    unannotated = []
+    listing = None
+    open_outputs = set()
     registers = None
     for line in _session_lines(text, source):
         annotation = ANNOTATION_LINE.fullmatch(line)
+        if listing is not None and annotation is None and PIN_NAME.fullmatch(line):
+            listing.append(line)
+            continue
+        listing = None
         slack = SLACK_LINE.fullmatch(line)
         register = REGISTER_LINE.fullmatch(line)
+        open_output = OPEN_OUTPUT_LINE.fullmatch(line)
         if annotation is not None:
-            annotations[annotation.group(2)] = int(annotation.group(1))
+            kind = annotation.group(2)
+            if kind in annotations:
+                raise FlowError(f"{source}: two counts of {kind} drivers")
+            annotations[kind] = int(annotation.group(1))
+            if kind == "unannotated":
+                listing = unannotated
+        elif open_output is not None:
+            open_outputs.add(open_output.group(1))
         elif slack is not None:
             kind = slack.group(1)
             if kind in slacks:
@@ -178,90 +199,61 @@ def corner_timing(text, source="timing"):
     for kind in ("unannotated", "partially unannotated"):
         if kind not in annotations:
             raise FlowError(f"{source}: no count of {kind} drivers")
-        if annotations[kind] != 0:
-            raise FlowError(f"{source}: {annotations[kind]} {kind} drivers")
+    if annotations["partially unannotated"] != 0:
+        raise FlowError(f"{source}: {annotations['partially unannotated']} partially unannotated drivers")
+    if len(unannotated) != annotations["unannotated"]:
+        raise FlowError(f"{source}: {annotations['unannotated']} unannotated drivers, {len(unannotated)} listed")
+    loaded = [pin for pin in unannotated if pin not in open_outputs]
+    if loaded:
+        raise FlowError(f"{source}: {len(loaded)} unannotated drivers with a load, first {loaded[0]}")
     if "max" not in slacks:
         raise FlowError(f"{source}: no setup slack")
+    if "min" not in slacks:
+        raise FlowError(f"{source}: no hold slack")
     if registers is None:
         raise FlowError(f"{source}: no register count")
-    if registers > 0 and "min" not in slacks:
-        raise FlowError(f"{source}: {registers} registers and no hold slack")
-    if registers == 0 and "min" in slacks:
-        raise FlowError(f"{source}: hold slack with no register")
-    return CornerTiming(slacks["max"], slacks.get("min"), registers)
+    if registers == 0:
+        raise FlowError(f"{source}: no register in the routed netlist")
+    return CornerTiming(slacks["max"], slacks["min"], registers)
 
 
-# Select load
+# Cells
 
-def _subcircuit_lines(text, name, source):
-    # Words of each line of one subcircuit, its port list first, with continuations joined and
-    # comments dropped.
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise FlowError(f"{source}: continuation before any line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+def cell_count(text, source="report_cell_usage"):
+    """Cells of the routed design that hold logic, from report_cell_usage.
 
-    found = None
-    inside = False
-    for words in (line.split() for line in lines):
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
-            if found is not None:
-                raise FlowError(f"{source}: two subcircuits {name}")
-            found = [words[2:]]
-            inside = True
-        elif inside and keyword == ".ends":
-            inside = False
-        elif inside:
-            found.append(words)
-    if found is None:
-        raise FlowError(f"{source}: no subcircuit {name}")
-    if inside:
-        raise FlowError(f"{source}: subcircuit {name} has no .ends")
-    return found
-
-
-def tap_switch(text, source="bias netlist", subcircuit="tutti_bias"):
-    """Model and parameters of the tap switch that each select drives, as (model, [name=value]).
-
-    Every select port must reach exactly one terminal in the subcircuit, the gate of a MOSFET
-    instance, and every switch must be the same device, since we compute one load for all.
+    Fill, tap and endcap cells are left out. The rows must add up to the report's total.
     """
-    ports, *lines = _subcircuit_lines(text, subcircuit, source)
-    selects = [port for port in ports if SELECT_PORT.fullmatch(port)]
-    if not selects:
-        raise FlowError(f"{source}: {subcircuit} has no select ports")
+    rows = {}
+    header = False
+    for line in _session_lines(text, source):
+        if CELL_HEADER.fullmatch(line):
+            if header:
+                raise FlowError(f"{source}: two cell reports")
+            header = True
+            continue
+        match = CELL_ROW.fullmatch(line)
+        if not header or match is None:
+            raise FlowError(f"{source}: unexpected line '{line}'")
+        name = match.group(1)
+        if name in rows:
+            raise FlowError(f"{source}: two rows '{name}'")
+        rows[name] = int(match.group(2))
 
-    uses = {select: [] for select in selects}
-    for words in lines:
-        for position, word in enumerate(words[1:], start=1):
-            if word in uses:
-                uses[word].append((words, position))
+    if not header:
+        raise FlowError(f"{source}: no cell report")
+    if "Total" not in rows:
+        raise FlowError(f"{source}: no total")
+    total = rows.pop("Total")
+    if sum(rows.values()) != total:
+        raise FlowError(f"{source}: rows add up to {sum(rows.values())}, not the total {total}")
+    cells = total - sum(rows.get(name, 0) for name in PHYSICAL_CELLS)
+    if cells <= 0:
+        raise FlowError(f"{source}: no logic cells")
+    return cells
 
-    devices = set()
-    for select, found in uses.items():
-        if len(found) != 1:
-            raise FlowError(f"{source}: {select} reaches {len(found)} terminals, expected one gate")
-        words, position = found[0]
-        if not words[0].upper().startswith("X") or position != 2 or len(words) < 6:
-            raise FlowError(f"{source}: {select} is not the gate of a MOSFET instance ({words[0]})")
-        model = words[5]
-        parameters = tuple(words[6:])
-        if not all("=" in parameter for parameter in parameters):
-            raise FlowError(f"{source}: {words[0]} does not read as drain gate source body model parameters")
-        devices.add((model, parameters))
-    if len(devices) != 1:
-        raise FlowError(f"{source}: the selects drive {len(devices)} different switches")
-    model, parameters = devices.pop()
-    return model, list(parameters)
 
+# Ladder switch gate
 
 def gate_load_pf(text, supply, source="gate charge"):
     """Gate capacitance in pF, as the charge of a full rising swing over the supply.

@@ -1,4 +1,4 @@
-"""Trim decoder through the stock OpenROAD flow, and its routed figures."""
+"""Tuning logic and ladder decoder through the stock OpenROAD flow, and their routed figures."""
 
 import dataclasses
 import os
@@ -10,23 +10,30 @@ from pathlib import Path
 from flow.flow_figures import (
     FlowError,
     antenna_violations,
+    cell_count,
     corner_timing,
     gate_load_pf,
     klayout_drc_items,
     one_thread_deck,
     route_drc_errors,
-    tap_switch,
+)
+from flow.loads import (
+    CONTROL_LOAD_PF,
+    GATES_PER_COLUMN,
+    GATES_PER_ROW,
+    PIN_LOAD_PF,
+    SWITCH_MODEL,
+    switch_parameters,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow"
 CONFIG = FLOW_DIR / "config.mk"
-SDC = FLOW_DIR / "tutti_trim.sdc"
-BIAS_NETLIST = ROOT / "spice" / "tutti_bias.spice"
+SDC = FLOW_DIR / "tutti_logic.sdc"
 WORK = ROOT / "build" / "flow"
 
 PLATFORM = "sky130hd"
-DESIGN = "tutti_trim"
+DESIGN = "tutti_logic"
 NUM_CORES = 2
 TOOLS = ("make", "yosys", "openroad", "klayout", "ngspice")
 MODEL_LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -46,6 +53,27 @@ CORNERS = {
     "slow": Corner("sky130_fd_sc_hd__ss_100C_1v60.lib", "ss", 100.0, 1.60),
     "fast": Corner("sky130_fd_sc_hd__ff_n40C_1v95.lib", "ff", -40.0, 1.95),
 }
+
+
+@dataclasses.dataclass(frozen=True)
+class Loads:
+    gate_pf: float
+
+    @property
+    def row_pf(self):
+        return GATES_PER_ROW * self.gate_pf
+
+    @property
+    def column_pf(self):
+        return GATES_PER_COLUMN * self.gate_pf
+
+    def environment(self):
+        return {
+            "TUTTI_ROW_LOAD_PF": f"{self.row_pf:.6f}",
+            "TUTTI_COLUMN_LOAD_PF": f"{self.column_pf:.6f}",
+            "TUTTI_CONTROL_LOAD_PF": f"{CONTROL_LOAD_PF:.6f}",
+            "TUTTI_PIN_LOAD_PF": f"{PIN_LOAD_PF:.6f}",
+        }
 
 
 def environment_folder(name):
@@ -73,24 +101,24 @@ def run_logged(command, log, env=None, cwd=ROOT):
     return log.read_text()
 
 
-def openroad(script, log, select_load=None, **files):
+def openroad(script, log, loads=None, **files):
     env = dict(os.environ)
-    if select_load is not None:
-        env["TUTTI_SELECT_LOAD_PF"] = f"{select_load:.6f}"
+    if loads is not None:
+        env.update(loads.environment())
     env.update({f"FLOW_{name.upper()}": str(existing(path)) for name, path in files.items()})
     return run_logged(["openroad", "-no_init", "-exit", str(FLOW_DIR / script)], log, env)
 
 
-def gate_charge_deck(corner, library, model, parameters):
-    # Slow ramps keep the run quasi-static. Drain and source are both at ground, as the
-    # switch's drain is within millivolts of ground once it is on.
+def gate_charge_deck(corner, library):
+    # Slow ramps keep the run quasi-static. Drain and source both sit at ground, as a switch's
+    # drain is within millivolts of ground once it is on.
     supply = corner.supply
     return "\n".join([
-        f"* Gate charge of one bias ladder tap switch at {corner.section}, {corner.temperature:g} C, {supply:g} V",
+        f"* Gate charge of one bias ladder switch at {corner.section}, {corner.temperature:g} C, {supply:g} V",
         f".lib {library} {corner.section}",
         f".temp {corner.temperature:g}",
         f"vg g 0 pwl(0 0 1n 0 11n {supply:g} 21n {supply:g} 31n 0 41n 0)",
-        f"xswitch 0 g 0 0 {model} {' '.join(parameters)}",
+        f"xswitch 0 g 0 0 {SWITCH_MODEL} {' '.join(switch_parameters())}",
         ".control",
         "tran 20p 41n",
         "meas tran rise_charge integ i(vg) from=1n to=21n",
@@ -101,14 +129,14 @@ def gate_charge_deck(corner, library, model, parameters):
     ])
 
 
-def select_load_pf(name, corner, library, switch):
+def switch_gate_pf(name, corner, library):
     # The kit's models need the HSPICE compatibility mode, which must be set in a start-up file
     # before the deck is read.
-    folder = WORK / f"select_load_{name}"
+    folder = WORK / f"switch_gate_{name}"
     folder.mkdir()
     (folder / ".spiceinit").write_text(SPICE_INIT)
     deck = folder / "gate_charge.spice"
-    deck.write_text(gate_charge_deck(corner, library, *switch))
+    deck.write_text(gate_charge_deck(corner, library))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     log = folder / "gate_charge.log"
     text = run_logged(["ngspice", "-b", deck.name], log, env, cwd=folder)
@@ -131,12 +159,11 @@ def main():
         shutil.rmtree(WORK)
     WORK.mkdir(parents=True)
 
-    # Select loads
-    # Each select drives one tap switch gate, which we simulate in the kit at each corner.
-    # The flow's own repair sees the larger of the two.
-    switch = tap_switch(existing(BIAS_NETLIST).read_text(), str(BIAS_NETLIST))
-    loads = {name: select_load_pf(name, corner, model_library, switch) for name, corner in CORNERS.items()}
-    flow_env = dict(os.environ, TUTTI_SELECT_LOAD_PF=f"{max(loads.values()):.6f}")
+    # Ladder loads
+    # The flow's own repair sees the larger of the two corners, and each corner is timed with its own.
+    loads = {name: Loads(switch_gate_pf(name, corner, model_library)) for name, corner in CORNERS.items()}
+    heaviest = max(loads.values(), key=lambda load: load.gate_pf)
+    flow_env = dict(os.environ, **heaviest.environment())
 
     make = [
         "make", "-C", str(flow_home),
@@ -147,7 +174,7 @@ def main():
     run_logged(make, WORK / "flow.log", flow_env)
 
     # KLayout DRC
-    # The platform's deck asks for four threads. We run a copy of it on one.
+    # The platform's deck asks for four threads, so a copy of it runs on one.
     deck = WORK / f"{PLATFORM}_one_thread.lydrc"
     platform_deck = existing(flow_home / "platforms" / PLATFORM / "drc" / f"{PLATFORM}.lydrc")
     deck.write_text(one_thread_deck(platform_deck.read_text()))
@@ -165,6 +192,9 @@ def main():
     violations += antenna_violations(openroad("antennas.tcl", antenna_log, odb=odb), str(antenna_log))
     violations += klayout_drc_items(existing(reports / "6_drc.lyrdb"))
 
+    cells_log = WORK / "cells.log"
+    cells = cell_count(openroad("cells.tcl", cells_log, odb=odb), str(cells_log))
+
     timings = {}
     for name, corner in CORNERS.items():
         timing_log = WORK / f"timing_{name}.log"
@@ -175,18 +205,15 @@ def main():
         timings[name] = corner_timing(text, str(timing_log))
 
     # Figures
-    # slack_NAME_ns is the worst setup slack, the name the specification's rows read.
+    # slack_NAME_ns is the worse of setup and hold, the name the specification's rows read.
     for name, load in loads.items():
-        print(f"select_load_{name}_ff = {load * 1e3:.2f}")
+        print(f"switch_gate_{name}_ff = {load.gate_pf * 1e3:.2f}")
+    print(f"cells = {cells}")
     print(f"violations = {violations}")
     for name, timing in timings.items():
-        print(f"setup_slack_{name}_ns = {timing.setup_ns:.4f}")
-        print(f"slack_{name}_ns = {timing.setup_ns:.4f}")
-    for name, timing in timings.items():
-        if timing.hold_ns is not None:
-            print(f"hold_slack_{name}_ns = {timing.hold_ns:.4f}")
-    if all(timing.registers == 0 for timing in timings.values()):
-        print("hold slack: not timed, the routed decoder holds no register")
+        print(f"setup_{name}_ns = {timing.setup_ns:.4f}")
+        print(f"hold_{name}_ns = {timing.hold_ns:.4f}")
+        print(f"slack_{name}_ns = {min(timing.setup_ns, timing.hold_ns):.4f}")
 
 
 if __name__ == "__main__":

@@ -2,16 +2,16 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7);
+module tutti_biquad(iin, vpd, ilp, ibp, vss, code0, code1, code2, code3, code4, code5, code6);
     inout iin, vpd, ilp, ibp, vss;
-    input sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7;
+    input code0, code1, code2, code3, code4, code5, code6;
     electrical iin, vpd, ilp, ibp, vss;
-    electrical sel0, sel1, sel2, sel3, sel4, sel5, sel6, sel7;
+    electrical code0, code1, code2, code3, code4, code5, code6;
     electrical x2, xf, xn;
 
-    // Defaults are placeholders near the model bench's fit at tt, and the trim scales near the
-    // cutoff ratios of the transistors' trim run at tt. The model bench and the model records pass
-    // the fit of their own run, and the logic bench compares the model only with itself.
+    // Defaults are placeholders near the model bench's fit at tt, and the code step near the
+    // ladder's planned step. The model bench and the model records pass the fit of their own run,
+    // and the logic bench sets the capacitances for its own lock point.
 
     // X1: MN1 law, MP1 source, output conductance and capacitance
     parameter real is1 = 1.7075e-07 from (0:inf);
@@ -43,18 +43,12 @@ module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5,
     parameter real kf2 = 1.7591e-22 from [0:inf);
     parameter real swf = 4.1960e-23 from [0:inf);
 
-    // bias scale of each trim code against code 4, and the select high level
-    parameter real t0 = 0.7773;
-    parameter real t1 = 0.8276;
-    parameter real t2 = 0.8815;
-    parameter real t3 = 0.9389;
-    parameter real t4 = 1.0000;
-    parameter real t5 = 1.0689;
-    parameter real t6 = 1.1425;
-    parameter real t7 = 1.2213;
+    // bias scale per code step, geometric about the untrimmed code, and the code pins' high level
+    parameter real cstep = 1.0085 from (0:inf);
+    parameter real ccode = 48.0;
     parameter real vsel = 1.8 from (0:inf);
 
-    real ut, scale, ib1, i1, i5, ifb;
+    real ut, code, scale, ib1, i1, i5, ifb;
 
     // conductance of the normalised nodes of F
     localparam real gf = 1.0e-6;
@@ -76,9 +70,10 @@ module tutti_biquad(iin, vpd, ilp, ibp, vss, sel0, sel1, sel2, sel3, sel4, sel5,
     analog begin
         ut = $vt;
 
-        // Each select adds its tap's share, so a one-hot code gives that tap's scale alone.
-        scale = (t0 * V(sel0, vss) + t1 * V(sel1, vss) + t2 * V(sel2, vss) + t3 * V(sel3, vss)
-               + t4 * V(sel4, vss) + t5 * V(sel5, vss) + t6 * V(sel6, vss) + t7 * V(sel7, vss)) / vsel;
+        // Each pin weighs in by its voltage, so a pin between the rails counts as part of its bit.
+        code = (V(code0, vss) + 2.0 * V(code1, vss) + 4.0 * V(code2, vss) + 8.0 * V(code3, vss)
+              + 16.0 * V(code4, vss) + 32.0 * V(code5, vss) + 64.0 * V(code6, vss)) / vsel;
+        scale = pow(cstep, code - ccode);
 
         // device currents
         ib1 = scale * ekv(v1q, is1, vt1, n1, ut);

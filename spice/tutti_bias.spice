@@ -1,6 +1,7 @@
-* tutti-pilot constant-gm bias, K = 4 beta multiplier on res_high_po with 3-bit tap trim
+* tutti-pilot constant-gm bias, K = 4 beta multiplier on res_high_po with a 96-code tap and K trim
 
-.subckt tutti_bias vdd vss sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vbn vbp vcg vbx nb nbf
+.subckt tutti_bias vdd vss row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11
++ col0 col1 col2 col3 col4 col5 col6 col7 vbn vbp vcg vbx vbpr nb nbf alive
 
 * beta multiplier
 XMB1AT vbni vbni nb1a vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83       $ four series pairs, W/L = 0.56 in all, moderate inversion (gm/ID near 6.5 at tt) for a low VGS at ff_hot
@@ -44,7 +45,8 @@ XMNXT vbx vbni nxm vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 
 XMNXB nxm vbni vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83
 
 * trim ladder, tap 7 nearest the top; the lengths are fitted so that fc steps about 6.5% below code 4
-* and 6.8% above it at tt, because fc moves only 0.6 to 0.95 times as far as R in moderate inversion
+* and 6.8% above it at tt, because fc moves only 0.6 to 0.95 times as far as R in moderate inversion.
+* Row r selects a tap; the pin codes use rows 2 to 9, which are the eight taps t0 to t7.
 XR7 ns t7 vss sky130_fd_pr__res_high_po W=1 L=46.860 mult=1
 XR6 t7 t6 vss sky130_fd_pr__res_high_po W=1 L=3.169 mult=1
 XR5 t6 t5 vss sky130_fd_pr__res_high_po W=1 L=3.724 mult=1
@@ -54,30 +56,71 @@ XR2 t3 t2 vss sky130_fd_pr__res_high_po W=1 L=5.624 mult=1
 XR1 t2 t1 vss sky130_fd_pr__res_high_po W=1 L=6.586 mult=1
 XR0 t1 t0 vss sky130_fd_pr__res_high_po W=1 L=7.617 mult=1
 
+* tuned-mode taps below t0, hanging from it with no current in pin mode
+XRM1 t0 tm1 vss sky130_fd_pr__res_high_po W=1 L=8.820 mult=1
+XRM2 tm1 tm2 vss sky130_fd_pr__res_high_po W=1 L=10.210 mult=1
+
+* tuned-mode taps above t7, on legs of their own from ns, so the pin-code path keeps its single R7
+XRU10 ns u10 vss sky130_fd_pr__res_high_po W=1 L=42.850 mult=1
+XRU11 ns u11 vss sky130_fd_pr__res_high_po W=1 L=39.180 mult=1
+
 * tap switches, about 150 ohm on
-XMS0 t0 sel0 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS1 t1 sel1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS2 t2 sel2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS3 t3 sel3 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS4 t4 sel4 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS5 t5 sel5 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS6 t6 sel6 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS7 t7 sel7 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMSM2 tm2 row0 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMSM1 tm1 row1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS0 t0 row2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS1 t1 row3 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS2 t2 row4 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS3 t3 row5 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS4 t4 row6 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS5 t5 row7 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS6 t6 row8 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS7 t7 row9 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMSU10 u10 row10 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMSU11 u11 row11 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* fine code: col j adds a device of its own to MB2, which raises K in eight steps of about 0.85% of f0
+* across one tap step. The ladder keeps its taps, so the pin codes (col 0) are the bias exactly as without it.
+XMK1 nb vbni k1 vss sky130_fd_pr__nfet_01v8 W=1.484 L=20 ad=0.4304 as=0.4304 pd=3.548 ps=3.548   $ 1/30 of MB2; the widths grow faster than j because each added unit moves fc a little less
+XMKS1 k1 col1 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ source side, where ns leaves the switch its whole gate drive
+XMK2 nb vbni k2 vss sky130_fd_pr__nfet_01v8 W=2.802 L=20 ad=0.8126 as=0.8126 pd=6.184 ps=6.184
+XMKS2 k2 col2 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK3 nb vbni k3 vss sky130_fd_pr__nfet_01v8 W=4.068 L=20 ad=1.1797 as=1.1797 pd=8.716 ps=8.716
+XMKS3 k3 col3 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK4 nb vbni k4 vss sky130_fd_pr__nfet_01v8 W=5.311 L=20 ad=1.5402 as=1.5402 pd=11.202 ps=11.202
+XMKS4 k4 col4 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK5 nb vbni k5 vss sky130_fd_pr__nfet_01v8 W=6.543 L=20 ad=1.8975 as=1.8975 pd=13.666 ps=13.666
+XMKS5 k5 col5 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK6 nb vbni k6 vss sky130_fd_pr__nfet_01v8 W=7.907 L=20 ad=2.293 as=2.293 pd=16.394 ps=16.394
+XMKS6 k6 col6 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK7 nb vbni k7 vss sky130_fd_pr__nfet_01v8 W=9.39 L=20 ad=2.7231 as=2.7231 pd=19.36 ps=19.36
+XMKS7 k7 col7 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias alive for the tuning logic's reset: nst sits near vdd only while the beta multiplier is off
+XMAP alive nst vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAN alive nst vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bias lines to the core through low-passes against the rail that each line's sources sit on, so
 * ripple that the bias loop lets through above a few kHz does not reach the core
 XRF vbpi vbp vss sky130_fd_pr__res_high_po W=1 L=300 mult=1                                      $ about 100 kohm against 30 pF of core pfet gates and MCP
-XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=20 ad=29 as=29 pd=200.58 ps=200.58           $ gate capacitor to vdd, about 17 pF
+XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=20 ad=29 as=29 pd=200.58 ps=200.58           $ gate capacitor to vdd, 13.3 to 14.9 pF measured over the corners and the supply and temperature ends
 XRN vbni vbn vss sky130_fd_pr__res_high_po W=1 L=300 mult=1                                      $ about 100 kohm against 4 pF of core nfet gates and MCN
-XMCN vss vbn vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 ad=29 as=29 pd=200.58 ps=200.58           $ gate capacitor to vss, about 17 pF
+XMCN vss vbn vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 ad=29 as=29 pd=200.58 ps=200.58           $ gate capacitor to vss, 13.3 to 14.9 pF measured over the corners and the supply and temperature ends
+
+* The replica and the detector take vbp from their own low-pass, because the calibration swing that
+* their gates couple into a shared vbp reached the main ibp at -58.8 dB
+XRFR vbpi vbpr vss sky130_fd_pr__res_high_po W=1 L=600 mult=1                                    $ about 200 kohm against the half-scale gates and MCPR, near the vbp time constant
+XMCPR vdd vbpr vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=20 ad=14.5 as=14.5 pd=100.58 ps=100.58       $ gate capacitor to vdd, half of MCP
 
 * wire loads
 CWVBN vbn vss 30f
 CWVBNI vbni vss 20f
 CWVBP vbp vss 40f
 CWVBPI vbpi vss 20f
-CWNB nb vss 10f
-CWNS ns vss 10f
+CWVBPR vbpr vss 30f
+CWNB nb vss 20f
+CWNS ns vss 40f
 CWVCG vcg vss 20f
 CWVBX vbx vss 30f
+CWALIVE alive vss 5f
+CWCOL0 col0 vss 5f
 .ends tutti_bias

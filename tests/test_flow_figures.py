@@ -1,6 +1,7 @@
-"""Figures of the decoder's flow, read from hand-written reports"""
+"""Figures of the logic's flow, read from recorded and hand-written reports"""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,13 +11,14 @@ import pytest
 from flow.flow_figures import (
     FlowError,
     antenna_violations,
+    cell_count,
     corner_timing,
     gate_load_pf,
     klayout_drc_items,
     one_thread_deck,
     route_drc_errors,
-    tap_switch,
 )
+from flow.run_flow import SDC, Loads
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "flow"
@@ -108,56 +110,82 @@ BANNER = (
     "Components of this program may be licensed under more restrictive licenses which must be honored.\n"
 )
 ANNOTATED = ("Found 0 unannotated drivers.", "Found 0 partially unannotated drivers.")
+OPEN_SUM = (
+    "Found 1 unannotated drivers.",
+    " _543_/SUM",
+    "Found 0 partially unannotated drivers.",
+    "open output _543_/SUM",
+)
 
 
 def session(*lines, annotation=ANNOTATED):
     return BANNER + "\n".join((*annotation, *lines)) + "\n"
 
 
-def test_setup_slack_without_register_has_no_hold():
-    timing = corner_timing(session("worst slack max 15.2031", "registers 0"))
-    assert timing.setup_ns == pytest.approx(15.2031)
-    assert timing.hold_ns is None
-    assert timing.registers == 0
+def test_recorded_session_reads_setup_hold_and_registers():
+    timing = corner_timing(text_of("timing_slow.log"))
+    assert timing.setup_ns == pytest.approx(38.2439)
+    assert timing.hold_ns == pytest.approx(0.4156)
+    assert timing.registers == 44
 
 
 @pytest.mark.parametrize("setup, hold", [("0.3120", "4.6175"), ("4.6175", "0.3120")])
 def test_setup_and_hold_stay_apart(setup, hold):
-    timing = corner_timing(session(f"worst slack max {setup}", "registers 19", f"worst slack min {hold}"))
+    timing = corner_timing(session("registers 19", f"worst slack max {setup}", f"worst slack min {hold}"))
     assert timing.setup_ns == pytest.approx(float(setup))
     assert timing.hold_ns == pytest.approx(float(hold))
 
 
+def test_hold_before_setup_reads_the_same():
+    timing = corner_timing(session("registers 19", "worst slack min 0.2214", "worst slack max 40.7507"))
+    assert (timing.setup_ns, timing.hold_ns) == (pytest.approx(40.7507), pytest.approx(0.2214))
+
+
 def test_slack_keeps_negative_sign():
-    timing = corner_timing(session("worst slack max -0.0420", "registers 0"))
-    assert timing.setup_ns == pytest.approx(-0.0420)
+    timing = corner_timing(session("registers 19", "worst slack max 12.5", "worst slack min -0.0420"))
+    assert timing.hold_ns == pytest.approx(-0.0420)
+
+
+def test_open_outputs_may_go_unannotated():
+    timing = corner_timing(session("registers 19", "worst slack max 12.5", "worst slack min 0.1", annotation=OPEN_SUM))
+    assert timing.registers == 19
 
 
 UNCONSTRAINED = (
     "Warning: There are 8 unconstrained endpoints.",
-    *(f"  sel[{index}]" for index in range(8)),
+    *(f"  row[{index}]" for index in range(8)),
 )
+SLACKS = ("registers 19", "worst slack max 12.5", "worst slack min 0.1")
 
 
 @pytest.mark.parametrize(
     "text",
     [
-        pytest.param(session("worst slack max 15.2031", "registers 3"), id="register_without_hold"),
-        pytest.param(session("worst slack max 15.2031", "registers 0", "worst slack min 4.2"), id="hold_without_register"),
-        pytest.param(session("worst slack max 15.2031"), id="no_register_count"),
-        pytest.param(session("worst slack max 15.2031", "registers 0", "registers 0"), id="two_register_counts"),
-        pytest.param(session("registers 0"), id="no_setup"),
-        pytest.param(session("worst slack max 15.2031", "worst slack max 15.2031", "registers 0"), id="two_setup_lines"),
-        pytest.param(session(*UNCONSTRAINED, "worst slack max INF", "registers 0"), id="unconstrained"),
-        pytest.param(session("worst slack max INF", "registers 0"), id="setup_infinite"),
-        pytest.param(session("worst slack max 15.2O31", "registers 0"), id="garbled_number"),
-        pytest.param(session("worst slack max 15.2031", "registers none"), id="garbled_count"),
+        pytest.param(session("registers 19", "worst slack max 12.5"), id="no_hold"),
+        pytest.param(session("registers 19", "worst slack min 0.1"), id="no_setup"),
+        pytest.param(session("worst slack max 12.5", "worst slack min 0.1"), id="no_register_count"),
+        pytest.param(session("registers 0", "worst slack max 12.5", "worst slack min 0.1"), id="no_register"),
+        pytest.param(session(*SLACKS, "registers 19"), id="two_register_counts"),
+        pytest.param(session(*SLACKS, "worst slack min 0.1"), id="two_hold_lines"),
+        pytest.param(session(*UNCONSTRAINED, *SLACKS), id="unconstrained"),
+        pytest.param(session("registers 19", "worst slack max INF", "worst slack min 0.1"), id="setup_infinite"),
+        pytest.param(session("registers 19", "worst slack max 12.5", "worst slack min INF"), id="hold_infinite"),
+        pytest.param(session("registers 19", "worst slack max 12.5", "worst slack min O.1"), id="garbled_number"),
+        pytest.param(session("registers none", "worst slack max 12.5", "worst slack min 0.1"), id="garbled_count"),
+        pytest.param(session("registers 19", "worst slack max 12.5", "worst slack mn 0.1"), id="garbled_kind"),
         pytest.param(
-            session("worst slack max 15.2031", "registers 0", annotation=("Found 2 unannotated drivers.", ANNOTATED[1])),
-            id="unannotated",
+            session(*SLACKS, annotation=("Found 2 unannotated drivers.", " _1_/X", " _2_/Y", ANNOTATED[1])),
+            id="unannotated_with_loads",
         ),
-        pytest.param(session("worst slack max 15.2031", "registers 0", annotation=ANNOTATED[:1]), id="no_partial_count"),
-        pytest.param(session("[ERROR STA-0164] tutti_trim.sdc line 17, can't read \"env(TUTTI_SELECT_LOAD_PF)\""), id="sdc_error"),
+        pytest.param(session(*SLACKS, annotation=OPEN_SUM[:1] + OPEN_SUM[2:]), id="unannotated_not_listed"),
+        pytest.param(session(*SLACKS, annotation=OPEN_SUM[:3] + ("open output _544_/SUM",)), id="other_output_open"),
+        pytest.param(
+            session(*SLACKS, annotation=(ANNOTATED[0], "Found 1 partially unannotated drivers.")),
+            id="partially_unannotated",
+        ),
+        pytest.param(session(*SLACKS, annotation=ANNOTATED[:1]), id="no_partial_count"),
+        pytest.param(session(*SLACKS, annotation=ANNOTATED[1:]), id="no_unannotated_count"),
+        pytest.param(session("[ERROR STA-0164] tutti_logic.sdc line 22, can't read \"env(TUTTI_ROW_LOAD_PF)\""), id="sdc_error"),
         pytest.param(BANNER, id="banner_only"),
         pytest.param("", id="empty"),
     ],
@@ -167,57 +195,73 @@ def test_timing_bad_report_fails(text):
         corner_timing(text)
 
 
-# Select load
+# Cells
 
-LADDER = """* two-tap ladder
-.subckt ladder vdd vss sel0 sel1 bias
-XR1 bias t1 vss sky130_fd_pr__res_high_po W=1 L=10 mult=1
-XR0 t1 t0 vss sky130_fd_pr__res_high_po W=1 L=10 mult=1
-XS0 t0 sel0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 $ tap 0
-XS1 t1 sel1 vss vss sky130_fd_pr__nfet_01v8
-+ W=4 L=0.15
-.ends ladder
-"""
+CELL_ROWS = (
+    "Cell type report:                       Count       Area",
+    "  Fill cell                               995    6294.79",
+    "  Tap cell                                133     166.41",
+    "  Standard cell                           376    3493.35",
+    "  Total                                  1504    9954.55",
+)
 
 
-def ladder(old, new):
-    assert old in LADDER
-    return LADDER.replace(old, new)
+def cell_report(*rows):
+    return BANNER + "\n".join(rows) + "\n"
 
 
-def test_tap_switch_reads_the_gate_each_select_drives():
-    assert tap_switch(LADDER, subcircuit="ladder") == ("sky130_fd_pr__nfet_01v8", ["W=4", "L=0.15"])
+def test_recorded_cell_report_leaves_out_fill_and_taps():
+    assert cell_count(text_of("cells.log")) == 376
 
 
-def test_project_ladder_has_one_switch_for_every_select():
-    netlist = ROOT / "spice" / "tutti_bias.spice"
-    model, parameters = tap_switch(netlist.read_text(), str(netlist))
-    assert model.startswith("sky130_fd_pr__nfet")
-    assert all("=" in parameter for parameter in parameters)
+def test_cell_rows_in_any_order():
+    assert cell_count(cell_report(CELL_ROWS[0], CELL_ROWS[3], CELL_ROWS[4], CELL_ROWS[1], CELL_ROWS[2])) == 376
+
+
+def test_other_cell_types_count_as_logic():
+    rows = (*CELL_ROWS[:3], "  Antenna cell                              2      5.00", CELL_ROWS[3],
+            "  Total                                  1506    9959.55")
+    assert cell_count(cell_report(*rows)) == 378
 
 
 @pytest.mark.parametrize(
     "text",
     [
-        pytest.param(ladder("XS0 t0 sel0 vss", "XS0 sel0 t0 vss"), id="select_on_drain"),
-        pytest.param(ladder(".ends", "XS2 t0 sel1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15\n.ends"), id="two_gates"),
-        pytest.param(ladder("+ W=4 L=0.15", "+ W=8 L=0.15"), id="unequal_switches"),
-        pytest.param(ladder("XS0 t0 sel0 vss vss", "XS0 t0 t0 vss vss"), id="unused_select"),
-        pytest.param(ladder("vdd vss sel0 sel1 bias", "vdd vss bias"), id="no_select_ports"),
-        pytest.param(ladder(".ends ladder\n", ""), id="no_ends"),
-        pytest.param(ladder(".subckt ladder", ".subckt other"), id="no_subcircuit"),
-        pytest.param(ladder("W=4 L=0.15 $", "W=4 0.15 $"), id="garbled_parameters"),
+        pytest.param(cell_report(*CELL_ROWS[:4]), id="no_total"),
+        pytest.param(cell_report(*CELL_ROWS[1:]), id="no_header"),
+        pytest.param(cell_report(*CELL_ROWS[:3], CELL_ROWS[4]), id="rows_short_of_total"),
+        pytest.param(cell_report(*CELL_ROWS, *CELL_ROWS), id="two_reports"),
+        pytest.param(cell_report(*CELL_ROWS[:3], CELL_ROWS[3].replace("376", "37l"), CELL_ROWS[4]), id="garbled_count"),
+        pytest.param(cell_report(*CELL_ROWS[:3], CELL_ROWS[2], CELL_ROWS[4]), id="two_rows_of_one_type"),
+        pytest.param(cell_report(CELL_ROWS[0], "  Fill cell 10 1.0", "  Total 10 1.0"), id="no_logic"),
+        pytest.param(BANNER, id="banner_only"),
+        pytest.param("", id="empty"),
     ],
 )
-def test_tap_switch_bad_netlist_fails(text):
+def test_cell_bad_report_fails(text):
     with pytest.raises(FlowError):
-        tap_switch(text, subcircuit="ladder")
+        cell_count(text)
 
+
+# Constraints
+
+def test_sdc_reads_every_load_the_script_passes():
+    names = set(re.findall(r"\$::env\((\w+)\)", SDC.read_text()))
+    assert names == set(Loads(0.068).environment())
+
+
+def test_loads_scale_one_gate():
+    loads = Loads(0.068)
+    assert loads.row_pf == pytest.approx(8 * 0.068)
+    assert loads.column_pf == pytest.approx(12 * 0.068)
+
+
+# Ladder switch gate
 
 def charge_log(rise="-6.50000e-14", fall="6.50000e-14", modes="hs a"):
     lines = [
         f"Note: Compatibility modes selected: {modes}",
-        "Circuit: * Gate charge of one bias ladder tap switch at ff, -40 C, 1.95 V",
+        "Circuit: * Gate charge of one bias ladder switch at ff, -40 C, 1.95 V",
         "No. of Data Rows : 2070",
     ]
     if rise is not None:

@@ -949,3 +949,50 @@ def test_read_table_number_forms(tmp_path, field, value):
     path = tmp_path / "x.dat"
     path.write_text(f"frequency lp\n1 {field}\n")
     assert read_table(path, ["lp"])["lp"] == pytest.approx([value])
+
+
+# Replica against the main filter
+
+def complex_biquad(f, f0, q=0.75, gain=1.0):
+    s = 1j * np.asarray(f) / f0
+    return gain / (s * s + s / q + 1.0)
+
+
+def make_replica(directory, main_f0=140e3, replica_f0=142.8e3, coupling=3e-4):
+    f = sweep(start=1e4, stop=1e6)
+    main = complex_biquad(f, main_f0)
+    replica = -complex_biquad(f, replica_f0)
+    write_table(directory / "main.dat", {"frequency": f, "re": main.real, "im": main.imag})
+    write_table(directory / "replica.dat", {"frequency": f, "re": replica.real, "im": replica.imag,
+                                            "ibp": np.full_like(f, coupling)})
+    write_live_bias(directory, "replica")
+
+
+MAKERS["replica"] = make_replica
+
+
+def test_replica(tmp_path):
+    make_replica(tmp_path)
+    figures = figures_of(run_post("replica", tmp_path))
+    assert figures["f90_main_khz"] == pytest.approx(140.0, rel=1e-3)
+    assert figures["f90_replica_khz"] == pytest.approx(142.8, rel=1e-3)
+    assert figures["f90_ratio_pct"] == pytest.approx(2.0, abs=0.02)
+    assert figures["coupling_db"] == pytest.approx(20 * math.log10(3e-4), abs=1e-3)
+
+
+def test_replica_ratio_sign_follows_the_replica(tmp_path):
+    make_replica(tmp_path, main_f0=150e3, replica_f0=147e3)
+    assert figures_of(run_post("replica", tmp_path))["f90_ratio_pct"] == pytest.approx(-2.0, abs=0.02)
+
+
+def test_replica_missing_file_fails(tmp_path):
+    make_replica(tmp_path)
+    (tmp_path / "main.dat").unlink()
+    result = run_post("replica", tmp_path)
+    assert result.returncode != 0 and "main.dat" in result.stderr
+
+
+def test_replica_without_quadrature_fails(tmp_path):
+    make_replica(tmp_path, main_f0=5e6)
+    result = run_post("replica", tmp_path)
+    assert result.returncode != 0 and "never 90" in result.stderr

@@ -18,8 +18,14 @@ PROCESS_LIMIT = 600
 
 SLOT = 4e-9
 RAMP = 1e-9
-CODES = list(range(8))
 SUPPLIES = (1.8, 1.62)
+
+# Every code through the tuning logic's path and every pin code with the code pins at other values
+TUNED = [(code % 8, code, 1) for code in range(96)]
+PINNED = [(trim, (37 * trim + 11) % 128, 0) for trim in range(8)]
+SLOTS = TUNED + PINNED
+INPUTS = [f"trim{bit}" for bit in range(3)] + [f"code{bit}" for bit in range(7)] + ["active"]
+OUTPUTS = [f"tcode{bit}" for bit in range(7)] + [f"row{line}" for line in range(12)] + [f"col{line}" for line in range(8)]
 
 
 def require_tool(name):
@@ -46,19 +52,32 @@ def convert(netlist, output, cwd=ROOT):
 
 # Decode at transistor level
 
+def input_levels(slot):
+    trim, code, active = slot
+    return [trim >> bit & 1 for bit in range(3)] + [code >> bit & 1 for bit in range(7)] + [active]
+
+
+def expected_outputs(slot):
+    trim, code, active = slot
+    tcode = code if active else 8 * trim + 16
+    return ([tcode >> bit & 1 for bit in range(7)] + [int(line == tcode >> 3) for line in range(12)]
+            + [int(line == tcode & 7) for line in range(8)])
+
+
 def stimulus_lines():
     lines = []
-    for bit in range(3):
-        levels = [(code >> bit) & 1 for code in CODES]
+    for index, name in enumerate(INPUTS):
+        levels = [input_levels(slot)[index] for slot in SLOTS]
         points = [f"0 {levels[0]}"]
-        for slot in range(1, len(CODES)):
-            start = slot * SLOT
-            points.append(f"{start:.12g} {levels[slot - 1]}")
-            points.append(f"{start + RAMP:.12g} {levels[slot]}")
-        lines.append(f"vcode{bit} code{bit} 0 pwl({' '.join(points)})")
+        for slot in range(1, len(SLOTS)):
+            if levels[slot] != levels[slot - 1]:
+                start = slot * SLOT
+                points.append(f"{start:.12g} {levels[slot - 1]}")
+                points.append(f"{start + RAMP:.12g} {levels[slot]}")
+        lines.append(f"v{name} level_{name} 0 pwl({' '.join(points)})")
         # The logic level follows the supply, so one deck serves every supply value.
-        lines.append(f"bdrive{bit} drive{bit} 0 v=v(vdd)*v(code{bit})")
-        lines.append(f"rsource{bit} drive{bit} trim{bit} 1k")
+        lines.append(f"b{name} drive_{name} 0 v=v(vdd)*v(level_{name})")
+        lines.append(f"r{name} drive_{name} {name} 1k")
     return lines
 
 
@@ -69,14 +88,13 @@ def decode_deck(pdk, supplies):
         if not path.is_file():
             pytest.fail(f"PDK file missing: {path}")
 
-    stop = SLOT * len(CODES)
-    signals = " ".join([f"v(trim{bit})" for bit in range(3)] + [f"v(sel{k})" for k in range(8)])
-    selects = " ".join(f"sel{k}" for k in range(8))
+    stop = SLOT * len(SLOTS)
+    signals = " ".join(f"v({name})" for name in INPUTS + OUTPUTS)
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, supply in enumerate(supplies):
         control += [
             f"alter vsupply dc={supply}",
-            f"tran 10p {stop:.12g}",
+            f"tran 100p {stop:.12g}",
             f"wrdata decode_{index}.txt {signals}",
         ]
 
@@ -89,8 +107,8 @@ def decode_deck(pdk, supplies):
             ".temp 27",
             "vsupply vdd 0 1.8",
             *stimulus_lines(),
-            f"xtrim vdd 0 trim0 trim1 trim2 {selects} tutti_trim",
-            *[f"cload{k} sel{k} 0 5f" for k in range(8)],
+            f"xtrim vdd 0 {' '.join(INPUTS + OUTPUTS)} tutti_trim",
+            *[f"cload_{name} {name} 0 5f" for name in OUTPUTS],
             ".control",
             *control,
             ".endc",
@@ -113,29 +131,35 @@ def test_decode_every_code(tmp_path):
     errors = [line for line in log.splitlines() if line.lower().startswith("error")]
     assert not errors, "ngspice reported:\n" + "\n".join(errors)
 
+    columns = 1 + len(INPUTS) + len(OUTPUTS)
     for index, supply in enumerate(SUPPLIES):
         path = tmp_path / f"decode_{index}.txt"
         assert path.is_file(), f"ngspice wrote no {path.name}:\n{log[-3000:]}"
         header = path.read_text().split("\n", 1)[0].split()
         data = np.loadtxt(path, skiprows=1, ndmin=2)
-        assert data.shape[1] == 12, f"{path.name}: expected 12 columns, found {header}"
+        assert data.shape[1] == columns, f"{path.name}: expected {columns} columns, found {header}"
         time = data[:, 0]
-        assert time[-1] >= SLOT * len(CODES) * 0.999, f"{path.name}: transient stopped at {time[-1]:g} s"
+        assert time[-1] >= SLOT * len(SLOTS) * 0.999, f"{path.name}: transient stopped at {time[-1]:g} s"
 
-        for slot, code in enumerate(CODES):
-            sample = (slot + 1) * SLOT - 0.5e-9
-            values = [np.interp(sample, time, data[:, column]) for column in range(1, 12)]
-            trims, sels = values[:3], values[3:]
-            for bit, level in enumerate(trims):
-                expected = supply * ((code >> bit) & 1)
-                assert abs(level - expected) < 0.1 * supply, (
-                    f"vdd={supply}: trim{bit}={level:.3f} V at code {code}, stimulus is wrong"
+        wrong = []
+        for number, slot in enumerate(SLOTS):
+            sample = (number + 1) * SLOT - 0.5e-9
+            values = [np.interp(sample, time, data[:, column]) for column in range(1, columns)]
+            inputs, outputs = values[:len(INPUTS)], values[len(INPUTS):]
+            for name, level, bit in zip(INPUTS, inputs, input_levels(slot)):
+                assert abs(level - supply * bit) < 0.1 * supply, (
+                    f"vdd={supply}: {name}={level:.3f} V in slot {slot}, stimulus is wrong"
                 )
-            for k, level in enumerate(sels):
-                if k == code:
-                    assert level > 0.9 * supply, f"vdd={supply}, code {code}: sel{k}={level:.3f} V, expected high"
-                else:
-                    assert level < 0.1 * supply, f"vdd={supply}, code {code}: sel{k}={level:.3f} V, expected low"
+            for name, level, bit in zip(OUTPUTS, outputs, expected_outputs(slot)):
+                if not (level > 0.9 * supply if bit else level < 0.1 * supply):
+                    wrong.append(f"trim {slot[0]}, code {slot[1]}, active {slot[2]}: {name}={level:.3f} V")
+        assert not wrong, f"vdd={supply}: {len(wrong)} wrong outputs, first " + "; ".join(wrong[:5])
+
+
+def test_every_code_has_one_row_and_one_column():
+    for slot in SLOTS:
+        outputs = expected_outputs(slot)
+        assert sum(outputs[7:19]) == 1 and sum(outputs[19:]) == 1
 
 
 # Converter errors

@@ -28,7 +28,7 @@ WORKERS = 2
 
 INPUT_DC = 2.5e-6
 
-# select high level, equal to the model's vsel
+# code pin high level, equal to the model's vsel, on the pins of the untrimmed code 48
 SELECT_LEVEL = 1.8
 
 # THD record
@@ -205,8 +205,8 @@ DECK = """* tutti-pilot model, {title}
 CPD vpd iin 2p
 RPD vpd iin 10Meg
 {extra}
-VSEL on 0 {select}
-NBQ iin vpd ilp ibp vss 0 0 0 0 on 0 0 0 tutti_model
+VCODE on 0 {select}
+NBQ iin vpd ilp ibp vss 0 0 0 0 on on 0 tutti_model
 .model tutti_model tutti_biquad {parameters}
 
 .control

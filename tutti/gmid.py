@@ -383,8 +383,8 @@ class Table:
 
         # gm/ID is flat in deep weak inversion, and the pfet_01v8 model has a
         # shoulder in moderate inversion (near 17.4 /V at tt, with a small dip
-        # at L = 8 um). Where a gm/ID is reached more than once, we take the
-        # highest VGS.
+        # at L = 8 um). Where a gm/ID is reached more than once, the highest
+        # VGS is taken.
         index = int(np.nonzero(ratio >= gm_id)[0][-1])
         if index == len(ratio) - 1:
             return {name: float(curve[name][index]) for name in INTERPOLATED}

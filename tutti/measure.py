@@ -112,6 +112,30 @@ def cutoff_3db(f, mag, ref_freq=1e3, drop_db=3.0):
     return float(10.0 ** crossing)
 
 
+def quadrature_frequency(f, re, im):
+    """Frequency where a low-pass lags its value at the sweep's start by 90 degrees.
+
+    The lag counts from the nearest of 0 and 180 degrees at the sweep's start, so a response that
+    starts inverted reads the same. Interpolated in log frequency.
+    """
+    f, re, im = _sweep(f, re, im)
+    response = re + 1j * im
+    if np.any(np.abs(response) == 0):
+        raise MeasureError("response is zero at some frequency")
+    start = float(np.angle(response[0]))
+    reference = np.pi * round(start / np.pi)
+    lag = -np.degrees(np.unwrap(np.angle(response)) - reference)
+    if abs(lag[0]) > 20.0:
+        raise MeasureError(f"sweep starts {lag[0]:.3g} degrees from a low-pass phase, too close to quadrature")
+    above = np.flatnonzero(lag >= 90.0)
+    if len(above) == 0:
+        raise MeasureError(f"phase lag reaches only {np.max(lag):.3g} degrees, never 90")
+    index = int(above[0])
+    log_f = np.log10(f)
+    fraction = (90.0 - lag[index - 1]) / (lag[index] - lag[index - 1])
+    return float(10.0 ** (log_f[index - 1] + fraction * (log_f[index] - log_f[index - 1])))
+
+
 def bandpass_peak(f, mag):
     """Peak of a band-pass response as (frequency, dB), refined by a parabola."""
     f, mag = _sweep(f, mag)

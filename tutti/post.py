@@ -6,6 +6,8 @@ import sys
 from contextlib import contextmanager
 from pathlib import Path
 
+import numpy as np
+
 from tutti.datafile import DataError, read_table
 from tutti.measure import (
     MeasureError,
@@ -18,6 +20,7 @@ from tutti.measure import (
     integrate_noise,
     line_intercept,
     phase_margin,
+    quadrature_frequency,
     settle_time,
     thd_percent,
     tone_amplitude,
@@ -233,6 +236,23 @@ def bench_psrr(run):
     return figures
 
 
+def bench_replica(run):
+    main = run.table("main.dat", ["frequency", "re", "im"], min_rows=3)
+    replica = run.table("replica.dat", ["frequency", "re", "im", "ibp"], min_rows=3)
+    with _about("main.dat"):
+        main_f90 = quadrature_frequency(main["frequency"], main["re"], main["im"])
+    with _about("replica.dat"):
+        replica_f90 = quadrature_frequency(replica["frequency"], replica["re"], replica["im"])
+        coupling = float(np.interp(np.log10(PILOT_FREQ), np.log10(replica["frequency"]), replica["ibp"]))
+    _positive("replica.dat", "ibp at the pilot frequency", coupling)
+    return [
+        ("f90_ratio_pct", 100.0 * (replica_f90 / main_f90 - 1.0)),
+        ("f90_main_khz", main_f90 / 1e3),
+        ("f90_replica_khz", replica_f90 / 1e3),
+        ("coupling_db", 20.0 * math.log10(coupling)),
+    ]
+
+
 def bench_startup(run):
     fast = _startup_settle_us(run, "startup_fast.dat")
     slow = _startup_settle_us(run, "startup_slow.dat")
@@ -339,6 +359,7 @@ BENCHES = {
     "loop": bench_loop,
     "range": bench_range,
     "photocurrent": bench_photocurrent,
+    "replica": bench_replica,
 }
 
 # Rows of bias.dat, one for each operating point or bias copy that the bench simulates
@@ -362,6 +383,7 @@ BIAS_ROWS = {
     "loop": 2,
     "range": 2,
     "photocurrent": len(PHOTOCURRENTS),
+    "replica": 1,
 }
 
 # The tempco bench sets each temperature itself, whatever the run's own.

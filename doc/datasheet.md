@@ -66,7 +66,7 @@ The saturation margins (signoff/tutti_schematic.toml) also run the mixed corners
 
 The pins trim2, trim1 and trim0 select one of eight taps of the bias resistor ladder. They are static 1.8 V CMOS inputs that go straight to the decoder's gates with no pull resistor, so they must be tied or driven from a register. Code 3'b100 is the untrimmed cutoff. Each code up raises the cutoff by 6 to 7% and each code down lowers it by as much, so the codes span a little over 20% either way at the three sign-off corners. At some crossings of the operating range the steps reach 7.43% or the top code only +19.2% (doc/crossings.md), and code 3'b111 at 1.62 V and 105 C leaves the core short of headroom, as the open items below describe.
 
-To trim a part, we measure the low-pass -3 dB frequency at code 3'b100, take the ratio of the target to it, and choose the code whose ratio to code 4 in the table below comes nearest. For example, a part that reads 12% low at code 3'b100 takes code 3'b110, two steps up, which lands within 1% of the target.
+A part is trimmed by measuring the low-pass -3 dB frequency at code 3'b100, taking the ratio of the target to it, and choosing the code whose ratio to code 4 in the table below comes nearest. For example, a part that reads 12% low at code 3'b100 takes code 3'b110, two steps up, which lands within 1% of the target.
 
 The table gives the LP -3 dB frequency at 2.5 uA for every code, from the trim bench of the whole filter on the extracted core (`signoff run signoff/tutti.toml`). The step is the change from the code below, in percent of the lower code's cutoff.
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a value or circuit that did not work in simulation, with what we changed. Runs are `signoff sim signoff/tutti.toml BENCH --corner tt` unless a corner or `--at` point is named. Entries up to "The THD bench took over six minutes" are from the first circuit on the schematic. The later ones come from the move to moderate inversion, and their figures are on the schematic unless they say extracted.
+Each entry is a value or circuit that did not work in simulation, with the change that followed. Runs are `signoff sim signoff/tutti.toml BENCH --corner tt` unless a corner or `--at` point is named. Entries up to "The THD bench took over six minutes" are from the first circuit on the schematic. The later ones come from the move to moderate inversion, and their figures are on the schematic unless they say extracted.
 
 ## The W/L of 1 for MN1 gave 57 uS, not 35 uS, at 6 uA
 
@@ -175,6 +175,12 @@ Attempts, each with the trim bench of crossings/crossings.toml at ff, 105 C and 
 
 Fix: not done. d2 follows vdd - VSG(MP3), which at ff, 105 C and code 7 leaves no room for MN2C at 1.62 V, and a higher follower VGS takes it from MC3. Code 7 is the upward trim, which a part at 105 C and ff does not need; doc/crossings.md and signoff/pending carry it.
 
+## Codes 6 and 7 at 1.62 V and 105 C break the supply rejection
+
+Cause: the same lack of room as code 7's, one code earlier. The supply-rejection rows run at code 4 alone. The psrr bench at ff_hot with `--at vdd=1.62` (ff with low passives, 105 C) and the trim pins at code 6 gives 10.1 uA/V at ilp (worst near 32 kHz) and 7.50 uA/V at ibp (near 45 kHz) on the extracted core, because MN2C sits 117 mV into triode on the schematic there. At code 7 the same run gives 44.5 uA/V at ibp (at 10 kHz, the band's edge). At -40 C and 1.62 V the same corner holds 2.2 and 3.4 uA/V at code 6, and 2.5 and 3.9 uA/V at code 7. These runs were made with `signoff sim signoff/tutti.toml psrr --corner ff_hot --at vdd=1.62` and the pin fixture set to each code, on the pin-mode design before the tuned mode.
+
+Fix: not done in pin mode, where codes 6 and 7 are the upward trim that a part at ff and 105 C does not need. In tuned mode the replica's room signal keeps the held code out of this region, and the tune bench prints the supply rejection at the code it holds. signoff/pending carries both codes.
+
 ## The two-node model put the cutoff 4.8% off
 
 Cause: the model first carried gm1, k, gm5/2, the two conductances and the three capacitances, all read from ac runs of the extracted core at tt, and its LP cutoff came out 4.8% below the transistors'. The feedback from X2 into X1 had an imaginary part equal to 10.2 pF over the 1 to 10 kHz decade, against 0.6 pF the other way, from the pole of node F (the MN5 drain, about 1.5 MHz).
@@ -211,7 +217,7 @@ The low-VT MPK with its regular-VT shunt MPKR, made later for the mixed corners 
 
 Cause: at every corner fc falls about 9% from 27 C to 105 C and rises as much at -40 C, so the extracted core spans 106.1 to 200.0 kHz over the five corners of the tempco runs, against 115 to 190 kHz. About a third of the drift is the +514 ppm/K of res_high_po. The rest comes from the signal devices in moderate inversion. On the schematic at tt, gm1 rises 12.8% and gm5 17.6% from 105 C to -40 C while the ladder falls only 7.3%, and MN5 also carries a photocurrent share that does not follow the bias. A flat fc needs the bias current to rise about 2.5 times over the range, against 1.7 times now.
 
-We tried four changes to the bias, each with the ladder rescaled to centre the cutoff:
+Four changes to the bias were simulated, each with the ladder rescaled to centre the cutoff:
 
 1. K = 2 (two MB2 units, ladder at 0.57 times its length). The core sits nearer strong inversion, where the current follows 1/(mu R^2) and rises faster with temperature. K = 8 moved the other way (9.5% drift at tt on the schematic).
 2. MPB2 as one short device (W = 4.9, L = 2). At a fixed VSG a short pfet gains less current with temperature than the L = 32 pair of MPB1, so the MPB1 to MPB2 ratio rises with temperature, and the beta multiplier multiplies that ratio about three times into the current. It steepens the cutoff against the resistor corner as well (200.4 against 111.3 kHz at 27 C, from 184.8 and 116.3).
