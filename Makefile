@@ -83,7 +83,7 @@ offset-budget:
 	$(PYTHON) -m tools.offset_budget
 
 # shortest bench of each block at the range crossings, outside CI (rewrites doc/crossings.md)
-crossings:
+crossings: tune
 	$(PYTHON) -m pytest -q crossings
 	$(PYTHON) crossings/run_crossings.py
 

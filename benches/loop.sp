@@ -18,10 +18,10 @@ XMLPA ilpa ilpa vloada vloada sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9
 XMBPA ibpa ibpa vloada vloada sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XTRIMA vdda 0 trim0 trim1 trim2 0 0 0 0 0 0 0 0
 + tca0 tca1 tca2 tca3 tca4 tca5 tca6
-+ ra0 ra1 ra2 ra3 ra4 ra5 ra6 ra7 ra8 ra9 ra10 ra11
-+ ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 tutti_trim
-XBIASA vdda 0 ra0 ra1 ra2 ra3 ra4 ra5 ra6 ra7 ra8 ra9 ra10 ra11
-+ ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 vbna vbpa vcga vbxa nba nba alivea tutti_bias
++ ra0 ra1 ra2 ra3 ra4 ra5 ra6 ra7
++ ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 ca9 ca10 ca11 ca12 ca13 ca14 ca15 tutti_trim
+XBIASA vdda 0 ra0 ra1 ra2 ra3 ra4 ra5 ra6 ra7
++ ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 ca9 ca10 ca11 ca12 ca13 ca14 ca15 vbna vbpa vcga vbxa vbpra nba nba alivea tutti_bias
 XCOREA vdda 0 vbna vbpa vcga vbxa iina vpda ibpa ilpa d2a d2fa g3a tutti_core
 VPA d2a d2fa DC 0 AC 1
 IIA 0 d2fa DC 0 AC 0
@@ -36,10 +36,10 @@ XMLPB ilpb ilpb vloadb vloadb sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9
 XMBPB ibpb ibpb vloadb vloadb sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XTRIMB vddb 0 trim0 trim1 trim2 0 0 0 0 0 0 0 0
 + tcb0 tcb1 tcb2 tcb3 tcb4 tcb5 tcb6
-+ rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9 rb10 rb11
-+ cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 tutti_trim
-XBIASB vddb 0 rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9 rb10 rb11
-+ cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 vbnb vbpb vcgb vbxb nbb nbfb aliveb tutti_bias
++ rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7
++ cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 cb15 tutti_trim
+XBIASB vddb 0 rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7
++ cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 cb15 vbnb vbpb vcgb vbxb vbprb nbb nbfb aliveb tutti_bias
 XCOREB vddb 0 vbnb vbpb vcgb vbxb iinb vpdb ibpb ilpb d2b d2b g3b tutti_core
 VPB nbb nbfb DC 0 AC 1
 IIB 0 nbfb DC 0 AC 0

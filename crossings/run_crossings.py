@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,6 +13,9 @@ CONFIG = "crossings/crossings.toml"
 SCHEMATIC_CONFIG = "crossings/crossings_schematic.toml"
 OUT = "build/crossings"
 DOC = "doc/crossings.md"
+
+# Runs side by side, each one ngspice thread; the tune bench takes 15 to 25 minutes a crossing
+WORKERS = 6
 
 # corner, temperature, supply
 CROSSINGS = [
@@ -49,6 +53,9 @@ BENCHES = [
      ["x2_gain", "headroom_mv"]),
     ("ac", "integrators, mirrors and caps (fc and Q)",
      ["lp_fc_khz", "bp_q", "mp3_pole_mhz"]),
+    ("tune", "tuned mode: bias code, replica, correlator and tuning logic (acquisition from pin code 4, held code)",
+     ["f0_error_pct", "f0_khz", "lock_us", "code", "code_changes", "psrr_worst_ua_per_v",
+      "ilp_step_pct", "ibp_step_pct"]),
 ]
 SCHEMATIC_BENCHES = {"headroom"}
 
@@ -255,16 +262,19 @@ def main():
     row = next(spec for spec in config["spec"] if spec["name"] == "lp_cutoff")
     cutoff = (row["min"], row["max"])
 
-    results = []
-    for crossing in CROSSINGS:
-        runs = []
-        for bench, _, expected in BENCHES:
-            command = sim_command(*crossing, bench)
-            done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-            run = parse_run(bench, expected, done.returncode, done.stdout, done.stderr)
-            runs.append((bench, command, run))
-            print(f"{crossing_id(*crossing)} {bench}: {'failed' if run['error'] else 'ran'}", flush=True)
-        results.append((crossing, runs))
+    def one(job):
+        crossing, bench, expected = job
+        command = sim_command(*crossing, bench)
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        run = parse_run(bench, expected, done.returncode, done.stdout, done.stderr)
+        print(f"{crossing_id(*crossing)} {bench}: {'failed' if run['error'] else 'ran'}", flush=True)
+        return bench, command, run
+
+    # The long tune runs go first, so the short ones fill in behind them.
+    jobs = [(crossing, bench, expected) for bench, _, expected in BENCHES[::-1] for crossing in CROSSINGS]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        done = dict(zip([(crossing, bench) for crossing, bench, _ in jobs], pool.map(one, jobs)))
+    results = [(crossing, [done[(crossing, bench)] for bench, _, _ in BENCHES]) for crossing in CROSSINGS]
 
     write_doc(results, corners, cutoff)
     print(f"crossings: wrote {DOC}")

@@ -23,6 +23,7 @@ from flow.loads import (
     GATES_PER_ROW,
     PIN_LOAD_PF,
     SWITCH_MODEL,
+    WIRE_LOAD_PF,
     switch_parameters,
 )
 
@@ -61,11 +62,11 @@ class Loads:
 
     @property
     def row_pf(self):
-        return GATES_PER_ROW * self.gate_pf
+        return GATES_PER_ROW * self.gate_pf + WIRE_LOAD_PF
 
     @property
     def column_pf(self):
-        return GATES_PER_COLUMN * self.gate_pf
+        return GATES_PER_COLUMN * self.gate_pf + WIRE_LOAD_PF
 
     def environment(self):
         return {

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from flow.loads import GATES_PER_COLUMN, GATES_PER_ROW, WIRE_LOAD_PF
 from tutti.datafile import NUMBER, DataError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,10 +41,11 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # Code select and ladder decoder
 TRIM_BITS = 3
 CODE_BITS = 7
-ROWS = 12
-COLUMNS = 8
-TOP_CODE = 95
+ROWS = 8
+COLUMNS = 16
+TOP_CODE = 127
 PIN_CODES = 8
+PIN_STEP = 16
 INPUTS = ([f"trim{bit}" for bit in range(TRIM_BITS)] + [f"code{bit}" for bit in range(CODE_BITS)]
           + ["active"])
 OUTPUTS = ([f"tcode{bit}" for bit in range(CODE_BITS)] + [f"row{line}" for line in range(ROWS)]
@@ -61,13 +63,20 @@ SAMPLE_SHARE = 0.9
 DECODE_STEP = 10e-9
 
 # Inputs have the 1 kohm of the pin fixture and a few cell inputs. Outputs are driven like x1 cells
-# (0.5 ns ramps behind 5 kohm) into a tcode pad, or into the gates of a row of 8 or a column of 12
-# ladder switches (W = 20 um, L = 0.5 um, about 0.1 pF each).
+# (0.5 ns ramps behind 5 kohm) into a tcode pad, or into the loads of flow/loads.py. A row line
+# drives one tap switch (W = 10 um, L = 0.5 um) and a column line one fine-code switch of 2 um, each
+# with its wire. The tap switch gate is taken as 34 fF, the charge of a full swing over the supply in
+# the flow's gate charge run at ff, so a row carries about 54 fF and a column about 27 fF.
 INPUT_SOURCE_R = "1k"
 INPUT_LOAD_C = "15f"
 OUTPUT_EDGE = "0.5n"
 OUTPUT_SOURCE_R = "5k"
-OUTPUT_LOADS = {"tcode": "10f", "row": "0.8p", "col": "1.2p"}
+SWITCH_GATE_PF = 0.034
+OUTPUT_LOADS = {
+    "tcode": "10f",
+    "row": f"{(GATES_PER_ROW * SWITCH_GATE_PF + WIRE_LOAD_PF) * 1e3:.3g}f",
+    "col": f"{(GATES_PER_COLUMN * SWITCH_GATE_PF + WIRE_LOAD_PF) * 1e3:.3g}f",
+}
 
 # Tuning loop
 PERIOD = 128 / 19.2e6
@@ -81,23 +90,25 @@ DRIFT_CODES = 2
 # Clock edges and the bridges' delays shift an interval by well under this
 TIME_MARGIN = 1e-6
 
-# The replica is the model with the placeholders' capacitances scaled by 0.9425, which puts its f0
-# at the 150 kHz calibration frequency near code 53, between the pin codes.
-LOOP_MODEL = {"c1": 3.0390e-11, "c2": 3.4166e-11, "cff": 5.6760e-13}
+# The replica is the model with the placeholders' capacitances scaled by 0.826. At the defaults its
+# f0 meets the 150 kHz calibration frequency near code 74, past the code 63 that the search from pin
+# code 0 can reach. The scale moves that point to code 55, between pin codes 3 and 4 and inside the
+# range that the searches from both ends cover (49 to 63).
+LOOP_MODEL = {"c1": 2.6634e-11, "c2": 2.9943e-11, "cff": 4.9744e-13}
 CAL_CURRENT = 2.5e-6
 INTEGRATOR = 5e-12
-# Half the 23.5 mV that one code step gives on 5 pF near the lock code
-THRESHOLD = 12e-3
+# Just over half the 29.5 mV that one code step gives on 5 pF near the lock code
+THRESHOLD = 15e-3
 LOOP_DELAY = 50e-9
 LOOP_STEP = 40e-9
 LOOP_SAVED = [f"v(tcode{bit})" for bit in range(CODE_BITS)] + ["v(locked)", "v(active)"]
 
 # Pin 0 holds its lock for 2 ms. Pin 7 then sees its replica move up by two codes, and walks back
-# once tune_en falls.
+# once tune_en falls, which from code 53 to 112 takes about 1.2 ms.
 LOOP_RUNS = {
     "pin0": {"trim": 0, "drift_at": None, "fall_at": None,
              "stop": TUNE_EN_AT + LOCK_LIMIT + HOLD + 20e-6},
-    "pin7": {"trim": 7, "drift_at": 1.05e-3, "fall_at": 1.35e-3, "stop": 1.9e-3},
+    "pin7": {"trim": 7, "drift_at": 1.05e-3, "fall_at": 1.35e-3, "stop": 2.65e-3},
 }
 
 SAMPLE_LINE = re.compile(r"^\s*(?P<name>[a-z]+\d*)_slot(?P<slot>\d+)\s*=\s*(?P<value>\S+)\s*$")
@@ -209,12 +220,16 @@ def decode_states(levels, source="decode log"):
     return states
 
 
+def pin_code(trim):
+    return PIN_STEP * trim
+
+
 def expected_outputs(state):
     trim, code, active = state
-    tcode = code if active else 8 * trim + 16
+    tcode = code if active else pin_code(trim)
     expected = {f"tcode{bit}": tcode >> bit & 1 for bit in range(CODE_BITS)}
-    expected |= {f"row{line}": int(line == tcode >> 3) for line in range(ROWS)}
-    expected |= {f"col{line}": int(line == tcode & 7) for line in range(COLUMNS)}
+    expected |= {f"row{line}": int(line == tcode // COLUMNS) for line in range(ROWS)}
+    expected |= {f"col{line}": int(line == tcode % COLUMNS) for line in range(COLUMNS)}
     return expected
 
 
@@ -338,9 +353,12 @@ def loop_report(name, time, levels, pin_code, drift_at=None, fall_at=None):
                             or at <= TUNE_EN_AT and code == start)
         lines.append(f"{name}: codes {sequence}, locked {1e6 * (lock_at - TUNE_EN_AT):.1f} us "
                      f"after tune_en rose, at code {lock_code}")
-        if lock_code % 8 == 0 and 16 <= lock_code <= 72:
+        if lock_code % PIN_STEP == 0:
             failures.append(f"{name}: locked at code {lock_code}, a pin code, which the replica "
                             "is set to miss")
+        elif lock_code == TOP_CODE:
+            failures.append(f"{name}: locked at the top code {TOP_CODE}, which the replica is set "
+                            "to miss")
 
         # Lock needs LOCK_HOLDS hold decisions after the settling wait of the last change, two
         # periods apart, so an early lock shows even where the code is right.
@@ -635,7 +653,7 @@ def bench():
     for name, (time, table) in loop_runs(work).items():
         settings = LOOP_RUNS[name]
         lines, missed, lock_codes[name] = loop_report(
-            name, time, table, 8 * settings["trim"] + 16, settings["drift_at"], settings["fall_at"])
+            name, time, table, pin_code(settings["trim"]), settings["drift_at"], settings["fall_at"])
         for line in lines:
             print(line)
         failures += missed

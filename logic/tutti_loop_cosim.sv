@@ -10,12 +10,12 @@ module tutti_loop_cosim (
     // of the filter and not of refclk.
     localparam real HALF_PERIOD = 26.042;
 
-    logic       refclk = 1'b0;
-    logic [6:0] code;
-    logic       active;
-    logic [6:0] tcode;
-    logic [11:0] row;
-    logic [7:0] col;
+    logic        refclk = 1'b0;
+    logic [6:0]  code;
+    logic        active;
+    logic [6:0]  tcode;
+    logic [7:0]  row;
+    logic [15:0] col;
 
     always #(HALF_PERIOD) refclk = ~refclk;
 

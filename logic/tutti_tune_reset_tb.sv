@@ -5,8 +5,8 @@ module tutti_tune_reset_tb;
 
     localparam real HALF_PERIOD = 26.0;
     localparam int PERIOD_CLOCKS = 128;
-    localparam int TRIM = 2;
-    localparam int PIN_CODE = 8 * TRIM + 16;
+    localparam int TRIM = 5;
+    localparam int PIN_CODE = 16 * TRIM;
     localparam int TARGET = 45;
     localparam int LOCK_PERIODS = 160;
     localparam int WALK_PERIODS = 200;

@@ -7,9 +7,9 @@ IPD vpd iin DC @IIN@ AC 1
 CPD vpd iin 2p
 RPD vpd iin 10Meg
 
-* code 48 on the code pins
+* code 64 on the code pins
 VCODE on 0 1.8
-NBQ iin vpd ilp ibp vss 0 0 0 0 on on 0 tutti_model
+NBQ iin vpd ilp ibp vss 0 0 0 0 0 0 on tutti_model
 .model tutti_model tutti_biquad @PARAMS@
 
 * LP ammeter current as a voltage for .noise, 1 V/A

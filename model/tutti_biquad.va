@@ -44,8 +44,8 @@ module tutti_biquad(iin, vpd, ilp, ibp, vss, code0, code1, code2, code3, code4, 
     parameter real swf = 4.1960e-23 from [0:inf);
 
     // bias scale per code step, geometric about the untrimmed code, and the code pins' high level
-    parameter real cstep = 1.0085 from (0:inf);
-    parameter real ccode = 48.0;
+    parameter real cstep = 1.0105 from (0:inf);
+    parameter real ccode = 64.0;
     parameter real vsel = 1.8 from (0:inf);
 
     real ut, code, scale, ib1, i1, i5, ifb;

@@ -13,8 +13,8 @@ module tutti_logic (
     output logic        strobe,
     output logic        locked,
     output logic [6:0]  tcode,
-    output logic [11:0] row,
-    output logic [7:0]  col
+    output logic [7:0]  row,
+    output logic [15:0] col
 );
 
     logic [6:0] code;

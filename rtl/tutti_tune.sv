@@ -25,7 +25,7 @@ module tutti_tune #(
     output logic       locked
 );
 
-    localparam logic [6:0] TOP_CODE = 7'd95;
+    localparam logic [6:0] TOP_CODE = 7'd127;
     localparam logic [5:0] FIRST_STEP = 6'd32;
     localparam int STROBE_COUNTS = 16;
     localparam int SETTLE_BITS = $clog2(SETTLE + 1);
@@ -110,9 +110,7 @@ module tutti_tune #(
     endfunction
 
     // Code arithmetic
-    logic [3:0] pin_row;
     logic [6:0] pin_code;
-    logic [4:0] pin_offset;
     logic       at_pin;
     logic       lower;
     logic [7:0] sum;
@@ -122,20 +120,18 @@ module tutti_tune #(
     logic       decide;
 
     always_comb begin
-        pin_row = {1'b0, trim} + 4'd2;
-        pin_code = {pin_row, 3'd0};
-        pin_offset = {1'b0, code[6:3]} - {1'b0, pin_row};
-        at_pin = pin_offset == 5'd0 && code[2:0] == 3'd0;
+        pin_code = {trim, 4'd0};
+        at_pin = code == pin_code;
 
         // A fast filter lowers the code, a slow one raises it, and the walk heads for the pin code.
-        lower = state == WALK ? !pin_offset[4] : fast;
+        lower = state == WALK ? code > pin_code : fast;
         sum = offset(code, step, lower);
 
-        // Clamp to 0 on a borrow out and to TOP_CODE above it
-        if (lower)
-            moved_code = sum[7] ? 7'd0 : sum[6:0];
+        // Clamp on a borrow or carry out
+        if (sum[7])
+            moved_code = lower ? 7'd0 : TOP_CODE;
         else
-            moved_code = sum[6] && sum[5] ? TOP_CODE : sum[6:0];
+            moved_code = sum[6:0];
         can_move = lower ? code != 7'd0 : room_left && code != TOP_CODE;
 
         period_end = &count;

@@ -1,7 +1,7 @@
-* tutti-pilot constant-gm bias, K = 4 beta multiplier on res_high_po with a 96-code tap and K trim
+* tutti-pilot constant-gm bias, K = 4 beta multiplier on res_high_po with a 128-code tap and K trim
 
-.subckt tutti_bias vdd vss row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11
-+ col0 col1 col2 col3 col4 col5 col6 col7 vbn vbp vcg vbx vbpr nb nbf alive
+.subckt tutti_bias vdd vss row0 row1 row2 row3 row4 row5 row6 row7
++ col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 vbn vbp vcg vbx vbpr nb nbf alive
 
 * beta multiplier
 XMB1AT vbni vbni nb1a vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 pd=11.83 ps=11.83       $ four series pairs, W/L = 0.56 in all, moderate inversion (gm/ID near 6.5 at tt) for a low VGS at ff_hot
@@ -46,7 +46,7 @@ XMNXB nxm vbni vss vss sky130_fd_pr__nfet_01v8 W=5.625 L=20 ad=1.6312 as=1.6312 
 
 * trim ladder, tap 7 nearest the top; the lengths are fitted so that fc steps about 6.5% below code 4
 * and 6.8% above it at tt, because fc moves only 0.6 to 0.95 times as far as R in moderate inversion.
-* Row r selects a tap; the pin codes use rows 2 to 9, which are the eight taps t0 to t7.
+* Row r selects tap t<r>, the pin code's own tap.
 XR7 ns t7 vss sky130_fd_pr__res_high_po W=1 L=46.860 mult=1
 XR6 t7 t6 vss sky130_fd_pr__res_high_po W=1 L=3.169 mult=1
 XR5 t6 t5 vss sky130_fd_pr__res_high_po W=1 L=3.724 mult=1
@@ -56,44 +56,53 @@ XR2 t3 t2 vss sky130_fd_pr__res_high_po W=1 L=5.624 mult=1
 XR1 t2 t1 vss sky130_fd_pr__res_high_po W=1 L=6.586 mult=1
 XR0 t1 t0 vss sky130_fd_pr__res_high_po W=1 L=7.617 mult=1
 
-* tuned-mode taps below t0, hanging from it with no current in pin mode
-XRM1 t0 tm1 vss sky130_fd_pr__res_high_po W=1 L=8.820 mult=1
-XRM2 tm1 tm2 vss sky130_fd_pr__res_high_po W=1 L=10.210 mult=1
-
-* tuned-mode taps above t7, on legs of their own from ns, so the pin-code path keeps its single R7
-XRU10 ns u10 vss sky130_fd_pr__res_high_po W=1 L=42.850 mult=1
-XRU11 ns u11 vss sky130_fd_pr__res_high_po W=1 L=39.180 mult=1
-
 * tap switches, about 150 ohm on
-XMSM2 tm2 row0 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMSM1 tm1 row1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS0 t0 row2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS1 t1 row3 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS2 t2 row4 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS3 t3 row5 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS4 t4 row6 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS5 t5 row7 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS6 t6 row8 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMS7 t7 row9 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMSU10 u10 row10 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMSU11 u11 row11 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS0 t0 row0 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS1 t1 row1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS2 t2 row2 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS3 t3 row3 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS4 t4 row4 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS5 t5 row5 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS6 t6 row6 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS7 t7 row7 vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* fine code: col j adds a device of its own to MB2, which raises K in eight steps of about 0.85% of f0
-* across one tap step. The ladder keeps its taps, so the pin codes (col 0) are the bias exactly as without it.
-XMK1 nb vbni k1 vss sky130_fd_pr__nfet_01v8 W=1.484 L=20 ad=0.4304 as=0.4304 pd=3.548 ps=3.548   $ 1/30 of MB2; the widths grow faster than j because each added unit moves fc a little less
+* fine code: col j adds a device of its own to MB2, which raises the bias current in sixteen steps
+* of about 1.05% across one tap step at row 5. The ladder keeps its taps, so the pin codes (col 0)
+* are the bias exactly as without it. L = 8 keeps the channel charge that a device draws from vbni
+* when it turns on small; at L = 20 the widest one kicked ilp by 8% at a row change.
+XMK1 nb vbni k1 vss sky130_fd_pr__nfet_01v8 W=0.6 L=16.81 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ W/L fitted at row 5 for equal steps; the narrowest is lengthened, because W below 0.55 um at L = 8 to 20 takes a bin whose pclm turns negative at ss
 XMKS1 k1 col1 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ source side, where ns leaves the switch its whole gate drive
-XMK2 nb vbni k2 vss sky130_fd_pr__nfet_01v8 W=2.802 L=20 ad=0.8126 as=0.8126 pd=6.184 ps=6.184
+XMK2 nb vbni k2 vss sky130_fd_pr__nfet_01v8 W=0.6003 L=8 ad=0.1741 as=0.1741 pd=1.781 ps=1.781
 XMKS2 k2 col2 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMK3 nb vbni k3 vss sky130_fd_pr__nfet_01v8 W=4.068 L=20 ad=1.1797 as=1.1797 pd=8.716 ps=8.716
+XMK3 nb vbni k3 vss sky130_fd_pr__nfet_01v8 W=0.9013 L=8 ad=0.2614 as=0.2614 pd=2.383 ps=2.383
 XMKS3 k3 col3 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMK4 nb vbni k4 vss sky130_fd_pr__nfet_01v8 W=5.311 L=20 ad=1.5402 as=1.5402 pd=11.202 ps=11.202
+XMK4 nb vbni k4 vss sky130_fd_pr__nfet_01v8 W=1.169 L=8 ad=0.3391 as=0.3391 pd=2.918 ps=2.918
 XMKS4 k4 col4 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMK5 nb vbni k5 vss sky130_fd_pr__nfet_01v8 W=6.543 L=20 ad=1.8975 as=1.8975 pd=13.666 ps=13.666
+XMK5 nb vbni k5 vss sky130_fd_pr__nfet_01v8 W=1.423 L=8 ad=0.4128 as=0.4128 pd=3.427 ps=3.427
 XMKS5 k5 col5 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMK6 nb vbni k6 vss sky130_fd_pr__nfet_01v8 W=7.907 L=20 ad=2.293 as=2.293 pd=16.394 ps=16.394
+XMK6 nb vbni k6 vss sky130_fd_pr__nfet_01v8 W=1.685 L=8 ad=0.4885 as=0.4885 pd=3.949 ps=3.949
 XMKS6 k6 col6 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMK7 nb vbni k7 vss sky130_fd_pr__nfet_01v8 W=9.39 L=20 ad=2.7231 as=2.7231 pd=19.36 ps=19.36
+XMK7 nb vbni k7 vss sky130_fd_pr__nfet_01v8 W=1.952 L=8 ad=0.566 as=0.566 pd=4.483 ps=4.483
 XMKS7 k7 col7 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK8 nb vbni k8 vss sky130_fd_pr__nfet_01v8 W=2.226 L=8 ad=0.6454 as=0.6454 pd=5.031 ps=5.031
+XMKS8 k8 col8 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK9 nb vbni k9 vss sky130_fd_pr__nfet_01v8 W=2.508 L=8 ad=0.7272 as=0.7272 pd=5.595 ps=5.595
+XMKS9 k9 col9 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK10 nb vbni k10 vss sky130_fd_pr__nfet_01v8 W=2.797 L=8 ad=0.8111 as=0.8111 pd=6.173 ps=6.173
+XMKS10 k10 col10 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK11 nb vbni k11 vss sky130_fd_pr__nfet_01v8 W=3.086 L=8 ad=0.895 as=0.895 pd=6.753 ps=6.753
+XMKS11 k11 col11 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK12 nb vbni k12 vss sky130_fd_pr__nfet_01v8 W=3.365 L=8 ad=0.9757 as=0.9757 pd=7.309 ps=7.309
+XMKS12 k12 col12 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK13 nb vbni k13 vss sky130_fd_pr__nfet_01v8 W=3.651 L=8 ad=1.059 as=1.059 pd=7.881 ps=7.881
+XMKS13 k13 col13 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK14 nb vbni k14 vss sky130_fd_pr__nfet_01v8 W=3.946 L=8 ad=1.144 as=1.144 pd=8.472 ps=8.472
+XMKS14 k14 col14 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK15 nb vbni k15 vss sky130_fd_pr__nfet_01v8 W=4.25 L=8 ad=1.232 as=1.232 pd=9.08 ps=9.08
+XMKS15 k15 col15 ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* A fine device that turns on draws its channel charge from vbni, and the dip came through to ilp
+XMCI vss vbni vss vss sky130_fd_pr__nfet_01v8 W=140 L=20 ad=40.6 as=40.6 pd=280.58 ps=280.58       $ gate capacitor to vss, 19.8 to 21.3 pF in the same run as MCN
 
 * bias alive for the tuning logic's reset: nst sits near vdd only while the beta multiplier is off
 XMAP alive nst vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -104,7 +113,7 @@ XMAN alive nst vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=
 XRF vbpi vbp vss sky130_fd_pr__res_high_po W=1 L=300 mult=1                                      $ about 100 kohm against 30 pF of core pfet gates and MCP
 XMCP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=100 L=20 ad=29 as=29 pd=200.58 ps=200.58           $ gate capacitor to vdd, 13.3 to 14.9 pF measured over the corners and the supply and temperature ends
 XRN vbni vbn vss sky130_fd_pr__res_high_po W=1 L=300 mult=1                                      $ about 100 kohm against 4 pF of core nfet gates and MCN
-XMCN vss vbn vss vss sky130_fd_pr__nfet_01v8 W=100 L=20 ad=29 as=29 pd=200.58 ps=200.58           $ gate capacitor to vss, 13.3 to 14.9 pF measured over the corners and the supply and temperature ends
+XMCN vss vbn vss vss sky130_fd_pr__nfet_01v8 W=250 L=20 ad=72.5 as=72.5 pd=500.58 ps=500.58       $ gate capacitor to vss, 35.4 to 38.1 pF in an ac run of the device alone at 0.75 to 0.95 V over tt, ss, ff and -40 to 105 C; 2.5 times MCP, so vbn settles with vbp after a code step, which cut the ilp kick of a step by a quarter
 
 * The replica and the detector take vbp from their own low-pass, because the calibration swing that
 * their gates couple into a shared vbp reached the main ibp at -58.8 dB

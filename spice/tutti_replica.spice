@@ -151,14 +151,18 @@ XRK kp kx4 vss sky130_fd_pr__res_high_po_0p35 L=200 mult=1     $ about 200 kohm 
 XMKC kx2 vcp kx4 vdd sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XMRP rx4 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=1.25 L=20 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XMRC rx2 vcp rx4 vdd sky130_fd_pr__pfet_01v8_lvt W=1.25 L=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMKN kx2 kx2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ MN5 density, so the cascode drains sit at the X2 level
-XMRN rx2 rx2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKNA kx2 kx2 mknm vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ MN5 density, so the cascode drains sit at the X2 level; pairs, because W below 0.55 um at L = 20 takes a bin whose pclm turns negative at ss
+XMKNB mknm kx2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRNA rx2 rx2 mrnm vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRNB mrnm rx2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * current compare
-XMKM pm kx2 vss vss sky130_fd_pr__nfet_01v8 W=0.44 L=20 ad=0.1276 as=0.1276 pd=1.46 ps=1.46        $ 5% wider than its diode: room falls once the canary has lost 4.5% against the reference
+XMKMA pm kx2 mkmm vss sky130_fd_pr__nfet_01v8 W=0.88 L=20 ad=0.2552 as=0.2552 pd=2.34 ps=2.34   $ 5% wider than its diode: room falls once the canary has lost 4.5% against the reference
+XMKMB mkmm kx2 vss vss sky130_fd_pr__nfet_01v8 W=0.88 L=20 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
 XMPD pm pm vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPE cmp pm vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRM cmp rx2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRMA cmp rx2 mrmm vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRMB mrmm rx2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMCD cmp enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ room low with en low
 XMR1P cmpb cmp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ long, so cmp passing slowly through mid-rail draws little
 XMR1N cmpb cmp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -18,6 +18,7 @@ from flow.flow_figures import (
     one_thread_deck,
     route_drc_errors,
 )
+from flow.loads import SWITCH_WIDTH_UM, WIRE_LOAD_PF
 from flow.run_flow import SDC, Loads
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -250,10 +251,27 @@ def test_sdc_reads_every_load_the_script_passes():
     assert names == set(Loads(0.068).environment())
 
 
-def test_loads_scale_one_gate():
-    loads = Loads(0.068)
-    assert loads.row_pf == pytest.approx(8 * 0.068)
-    assert loads.column_pf == pytest.approx(12 * 0.068)
+def switch_widths(line):
+    """Widths of the bias devices whose gate is this decoder output, read from the bias netlist."""
+    widths = []
+    for text in (ROOT / "spice" / "tutti_bias.spice").read_text().splitlines():
+        fields = text.split()
+        if len(fields) > 5 and fields[0].startswith("X") and fields[2] == line:
+            width = next(field for field in fields if field.startswith("W="))
+            length = next(field for field in fields if field.startswith("L="))
+            assert length == "L=0.5"
+            widths.append(float(width[2:]))
+    return widths
+
+
+def test_loads_follow_the_bias_netlist():
+    # Gate charge scales with width at one length, and every line adds its route.
+    gate = 0.068
+    loads = Loads(gate)
+    row, column = switch_widths("row3"), switch_widths("col5")
+    assert len(row) == 1 and len(column) == 1
+    assert loads.row_pf == pytest.approx(gate * row[0] / SWITCH_WIDTH_UM + WIRE_LOAD_PF)
+    assert loads.column_pf == pytest.approx(gate * column[0] / SWITCH_WIDTH_UM + WIRE_LOAD_PF)
 
 
 # Ladder switch gate

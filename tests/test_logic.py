@@ -10,6 +10,7 @@ import pytest
 
 from logic.run_logic import (
     CODE_BITS,
+    COLUMNS,
     DECODE_SLOTS,
     INPUTS,
     LOOP_DECK,
@@ -18,6 +19,7 @@ from logic.run_logic import (
     PERIOD,
     PIN_CODES,
     RESET_BENCH,
+    ROWS,
     SAMPLE_SHARE,
     SLOT,
     SUPPLY,
@@ -124,19 +126,26 @@ def test_ideal_levels_pass_every_slot():
     assert decoder_faults(levels, DECODE_SLOTS) == {}
 
 
-def test_expected_outputs_map_pin_codes_to_8_trim_plus_16():
+def test_expected_outputs_map_pin_codes_to_16_trim():
     for trim in range(PIN_CODES):
         outputs = expected_outputs((trim, 93, 0))
         tcode = sum(outputs[f"tcode{bit}"] << bit for bit in range(CODE_BITS))
-        assert tcode == 8 * trim + 16
-        assert [line for line in range(12) if outputs[f"row{line}"]] == [trim + 2]
-        assert [line for line in range(8) if outputs[f"col{line}"]] == [0]
+        assert tcode == 16 * trim
+        assert [line for line in range(ROWS) if outputs[f"row{line}"]] == [trim]
+        assert [line for line in range(COLUMNS) if outputs[f"col{line}"]] == [0]
 
 
-def test_swapped_column_bits_fail_at_48_tuned_codes():
+def test_expected_outputs_split_a_code_into_row_and_column():
+    outputs = expected_outputs((2, 93, 1))
+    assert sum(outputs[f"tcode{bit}"] << bit for bit in range(CODE_BITS)) == 93
+    assert [line for line in range(ROWS) if outputs[f"row{line}"]] == [5]
+    assert [line for line in range(COLUMNS) if outputs[f"col{line}"]] == [13]
+
+
+def test_swapped_column_bits_fail_at_64_tuned_codes():
     def swapped(state):
         outputs = expected_outputs(state)
-        for low, high in ((1, 2), (5, 6)):
+        for low, high in ((1, 2), (5, 6), (9, 10), (13, 14)):
             outputs[f"col{low}"], outputs[f"col{high}"] = outputs[f"col{high}"], outputs[f"col{low}"]
         return outputs
 
@@ -190,7 +199,7 @@ def test_known_outputs_before_drive_are_reported_not_counted():
     ("reset_two_counts.log", "2 unknown_outputs lines"),
     ("reset_no_undriven.log", "undriven reports are missing"),
     ("reset_no_samples.log", "no samples"),
-    ("reset_more_unknown_than_samples.log", "67187 unknown samples out of 67186"),
+    ("reset_more_unknown_than_samples.log", "140915 unknown samples out of 140914"),
     ("reset_vvp_error.log", "ERROR:"),
     ("empty.log", "empty output"),
 ])
@@ -226,8 +235,8 @@ def test_ngspice_line_that_voids_the_run_fails(line):
 def test_loop_table_skips_unsettled_samples():
     time, levels = read_loop_table(CASES / "loop_ok.dat")
     assert len(time) == 121 and levels.shape == (121, CODE_BITS + 2)
-    assert code_changes(time, levels) == [(0.0, 0), (pytest.approx(0.5e-6), 16),
-                                          (pytest.approx(36.5e-6), 48)]
+    assert code_changes(time, levels) == [(0.0, 0), (pytest.approx(0.5e-6), 112),
+                                          (pytest.approx(36.5e-6), 80)]
 
 
 @pytest.mark.parametrize("name, message", [
@@ -256,15 +265,16 @@ def test_code_never_settled_fails():
 
 # Loop checks, on the code sequences of the present runs
 
-ACQUIRE_PIN0 = [(0.08, 16), (36.28, 48), (69.64, 64), (102.96, 56), (136.28, 52), (169.64, 54),
-                (202.96, 53)]
-ACQUIRE_PIN7 = [(0.08, 72), (36.28, 40), (69.64, 56), (102.96, 48), (136.28, 52), (169.64, 54),
-                (202.96, 53)]
+# Pin code 0 is also the code before the logic starts, so the pin0 run shows no change at 0.08 us.
+ACQUIRE_PIN0 = [(36.28, 32), (69.64, 48), (102.96, 56), (136.28, 52), (169.64, 54), (202.96, 55)]
+ACQUIRE_PIN7 = [(0.08, 112), (36.28, 80), (69.64, 64), (102.96, 56), (136.28, 52), (169.64, 54),
+                (202.96, 55)]
 LOCK = 329.64
 ACTIVE = 2.3
-DRIFT = [(1076.32, 52), (1122.96, 51)]
+DRIFT = [(1076.32, 54), (1122.96, 53)]
 FALL = 1350.0
-WALK = [(1375.48 + 20.0 * step, 52 + step) for step in range(21)]
+WALK = [(1375.48 + 20.0 * step, 54 + step) for step in range(59)]
+RELEASE = 2535.6
 
 
 def loop_levels(changes, stop, locked, active):
@@ -282,13 +292,13 @@ def loop_levels(changes, stop, locked, active):
 
 def pin0_report(changes=ACQUIRE_PIN0, lock=LOCK, stop=LOOP_RUNS["pin0"]["stop"]):
     time, levels = loop_levels([(0, 0), *changes], stop, (lock, 1e6), (ACTIVE, 1e6))
-    return loop_report("pin0", time, levels, 16)
+    return loop_report("pin0", time, levels, 0)
 
 
-def pin7_report(drift=DRIFT, walk=WALK, unlock=FALL + 0.2, release=1775.6):
+def pin7_report(drift=DRIFT, walk=WALK, unlock=FALL + 0.2, release=RELEASE):
     time, levels = loop_levels([(0, 0), *ACQUIRE_PIN7, *drift, *walk], LOOP_RUNS["pin7"]["stop"],
                                (LOCK, unlock), (ACTIVE, release))
-    return loop_report("pin7", time, levels, 72, LOOP_RUNS["pin7"]["drift_at"],
+    return loop_report("pin7", time, levels, 112, LOOP_RUNS["pin7"]["drift_at"],
                        LOOP_RUNS["pin7"]["fall_at"])
 
 
@@ -302,17 +312,18 @@ def test_loop_runs_start_and_fall_where_the_checks_expect():
 def test_pin0_acquires_and_holds():
     lines, failures, lock_code = pin0_report()
     assert failures == []
-    assert lock_code == 53
-    assert lines[0] == "pin0: codes 16 48 64 56 52 54 53, locked 327.7 us after tune_en rose, at code 53"
-    assert lines[1] == "pin0: code 53 held for 2.00 ms after lock"
+    assert lock_code == 55
+    assert lines[0] == "pin0: codes 0 32 48 56 52 54 55, locked 327.7 us after tune_en rose, at code 55"
+    assert lines[1] == "pin0: code 55 held for 2.00 ms after lock"
 
 
 def test_pin7_tracks_and_walks_back():
     lines, failures, lock_code = pin7_report()
     assert failures == []
-    assert lock_code == 53
-    assert "tracked to code 51" in lines[1]
-    assert "walked back 21 codes to the pin code" in lines[2]
+    assert lock_code == 55
+    assert lines[0] == "pin7: codes 112 80 64 56 52 54 55, locked 327.7 us after tune_en rose, at code 55"
+    assert "tracked to code 53" in lines[1]
+    assert "walked back 59 codes to the pin code" in lines[2]
 
 
 def test_lock_before_eight_holds_fails():
@@ -329,8 +340,8 @@ def test_no_lock_within_1_ms_fails():
 
 
 def test_code_change_in_the_hold_fails():
-    _, failures, _ = pin0_report(changes=[*ACQUIRE_PIN0, (1500.0, 54)])
-    assert failures == ["pin0: 1 code changes in the hold, first to 54 at 1500.0 us"]
+    _, failures, _ = pin0_report(changes=[*ACQUIRE_PIN0, (1500.0, 56)])
+    assert failures == ["pin0: 1 code changes in the hold, first to 56 at 1500.0 us"]
 
 
 def test_short_run_fails_the_hold():
@@ -339,51 +350,57 @@ def test_short_run_fails_the_hold():
 
 
 def test_change_inside_the_settling_wait_fails():
-    changes = [*ACQUIRE_PIN0[:-1], (189.64, 53)]
+    changes = [*ACQUIRE_PIN0[:-1], (189.64, 55)]
     _, failures, _ = pin0_report(changes=changes, lock=189.64 + 19 * PERIOD / US)
     assert len(failures) == 1
     assert "code changes 20.0 us apart at 189.7 us" in failures[0]
 
 
 def test_start_away_from_the_pin_code_fails():
-    _, failures, _ = pin0_report(changes=[(0.08, 24), *ACQUIRE_PIN0[1:]])
-    assert failures == ["pin0: tcode 24 when tune_en rose, not the pin code 16"]
+    _, failures, _ = pin0_report(changes=[(0.08, 16), *ACQUIRE_PIN0])
+    assert failures == ["pin0: tcode 16 when tune_en rose, not the pin code 0"]
 
 
 def test_lock_at_a_pin_code_fails():
-    _, failures, lock_code = pin0_report(changes=ACQUIRE_PIN0[:2], lock=36.28 + 19 * PERIOD / US)
+    _, failures, lock_code = pin0_report(changes=ACQUIRE_PIN0[:2], lock=69.64 + 19 * PERIOD / US)
     assert lock_code == 48
     assert failures == ["pin0: locked at code 48, a pin code, which the replica is set to miss"]
 
 
+def test_lock_at_the_top_code_fails():
+    _, failures, lock_code = pin0_report(changes=[(36.28, 127)], lock=36.28 + 19 * PERIOD / US)
+    assert lock_code == 127
+    assert failures == ["pin0: locked at the top code 127, which the replica is set to miss"]
+
+
 def test_tracking_by_two_codes_fails():
-    _, failures, _ = pin7_report(drift=[(1076.32, 51)])
-    assert failures == ["pin7: after the replica moved by 2 codes the code went 51, not one step at "
-                        "a time to 51"]
+    _, failures, _ = pin7_report(drift=[(1076.32, 53)])
+    assert failures == ["pin7: after the replica moved by 2 codes the code went 53, not one step at "
+                        "a time to 53"]
 
 
 def test_tracking_after_one_decision_fails():
-    _, failures, _ = pin7_report(drift=[(1076.32, 52), (1109.64, 51)])
+    _, failures, _ = pin7_report(drift=[(1076.32, 54), (1109.64, 53)])
     assert failures == ["pin7: tracking steps 33.3 us apart, faster than two decisions after the "
                         "settling wait"]
 
 
 def test_walk_that_skips_a_code_fails():
     walk = [*WALK[:5], *WALK[6:]]
-    walk[4] = (walk[4][0], 57)
+    walk[4] = (walk[4][0], 59)
     _, failures, _ = pin7_report(walk=walk)
-    assert failures[0] == "pin7: walk back went from 55 to 57 at 1455.5 us"
+    assert failures[0] == "pin7: walk back went from 57 to 59 at 1455.5 us"
 
 
 def test_fast_walk_fails():
-    walk = [(1375.48 + 10.0 * step, 52 + step) for step in range(21)]
-    _, failures, _ = pin7_report(walk=walk, release=1575.6)
+    walk = [(1375.48 + 10.0 * step, 54 + step) for step in range(59)]
+    _, failures, _ = pin7_report(walk=walk, release=1955.6)
     assert failures == ["pin7: walk back steps 10.0 us apart, less than 3 periods"]
 
 
 def test_walk_that_stops_short_fails():
     _, failures, _ = pin7_report(walk=WALK[:-1], release=1e6)
-    assert failures == ["pin7: walk back ended at code 71 with active still high"]
+    assert failures == ["pin7: walk back ended at code 111 with active still high"]
 
 
 def test_lock_held_after_tune_en_fell_fails():
@@ -420,7 +437,7 @@ def test_vectors_run_from_the_top_bit_down():
     vectors = decode_vectors()
     assert vectors["DIGITAL_INPUTS"].split()[:2] == ["d_active", "d_code6"]
     assert vectors["DIGITAL_INPUTS"].split()[-1] == "d_trim0"
-    assert vectors["DIGITAL_OUTPUTS"].split()[0] == "d_col7"
+    assert vectors["DIGITAL_OUTPUTS"].split()[0] == "d_col15"
     assert vectors["DRIVES"].split()[-1] == "tcode0_drive"
 
 
@@ -429,7 +446,7 @@ def test_every_output_has_a_source_impedance_and_a_load():
     for name in OUTPUTS:
         assert re.search(rf"^R{name.upper()} {name}_drive {name} \S+$", loads, re.MULTILINE)
         assert re.search(rf"^C{name.upper()} {name} 0 \S+$", loads, re.MULTILINE)
-    assert "CCOL3 col3 0 1.2p" in loads and "CROW3 row3 0 0.8p" in loads
+    assert "CCOL3 col3 0 26.8f" in loads and "CROW3 row3 0 54f" in loads
 
 
 @pytest.mark.parametrize("name", list(LOOP_RUNS))
@@ -489,10 +506,10 @@ def test_reset_test_counts_a_register_left_out_of_reset(tmp_path):
 
 
 def test_reset_test_misses_a_walk_the_wrong_way(tmp_path):
-    rtl = changed_rtl(tmp_path, "state == WALK ? !pin_offset[4] : fast", "state == WALK ? pin_offset[4] : fast")
+    rtl = changed_rtl(tmp_path, "state == WALK ? code > pin_code : fast", "state == WALK ? code < pin_code : fast")
     unknown, missed = run_reset(tmp_path, rtl)
     assert unknown == 0
-    assert missed[0] == "still at code 95 after 200 periods of walk"
+    assert missed[0] == "still at code 0 after 200 periods of walk"
 
 
 def test_reset_test_misses_active_left_low_when_tune_en_returns(tmp_path):

@@ -21,11 +21,14 @@ RAMP = 1e-9
 SUPPLIES = (1.8, 1.62)
 
 # Every code through the tuning logic's path and every pin code with the code pins at other values
-TUNED = [(code % 8, code, 1) for code in range(96)]
+ROWS = 8
+COLUMNS = 16
+TUNED = [(code % 8, code, 1) for code in range(128)]
 PINNED = [(trim, (37 * trim + 11) % 128, 0) for trim in range(8)]
 SLOTS = TUNED + PINNED
 INPUTS = [f"trim{bit}" for bit in range(3)] + [f"code{bit}" for bit in range(7)] + ["active"]
-OUTPUTS = [f"tcode{bit}" for bit in range(7)] + [f"row{line}" for line in range(12)] + [f"col{line}" for line in range(8)]
+OUTPUTS = ([f"tcode{bit}" for bit in range(7)] + [f"row{line}" for line in range(ROWS)]
+           + [f"col{line}" for line in range(COLUMNS)])
 
 
 def require_tool(name):
@@ -59,9 +62,9 @@ def input_levels(slot):
 
 def expected_outputs(slot):
     trim, code, active = slot
-    tcode = code if active else 8 * trim + 16
-    return ([tcode >> bit & 1 for bit in range(7)] + [int(line == tcode >> 3) for line in range(12)]
-            + [int(line == tcode & 7) for line in range(8)])
+    tcode = code if active else 16 * trim
+    return ([tcode >> bit & 1 for bit in range(7)] + [int(line == tcode // COLUMNS) for line in range(ROWS)]
+            + [int(line == tcode % COLUMNS) for line in range(COLUMNS)])
 
 
 def stimulus_lines():
@@ -159,7 +162,7 @@ def test_decode_every_code(tmp_path):
 def test_every_code_has_one_row_and_one_column():
     for slot in SLOTS:
         outputs = expected_outputs(slot)
-        assert sum(outputs[7:19]) == 1 and sum(outputs[19:]) == 1
+        assert sum(outputs[7:7 + ROWS]) == 1 and sum(outputs[7 + ROWS:]) == 1
 
 
 # Converter errors

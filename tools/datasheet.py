@@ -57,8 +57,10 @@ SOURCE_LAYOUT = {("tutti_core",): "extracted core, schematic bias"}
 # Benches whose figures come from something other than the configuration's netlists
 FIGURE_SOURCES = {
     "model": "model against transistors",
-    "logic": "decoder RTL in Icarus",
-    "flow": "decoder layout from OpenROAD",
+    "logic": "tuning logic and decoder RTL in Icarus, model as replica",
+    "flow": "tuning logic and decoder layout from OpenROAD",
+    "tune": "extracted core, schematic bias, replica and detector, tuning logic in Verilator",
+    "tune_supply": "extracted core, schematic bias, replica and detector, tuning logic from its cells",
 }
 EXTRACTED_MARK = "extracted by Magic"
 

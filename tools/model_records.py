@@ -28,7 +28,7 @@ WORKERS = 2
 
 INPUT_DC = 2.5e-6
 
-# code pin high level, equal to the model's vsel, on the pins of the untrimmed code 48
+# code pin high level, equal to the model's vsel, on the pin of the untrimmed code 64
 SELECT_LEVEL = 1.8
 
 # THD record
@@ -206,7 +206,7 @@ CPD vpd iin 2p
 RPD vpd iin 10Meg
 {extra}
 VCODE on 0 {select}
-NBQ iin vpd ilp ibp vss 0 0 0 0 on on 0 tutti_model
+NBQ iin vpd ilp ibp vss 0 0 0 0 0 0 on tutti_model
 .model tutti_model tutti_biquad {parameters}
 
 .control

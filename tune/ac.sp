@@ -25,10 +25,10 @@ VHIGH high 0 {vdd}
 
 XTRIM vdd vss trim0 trim1 trim2 code0 code1 code2 code3 code4 code5 code6 active
 + tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6
-+ row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11
-+ col0 col1 col2 col3 col4 col5 col6 col7 tutti_trim
-XBIAS vdd vss row0 row1 row2 row3 row4 row5 row6 row7 row8 row9 row10 row11
-+ col0 col1 col2 col3 col4 col5 col6 col7 vbn vbp vcg vbx vbpr nb nb alive tutti_bias
++ row0 row1 row2 row3 row4 row5 row6 row7
++ col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 tutti_trim
+XBIAS vdd vss row0 row1 row2 row3 row4 row5 row6 row7
++ col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 vbn vbp vcg vbx vbpr nb nb alive tutti_bias
 XCORE vdd vss vbn vbp vcg vbx iin vpd ibp ilp d2 d2 g3 tutti_core
 XREPLICA vdd vss vbn vbpr vcg vbx low tune_en lpr room tutti_replica
 XPD vdd vss vbpr tune_en lpr low high low fast slow tutti_pd

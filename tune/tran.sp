@@ -42,6 +42,7 @@ let tstop = time[length(time) - 1]
 if tstop < @STOP@ * 0.999
   alter vtoff dc = @VDD@
   let tend = tstop + @AFTER@
+  delete all
   stop when time > $&tend
   resume
 end

@@ -8,14 +8,14 @@ import sys
 from pathlib import Path
 
 from flow.loads import (
+    COLUMN_SWITCH_WIDTH_UM,
     COLUMNS,
     CONTROL_LOAD_PF,
     CONTROL_OUTPUTS,
-    GATES_PER_COLUMN,
-    GATES_PER_ROW,
     PIN_LOAD_PF,
     ROWS,
     SWITCH_MODEL,
+    WIRE_LOAD_PF,
     switch_parameters,
 )
 from tools.verilog_to_spice import ConversionError, convert
@@ -52,7 +52,7 @@ ALIVE_CYCLE = 4
 WINDOW_FIRST_CYCLE = 16
 WINDOW_CYCLES = 64
 PIN_CODE_TRIM = 4
-PIN_CODE = 8 * PIN_CODE_TRIM + 16
+PIN_CODE = 16 * PIN_CODE_TRIM
 TOGGLE_PERIOD_S = 2e-6
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -194,11 +194,12 @@ def load_lines():
     lines.append("* loads of the decoder")
     for bit in _bits("tcode", 7):
         lines.append(f"cl_{bit} {bit} vss {PIN_LOAD_PF * 1e3:g}f")
-    parameters = " ".join(switch_parameters())
-    for line, gates in [*((row, GATES_PER_ROW) for row in _bits("row", ROWS)),
-                        *((col, GATES_PER_COLUMN) for col in _bits("col", COLUMNS))]:
-        for gate in range(gates):
-            lines.append(f"xs_{line}_{gate} vss {line} vss vss {SWITCH_MODEL} {parameters}")
+    for line in _bits("row", ROWS):
+        lines.append(f"xs_{line} vss {line} vss vss {SWITCH_MODEL} {' '.join(switch_parameters())}")
+        lines.append(f"cw_{line} {line} vss {WIRE_LOAD_PF * 1e3:g}f")
+    for line in _bits("col", COLUMNS):
+        lines.append(f"xs_{line} vss {line} vss vss {SWITCH_MODEL} {' '.join(switch_parameters(COLUMN_SWITCH_WIDTH_UM))}")
+        lines.append(f"cw_{line} {line} vss {WIRE_LOAD_PF * 1e3:g}f")
     return lines
 
 
@@ -252,7 +253,7 @@ def deck(header, cells, tune, decoder):
         ".control",
         "set num_threads=1",
         "save i(vdd) i(vdecoder) v(active) v(locked) v(rst) v(strobe) " + " ".join(f"v({bit})" for bit in _bits("code", 7)),
-        f"tran 0.1n {stop:.6e}",
+        f"tran 0.1n {stop:.6e} 0 0.5n",
         f"meas tran tune_current avg i(vdd) from={start:.6e} to={stop:.6e}",
         f"meas tran decoder_current avg i(vdecoder) from={start:.6e} to={stop:.6e}",
         *(f"meas tran level_{name} find v({name}) at={check_at:.6e}"

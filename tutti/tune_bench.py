@@ -138,8 +138,8 @@ def transient(bench, vdd):
     codes = code_record([data[f"b{bit}"] for bit in range(CODE_BITS)], vdd)
     changes = code_changes(t, codes)
     start_code = code_at(changes, TUNE_RISE)
-    if start_code != 8 * PIN_CODE + 16:
-        raise MeasureError(f"tcode is {start_code} at tune_en rising, not the pin code's {8 * PIN_CODE + 16}")
+    if start_code != 16 * PIN_CODE:
+        raise MeasureError(f"tcode is {start_code} at tune_en rising, not the pin code's {16 * PIN_CODE}")
 
     rise = first_crossing(t, data["ten"], 0.5 * vdd)
     try:
