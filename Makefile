@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tutti.toml
 
-.PHONY: all tables trim flow logic sizing layout layout-png model model-thd model-pilot test pilot bench signoff crossings offset-budget plots datasheet clean
+.PHONY: all tables trim tune flow logic sizing layout layout-png model model-thd model-pilot test pilot bench signoff crossings offset-budget plots datasheet clean
 
 all: tables trim test
 
@@ -50,11 +50,11 @@ build/model/tutti_biquad.osdi: model/tutti_biquad.va
 	openvaf --target_cpu generic -o $@ $<
 
 # LP THD against amplitude on the model at tt, ss_cold and ff_hot, outside CI (rewrites doc/model_thd.md and its plot)
-model-thd: model layout
+model-thd: model layout tune
 	$(PYTHON) -m tools.model_records thd
 
 # 21 ms pilot-tone record on the model with seeded input noise, outside CI (rewrites doc/model_pilot.md and its plot)
-model-pilot: model layout
+model-pilot: model layout tune
 	$(PYTHON) -m tools.model_records pilot
 
 # picture of the drawn core for the docs, through KLayout's Python module
@@ -66,16 +66,16 @@ test:
 	$(PYTHON) -m pytest -q tests crossings
 
 # the main job: the whole circuit passes the pilot tone at the typical corner
-pilot:
+pilot: tune
 	signoff sim $(CONFIG) pilot --corner tt
 
 # one bench at one corner, e.g. make bench BENCH=ac CORNER=ss_cold
 BENCH ?= ac
 CORNER ?= tt
-bench:
+bench: tune
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff:
+signoff: tune
 	signoff run $(CONFIG)
 
 # offset sigma of each matched group from gate sensitivities, outside CI (rewrites doc/offset_budget.md)
@@ -92,7 +92,7 @@ plots:
 	$(PYTHON) -m tools.plot_response build/signoff/tutti/spec/ac/tt/ac.dat doc/response_tt.png
 
 # datasheet from the last signoff run of each configuration and a fresh photocurrent sweep, outside CI (rewrites doc/datasheet.md and its plots)
-datasheet: layout
+datasheet: layout tune
 	$(PYTHON) -m tools.datasheet
 
 clean:

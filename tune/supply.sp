@@ -1,4 +1,4 @@
-* tutti-pilot tuned supply bench: current of the IP's vdd with tune_en high and refclk running
+* tutti-pilot tuned supply bench: current of the IP's vdd with tune_en high and refclk running, at the pin code
 .include @HEADER@
 .include @NETLIST@
 .include top.inc
@@ -24,12 +24,20 @@ XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 refclk tune_en locked
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(xdut.xbias.ns)
-tran 2n @STOP@
+save i(vdd) v(xdut.xbias.ns) v(tcode0) v(tcode1) v(tcode2) v(tcode3) v(tcode4) v(tcode5) v(tcode6)
+tran 2n @STOP@ 0 10n
 let idd = -i(vdd)
-wrdata idd.dat idd
+let b0 = v(tcode0)
+let b1 = v(tcode1)
+let b2 = v(tcode2)
+let b3 = v(tcode3)
+let b4 = v(tcode4)
+let b5 = v(tcode5)
+let b6 = v(tcode6)
+wrdata idd.dat idd b0 b1 b2 b3 b4 b5 b6
 let row = vector(1)
 let vres = v(xdut.xbias.ns)[length(time) - 1]
 setscale row

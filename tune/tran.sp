@@ -33,7 +33,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(locked) v(tune_en) v(tcode0) v(tcode1) v(tcode2) v(tcode3) v(tcode4) v(tcode5) v(tcode6)
-+ i(vilp) i(vibp) v(xdut.room) v(xdut.fast) v(xdut.slow) v(xdut.xbias.ns)
++ i(vilp) i(vibp) i(vdd) v(xdut.room) v(xdut.fast) v(xdut.slow) v(xdut.xbias.ns)
 stop when v(locked) > @HALF@
 tran @STEP@ @STOP@ 0 @TMAX@
 
@@ -58,7 +58,8 @@ let b6 = v(tcode6)
 let ilp = i(vilp)
 let ibp = i(vibp)
 let room = v(xdut.room)
-wrdata tune.dat ten lock b0 b1 b2 b3 b4 b5 b6 ilp ibp room
+let idd = -i(vdd)
+wrdata tune.dat ten lock b0 b1 b2 b3 b4 b5 b6 ilp ibp room idd
 let row = vector(1)
 let vres = v(xdut.xbias.ns)[length(time) - 1]
 setscale row

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from tutti.datafile import DataError
-from tutti.measure import MeasureError, band_peak, bandpass_peak, first_crossing
+from tutti.measure import MeasureError, band_peak, bandpass_peak, first_crossing, window_average
 from tutti.model_bench import Bench, BenchError
 from tutti.post import SUPPLY_BAND, PostError, check_bias_resistor_voltage
 
@@ -30,7 +30,10 @@ CODE_SETTLE = 100e-9
 STEP_BEFORE = 2e-6
 STEP_WINDOW = 20e-6
 
-TRAN_COLUMNS = ["time", "ten", "lock", "b0", "b1", "b2", "b3", "b4", "b5", "b6", "ilp", "ibp", "room"]
+TRAN_COLUMNS = ["time", "ten", "lock", "b0", "b1", "b2", "b3", "b4", "b5", "b6", "ilp", "ibp", "room", "idd"]
+
+# The analog supply current at the held code is averaged over the two calibration periods before locked rises.
+SUPPLY_WINDOW = 2 * 128 / 19.2e6
 
 
 class TuneBench(Bench):
@@ -158,6 +161,7 @@ def transient(bench, vdd):
         "changes": changes,
         "ilp": -data["ilp"] if np.mean(data["ilp"]) < 0 else data["ilp"],
         "ibp": -data["ibp"] if np.mean(data["ibp"]) < 0 else data["ibp"],
+        "idd": data["idd"],
     }
 
 
@@ -214,6 +218,9 @@ def figures(bench, vdd):
         ("psrr_worst_ua_per_v", 1e6 * max(psrr.values())),
     ]
     t, changes = record["t"], record["changes"]
+    if record["lock"] is not None:
+        before = t <= record["lock"]
+        results.append(("idd_analog_ua", 1e6 * window_average(t[before], record["idd"][before], SUPPLY_WINDOW)))
     for name in ("ilp", "ibp"):
         try:
             results.append((f"{name}_step_pct", one_step_excursions(t, record[name], changes)))

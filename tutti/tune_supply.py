@@ -7,19 +7,24 @@ from tutti.datafile import DataError
 from tutti.logic_current import figures as logic_figures
 from tutti.measure import MeasureError, window_average
 from tutti.post import PostError, check_bias_resistor_voltage
-from tutti.tune_bench import BenchError, TuneBench, supply_voltage
+from tutti.tune_bench import CODE_BITS, PIN_CODE, BenchError, TuneBench, code_record, supply_voltage
 
 # Two calibration periods at the end of the record, after the replica, the detector and their
-# gate lines have settled from tune_en rising at 1 us.
+# gate lines have settled from tune_en rising at 1 us, and before the search leaves the pin code
+# (about 35 us). The bench checks that the code held over the window.
 PERIOD = 128 / 19.2e6
 WINDOW = 2 * PERIOD
-STOP = 40e-6
+STOP = 33e-6
 
 
 def figures(bench, vdd, pdk_root):
     bench.simulate("supply", STOP=f"{STOP:.6g}")
     check_bias_resistor_voltage(bench.run, rows=1)
-    data = bench.table("idd.dat", ["time", "idd"], min_rows=100)
+    data = bench.table("idd.dat", ["time", "idd", *(f"b{bit}" for bit in range(CODE_BITS))], min_rows=100)
+    window = data["time"] >= STOP - WINDOW
+    codes = set(code_record([data[f"b{bit}"][window] for bit in range(CODE_BITS)], vdd).tolist())
+    if codes != {16 * PIN_CODE}:
+        raise MeasureError(f"codes {sorted(codes)} over the window, not the pin code {16 * PIN_CODE} alone")
     analog = window_average(data["time"], data["idd"], WINDOW, min_record=STOP)
     folder = bench.directory / "logic"
     folder.mkdir(exist_ok=True)

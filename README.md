@@ -82,6 +82,10 @@ The core is 365 x 354 um (129,000 um2), most of it the common-centroid array of 
 | ilp | output | sinks i_lp, equal to the input DC, for pin voltages from 1.0 V to vdd |
 | ibp | output | sinks I_B1 + i_bp (I_B1 about 7 uA at tt), for pin voltages from 0.75 V to vdd |
 | trim0, trim1, trim2 | input | static cutoff trim, 1.8 V CMOS, must be driven; untrimmed code 3'b100 |
+| refclk | input | 19.2 MHz reference for the tuned mode, 1.8 V CMOS; ignored while tune_en is low |
+| tune_en | input | static, 1.8 V CMOS, must be driven; high selects the tuned mode |
+| locked | output | high once the tuned code has held for eight decisions; valid while refclk runs |
+| tcode0..tcode6 | output | the bias code in use (16 trim + fine code), for test and telemetry |
 
 The photodiode (a current source with 2 pF and 10 Mohm) sits between vpd and iin. The benches load ilp and ibp with a diode-connected pfet_01v8_lvt (W = 10 um, L = 2 um) on a supply equal to vdd, the input of the next stage.
 
@@ -89,14 +93,17 @@ The photodiode (a current source with 2 pF and 10 Mohm) sits between vpd and iin
 
 | Block | File | Ports |
 |---|---|---|
-| tutti_bias | spice/tutti_bias.spice | vdd vss sel0..sel7 vbn vbp vcg vbx nb nbf |
-| tutti_trim | spice/tutti_trim.spice (generated from rtl/tutti_trim.sv) | vdd vss trim0 trim1 trim2 sel0..sel7 |
+| tutti_bias | spice/tutti_bias.spice | vdd vss row0..row7 col0..col15 vbn vbp vcg vbx vbpr nb nbf alive |
+| tutti_trim | spice/tutti_trim.spice (generated from rtl/tutti_trim.sv) | vdd vss trim0..trim2 code0..code6 active tcode0..tcode6 row0..row7 col0..col15 |
+| tutti_tune | rtl/tutti_tune.sv, run in the benches as its Verilator build through spice/tutti_tune.spice | vdd vss refclk tune_en alive trim0..trim2 fast slow room cal win rst strobe code0..code6 active locked |
+| tutti_replica | spice/tutti_replica.spice | vdd vss vbn vbp vcg vbx cal en lpr room |
+| tutti_pd | spice/tutti_pd.spice | vdd vss vbp en lpr win rst strobe fast slow |
 | tutti_lossy | spice/tutti_lossy.spice | vdd vss vbp vbx x1 d2 ibp vpd |
 | tutti_lossless | spice/tutti_lossless.spice | vdd vss vbn d2 d2f x2 g3 |
 | tutti_mirrors | spice/tutti_mirrors.spice | vdd vss vbp vbx vcg x1 x2 ilp |
 | tutti_caps | spice/tutti_caps.spice | x1 x2 vss |
 | tutti_core | spice/tutti_core.spice, drawn by layout/tutti_core.py | vdd vss vbn vbp vcg vbx iin vpd ibp ilp d2 d2f g3 |
-| tutti_pilot | spice/tutti_pilot.spice | vdd vss iin vpd ibp ilp trim0 trim1 trim2 |
+| tutti_pilot | spice/tutti_pilot.spice | vdd vss iin vpd ibp ilp trim0..trim2 refclk tune_en locked tcode0..tcode6 |
 
 The ports nb and nbf of the bias, and d2 and d2f of the core, are the two ends of each level-shifted diode loop. They are tied together one level up, and the loop bench opens the loop between them. g3, the MP3 gate, is a core pin so that the ac bench can probe it on the extracted core. The core's sub-blocks carry no estimated wire loads, because the drawn core is simulated from its extraction; the bias keeps its estimates.
 
@@ -109,7 +116,7 @@ On a fresh machine, from the project root:
     python3 -m pip install numpy gdstk && make layout pilot   # main job: the pilot tone through the whole circuit at tt
     bash .ci/run                                               # tests: tables, decoder, layout and model rebuilt, pytest, signoff run
 
-`make bench BENCH=ac CORNER=ss_cold` runs one bench at one corner, `make sizing` prints the device sizes from the gm/ID tables, `make tables` and `make trim` rebuild the generated files (sizing/*.csv and spice/tutti_trim.spice), `make layout` draws the core into build/layout/, `make model` compiles the Verilog-A model, and `make layout-png` redraws doc/layout_core.png. Outside CI, `make crossings` (about 40 minutes) rewrites doc/crossings.md, `make offset-budget` (about two minutes) rewrites doc/offset_budget.md, `make model-thd` (about a minute) and `make model-pilot` (about eight minutes) rewrite the model records, and `make datasheet` rewrites doc/datasheet.md from the last sign-off runs and a fresh photocurrent sweep (`signoff sim signoff/tutti.toml photocurrent`).
+`make bench BENCH=ac CORNER=ss_cold` runs one bench at one corner, `make sizing` prints the device sizes from the gm/ID tables, `make tables` and `make trim` rebuild the generated files (sizing/*.csv and spice/tutti_trim.spice), `make tune` builds the tuning logic's Verilator library that the whole-circuit benches load, `make layout` draws the core into build/layout/, `make model` compiles the Verilog-A model, and `make layout-png` redraws doc/layout_core.png. Outside CI, `make crossings` (about 40 minutes) rewrites doc/crossings.md, `make offset-budget` (about two minutes) rewrites doc/offset_budget.md, `make model-thd` (about a minute) and `make model-pilot` (about eight minutes) rewrite the model records, and `make datasheet` rewrites doc/datasheet.md from the last sign-off runs and a fresh photocurrent sweep (`signoff sim signoff/tutti.toml photocurrent`).
 
 ## Layout of the project
 
@@ -117,16 +124,17 @@ On a fresh machine, from the project root:
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the generated decoder netlist |
 | layout/ | the gdstk script that draws the core, and the deck of the core's own row |
-| rtl/, synth/ | decoder RTL and its Yosys script |
+| rtl/, synth/ | tuning logic and decoder RTL and their Yosys scripts |
 | model/ | the Verilog-A model and the decks of the model bench |
-| logic/, flow/ | the decoder's bench and reset test, and its OpenROAD flow script and constraints |
+| logic/, flow/ | the tuning logic's bench and reset test, and the OpenROAD flow script and constraints of the logic |
+| tune/ | the decks of the tune bench (tutti/tune_bench.py) and of the tuned supply bench |
 | tools/ | the gate-netlist to SPICE converter, the offset budget, the model records, the datasheet generator and the response plot |
 | benches/ | plain ngspice decks, one a bench, with shared supply, trim pin and load fixtures |
 | tutti/ | measurements (post of every bench), the model bench and its fits, gm/ID tables and sizing |
 | sizing/ | gm/ID tables, generated by `python3 -m tutti.gmid` |
 | signoff/ | configurations (the filter on its extracted core, the drawn core, the schematic margins), the locked limits and the pending list |
 | crossings/ | the crossing-run script and its configurations of the passives-against-transistors and mixed corners |
-| tests/ | pytest suite, with our own inputs and the planted fault patches in tests/cases/ |
+| tests/ | pytest suite, with the project's own inputs and the planted fault patches in tests/cases/ |
 | doc/ | the datasheet (doc/datasheet.md, `make datasheet`), design review, design failures, offset budget, crossing runs, plots |
 
 ## Open items

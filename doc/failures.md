@@ -301,3 +301,54 @@ Fix: attempt 5 with MPK at W = 0.95, L = 4 (low-VT) and MPKR at W = 3, L = 4 (re
 Cause: with the bias lines reaching the core through RC low-passes (1 Mohm in an intermediate version), the core's pfet gates on vbp made the capacitance at X1 depend on frequency, so C1 read at 10 kHz came out up to 3 pF high and the model's Q sat 3.01% from the transistors' at tt, 1.62 V, 105 C. The resistors' noise also has a shape that none of the model's noise terms follows, so the closed-loop noise fit returned a negative share and the model bench failed at ff_hot and at tt, 1.98 V, -40 C.
 
 Fix: the fit reads the capacitances at 100 kHz, near the cutoff, and fits the closed-loop noise shares with each one held at or above zero. With the 100 kohm low-passes of the present bias the model rows are met at every corner, and the model's input noise is within 4% of the transistors'.
+
+## One code step kicked ilp by 3.2% and ibp by 2.3%
+
+Cause: the first tuned bias had 96 codes, 12 ladder rows of 8 fine steps, and each fine step raised the bias current by about 2.3% at tt, because the current moves about 2.2 times as far as f0 in this bias. ibp carries I_B1, so its DC moves by the whole current step, and I_Q moves by the same share ahead of the loop that balances it at F, which ilp shows as a transient. At a row change the widest fine device (W = 9.39 um, L = 20) turned on together with the tap switch, and its channel charge, drawn from vbni, kicked vbp by 8 mV for a 2.2 mV step. The tune bench at tt read 3.19% on ilp and 2.32% on ibp for the step 58 to 57, and a deck that steps the code at tt (schematic) read 7.9% on ilp from code 48 to 47.
+
+Attempts, each on that step deck at tt, schematic, over the steps 58-57, 57-58, 47-48, 48-47 and 40-41:
+
+1. 1 and 4 pF on the ladder top ns, against a break in the tap change: no change (7.79 and 7.39% at 48 to 47).
+2. 20 pF on vbni: ilp 1.93 to 5.63%, ibp unchanged at 2.2 to 3.0%.
+3. The bias low-passes at 200 and 300 kohm, and 300 kohm with 20 pF on vbni: ilp at best 1.42 to 2.69%, ibp still 2.24 to 2.34% within a row, because a slower line leaves the DC step as it is, and 1% settling of vbp would need 50 to 60 us.
+4. Fine devices at L = 8 with W scaled by 1/2.5: the row-change kick was gone (3.84% of ilp for a 2.79% DC step, against 3.10% for 1.90% within a row).
+
+Fix: 128 codes, eight rows on the pin taps by sixteen fine devices at L = 8, fitted at row 5 for equal steps of 1.05% of the bias current (0.54 to 2.22% over every code at tt, monotonic), MCN widened to 250 um so vbn settles with vbp, and a 20 pF gate capacitor MCI on vbni. The step deck then reads 0.98 to 1.52% on ilp and 1.04 to 1.61% on ibp at tt. The pin codes sit on column 0 of their own tap, so pin mode is the bias as before.
+
+## The calibration tone reached the main ibp at -58.8 dB
+
+Cause: the replica and the detector took their vbp from the bias output that also feeds the core. The replica's X1 and F swing with the calibration current, and their drain-gate capacitance on the replica's pfets (MP1, MPQ, the calibration source) put that swing on the shared vbp. The replica bench read -58.8 dB at tt (50 samples within 0.3 dB), against -60 dB.
+
+A 1 mF capacitor on each of the replica's own gate lines in turn (ac only) gave -66.2 dB for vbp, -59.5 dB for vbn, -58.8 dB for vbx and -54.6 dB for vcg, so vbp carried most of it.
+
+Fix: the bias gives the replica and the detector a line of their own, vbpr, through 200 kohm from vbpi with half of MCP, near the vbp time constant. The replica bench reads -64.4 dB at tt. Giving vbn the same treatment read -63.3 dB and was left out.
+
+## The operating point failed at ss_cold with the replica switched off
+
+Cause: four devices of the replica's headroom sense were nfets of W = 0.42 and 0.44 um at L = 20, which fall in the kit's bin for W of 0.42 to 0.55 um and L of 8 to 20 um. At ss the bin's pclm turns negative (-0.0043), which ngspice reports only with its model check on and otherwise turns into NaN in the iterations. With tune_en low those devices sit near cut-off, and the operating point of every bench failed at ss_cold (ac, tune), while tt passed. Removing the replica, or only its headroom sense, let it converge.
+
+Fix: each of those devices is a series pair of W = 0.84 um (0.88 for the 5% wider one) at L = 20, the same W/L in the next bin, and the narrowest fine device of the bias is W = 0.6, L = 16.81 instead of W = 0.5, L = 14.01. The ac bench converges at ss_cold and its four supply and temperature ends.
+
+## The tune transient took four seconds of CPU a microsecond
+
+Cause: the d_cosim bridges make ngspice cut trtol from 7 to 1 for the whole circuit, and tran's maximum step defaulted to its 2 ns print step. 20 us of the whole circuit with refclk running took 78 s for 21,300 time points at tt.
+
+Fix: `set xtrtol=7` and a 10 ns maximum step in the tune deck, which took 42 s for 10,200 points. Most of the rest are the refclk edges, about 13 points each. The tune bench at tt takes about 14 minutes of CPU.
+
+## The tune bench stopped two microseconds after lock
+
+Cause: after the run stopped at locked, the deck raised VTOFF and resumed for 45 us, but the first `stop when` was still set and stopped the run again at the next point. The walk back's first step was never in the record, so at tt, where the search ends in a step of two codes, the bench had no one-code step and printed no step figures.
+
+Fix: `delete all` before the second `stop when`.
+
+## The logic current run ran past 30 minutes
+
+Cause: the transistor run of the synthesised tuning logic had a 0.1 ns print step, which ngspice also took as its largest step, so 4.2 us of about 3000 cell transistors needed over 42,000 time points.
+
+Fix: a 0.5 ns largest step, with the clock's 1 ns edges setting the rest.
+
+## The tuning logic locked with active low
+
+Cause: when tune_en rose again in the clock in which a walk back reached the pin code, active fell in that clock while tune_en was still inside its synchroniser. The reset request stayed off because tune_en was high, and the WALK state returned to the search with active still low, so the decoder kept the pin code and the loop ran open to a lock. The reset test in Icarus found it with a case that raises tune_en at the end of a walk.
+
+Fix: the WALK state raises active again when it sees tune_en high.
