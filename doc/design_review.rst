@@ -193,8 +193,8 @@ Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-24, which simulat
    * - 36
      - The logic bench runs the model compiled from its typed-in defaults, so its one-trim-step check judges the constants t0 to t7 and not a run. The model's source claims its defaults are a tt fit, which no longer holds, and the selects reach the model with 0.2 ns ideal edges.
      - check judged constants
-     - The bench compares, at every code, the model's cutoff with the decoder's select levels against the same model with the select for that code set by the rule 4 trim2 + 2 trim1 + trim0, so the typed scales cancel. The selects have 0.5 ns edges behind 5 kohm into 50 fF. The source says its defaults are placeholders near a tt fit.
-     - logic_bench and logic_reset rows, met (0 and 0). The decoder_swapped_bits fault gives 8 failures.
+     - The bench compares, at every code, the model's cutoff with the decoder's select levels against the same model with the select for that code set by the rule 4 trim2 + 2 trim1 + trim0, so the typed scales cancel. The selects have 0.5 ns edges behind 5 kohm into 50 fF. The source says its defaults are placeholders near a tt fit. With the tuned mode the decoder became a code select and row and column decoder, and its check now reads tcode and every row and column line at each of the 128 codes and the 8 pin codes against the rule tcode = active ? code : 16 trim, so no model constant enters it. The model runs only as the replica of the loop bench, whose checks are on the code sequence.
+     - logic_bench and logic_reset rows, met (0 and 0). The decoder_swapped_bits fault, now a swap of two column bits in the 128-code decoder, gives 64 failures.
    * - 37
      - The model row compares the cutoff alone and is nearly blind to C1: C1 scaled by 1.1 in the fit moved the cutoff error at ss_cold from 1.27% to 0.70%, while C2 scaled by 1.1 gave -7.9%.
      - check could pass with a wrong model

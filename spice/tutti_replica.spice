@@ -14,16 +14,15 @@ XMN1B n1m x1 vss vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd
 XMN2A n2 x1 n2m vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
 XMN2B n2m x1 vss vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
 XMN2C d2 x1 n2 vss sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMN3A vdd x1 n3m vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08             $ no BP output, kept for its share of the X1 capacitance; a drain on vss would put it in triode with half again the gate capacitance
-XMN3B n3m x1 vss vss sky130_fd_pr__nfet_01v8 W=11.25 L=20 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+XCN3 x1 vss sky130_fd_pr__cap_mim_m3_1 W=34.4 L=34.4    $ 2.4 pF for the gate of the main filter's MN3 at half scale (2.36 to 2.42 pF at 0.7 to 0.85 V in an ac run at tt), without its 4.3 uA
 
 * level-shifted pfet diode
 XMP3A x3 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ half-width units, four against one in MP4 for k = 0.25 and half the g3 load
 XMP3B x3 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP3C x3 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP3D x3 g3 vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMF3 vdd d2f g3 vss sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XRS3 g3 rs3 vss sky130_fd_pr__res_high_po_1p41 L=111.0 mult=1   $ twice the main load for half the current, shortened for the switch below
+XMF3 vdd d2f g3 vss sky130_fd_pr__nfet_01v8_lvt W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58    $ a quarter of MF3 at a quarter of its current, for its gate voltage
+XRS3 g3 rs3 vss sky130_fd_pr__res_high_po_1p41 L=222.0 mult=1   $ four times the main load for a quarter of the current, shortened for the switch below
 XMRS3 rs3 enx vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ cuts the follower load with en low, under 1% of the load
 XMG3U g3 enx vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ parks g3 at vdd with en low, so MP3 and MP4 cannot float on
 XCD2 d2 nz sky130_fd_pr__cap_mim_m3_1 W=28.28 L=28.28    $ half of CD2, 1.6 pF

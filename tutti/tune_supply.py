@@ -1,31 +1,70 @@
-"""Tuned supply bench: the IP's vdd current with tune_en high and refclk running, logic included."""
+"""Tuned supply bench: the IP's vdd current at the code the loop holds, with refclk running, logic included."""
 
 import os
 import sys
 
 from tutti.datafile import DataError
 from tutti.logic_current import figures as logic_figures
-from tutti.measure import MeasureError, window_average
+from tutti.measure import MeasureError, quadrature_frequency, window_average
 from tutti.post import PostError, check_bias_resistor_voltage
-from tutti.tune_bench import CODE_BITS, PIN_CODE, BenchError, TuneBench, code_record, supply_voltage
+from tutti.tune_bench import TARGET_F0, BenchError, TuneBench, code_sources, supply_voltage
 
-# Two calibration periods at the end of the record, after the replica, the detector and their
-# gate lines have settled from tune_en rising at 1 us, and before the search leaves the pin code
-# (about 35 us). The bench checks that the code held over the window.
+TOP_CODE = 127
+
+# The held code is set from t = 0, so the record needs only the two calibration periods it averages
+# and one more for the logic to leave reset and run its frames.
 PERIOD = 128 / 19.2e6
 WINDOW = 2 * PERIOD
-STOP = 33e-6
+STOP = 3 * PERIOD
+
+
+def replica_f90(bench, code, vdd):
+    """Frequency at which the replica's LP lags its calibration current by 90 degrees, at one code."""
+    table = f"replica_{code}.dat"
+    bench.simulate("replica", CODE_SOURCES=code_sources(code, vdd), TABLE=table)
+    data = bench.table(table, ["frequency", "re", "im"], min_rows=10)
+    return quadrature_frequency(data["frequency"], data["re"], data["im"])
+
+
+def lock_code(bench, vdd):
+    """The code whose replica -90 degree point lies nearest the calibration frequency.
+
+    The loop holds where the correlator reads no lag error, which is where the replica's LP crosses
+    -90 degrees at the calibration frequency. Its quadrature frequency rises with the code, so a
+    bisection finds the two codes that bracket it; past either end the loop sits at the clamp.
+    """
+    found = {}
+
+    def f90(code):
+        if code not in found:
+            found[code] = replica_f90(bench, code, vdd)
+        return found[code]
+
+    low, high = 0, TOP_CODE
+    if f90(low) >= TARGET_F0:
+        return low, found
+    if f90(high) <= TARGET_F0:
+        return high, found
+    while high - low > 1:
+        middle = (low + high) // 2
+        if f90(middle) < TARGET_F0:
+            low = middle
+        else:
+            high = middle
+    code = low if TARGET_F0 - f90(low) < f90(high) - TARGET_F0 else high
+    return code, found
 
 
 def figures(bench, vdd, pdk_root):
-    bench.simulate("supply", STOP=f"{STOP:.6g}")
+    code, found = lock_code(bench, vdd)
+    for tried in sorted(found):
+        print(f"code {tried}: replica -90 degrees at {found[tried] / 1e3:.2f} kHz")
+
+    bench.simulate("supply", STOP=f"{STOP:.6g}", CODE_SOURCES=code_sources(code, vdd))
     check_bias_resistor_voltage(bench.run, rows=1)
-    data = bench.table("idd.dat", ["time", "idd", *(f"b{bit}" for bit in range(CODE_BITS))], min_rows=100)
-    window = data["time"] >= STOP - WINDOW
-    codes = set(code_record([data[f"b{bit}"][window] for bit in range(CODE_BITS)], vdd).tolist())
-    if codes != {16 * PIN_CODE}:
-        raise MeasureError(f"codes {sorted(codes)} over the window, not the pin code {16 * PIN_CODE} alone")
+    data = bench.table("idd.dat", ["time", "idd"], min_rows=100)
     analog = window_average(data["time"], data["idd"], WINDOW, min_record=STOP)
+
     folder = bench.directory / "logic"
     folder.mkdir(exist_ok=True)
     logic = dict(logic_figures(folder, bench.header, vdd, pdk_root))
@@ -35,6 +74,7 @@ def figures(bench, vdd, pdk_root):
         ("idd_ua", 1e6 * analog + logic["logic_ua"]),
         ("analog_ua", 1e6 * analog),
         ("logic_ua", logic["logic_ua"]),
+        ("code", code),
     ]
 
 

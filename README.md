@@ -1,13 +1,16 @@
 # tutti-pilot
 
-tutti-pilot is a current-mode Butterworth biquad in SKY130 (1.8 V devices, 1.62 to 1.98 V, -40 to 105 C) for the monitor photodiode of an optical transceiver. From one photocurrent it gives a 150 kHz low-pass output (ilp) that reports average optical power and a band-pass output (ibp) centred at the same frequency that supervises a pilot tone. The loop is a lossy current-mirror integrator followed by a lossless one, with the second output fed back to the first input, after the technique of "Current-Mirror Based Filters With Reduced Circuit Complexity" (Nako, Psychalinos, Minaei and Yuce, International Journal of Circuit Theory and Applications, 2025), Section 2.1 for the lossless integrator and Section 3 for the two-integrator-loop biquad. A constant-gm bias on res_high_po sets every gm, and a 3-bit static trim of its resistor re-centres the cutoff.
+tutti-pilot is a current-mode Butterworth biquad in SKY130 (1.8 V devices, 1.62 to 1.98 V, -40 to 105 C) for the monitor photodiode of an optical transceiver. From one photocurrent it gives a 150 kHz low-pass output (ilp) that reports average optical power and a band-pass output (ibp) centred at the same frequency that supervises a pilot tone. The loop is a lossy current-mirror integrator followed by a lossless one, with the second output fed back to the first input, after the technique of "Current-Mirror Based Filters With Reduced Circuit Complexity" (Nako, Psychalinos, Minaei and Yuce, International Journal of Circuit Theory and Applications, 2025), Section 2.1 for the lossless integrator and Section 3 for the two-integrator-loop biquad. A constant-gm bias on res_high_po sets every gm, and a 3-bit static trim of its resistor re-centres the cutoff. In the tuned mode, a half-scale replica of the filter, a correlator and a small state machine on a 19.2 MHz reference clock step a finer bias code until the band-pass centre sits at 150 kHz.
 
     iin ──► X1 [MN1 self-cascoded diode, C1] ──► MN2 ──► MC3 ──► MP3 (level-shifted diode) ──► MP4 ──► MC4 ──► X2 [C2, MN4 sink]
              ▲      └──► MN3 ─────────────────────────────────────────────────────────────────────────────────► ibp
              │                                                                                                    │
              └── MNCC ◄ MNC ◄── F ◄── MN5 (gate X2), MPQ feeds F                                                  │
                                 └──► MNO ► MNOC ──────────────────────────────────────────────────────────────────► ilp
-    trim[2:0] ─► tutti_trim ─► sel[7:0] ─► tutti_bias (ladder, start-up, line low-passes) ─► vbn, vbp, vcg, vbx
+    trim[2:0] ───────────────────────────────────────────► tutti_trim (code select, decoder) ─► row[7:0], col[15:0] ─► tutti_bias (ladder, fine code, start-up, low-passes) ─► vbn, vbp, vcg, vbx, vbpr
+    refclk, tune_en ─► tutti_tune (prescaler, decisions, code) ─► code[6:0], active ─┘      └─► tcode[6:0]
+                         ▲ fast, slow, room     └─► cal, win, rst, strobe, locked
+                         └── tutti_pd (two MIM integrators, two latches) ◄── lpr ◄── tutti_replica (half-scale filter on vbn, vbpr, vcg, vbx, calibration source, headroom sense)
 
 The signal and bias nfets run in moderate inversion (gm/ID near 6.5 for a series pair at tt), so the bias current is about 7 uA at tt and spreads about 2x over process, temperature and trim. MN1 and MN2 are cascoded by low-VT devices whose gates sit on X1, and MP3 and MP4 by low-VT pfets on one gate, so both mirrors keep equal drain voltages at every supply. That gate comes from a low-VT diode with a small regular-VT shunt, so the drain room of MP3 and MC3 holds at the mixed corners sf and fs too. Every bias line follows the rail that its devices' sources sit on: the vbp follower has its bulk on its own source, the loop capacitors return to vdd, and vbp and vbn reach the core through 100 kohm low-passes. Supply ripple therefore reaches ilp and ibp at 3.3 uA/V or less between 10 kHz and 1 MHz. The filter core (both integrators, the mirrors and the MIM array) is drawn by one gdstk script and passes DRC and LVS. A Verilog-A model, fitted at each corner to block runs of the extracted core, agrees with the transistors on the LP cutoff within 1.6% and on the BP Q within 0.5%, and carries the records too long for CI. The trim decoder has a self-checking bench around the model in Icarus and goes through the stock OpenROAD flow. doc/datasheet.md is the datasheet. During a 20 uA overload at ss_cold the vpd replica (18 uA there) runs out and vpd falls to -0.74 V, and ilp recovers within 10.8 us of the overload's end.
 
@@ -62,9 +65,27 @@ The rows after the decoder's are the project's own. The five planted faults (the
 
 model/tutti_biquad.va is the two-node model: X1 with the EKV law of MN1, its conductance and C1, X2 with the mirror ratio k, g2 and C2, the split that returns half of MN5's current to X1, the lag of node F, the input offset, and current noise at X1, X2 and F. The model bench (`signoff sim signoff/tutti.toml model --corner tt`, tutti/model_bench.py) runs the extracted core at the corner it is given: an operating point and a sweep for MN5's law, a sweep with X2 held for MN1's law, ac runs with one node shorted at a time for the admittances, and short-circuit and closed-loop noise. It fits the model, runs it, and prints the cutoff and BP Q errors with the parameters. The model's cutoff sits 1.04 to 1.53% above the transistors' at the three corners and within 1.8% at 1.62 and 1.98 V and -40 and 105 C at every corner, and its Q within 0.5% at the corners and 0.81% at those ends. Its input noise is within 3% of the transistors' (doc/model_thd.md). The model's defaults are placeholders near a tt fit; every bench passes the fit of its own run. The records too long for CI run on the model: `make model-thd` (doc/model_thd.md, THD against amplitude) and `make model-pilot` (doc/model_pilot.md, a 21 ms pilot-tone record with seeded input noise).
 
-## Decoder
+## Tuned mode
 
-rtl/tutti_trim.sv is the 3-to-8 one-hot decoder. The logic bench (`make logic`, logic/run_logic.py) runs it in Icarus through d_cosim in ngspice, drives the model's select pins from it, and checks at every code that exactly the select of that code is high, the code read from the trim pins by 4 trim2 + 2 trim1 + trim0. It then compares the model's cutoff under the decoder's select levels with the same model whose select is set by that rule, so the model's trim scales cancel and the check judges the decoder alone (the ladder's steps are the trim rows' job on the transistors). The selects reach the model with 0.5 ns edges through 5 kohm into 50 fF. A reset test starts the pins unknown and floating and counts unknown selects once they are driven. The flow bench (`make flow`, flow/run_flow.py) takes the decoder through the stock OpenROAD flow on sky130hd with the slow and fast corners and reads the router and antenna violations, the KLayout DRC and the setup slack at each corner with a 5% derate from the routed result. The constraints time a code change against half a 19.2 MHz period and load each select with the gate charge of its tap switch, simulated from the kit at each corner. The decoder holds no register, so no hold slack is timed (flow/README.md).
+With tune_en high and a 19.2 MHz clock on refclk, the band-pass centre of the filter is locked to 150 kHz. A half-scale replica of the filter (tutti_replica) sits on the same bias lines as the main filter, with 1 pF of MIM on its X1 for half the benched photodiode, and is driven by a square calibration current of 0 or 2.5 uA at refclk/128, 150.0 kHz. At its centre the replica's LP output lags the calibration current by 90 degrees. The correlator (tutti_pd) steers the LP current less its mean onto one 5 pF MIM integrator in the first half of the period and onto another in the second, and after a period two clocked latches compare the difference against plus and minus a 5 mV threshold: fast, slow or hold. The tuning logic (rtl/tutti_tune.sv) then moves the bias code. It starts at the pin code, searches in halving steps from 32 codes, waits three calibration periods (20 us) after every change so that the bias lines settle, then tracks one code at a time after two equal decisions, and raises locked after eight holds in a row. When tune_en falls, the code walks back to the pin code one step per settling wait, and the logic goes back to reset. The main filter's signal path is never switched.
+
+| tune_en | refclk | Code | Behaviour |
+|---|---|---|---|
+| 0 | ignored | the pin code, 16 trim | the signed-off pin mode; the replica and the detector are off and the logic is held in reset |
+| 0 to 1 | running | searched from the pin code | locked stays low until eight holds in a row |
+| 1 | running | tracked, one code per change | at most one change per settling wait and two equal decisions |
+| 1 to 0 | running | walks back to the pin code | one code per settling wait, then reset |
+| 1 | stopped | held | the filter keeps its last code; locked is valid only while refclk runs |
+
+The bias code is tcode = 16 row + column. The row picks one of the eight ladder taps, which are the pin codes' taps, and the column turns on one of 15 fine devices beside MB2 of the beta multiplier, so that each code raises the bias current by about 1.05% and f0 by about 0.5%. The pin code p is code 16p on its own tap with no fine device, so pin mode is the signed-off bias exactly. The codes reach about -22% to +28% of the f0 of code 64 at tt. The replica's headroom sense (room) holds the code from rising once a copy of its MP4 with less drain room than MP4 starts to lose current, so the held code stays out of the region where MP4 would leave saturation.
+
+The replica locks at its LP's -90 degree point, which sits about 2% below the main filter's BP magnitude peak, so the tuned BP centre reads 1.9 to 2.3% above 150 kHz at the three corners on the schematic. The replica and the detector take their vbp from a low-pass of their own, because the calibration swing on a shared vbp reached the main ibp at -58.8 dB.
+
+The tune bench (`signoff sim signoff/tutti.toml tune`, tutti/tune_bench.py, decks in tune/) runs the whole circuit from tune_en rising at pin code 4, with refclk through 1 kohm with 1 ns edges and the tuning logic built by Verilator into d_cosim, until locked, then drops tune_en for 45 us. It prints the code sequence, the time to lock, the largest ilp and ibp excursion after a one-code change, and the analog supply current at the held code, and then runs the main filter at the held code for its BP centre and supply rejection. It takes about 14 minutes of CPU at each corner. The replica bench runs the replica against the main filter over 50 mismatch samples and the calibration tone's coupling into the main ibp, and the tune_supply bench adds the current of the synthesised tuning logic, from a transistor run of its cells with refclk running, to the analog current at the pin code.
+
+## Logic
+
+rtl/tutti_tune.sv is the tuning logic and rtl/tutti_trim.sv the code select and ladder decoder (tcode = active ? code : 16 trim, a one-hot row of tcode[6:4] and a one-hot column of tcode[3:0]). The logic bench (`make logic`, logic/run_logic.py) runs them in Icarus. A reset test starts every pin unknown and then floating, counts unknown outputs once the pins are driven, and takes the logic through lock, walk back, loss of bias and a stopped clock. The decoder check drives every code 0 to 127 on the tuning path and every pin code through d_cosim in ngspice and checks tcode and exactly one row and one column at each. The loop bench closes the tuning loop around the Verilog-A model as the replica (the model has the code pins) with a stand-in for the correlator, and checks lock from pin codes 0 and 7 within 1 ms, a 2 ms hold with no code change, tracking of a two-code drift and the walk back to the pin code. The flow bench (`make flow`, flow/run_flow.py, flow/README.md) takes both through the stock OpenROAD flow on sky130hd at 19.2 MHz with the slow and fast corners, and reads the violations and the setup and hold slack at each corner with a 5% derate, with every output loaded by the gates it drives. The routed logic has 363 cells, above the 300 that the plan allowed.
 
 ## Layout
 

@@ -6,7 +6,7 @@ The filter is a loop of two current-mirror integrators. A lossy integrator (tau1
 
     LP = 1 / (s^2 tau1 tau2 + s tau2 + 1)      BP = s tau2 / (s^2 tau1 tau2 + s tau2 + 1)
 
-With tau2 = 2 tau1 the Q is sqrt(tau1 / tau2) = 0.707, and the band-pass peaks at unity gain with zero phase at the centre frequency. A constant-gm bias on res_high_po sets every gm, so the cutoff follows 1/(R C) of the kit's resistor and MIM capacitors, and a 3-bit static trim of the bias resistor re-centres it.
+With tau2 = 2 tau1 the Q is sqrt(tau1 / tau2) = 0.707, and the band-pass peaks at unity gain with zero phase at the centre frequency. A constant-gm bias on res_high_po sets every gm, so the cutoff follows 1/(R C) of the kit's resistor and MIM capacitors, and a 3-bit static trim of the bias resistor re-centres it. A tuned mode locks the band-pass centre to 150 kHz against a 19.2 MHz reference clock instead.
 
 ## Block diagram
 
@@ -15,13 +15,19 @@ With tau2 = 2 tau1 the Q is sqrt(tau1 / tau2) = 0.707, and the band-pass peaks a
              │                                                                                                    │
              └── MNCC ◄ MNC ◄── F ◄── MN5 (gate X2), MPQ feeds F                                                  │
                                 └──► MNO ► MNOC ──────────────────────────────────────────────────────────────────► ilp
-    trim[2:0] ─► tutti_trim ─► sel[7:0] ─► tutti_bias (ladder, start-up) ─► vbn, vbp, vcg, vbx
+    trim[2:0] ──────────────────────────────────► tutti_trim (code select, decoder) ─► row[7:0], col[15:0] ─► tutti_bias (ladder, fine code, start-up) ─► vbn, vbp, vcg, vbx, vbpr
+    refclk, tune_en ─► tutti_tune (prescaler, decisions, code) ─► code[6:0], active ─┘      └─► tcode[6:0]
+                         ▲ fast, slow, room     └─► cal, win, rst, strobe, locked
+                         └── tutti_pd (two MIM integrators, two latches) ◄── lpr ◄── tutti_replica (half-scale filter, calibration source, headroom sense)
 
 | Block | Contents |
 |---|---|
 | tutti_core | the drawn core: both integrators, the feedback and output mirrors, and the common-centroid MIM array of C1 and C2 |
-| tutti_bias | constant-gm beta multiplier on res_high_po with its start-up and the 8-tap trim ladder |
-| tutti_trim | 3 to 8 one-hot decoder in sky130_fd_sc_hd cells |
+| tutti_bias | constant-gm beta multiplier on res_high_po with its start-up, the 8-tap trim ladder and 15 fine-code devices, and a bias-alive output |
+| tutti_trim | code select (the trim pins or the tuned code) and the row and column decoder of the ladder, in sky130_fd_sc_hd cells |
+| tutti_tune | tuning logic on refclk, in sky130_fd_sc_hd cells |
+| tutti_replica | half-scale copy of the filter with a calibration current source and a headroom sense, off in pin mode |
+| tutti_pd | correlator of the replica's LP output, two MIM integrators and two clocked latches, off in pin mode |
 
 At DC the band-pass current is zero, so MN1 carries its bias current whatever the input, and the loop makes MNC and MNO each carry exactly the photocurrent. That is why ilp equals the input DC and why the offset comes only from the balance of the bias currents at X1 and X2.
 
@@ -35,6 +41,10 @@ At DC the band-pass current is zero, so MN1 carries its bias current whatever th
 | ilp | output | sinks i_lp, equal to the input DC, for pin voltages from 1.0 V to vdd |
 | ibp | output | sinks I_B1 + i_bp (I_B1 about 7 uA at tt), for pin voltages from 0.75 V to vdd |
 | trim0, trim1, trim2 | input | static cutoff trim, 1.8 V CMOS, must be driven (untrimmed code 3'b100) |
+| refclk | input | 19.2 MHz reference of the tuned mode, 1.8 V CMOS; ignored while tune_en is low |
+| tune_en | input | static, 1.8 V CMOS, must be driven; high selects the tuned mode |
+| locked | output | high once the tuned code has held for eight decisions; valid only while refclk runs |
+| tcode0 to tcode6 | output | the bias code in use, 16 trim in pin mode, for test and telemetry |
 
 The photodiode sits between vpd and iin, so its leakage resistance sees only the small difference between the two pins rather than a rail. Note that ibp carries the DC bias current I_B1 under the band-pass signal, and the next stage must take it out.
 
@@ -66,11 +76,17 @@ The table gives the LP -3 dB frequency at 2.5 uA for every code, from the trim b
 
 {{trim}}
 
+## Tuned mode
+
+With tune_en low the part is in pin mode, set by the trim pins alone, and every row below that does not name the tuned mode is judged there. With tune_en high and refclk running, a half-scale replica of the filter on the same bias lines is driven by a 150 kHz square calibration current (refclk/128), and a correlator tells whether the replica's centre is above, below or within a hold zone of 150 kHz once every two calibration periods (13.3 us). The tuning logic searches a 7-bit bias code from the pin code (16 trim) in halving steps from 32 codes, waits 20 us after every change for the bias lines to settle, then moves one code at a time after two equal decisions, and raises locked after eight holds in a row. One code moves the bias current by about 1.05% and f0 by about 0.5%. Codes run from 0 to 127, about -22% to +28% of the f0 of code 64 at tt. The code is never raised while the replica's headroom sense reports less than about 50 mV of drain room. When tune_en falls, the code walks back to the pin code one step every 20 us before the logic returns to reset, so the outputs see no jump. If refclk stops, the code holds and locked must be ignored.
+
+The replica locks its LP's -90 degree point, which sits about 2% below the main filter's band-pass peak, so the tuned band-pass centre reads about 2% above 150 kHz. The replica carries 1 pF for half of the benched 2 pF photodiode, so a photodiode of another capacitance moves the tuned centre. In the tuned mode the replica, the correlator and the logic add about 55 uA of supply current at tt (the tune_supply and tune rows below), and the tuned code at tt lies about 18 codes above the pin code, which adds more.
+
 ## Results
 
 Each table holds every row of one sign-off configuration, the rows of the specification and the project's own. The tt column is the figure at the typical corner. Where a row sweeps supply or temperature at each corner, it is the typical corner's figure nearest the limit, with its setting in parentheses. Worst is the figure that signoff judged, the one nearest the limit over every corner, and Where is its corner with any temperature (temp, in C) or supply (vdd, in V) setting, as the run names it. A stretch row is printed and gates nothing.
 
-The source says what was simulated. "extracted core, schematic bias" is the drawn core from its Magic extraction (capacitance only), with the bias and the decoder as schematic. "schematic" is every block as schematic, which the saturation margins need because they read devices by name. "model against transistors" marks a row that compares the Verilog-A model with the transistors, and the decoder's rows come from its RTL in Icarus and its layout from OpenROAD. A run's date is the day (UTC) on which its report.json was written.
+The source says what was simulated. "extracted core, schematic bias" is the drawn core from its Magic extraction (capacitance only), with the bias and the decoder as schematic. "schematic" is every block as schematic, which the saturation margins need because they read devices by name. "model against transistors" marks a row that compares the Verilog-A model with the transistors, and the logic rows come from the RTL of the tuning logic and decoder in Icarus and their layout from OpenROAD. The tuned rows come from the whole circuit with the tuning logic built by Verilator. A run's date is the day (UTC) on which its report.json was written.
 
 {{rows}}
 

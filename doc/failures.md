@@ -352,3 +352,9 @@ Fix: a 0.5 ns largest step, with the clock's 1 ns edges setting the rest.
 Cause: when tune_en rose again in the clock in which a walk back reached the pin code, active fell in that clock while tune_en was still inside its synchroniser. The reset request stayed off because tune_en was high, and the WALK state returned to the search with active still low, so the decoder kept the pin code and the loop ran open to a lock. The reset test in Icarus found it with a case that raises tune_en at the end of a walk.
 
 Fix: the WALK state raises active again when it sees tune_en high.
+
+## The tuned supply current read 207 uA at the held code
+
+Cause: the tuned mode holds code 82 at tt, about 18 codes above the pin code, because the pin mode centres the LP cutoff at 146 kHz and so the band-pass centre near 139.6 kHz. At that code the bias and the core draw 155.2 uA against 138.3 uA at the pin code, and the replica drew 49.8 uA, against 41 uA in the plan: its MP3 follower took 15.9 uA and its copy of MN3, kept for its share of the X1 capacitance, 4.3 uA. With 4.5 uA for the detector and 9.8 uA for the logic, the supply read 219 uA at code 82 (operating point, schematic, tt).
+
+Attempt 1: the MN3 copy replaced by 2.4 pF of MIM, its gate capacitance at the X1 level, and the replica's follower at a quarter of MF3's width and current, which keeps its gate voltage. The replica then draws 37.6 uA at code 82, and the replica bench moves from 0.32% to 0.64% mean and 0.17% to 0.20% sigma of f0 ratio (3 sigma of 50 samples 1.30% against 2.2%). The tune_supply bench then reads 208.8 uA at tt (199.0 uA analog at code 81 with refclk running, 9.8 uA of logic), still over 190 uA.
