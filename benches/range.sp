@@ -21,9 +21,17 @@ VBPLOW fbp 0 0.75
 
 XDUT vdd vss iin vpd ibp ilp trim0 trim1 trim2 refclk tune_en locked
 + tcode0 tcode1 tcode2 tcode3 tcode4 tcode5 tcode6 tutti_pilot
-XLOW vdd vss iin2 vpd2 ibp2 ilp2 trim0 trim1 trim2 refclk tune_en locked2
-+ tcode20 tcode21 tcode22 tcode23 tcode24 tcode25 tcode26 tutti_pilot
-CLOCKED2 locked2 0 10f
+* The copy is the pin-mode circuit without the tuning logic, the replica and the detector, because
+* a second instance of the logic's Verilator library in one run crashed ngspice. In pin mode the
+* logic holds code and active at 0 and the other two are switched off.
+XTRIM2 vdd vss trim0 trim1 trim2 vss vss vss vss vss vss vss vss
++ tcode20 tcode21 tcode22 tcode23 tcode24 tcode25 tcode26
++ row20 row21 row22 row23 row24 row25 row26 row27
++ col20 col21 col22 col23 col24 col25 col26 col27 col28 col29 col210 col211 col212 col213 col214 col215 tutti_trim
+XBIAS2 vdd vss row20 row21 row22 row23 row24 row25 row26 row27
++ col20 col21 col22 col23 col24 col25 col26 col27 col28 col29 col210 col211 col212 col213 col214 col215
++ vbn2 vbp2 vcg2 vbx2 vbpr2 nb2 nb2 alive2 tutti_bias
+XCORE2 vdd vss vbn2 vbp2 vcg2 vbx2 iin2 vpd2 ibp2 ilp2 d22 d22 g32 tutti_core
 CTC20 tcode20 0 10f
 CTC21 tcode21 0 10f
 CTC22 tcode22 0 10f
@@ -46,7 +54,7 @@ wrdata range.dat ilp_load ilp_low ibp_load ibp_low
 let row = vector(2)
 let vres = vector(2)
 let vres[0] = v(xdut.xbias.ns)
-let vres[1] = v(xlow.xbias.ns)
+let vres[1] = v(xbias2.ns)
 setscale row
 wrdata bias.dat vres
 .endc

@@ -98,12 +98,14 @@ XC2U20 x2 vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XCPD x1 vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2     $ 1.0 pF for half the benched 2 pF photodiode
 XCFF x1 x2 sky130_fd_pr__cap_mim_m3_1 W=23.29 L=23.29    $ 1.1 pF, half of CFF
 
-* wire loads
-CWX1 x1 vss 20f
-CWX2 x2 vss 20f
-CWD2 d2 vss 10f
-CWG3 g3 vss 10f
-CWF f vss 10f
+* wire loads, half of the drawn core's extracted wiring at each node (517 fF at X1 with the iin pin,
+* 578 fF at X2), so the replica keeps pace with the extracted core
+CWX1 x1 vss 260f
+CWX2 x2 vss 290f
+CWD2 d2 vss 57f
+CWG3 g3 vss 60f
+CWF f vss 51f
+CWVCP vcp vss 52f
 .ends tutti_replica_path
 
 .subckt tutti_replica vdd vss vbn vbp vcg vbx cal en lpr room

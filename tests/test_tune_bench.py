@@ -137,3 +137,34 @@ def test_code_sources_drive_every_bit_and_active():
     text = code_sources(0b1010101, 1.8)
     assert "VC0 code0_src 0 1.8" in text and "VC1 code1_src 0 0" in text
     assert "VC6 code6_src 0 1.8" in text and "VACT active_src 0 1.8" in text
+
+
+# Code the loop holds, for the tuned supply
+
+def fake_replica(monkeypatch, f90_of_code):
+    import tutti.tune_supply as tune_supply
+    calls = []
+
+    def replica_f90(bench, code, vdd):
+        calls.append(code)
+        return f90_of_code(code)
+
+    monkeypatch.setattr(tune_supply, "replica_f90", replica_f90)
+    return tune_supply, calls
+
+
+def test_lock_code_is_the_code_nearest_the_target(monkeypatch):
+    # 0.64 kHz a code through 150 kHz between codes 81 and 82, nearer 82
+    tune_supply, calls = fake_replica(monkeypatch, lambda code: 97.9e3 + 0.64e3 * code)
+    code, found = tune_supply.lock_code(None, 1.8)
+    assert code == 81 or code == 82
+    nearest = min(range(128), key=lambda c: abs(97.9e3 + 0.64e3 * c - 150e3))
+    assert code == nearest
+    assert len(calls) <= 10
+
+
+def test_lock_code_clamps_at_both_ends(monkeypatch):
+    tune_supply, _ = fake_replica(monkeypatch, lambda code: 160e3 + code)
+    assert tune_supply.lock_code(None, 1.8)[0] == 0
+    tune_supply, _ = fake_replica(monkeypatch, lambda code: 100e3 + code)
+    assert tune_supply.lock_code(None, 1.8)[0] == 127

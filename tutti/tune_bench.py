@@ -19,7 +19,8 @@ TRAN_STOP = 1050e-6
 TRAN_STEP = 2e-9
 # Between refclk edges the step may grow to this; the edges themselves set most time points
 TRAN_MAX_STEP = 10e-9
-AFTER_LOCK = 45e-6
+# After lock, tune_en falls and the walk back takes its first step 20 to 27 us later, one code down.
+AFTER_LOCK = 36e-6
 
 # A code must hold this long to count. The seven tcode outputs of the decoder switch within a
 # nanosecond of each other, so the codes between them last far less.

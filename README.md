@@ -81,7 +81,7 @@ The bias code is tcode = 16 row + column. The row picks one of the eight ladder 
 
 The replica locks at its LP's -90 degree point, which sits about 2% below the main filter's BP magnitude peak, so the tuned BP centre reads 1.9 to 2.3% above 150 kHz at the three corners on the schematic. The replica and the detector take their vbp from a low-pass of their own, because the calibration swing on a shared vbp reached the main ibp at -58.8 dB.
 
-The tune bench (`signoff sim signoff/tutti.toml tune`, tutti/tune_bench.py, decks in tune/) runs the whole circuit from tune_en rising at pin code 4, with refclk through 1 kohm with 1 ns edges and the tuning logic built by Verilator into d_cosim, until locked, then drops tune_en for 45 us. It prints the code sequence, the time to lock, the largest ilp and ibp excursion after a one-code change, and the analog supply current at the held code, and then runs the main filter at the held code for its BP centre and supply rejection. It takes about 14 minutes of CPU at each corner. The replica bench runs the replica against the main filter over 50 mismatch samples and the calibration tone's coupling into the main ibp, and the tune_supply bench adds the current of the synthesised tuning logic, from a transistor run of its cells with refclk running, to the analog current at the pin code.
+The tune bench (`signoff sim signoff/tutti.toml tune`, tutti/tune_bench.py, decks in tune/) runs the whole circuit from tune_en rising at pin code 4, with refclk through 1 kohm with 1 ns edges and the tuning logic built by Verilator into d_cosim, until locked, then drops tune_en for 36 us, in which the walk back takes its first step. It prints the code sequence, the time to lock, the largest ilp and ibp excursion after a one-code change, and the analog supply current at the held code, and then runs the main filter at the held code for its BP centre and supply rejection. It takes about 14 minutes of CPU at each corner. The replica bench runs the replica against the main filter over 50 mismatch samples and the calibration tone's coupling into the main ibp, and the tune_supply bench adds the current of the synthesised tuning logic, from a transistor run of its cells with refclk running, to the analog current at the pin code.
 
 ## Logic
 
