@@ -19,6 +19,7 @@ from flow.loads import (
     switch_parameters,
 )
 from tools.verilog_to_spice import ConversionError, convert
+from tutti.model_bench import run_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 TUNE_SOURCE = ROOT / "rtl" / "tutti_tune.sv"
@@ -326,18 +327,12 @@ def figures(folder, header, supply, pdk_root):
 
 
 def main():
-    try:
+    def compute():
         folder = environment_file("SIGNOFF_DIR")
         header = environment_file("SIGNOFF_HEADER")
-        pdk_root = environment_file("PDK_ROOT")
-        results = figures(folder.resolve(), header.resolve(), supply_volts(), pdk_root)
-    except (BenchError, OSError) as error:
-        print(f"logic_current: {error}", file=sys.stderr)
-        return 1
-    for name, value in results:
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures(folder.resolve(), header.resolve(), supply_volts(), environment_file("PDK_ROOT"))
 
+    return run_bench("logic_current", compute, (BenchError, OSError))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -304,16 +304,21 @@ def figures(bench):
     ]
 
 
-def main():
+def run_bench(name, compute, errors):
+    """Print the figures of a command bench as signoff reads them, or its error; the exit status."""
     try:
-        bench = Bench.from_environment()
-        results = figures(bench)
-    except (BenchError, DataError, MeasureError, PostError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        results = compute()
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in results:
-        print(f"{name} = {value:.6g}")
+    for figure, value in results:
+        print(f"{figure} = {value:.6g}")
     return 0
+
+
+def main():
+    return run_bench("model", lambda: figures(Bench.from_environment()),
+                     (BenchError, DataError, MeasureError, PostError, OSError))
 
 
 if __name__ == "__main__":

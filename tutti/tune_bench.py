@@ -8,7 +8,7 @@ import numpy as np
 
 from tutti.datafile import DataError
 from tutti.measure import MeasureError, band_peak, bandpass_peak, first_crossing, window_average
-from tutti.model_bench import Bench, BenchError
+from tutti.model_bench import Bench, BenchError, run_bench
 from tutti.post import SUPPLY_BAND, PostError, check_bias_resistor_voltage
 
 TARGET_F0 = 150e3
@@ -231,16 +231,8 @@ def figures(bench, vdd):
 
 
 def main():
-    try:
-        bench = TuneBench.from_environment()
-        vdd = supply_voltage()
-        results = figures(bench, vdd)
-    except (BenchError, DataError, MeasureError, PostError, OSError) as error:
-        print(f"tune: {error}", file=sys.stderr)
-        return 1
-    for name, value in results:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_bench("tune", lambda: figures(TuneBench.from_environment(), supply_voltage()),
+                     (BenchError, DataError, MeasureError, PostError, OSError))
 
 
 if __name__ == "__main__":

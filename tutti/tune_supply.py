@@ -5,6 +5,7 @@ import sys
 
 from tutti.datafile import DataError
 from tutti.logic_current import figures as logic_figures
+from tutti.model_bench import run_bench
 from tutti.measure import MeasureError, quadrature_frequency, window_average
 from tutti.post import PostError, check_bias_resistor_voltage
 from tutti.tune_bench import TARGET_F0, BenchError, TuneBench, code_sources, supply_voltage
@@ -78,20 +79,16 @@ def figures(bench, vdd, pdk_root):
     ]
 
 
-def main():
-    try:
-        bench = TuneBench.from_environment()
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise PostError("PDK_ROOT is not set")
-        results = figures(bench, supply_voltage(), pdk_root)
-    except (BenchError, DataError, MeasureError, PostError, OSError) as error:
-        print(f"tune_supply: {error}", file=sys.stderr)
-        return 1
-    for name, value in results:
-        print(f"{name} = {value:.6g}")
-    return 0
+def pdk_root():
+    text = os.environ.get("PDK_ROOT")
+    if not text:
+        raise PostError("PDK_ROOT is not set")
+    return text
 
+
+def main():
+    return run_bench("tune_supply", lambda: figures(TuneBench.from_environment(), supply_voltage(), pdk_root()),
+                     (BenchError, DataError, MeasureError, PostError, OSError))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -135,7 +135,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 On a fresh machine, from the project root:
 
     python3 -m pip install numpy gdstk && make layout pilot   # main job: the pilot tone through the whole circuit at tt
-    bash .ci/run                                               # tests: tables, decoder, layout and model rebuilt, pytest, signoff run
+    bash .ci/run                                               # tests: tables, decoder, layout, model and logic library rebuilt, pytest, signoff runs
 
 `make bench BENCH=ac CORNER=ss_cold` runs one bench at one corner, `make sizing` prints the device sizes from the gm/ID tables, `make tables` and `make trim` rebuild the generated files (sizing/*.csv and spice/tutti_trim.spice), `make tune` builds the tuning logic's Verilator library that the whole-circuit benches load, `make layout` draws the core into build/layout/, `make model` compiles the Verilog-A model, and `make layout-png` redraws doc/layout_core.png. Outside CI, `make crossings` (about 40 minutes) rewrites doc/crossings.md, `make offset-budget` (about two minutes) rewrites doc/offset_budget.md, `make model-thd` (about a minute) and `make model-pilot` (about eight minutes) rewrite the model records, and `make datasheet` rewrites doc/datasheet.md from the last sign-off runs and a fresh photocurrent sweep (`signoff sim signoff/tutti.toml photocurrent`).
 
