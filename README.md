@@ -137,7 +137,7 @@ On a fresh machine, from the project root:
     python3 -m pip install numpy gdstk && make layout pilot   # main job: the pilot tone through the whole circuit at tt
     bash .ci/run                                               # tests: tables, decoder, layout, model and logic library rebuilt, pytest, signoff runs
 
-`make bench BENCH=ac CORNER=ss_cold` runs one bench at one corner, `make sizing` prints the device sizes from the gm/ID tables, `make tables` and `make trim` rebuild the generated files (sizing/*.csv and spice/tutti_trim.spice), `make tune` builds the tuning logic's Verilator library that the whole-circuit benches load, `make layout` draws the core into build/layout/, `make model` compiles the Verilog-A model, and `make layout-png` redraws doc/layout_core.png. Outside CI, `make crossings` (about 40 minutes) rewrites doc/crossings.md, `make offset-budget` (about two minutes) rewrites doc/offset_budget.md, `make model-thd` (about a minute) and `make model-pilot` (about eight minutes) rewrite the model records, and `make datasheet` rewrites doc/datasheet.md from the last sign-off runs and a fresh photocurrent sweep (`signoff sim signoff/tutti.toml photocurrent`).
+`make bench BENCH=ac CORNER=ss_cold` runs one bench at one corner, `make sizing` prints the device sizes from the gm/ID tables, `make tables` and `make trim` rebuild the generated files (sizing/*.csv and spice/tutti_trim.spice), `make tune` builds the tuning logic's Verilator library that the whole-circuit benches load, `make layout` draws the core into build/layout/, `make model` compiles the Verilog-A model, and `make layout-png` redraws doc/layout_core.png. Outside CI, `make crossings` (about an hour on eight cores, the tune bench included) rewrites doc/crossings.md, `make offset-budget` (about two minutes) rewrites doc/offset_budget.md, `make model-thd` (about a minute) and `make model-pilot` (about eight minutes) rewrite the model records, and `make datasheet` rewrites doc/datasheet.md from the last sign-off runs and a fresh photocurrent sweep (`signoff sim signoff/tutti.toml photocurrent`).
 
 ## Layout of the project
 
@@ -160,4 +160,4 @@ On a fresh machine, from the project root:
 
 ## Open items
 
-signoff/pending lists every figure still missed, with its best figure and where its attempts are recorded (doc/failures.md). Apart from the stretch row, they lie at combinations of the operating range that no locked corner holds (doc/crossings.md, `make crossings` of 2026-12-24, extracted core, with the saturation margins on the schematic). The untrimmed cutoff leaves its window at the RC-worst crossings over temperature (105.3 to 199.3 kHz), and one trim code brings each back. The trim rows miss by up to 0.9% at some crossings, because the cutoff follows the ladder by a different share at each. With ss transistors against low resistors at 105 C, MP3 and MP4 now keep 52.8 mV or more, but MPG of the bias holds 37.5 mV at 1.62 V and MN1A 49.2 mV at 1.98 V, and the offset row reads -105.1 nA there at 1.62 V. Code 7 at 1.62 V and 105 C runs out of headroom at ff, sf and with low resistors. The sf and fs crossings at 105 C and 1.98 V and fs at -40 C meet every row they run. The stretch tempco row reads 8.9% against 5%.
+signoff/pending lists every figure still missed, with its best figure and where its attempts are recorded (doc/failures.md). Apart from the stretch row, they lie at combinations of the operating range that no locked corner holds (doc/crossings.md, `make crossings` of 2026-12-24, extracted core, with the saturation margins on the schematic). The untrimmed cutoff leaves its window at the RC-worst crossings over temperature (105.3 to 199.3 kHz), and one trim code brings each back. The trim rows miss by up to 0.9% at some crossings, because the cutoff follows the ladder by a different share at each. With ss transistors against low resistors at 105 C, MP3 and MP4 now keep 52.8 mV or more, but MPG of the bias holds 37.5 mV at 1.62 V and MN1A 49.2 mV at 1.98 V, and the offset row reads -105.1 nA there at 1.62 V. Code 7 at 1.62 V and 105 C runs out of headroom at ff, sf and with low resistors. The sf and fs crossings at 105 C and 1.98 V and fs at -40 C meet every row they run. The stretch tempco row reads 8.9% against 5%. In the tuned mode, the supply current at tt misses its 190 uA (see the results above), because the tuned code sits 17 codes above the pin code and the replica draws 37.6 uA; the switched MIM units for the upper tuning range are not built, so the slow-RC crossings are out of the tuned range; the tune bench has not yet run at the crossings; the long records of the tuned mode on the model are not built; and the datasheet does not yet give the tuned centre's move with photodiode capacitance and photocurrent. The routed logic has 363 cells against the 300 of the plan.
