@@ -207,3 +207,53 @@ Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-24, which simulat
      - photocurrent bench (benches/photocurrent.sp), run by ``make datasheet`` through ``signoff sim signoff/tutti.toml photocurrent``. No row holds it.
 
 Noted and not counted as faults: a floating trim pin has no defined code and can draw shoot-through current, so the pins must be driven; decoder glitches on a code change last far less than the bias time constant. The review found the loop sign, both transfer functions, THD, thermal noise and supply current to hold, and the runs agree: THD 0.07 to 0.29%, noise 2.0 to 2.7 nA rms, supply 138 uA at tt. The second reviews found the bias free of a latched wrong state with and without light, noise and THD unchanged by the cascodes, and the vpd replica within -67 to +35 mV of X1 with a 130 kHz tone at ss_cold.
+
+Tuned mode
+----------
+
+The plan of the tuned mode was reviewed before it was built, by a reviewer who had no part in the plan (findings T1 to T5), and the review of the supply-rejection design added T6 and T7. Status refers to ``signoff run signoff/tutti.toml`` of 2026-12-24 (extracted core, with the bias, the replica and the correlator as schematic and the tuning logic in Verilator), unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - T1
+     - Current alone cannot reach 150 kHz at the slow-RC crossings (f0 106.6 kHz at code 4 with ss, res and cap high, 105 C, 1.62 V), and at ff with res and cap high, 105 C, 1.62 V the loop passes the fold after code 5, where more current lowers f0.
+     - blocks the mode there
+     - The replica carries a headroom sense: a quarter-width copy of MP4 with about 200 kohm less drain room than MP4 is compared with a copy that has the same room, and room falls once the first has lost 4.5%. The logic never raises the code while room is low. The switched MIM units for the upper range are not built.
+     - tune bench at tt, ss_cold and ff_hot (locked at codes 86, 112 and 54; room fell only for under a microsecond during the search at tt and ss_cold, never at a held code); the tune bench at the crossings (``make crossings``) has not been run on this design, and the MIM range is open in signoff/pending (tuned_upper_range_mim, tuned_crossings).
+   * - T2
+     - The replica had no photodiode capacitance, so the main filter would lock 3.0% low.
+     - blocks the accuracy row
+     - 1 pF of MIM on the replica's X1 and half of CFF, and the replica's wire loads are half of the drawn core's extracted wiring at each node.
+     - replica bench (replica_match, 3 sigma of 50 samples at tt): 1.38%, met; tune_f0 at every corner.
+   * - T3
+     - A sign-only detector walks c, c+1, c forever, locked never rises, and dropping tune_en snapped the bias back by up to 40%.
+     - blocks locked and the hold
+     - A ternary correlator (fast, hold, slow) with a 5 mV threshold, one code per change once the search is over and only after two equal decisions, locked after eight holds in a row, and a walk back one code per settling wait.
+     - logic bench (logic_bench, 0 failures): lock from pin codes 0 and 7, a 2 ms hold with no code change, tracking of a two-code drift and the walk back, on the model; tune bench code sequence to lock and the walk's first step at every corner. The planted slip tune_lock_count (lock on the seventh hold) is caught by logic_bench.
+   * - T4
+     - The accuracy budget did not close: 3 sigma of the replica's 0.73% is 2.2%, a sign-only stop is a full step off, and a 1 uA calibration DC is off the main filter's density.
+     - blocks the accuracy row
+     - I_C = 1.25 uA, so the replica runs at the main filter's 2.5 uA density, and 128 codes of about 0.5% of f0.
+     - tune_f0 (within 4% at every corner): 2.01% at tt, 0.59% at ss_cold, 0.99% at ff_hot, met; replica_match 1.38%.
+   * - T5
+     - The tuning logic in d_cosim draws nothing from vdd, so a tuned supply figure would miss the clocked flip-flops.
+     - check could pass without proof
+     - Everything but the prescaler moves on its terminal count, on one clock. The tune_supply bench adds the current of the synthesised logic, from a transistor run of its sky130_fd_sc_hd cells with refclk running, to the analog current at the code where the replica meets 150 kHz.
+     - tuned_supply_current at tt: 214.3 (204.5 uA analog at code 85, 9.8 uA of logic) uA against 190, missed, in signoff/pending with its attempt in doc/failures.md (The tuned supply current read 207 uA at the held code).
+   * - T6
+     - The 100 kohm bias low-passes slow every code change, vbp and vbn settle at different rates, and one 7% pin step moved ilp by 24% of its DC.
+     - blocks the hold and the 2% step budget
+     - A settling wait of three calibration periods (20 us) after every change, MCN widened to 250 um so the vbn corner meets the vbp corner, fine devices at L = 8 with a 20 pF capacitor on vbni, and 16 fine steps of about 1.05% of the bias current between taps.
+     - tune_step_ilp and tune_step_ibp at tt: 1.09% and 0.81%, met; doc/failures.md (One code step kicked ilp by 3.2% and ibp by 2.3%).
+   * - T7
+     - Codes 6 and 7 at 1.62 V and 105 C break the supply rejection (10.1 and 7.5 uA/V at code 6, 44.5 uA/V at code 7 at ff with low passives, extracted core).
+     - a held code breaks a met row
+     - The room signal holds the code out of the region short of headroom, and the tune bench runs the main filter's supply rejection at the held code.
+     - tune_supply_rejection at every corner: 1.43 at tt, 2.10 at ss_cold, 1.32 at ff_hot uA/V, met; the pin codes 6 and 7 stay open in signoff/pending (trim_code7_low_supply_hot).

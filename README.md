@@ -12,7 +12,7 @@ tutti-pilot is a current-mode Butterworth biquad in SKY130 (1.8 V devices, 1.62 
                          ▲ fast, slow, room     └─► cal, win, rst, strobe, locked
                          └── tutti_pd (two MIM integrators, two latches) ◄── lpr ◄── tutti_replica (half-scale filter on vbn, vbpr, vcg, vbx, calibration source, headroom sense)
 
-The signal and bias nfets run in moderate inversion (gm/ID near 6.5 for a series pair at tt), so the bias current is about 7 uA at tt and spreads about 2x over process, temperature and trim. MN1 and MN2 are cascoded by low-VT devices whose gates sit on X1, and MP3 and MP4 by low-VT pfets on one gate, so both mirrors keep equal drain voltages at every supply. That gate comes from a low-VT diode with a small regular-VT shunt, so the drain room of MP3 and MC3 holds at the mixed corners sf and fs too. Every bias line follows the rail that its devices' sources sit on: the vbp follower has its bulk on its own source, the loop capacitors return to vdd, and vbp and vbn reach the core through 100 kohm low-passes. Supply ripple therefore reaches ilp and ibp at 3.3 uA/V or less between 10 kHz and 1 MHz. The filter core (both integrators, the mirrors and the MIM array) is drawn by one gdstk script and passes DRC and LVS. A Verilog-A model, fitted at each corner to block runs of the extracted core, agrees with the transistors on the LP cutoff within 1.6% and on the BP Q within 0.5%, and carries the records too long for CI. The trim decoder has a self-checking bench around the model in Icarus and goes through the stock OpenROAD flow. doc/datasheet.md is the datasheet. During a 20 uA overload at ss_cold the vpd replica (18 uA there) runs out and vpd falls to -0.74 V, and ilp recovers within 10.8 us of the overload's end.
+The signal and bias nfets run in moderate inversion (gm/ID near 6.5 for a series pair at tt), so the bias current is about 7 uA at tt and spreads about 2x over process, temperature and trim. MN1 and MN2 are cascoded by low-VT devices whose gates sit on X1, and MP3 and MP4 by low-VT pfets on one gate, so both mirrors keep equal drain voltages at every supply. That gate comes from a low-VT diode with a small regular-VT shunt, so the drain room of MP3 and MC3 holds at the mixed corners sf and fs too. Every bias line follows the rail that its devices' sources sit on: the vbp follower has its bulk on its own source, the loop capacitors return to vdd, and vbp and vbn reach the core through 100 kohm low-passes. Supply ripple therefore reaches ilp and ibp at 2.2 uA/V or less between 10 kHz and 1 MHz. The filter core (both integrators, the mirrors and the MIM array) is drawn by one gdstk script and passes DRC and LVS. A Verilog-A model, fitted at each corner to block runs of the extracted core, agrees with the transistors on the LP cutoff within 1.6% and on the BP Q within 0.5%, and carries the records too long for CI. The tuning logic and the decoder have a self-checking bench around the model in Icarus and go through the stock OpenROAD flow. doc/datasheet.md is the datasheet. During a 20 uA overload at ss_cold the vpd replica (18 uA there) runs out and vpd falls to -0.74 V, and ilp recovers within 10.8 us of the overload's end.
 
 ## Results
 
@@ -23,43 +23,51 @@ The figures come from `signoff run signoff/tutti.toml` of 2026-12-24, which simu
 | LP -3 dB frequency (kHz) | 115 to 190 | 143.9 | 127.7 | ss_cold | met |
 | BP Q | 0.6 to 0.85 | 0.745 | 0.750 | ss_cold | met |
 | LP DC gain at 2.5 uA (dB) | -0.5 to 0.5 | -0.011 | -0.032 | ss_cold | met |
-| Offset, \|mean\| + 3 sigma (nA) | at most 100 | 67.9 (27 C) | 69.6 | tt, 105 C | met |
+| Offset, \|mean\| + 3 sigma (nA) | at most 100 | 79.2 (27 C) | 80.0 | tt, -40 C | met |
 | LP THD, 10 kHz, 0.7 uA rms (%) | at most 2 | 0.16 | 0.29 | ss_cold | met |
 | LP THD, stretch (%) | at most 1 | 0.16 | 0.29 | ss_cold | met |
-| Input noise, 1 to 150 kHz (nA rms) | at most 5 | 2.30 | 2.70 | ff_hot | met |
+| Input noise, 1 to 150 kHz (nA rms) | at most 5 | 2.04 | 2.35 | ff_hot | met |
 | Supply current (uA) | at most 200 | 138.3 | | tt only | met |
 | Largest trim step (%) | at most 7 | 6.86 | 6.86 | tt | met |
 | Lowest trim code (%) | at most -20 | -22.2 | -21.1 | ss_cold | met |
 | Highest trim code (%) | at least 20 | 22.0 | 20.5 | ff_hot | met |
 | BP gain at the 150 kHz pilot tone, tt (dB) | -0.5 to 0.5 | 0.19 | | tt only | met |
 | BP gain at the pilot tone (dB) | -1.5 to 0.5 | 0.19 | 0.30 | ff_hot | met |
-| Settling after a supply ramp (us) | at most 100 | 15.7 | 17.1 | ff_hot | met |
+| Settling after a supply ramp (us) | at most 100 | 22.5 | 24.8 | ss_cold | met |
 | Model against transistors, LP cutoff (%) | at most 3 | 1.29 | 1.53 | ss_cold | met |
-| Decoder bench failures | 0 | 0 | | Icarus and the model | met |
-| Decoder reset test, unknown outputs | 0 | 0 | | Icarus | met |
-| Decoder routing and DRC violations | 0 | 0 | | routed layout | met |
-| Decoder setup slack, slow corner, 5% derate (ns) | at least 0 | 14.87 | | routed layout | met |
-| Decoder setup slack, fast corner, 5% derate (ns) | at least 0 | 15.64 | | routed layout | met |
+| Logic bench failures | 0 | 0 | | Icarus and the model | met |
+| Logic reset test, unknown outputs | 0 | 0 | | Icarus | met |
+| Logic routing and DRC violations | 0 | 0 | | routed layout | met |
+| Logic slack, slow corner, 5% derate, worse of setup and hold (ns) | at least 0 | 0.278 | | routed layout | met |
+| Logic slack, fast corner, 5% derate, worse of setup and hold (ns) | at least 0 | 0.157 | | routed layout | met |
 | Cutoff drift over temperature, stretch (%) | at most 5 | 8.9 | | tt only | missed (stretch, gates nothing) |
 | Model against transistors, BP Q (%) | at most 3 | 0.25 | 0.49 | ff_hot | met |
 | Settling after a dark to 0.5 uA step (us) | at most 30 | 3.1 | 3.7 | ss_cold | met |
-| Settling after a 1 us ramp with 0.5 uA of light (us) | at most 100 | 22.0 | 22.3 | ff_hot | met |
+| Settling after a 1 us ramp with 0.5 uA of light (us) | at most 100 | 35.7 | 38.8 | ff_hot | met |
 | Recovery after 100 us of 20 uA overload (us) | at most 30 | 8.2 | 10.9 | ss_cold | met |
-| Phase margin of the pfet diode loops (deg) | at least 45 | 68.8 | 65.8 | ff_hot | met |
+| Phase margin of the pfet diode loops (deg) | at least 45 | 68.8 | 63.5 | ff_hot | met |
 | Gain margin of the pfet diode loops (dB) | at least 6 | 8.9 | 7.9 | ff_hot | met |
-| ilp current change at 1.0 V (%) | -3 to 3 | -0.07 | -0.18 | ff_hot | met |
-| ibp current change at 0.75 V (%) | -3 to 3 | -0.39 | -0.49 | ff_hot | met |
-| LP DC gain at 1.62/1.98 V and -40/105 C (dB) | -0.5 to 0.5 | -0.029 | -0.046 | ff_hot, 105 C, 1.62 V | met |
+| ilp current change at 1.0 V (%) | -3 to 3 | -0.07 | -0.20 | ff_hot | met |
+| ibp current change at 0.75 V (%) | -3 to 3 | -0.39 | -0.48 | ff_hot | met |
+| LP DC gain at 1.62/1.98 V and -40/105 C (dB) | -0.5 to 0.5 | -0.028 | -0.044 | ff_hot, 105 C, 1.62 V | met |
 | BP Q at 1.62/1.98 V and -40/105 C | 0.6 to 0.85 | 0.769 | 0.794 | ff_hot, -40 C, 1.62 V | met |
-| Offset at ss_cold and ff_hot, -40/27/105 C (nA) | at most 100 | | 81.2 | ff_hot, 105 C | met |
-| ilp per volt of ac on vdd, 10 kHz to 1 MHz (uA/V) | at most 5 | 1.20 | 1.60 | ss_cold | met |
-| ibp per volt of ac on vdd, 10 kHz to 1 MHz (uA/V) | at most 5 | 1.84 | 2.36 | ss_cold | met |
-| Worse of the two at 1.62/1.98 V and -40/105 C (uA/V) | at most 5 | 2.91 | 3.28 | ff_hot, 105 C, 1.62 V | met |
-| BP gain at the pilot tone with 1 mV of 150 kHz on vdd (dB) | -0.5 to 0.5 | 0.23 | 0.34 | ff_hot | met |
+| Offset at ss_cold and ff_hot, -40/27/105 C (nA) | at most 100 | | 96.5 | ff_hot, 105 C | met |
+| ilp per volt of ac on vdd, 10 kHz to 1 MHz (uA/V) | at most 5 | 0.89 | 1.07 | ss_cold | met |
+| ibp per volt of ac on vdd, 10 kHz to 1 MHz (uA/V) | at most 5 | 1.30 | 1.60 | ss_cold | met |
+| Worse of the two at 1.62/1.98 V and -40/105 C (uA/V) | at most 5 | 1.99 | 2.18 | ff_hot, 105 C, 1.62 V | met |
+| BP gain at the pilot tone with 1 mV of 150 kHz on vdd (dB) | -0.5 to 0.5 | 0.22 | 0.34 | ff_hot | met |
 | Worst saturation margin at 1.62/1.98 V and -40/105 C, five corners (mV), schematic | at least 50 | 66.6 | 60.3 | ff_hot, 105 C, 1.62 V | met |
-| X2 gain gm5/g2, five corners, schematic | at least 500 | 8485 | 7199 | ff_hot | met |
+| X2 gain gm5/g2, five corners, schematic | at least 500 | 8485 | 7197 | ff_hot | met |
+| Tuned BP centre against 150 kHz (%) | -4 to 4 | 2.01 | 2.01 | tt | met |
+| Tuned time to lock from pin code 4 (us) | at most 1000 | 294.3 | 294.3 | tt, ff_hot | met |
+| Tuned supply rejection at the held code, worse of ilp and ibp (uA/V) | at most 5 | 1.43 | 2.10 | ss_cold | met |
+| Tuned ilp step at a one-code change (%) | at most 2 | 1.09 | | tt only | met |
+| Tuned ibp step at a one-code change (%) | at most 2 | 0.81 | | tt only | met |
+| Replica against main filter, f90 ratio, 3 sigma of 50 samples (%) | -2.2 to 2.2 | 1.38 | | tt only | met |
+| Calibration tone into the main ibp at 150 kHz (dB) | at most -60 | -63.2 | | tt only | met |
+| Tuned supply current with refclk running (uA) | at most 190 | 214.3 | | tt only | missed (pending) |
 
-The rows after the decoder's are the project's own. The five planted faults (the MP3 loop resistor drawn ten times long, a typo in the trim ladder, MNO drawn 69 um wide in place of 96, two trim bits swapped in the decoder, and C1 taken 1.2 times too large in the model fit) are each caught by the row named in signoff/tutti.toml. The offset budget of each matched group is in doc/offset_budget.md (`make offset-budget`), the runs at the crossings of the operating range are in doc/crossings.md (`make crossings`), and the review of the design with the run that covers each finding is in doc/design_review.rst.
+With tune_en low every row is met in pin mode as before. Some pin-mode figures moved with the tuned mode's changes to the shared bias: MCN grew from 100 to 250 um and vbni gained a 20 pF gate capacitor, which lowered the supply rejection figures and the input noise and slowed the settling after a supply ramp (15.7 to 22.5 us at tt) and after a ramp with light (22.0 to 35.7 us). The offset rows moved (67.9 to 79.2 nA at tt, 81.2 to 96.5 nA at the corners) with no change to the DC circuit of pin mode: the new blocks' devices draw mismatch from the same seeded sequence, so the core's 50 samples are not those of the earlier run. The rows after the logic's are the project's own. The tuned rows come from the tune, replica and tune_supply benches of the same run, with the tuning logic built by Verilator into d_cosim and, for the supply row, from a transistor run of its synthesised cells. The five planted faults (the MP3 loop resistor drawn ten times long, a typo in the trim ladder, MNO drawn 69 um wide in place of 96, two trim bits swapped in the decoder, and C1 taken 1.2 times too large in the model fit) are each caught by the row named in signoff/tutti.toml. The offset budget of each matched group is in doc/offset_budget.md (`make offset-budget`), the runs at the crossings of the operating range are in doc/crossings.md (`make crossings`), and the review of the design with the run that covers each finding is in doc/design_review.rst.
 
 ## Model
 
@@ -79,7 +87,7 @@ With tune_en high and a 19.2 MHz clock on refclk, the band-pass centre of the fi
 
 The bias code is tcode = 16 row + column. The row picks one of the eight ladder taps, which are the pin codes' taps, and the column turns on one of 15 fine devices beside MB2 of the beta multiplier, so that each code raises the bias current by about 1.05% and f0 by about 0.5%. The pin code p is code 16p on its own tap with no fine device, so pin mode is the signed-off bias exactly. The codes reach about -22% to +28% of the f0 of code 64 at tt. The replica's headroom sense (room) holds the code from rising once a copy of its MP4 with less drain room than MP4 starts to lose current, so the held code stays out of the region where MP4 would leave saturation.
 
-The replica locks at its LP's -90 degree point, which sits about 2% below the main filter's BP magnitude peak, so the tuned BP centre reads 1.9 to 2.3% above 150 kHz at the three corners on the schematic. The replica and the detector take their vbp from a low-pass of their own, because the calibration swing on a shared vbp reached the main ibp at -58.8 dB.
+The replica locks at its LP's -90 degree point, which sits about 2% below the main filter's BP magnitude peak, so the tuned BP centre reads 0.6 to 2.0% above 150 kHz at the three corners (2.01% at tt, on the extracted core, `signoff run signoff/tutti.toml` of 2026-12-24). The loop locked within 194 to 294 us, at codes 86, 112 and 54 at tt, ss_cold and ff_hot, and the replica's room signal fell only for under a microsecond at the search's first code at tt and ss_cold, never at a held code. The replica and the detector take their vbp from a low-pass of their own, because the calibration swing on a shared vbp reached the main ibp at -58.8 dB.
 
 The tune bench (`signoff sim signoff/tutti.toml tune`, tutti/tune_bench.py, decks in tune/) runs the whole circuit from tune_en rising at pin code 4, with refclk through 1 kohm with 1 ns edges and the tuning logic built by Verilator into d_cosim, until locked, then drops tune_en for 36 us, in which the walk back takes its first step. It prints the code sequence, the time to lock, the largest ilp and ibp excursion after a one-code change, and the analog supply current at the held code, and then runs the main filter at the held code for its BP centre and supply rejection. It takes about 14 minutes of CPU at each corner. The replica bench runs the replica against the main filter over 50 mismatch samples and the calibration tone's coupling into the main ibp, and the tune_supply bench adds the current of the synthesised tuning logic, from a transistor run of its cells with refclk running, to the analog current at the pin code.
 

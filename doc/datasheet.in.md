@@ -80,7 +80,7 @@ The table gives the LP -3 dB frequency at 2.5 uA for every code, from the trim b
 
 With tune_en low the part is in pin mode, set by the trim pins alone, and every row below that does not name the tuned mode is judged there. With tune_en high and refclk running, a half-scale replica of the filter on the same bias lines is driven by a 150 kHz square calibration current (refclk/128), and a correlator tells whether the replica's centre is above, below or within a hold zone of 150 kHz once every two calibration periods (13.3 us). The tuning logic searches a 7-bit bias code from the pin code (16 trim) in halving steps from 32 codes, waits 20 us after every change for the bias lines to settle, then moves one code at a time after two equal decisions, and raises locked after eight holds in a row. One code moves the bias current by about 1.05% and f0 by about 0.5%. Codes run from 0 to 127, about -22% to +28% of the f0 of code 64 at tt. The code is never raised while the replica's headroom sense reports less than about 50 mV of drain room. When tune_en falls, the code walks back to the pin code one step every 20 us before the logic returns to reset, so the outputs see no jump. If refclk stops, the code holds and locked must be ignored.
 
-The replica locks its LP's -90 degree point, which sits about 2% below the main filter's band-pass peak, so the tuned band-pass centre reads about 2% above 150 kHz. The replica carries 1 pF for half of the benched 2 pF photodiode, so a photodiode of another capacitance moves the tuned centre. In the tuned mode the replica, the correlator and the logic add about 55 uA of supply current at tt (the tune_supply and tune rows below), and the tuned code at tt lies about 18 codes above the pin code, which adds more.
+The replica locks its LP's -90 degree point, which sits about 2% below the main filter's band-pass peak, so the tuned band-pass centre reads 0.6 to 2.0% above 150 kHz at the three corners. The replica carries 1 pF for half of the benched 2 pF photodiode, so a photodiode of another capacitance moves the tuned centre. In the tuned mode the replica, the correlator and the logic add about 52 uA of supply current at tt, and the tuned code at tt lies about 21 codes above the pin code, which adds about 20 uA more in the bias and the core, so the tuned supply reads 214 uA at tt (the tuned_supply_current row below, missed).
 
 ## Results
 

@@ -8,7 +8,7 @@ The filter is a loop of two current-mirror integrators. A lossy integrator (tau1
 
     LP = 1 / (s^2 tau1 tau2 + s tau2 + 1)      BP = s tau2 / (s^2 tau1 tau2 + s tau2 + 1)
 
-With tau2 = 2 tau1 the Q is sqrt(tau1 / tau2) = 0.707, and the band-pass peaks at unity gain with zero phase at the centre frequency. A constant-gm bias on res_high_po sets every gm, so the cutoff follows 1/(R C) of the kit's resistor and MIM capacitors, and a 3-bit static trim of the bias resistor re-centres it.
+With tau2 = 2 tau1 the Q is sqrt(tau1 / tau2) = 0.707, and the band-pass peaks at unity gain with zero phase at the centre frequency. A constant-gm bias on res_high_po sets every gm, so the cutoff follows 1/(R C) of the kit's resistor and MIM capacitors, and a 3-bit static trim of the bias resistor re-centres it. A tuned mode locks the band-pass centre to 150 kHz against a 19.2 MHz reference clock instead.
 
 ## Block diagram
 
@@ -17,13 +17,19 @@ With tau2 = 2 tau1 the Q is sqrt(tau1 / tau2) = 0.707, and the band-pass peaks a
              │                                                                                                    │
              └── MNCC ◄ MNC ◄── F ◄── MN5 (gate X2), MPQ feeds F                                                  │
                                 └──► MNO ► MNOC ──────────────────────────────────────────────────────────────────► ilp
-    trim[2:0] ─► tutti_trim ─► sel[7:0] ─► tutti_bias (ladder, start-up) ─► vbn, vbp, vcg, vbx
+    trim[2:0] ──────────────────────────────────► tutti_trim (code select, decoder) ─► row[7:0], col[15:0] ─► tutti_bias (ladder, fine code, start-up) ─► vbn, vbp, vcg, vbx, vbpr
+    refclk, tune_en ─► tutti_tune (prescaler, decisions, code) ─► code[6:0], active ─┘      └─► tcode[6:0]
+                         ▲ fast, slow, room     └─► cal, win, rst, strobe, locked
+                         └── tutti_pd (two MIM integrators, two latches) ◄── lpr ◄── tutti_replica (half-scale filter, calibration source, headroom sense)
 
 | Block | Contents |
 |---|---|
 | tutti_core | the drawn core: both integrators, the feedback and output mirrors, and the common-centroid MIM array of C1 and C2 |
-| tutti_bias | constant-gm beta multiplier on res_high_po with its start-up and the 8-tap trim ladder |
-| tutti_trim | 3 to 8 one-hot decoder in sky130_fd_sc_hd cells |
+| tutti_bias | constant-gm beta multiplier on res_high_po with its start-up, the 8-tap trim ladder and 15 fine-code devices, and a bias-alive output |
+| tutti_trim | code select (the trim pins or the tuned code) and the row and column decoder of the ladder, in sky130_fd_sc_hd cells |
+| tutti_tune | tuning logic on refclk, in sky130_fd_sc_hd cells |
+| tutti_replica | half-scale copy of the filter with a calibration current source and a headroom sense, off in pin mode |
+| tutti_pd | correlator of the replica's LP output, two MIM integrators and two clocked latches, off in pin mode |
 
 At DC the band-pass current is zero, so MN1 carries its bias current whatever the input, and the loop makes MNC and MNO each carry exactly the photocurrent. That is why ilp equals the input DC and why the offset comes only from the balance of the bias currents at X1 and X2.
 
@@ -37,6 +43,10 @@ At DC the band-pass current is zero, so MN1 carries its bias current whatever th
 | ilp | output | sinks i_lp, equal to the input DC, for pin voltages from 1.0 V to vdd |
 | ibp | output | sinks I_B1 + i_bp (I_B1 about 7 uA at tt), for pin voltages from 0.75 V to vdd |
 | trim0, trim1, trim2 | input | static cutoff trim, 1.8 V CMOS, must be driven (untrimmed code 3'b100) |
+| refclk | input | 19.2 MHz reference of the tuned mode, 1.8 V CMOS; ignored while tune_en is low |
+| tune_en | input | static, 1.8 V CMOS, must be driven; high selects the tuned mode |
+| locked | output | high once the tuned code has held for eight decisions; valid only while refclk runs |
+| tcode0 to tcode6 | output | the bias code in use, 16 trim in pin mode, for test and telemetry |
 
 The photodiode sits between vpd and iin, so its leakage resistance sees only the small difference between the two pins rather than a rail. Note that ibp carries the DC bias current I_B1 under the band-pass signal, and the next stage must take it out.
 
@@ -76,59 +86,73 @@ The table gives the LP -3 dB frequency at 2.5 uA for every code, from the trim b
 | 1 | 3'b001 | 119.3 | +6.46 | 107.0 | +6.04 | 136.0 | +6.61 |
 | 2 | 3'b010 | 127.0 | +6.50 | 113.5 | +6.11 | 145.0 | +6.61 |
 | 3 | 3'b011 | 135.3 | +6.49 | 120.5 | +6.12 | 154.5 | +6.54 |
-| 4 (untrimmed) | 3'b100 | 144.0 | +6.48 | 127.8 | +6.13 | 164.5 | +6.47 |
+| 4 (untrimmed) | 3'b100 | 144.0 | +6.48 | 127.8 | +6.12 | 164.5 | +6.48 |
 | 5 | 3'b101 | 153.9 | +6.86 | 136.1 | +6.48 | 175.6 | +6.74 |
-| 6 | 3'b110 | 164.4 | +6.85 | 144.9 | +6.47 | 186.9 | +6.47 |
-| 7 | 3'b111 | 175.7 | +6.86 | 154.3 | +6.48 | 198.1 | +6.00 |
+| 6 | 3'b110 | 164.4 | +6.85 | 144.9 | +6.47 | 186.9 | +6.48 |
+| 7 | 3'b111 | 175.7 | +6.86 | 154.3 | +6.48 | 198.2 | +6.00 |
+
+## Tuned mode
+
+With tune_en low the part is in pin mode, set by the trim pins alone, and every row below that does not name the tuned mode is judged there. With tune_en high and refclk running, a half-scale replica of the filter on the same bias lines is driven by a 150 kHz square calibration current (refclk/128), and a correlator tells whether the replica's centre is above, below or within a hold zone of 150 kHz once every two calibration periods (13.3 us). The tuning logic searches a 7-bit bias code from the pin code (16 trim) in halving steps from 32 codes, waits 20 us after every change for the bias lines to settle, then moves one code at a time after two equal decisions, and raises locked after eight holds in a row. One code moves the bias current by about 1.05% and f0 by about 0.5%. Codes run from 0 to 127, about -22% to +28% of the f0 of code 64 at tt. The code is never raised while the replica's headroom sense reports less than about 50 mV of drain room. When tune_en falls, the code walks back to the pin code one step every 20 us before the logic returns to reset, so the outputs see no jump. If refclk stops, the code holds and locked must be ignored.
+
+The replica locks its LP's -90 degree point, which sits about 2% below the main filter's band-pass peak, so the tuned band-pass centre reads 0.6 to 2.0% above 150 kHz at the three corners. The replica carries 1 pF for half of the benched 2 pF photodiode, so a photodiode of another capacitance moves the tuned centre. In the tuned mode the replica, the correlator and the logic add about 52 uA of supply current at tt, and the tuned code at tt lies about 21 codes above the pin code, which adds about 20 uA more in the bias and the core, so the tuned supply reads 214 uA at tt (the tuned_supply_current row below, missed).
 
 ## Results
 
 Each table holds every row of one sign-off configuration, the rows of the specification and the project's own. The tt column is the figure at the typical corner. Where a row sweeps supply or temperature at each corner, it is the typical corner's figure nearest the limit, with its setting in parentheses. Worst is the figure that signoff judged, the one nearest the limit over every corner, and Where is its corner with any temperature (temp, in C) or supply (vdd, in V) setting, as the run names it. A stretch row is printed and gates nothing.
 
-The source says what was simulated. "extracted core, schematic bias" is the drawn core from its Magic extraction (capacitance only), with the bias and the decoder as schematic. "schematic" is every block as schematic, which the saturation margins need because they read devices by name. "model against transistors" marks a row that compares the Verilog-A model with the transistors, and the decoder's rows come from its RTL in Icarus and its layout from OpenROAD. A run's date is the day (UTC) on which its report.json was written.
+The source says what was simulated. "extracted core, schematic bias" is the drawn core from its Magic extraction (capacitance only), with the bias and the decoder as schematic. "schematic" is every block as schematic, which the saturation margins need because they read devices by name. "model against transistors" marks a row that compares the Verilog-A model with the transistors, and the logic rows come from the RTL of the tuning logic and decoder in Icarus and their layout from OpenROAD. The tuned rows come from the whole circuit with the tuning logic built by Verilator. A run's date is the day (UTC) on which its report.json was written.
 
 ### Whole filter on the extracted core
 
-From `signoff run signoff/tutti.toml` of 2026-12-24, verdict PASS.
+From `signoff run signoff/tutti.toml` of 2026-12-24, verdict OPEN.
 
 | Row | Description | Limit | tt | Worst | Where | Status | Source | Set by |
 |---|---|---|---|---|---|---|---|---|
 | `lp_cutoff` | Low-pass -3 dB frequency, untrimmed, 2.5 uA input | 115 to 190 kHz | 143.9 | 127.7 | ss_cold | met | extracted core, schematic bias | specification |
-| `bp_q` | Band-pass Q, 2.5 uA input | 0.6 to 0.85 | 0.7454 | 0.7495 | ss_cold | met | extracted core, schematic bias | specification |
-| `lp_dc_gain` | Low-pass DC gain at 2.5 uA input | -0.5 to 0.5 dB | -0.011 | -0.0323 | ss_cold | met | extracted core, schematic bias | specification |
-| `offset` | Input-referred DC offset, untrimmed, \|mean\| + 3 sigma | -100 to 100 nA | -67.91 | -69.59 | tt temp=105, 3sigma of 50 samples | met | extracted core, schematic bias | specification |
+| `bp_q` | Band-pass Q, 2.5 uA input | 0.6 to 0.85 | 0.7455 | 0.7495 | ss_cold | met | extracted core, schematic bias | specification |
+| `lp_dc_gain` | Low-pass DC gain at 2.5 uA input | -0.5 to 0.5 dB | -0.01099 | -0.0323 | ss_cold | met | extracted core, schematic bias | specification |
+| `offset` | Input-referred DC offset, untrimmed, \|mean\| + 3 sigma | -100 to 100 nA | 79.23 | 80 | tt temp=-40, 3sigma of 50 samples | met | extracted core, schematic bias | specification |
 | `lp_thd` | Low-pass THD, 10 kHz, 0.7 uA rms on 2.5 uA | at most 2% | 0.1597 | 0.2906 | ss_cold | met | extracted core, schematic bias | specification |
-| `noise` | Input-referred noise, 1 to 150 kHz | at most 5 nA | 2.296 | 2.697 | ff_hot | met | extracted core, schematic bias | specification |
+| `noise` | Input-referred noise, 1 to 150 kHz | at most 5 nA | 2.037 | 2.353 | ff_hot | met | extracted core, schematic bias | specification |
 | `supply_current` | Supply current at typical process, 1.8 V and 27 C | at most 200 uA | 138.3 | 138.3 | tt | met | extracted core, schematic bias | specification |
 | `trim_step` | Largest cutoff step between adjacent trim codes | at most 7% | 6.862 | 6.862 | tt | met | extracted core, schematic bias | specification |
 | `trim_low` | Cutoff at the lowest trim code, from the untrimmed code | at most -20% | -22.22 | -21.08 | ss_cold | met | extracted core, schematic bias | specification |
 | `trim_high` | Cutoff at the highest trim code, from the untrimmed code | at least 20% | 22.02 | 20.47 | ff_hot | met | extracted core, schematic bias | specification |
-| `pilot_tt` | Band-pass gain at the 150 kHz pilot tone, typical corner | -0.5 to 0.5 dB | 0.1881 | 0.1881 | tt | met | extracted core, schematic bias | specification |
-| `pilot` | Band-pass gain at the 150 kHz pilot tone | -1.5 to 0.5 dB | 0.1881 | 0.2996 | ff_hot | met | extracted core, schematic bias | specification |
-| `startup` | Settling after a supply ramp, from the end of the ramp | at most 100 us | 15.72 | 17.13 | ff_hot | met | extracted core, schematic bias | specification |
-| `model_cutoff` | Verilog-A model against transistors, low-pass cutoff | at most 3% | 1.294 | 1.533 | ss_cold | met | model against transistors | specification |
-| `logic_bench` | Trim decoder bench failures | at most 0 | 0 | 0 | tt | met | decoder RTL in Icarus | specification |
-| `logic_reset` | Unknown decoder outputs in the reset test | at most 0 | 0 | 0 | tt | met | decoder RTL in Icarus | specification |
-| `flow_violations` | Routing and DRC violations of the decoder | at most 0 | 0 | 0 | tt | met | decoder layout from OpenROAD | specification |
-| `slack_slow` | Worst slack at the slow corner with 5% derate | at least 0 ns | 14.87 | 14.87 | tt | met | decoder layout from OpenROAD | specification |
-| `slack_fast` | Worst slack at the fast corner with 5% derate | at least 0 ns | 15.64 | 15.64 | tt | met | decoder layout from OpenROAD | specification |
+| `pilot_tt` | Band-pass gain at the 150 kHz pilot tone, typical corner | -0.5 to 0.5 dB | 0.1884 | 0.1884 | tt | met | extracted core, schematic bias | specification |
+| `pilot` | Band-pass gain at the 150 kHz pilot tone | -1.5 to 0.5 dB | 0.1884 | 0.301 | ff_hot | met | extracted core, schematic bias | specification |
+| `startup` | Settling after a supply ramp, from the end of the ramp | at most 100 us | 22.51 | 24.75 | ss_cold | met | extracted core, schematic bias | specification |
+| `model_cutoff` | Verilog-A model against transistors, low-pass cutoff | at most 3% | 1.294 | 1.532 | ss_cold | met | model against transistors | specification |
+| `logic_bench` | Trim decoder bench failures | at most 0 | 0 | 0 | tt | met | tuning logic and decoder RTL in Icarus, model as replica | specification |
+| `logic_reset` | Unknown decoder outputs in the reset test | at most 0 | 0 | 0 | tt | met | tuning logic and decoder RTL in Icarus, model as replica | specification |
+| `flow_violations` | Routing and DRC violations of the decoder | at most 0 | 0 | 0 | tt | met | tuning logic and decoder layout from OpenROAD | specification |
+| `slack_slow` | Worst slack at the slow corner with 5% derate | at least 0 ns | 0.2776 | 0.2776 | tt | met | tuning logic and decoder layout from OpenROAD | specification |
+| `slack_fast` | Worst slack at the fast corner with 5% derate | at least 0 ns | 0.1569 | 0.1569 | tt | met | tuning logic and decoder layout from OpenROAD | specification |
 | `lp_thd_stretch` | Low-pass THD, stretch | at most 1% | 0.1597 | 0.2906 | ss_cold | met (stretch) | extracted core, schematic bias | specification |
-| `cutoff_tempco` | Cutoff drift from its 27 C value over -40 to 105 C, typical process | at most 5% | 8.861 | 8.861 | tt | missed (stretch, gates nothing) | extracted core, schematic bias | specification |
-| `model_q` | Verilog-A model against transistors, band-pass Q | at most 3% | 0.2547 | 0.4938 | ff_hot | met | model against transistors | project |
-| `lowlight_settle` | Settling of the LP output after an input step from dark to 0.5 uA | at most 30 us | 3.099 | 3.67 | ss_cold | met | extracted core, schematic bias | project |
-| `diode_loop_margin` | Phase margin of the level-shifted pfet diode loops, MP3 and the vbp diode | at least 45 deg | 68.82 | 65.77 | ff_hot | met | extracted core, schematic bias | project |
-| `ilp_low_voltage` | LP output current change with the ilp pin at 1.0 V, within half the DC gain window | -3 to 3% | -0.06705 | -0.1759 | ff_hot | met | extracted core, schematic bias | project |
-| `ibp_low_voltage` | BP output current change with the ibp pin at 0.75 V, within half the DC gain window | -3 to 3% | -0.3881 | -0.488 | ff_hot | met | extracted core, schematic bias | project |
+| `cutoff_tempco` | Cutoff drift from its 27 C value over -40 to 105 C, typical process | at most 5% | 8.858 | 8.858 | tt | missed (stretch, gates nothing) | extracted core, schematic bias | specification |
+| `tune_f0` | Main filter's BP centre against 150 kHz at the code held in tuned mode, 2.5 uA | -4 to 4% | 2.007 | 2.007 | tt | met | extracted core, schematic bias, replica and detector, tuning logic in Verilator | project |
+| `tune_lock` | Time from tune_en rising at pin code 4 to locked | at most 1000 us | 294.3 | 294.3 | tt | met | extracted core, schematic bias, replica and detector, tuning logic in Verilator | project |
+| `tune_supply_rejection` | Worse of the ilp and ibp currents per volt of vdd at the held code, 10 kHz to 1 MHz | at most 5 uA/V | 1.428 | 2.097 | ss_cold | met | extracted core, schematic bias, replica and detector, tuning logic in Verilator | project |
+| `tune_step_ilp` | Largest ilp excursion after a change of one code, in percent of its DC | at most 2% | 1.09 | 1.09 | tt | met | extracted core, schematic bias, replica and detector, tuning logic in Verilator | project |
+| `tune_step_ibp` | Largest ibp excursion after a change of one code, in percent of its DC | at most 2% | 0.8051 | 0.8051 | tt | met | extracted core, schematic bias, replica and detector, tuning logic in Verilator | project |
+| `tuned_supply_current` | Supply current in tuned mode with refclk running, the logic's share from its synthesised cells | at most 190 uA | 214.3 | 214.3 | tt | missed, pending: tuned supply at tt reads 214.3 uA against 190 (204.5 uA analog with refclk running at code 85, where the replica's -90 degree point meets 150 kHz, and 9.8 uA of logic from its synthesised cells; extracted core, signoff run of 2026-12-24). The held code sits about 21 codes above the pin code at tt, which adds about 20 uA in the bias and the core, and the replica draws 37.6 uA and the detector 4.5 uA. One attempt in doc/failures.md (The tuned supply current read 207 uA at the held code); a quarter-scale replica is the next | extracted core, schematic bias, replica and detector, tuning logic from its cells | project |
+| `replica_match` | Replica against main filter, ratio of their LP quadrature frequencies, 3 sigma of 50 samples | -2.2 to 2.2% | 1.38 | 1.38 | tt, 3sigma of 50 samples | met | extracted core, schematic bias | project |
+| `cal_coupling` | Calibration current into the main ibp at 150 kHz, replica at its bias | at most -60 dB | -63.15 | -63.15 | tt | met | extracted core, schematic bias | project |
+| `model_q` | Verilog-A model against transistors, band-pass Q | at most 3% | 0.2522 | 0.4916 | ff_hot | met | model against transistors | project |
+| `lowlight_settle` | Settling of the LP output after an input step from dark to 0.5 uA | at most 30 us | 3.099 | 3.675 | ss_cold | met | extracted core, schematic bias | project |
+| `diode_loop_margin` | Phase margin of the level-shifted pfet diode loops, MP3 and the vbp diode | at least 45 deg | 68.82 | 63.53 | ff_hot | met | extracted core, schematic bias | project |
+| `ilp_low_voltage` | LP output current change with the ilp pin at 1.0 V, within half the DC gain window | -3 to 3% | -0.06711 | -0.1967 | ff_hot | met | extracted core, schematic bias | project |
+| `ibp_low_voltage` | BP output current change with the ibp pin at 0.75 V, within half the DC gain window | -3 to 3% | -0.388 | -0.4803 | ff_hot | met | extracted core, schematic bias | project |
 | `diode_loop_gain_margin` | Gain margin of the level-shifted pfet diode loops, worst over every -180 degree crossing | at least 6 dB | 8.937 | 7.88 | ff_hot | met | extracted core, schematic bias | project |
-| `dark_power_up` | Settling of ilp after a 1 us supply ramp with 0.5 uA of light, from the end of the ramp | at most 100 us | 21.97 | 22.35 | ff_hot | met | extracted core, schematic bias | project |
-| `lp_dc_gain_range` | LP DC gain at 2.5 uA at both supply and temperature ends of every corner | -0.5 to 0.5 dB | -0.02857 (temp=105 vdd=1.62) | -0.04624 | ff_hot temp=105 vdd=1.62 | met | extracted core, schematic bias | project |
+| `dark_power_up` | Settling of ilp after a 1 us supply ramp with 0.5 uA of light, from the end of the ramp | at most 100 us | 35.7 | 38.79 | ff_hot | met | extracted core, schematic bias | project |
+| `lp_dc_gain_range` | LP DC gain at 2.5 uA at both supply and temperature ends of every corner | -0.5 to 0.5 dB | -0.02802 (temp=105 vdd=1.62) | -0.04443 | ff_hot temp=105 vdd=1.62 | met | extracted core, schematic bias | project |
 | `bp_q_range` | Band-pass Q at both supply and temperature ends of every corner | 0.6 to 0.85 | 0.7691 (temp=-40 vdd=1.62) | 0.7941 | ff_hot temp=-40 vdd=1.62 | met | extracted core, schematic bias | project |
-| `offset_corners` | Input-referred DC offset, \|mean\| + 3 sigma, at the slow and fast corners | -100 to 100 nA |  | 81.19 | ff_hot temp=105, 3sigma of 50 samples | met | extracted core, schematic bias | project |
-| `overload_recovery` | Settling of ilp to 2.5 uA after a 100 us overload of 20 uA | at most 30 us | 8.188 | 10.9 | ss_cold | met | extracted core, schematic bias | project |
-| `supply_rejection_ilp` | ilp current per volt of ac on the IP's vdd, worst over 10 kHz to 1 MHz, at 2.5 uA | at most 5 uA/V | 1.199 | 1.604 | ss_cold | met | extracted core, schematic bias | project |
-| `supply_rejection_ibp` | ibp current per volt of ac on the IP's vdd, worst over 10 kHz to 1 MHz, at 2.5 uA | at most 5 uA/V | 1.844 | 2.361 | ss_cold | met | extracted core, schematic bias | project |
-| `supply_rejection_range` | Worse of the ilp and ibp currents per volt of vdd at both supply and temperature ends of every corner | at most 5 uA/V | 2.907 (temp=105 vdd=1.62) | 3.282 | ff_hot temp=105 vdd=1.62 | met | extracted core, schematic bias | project |
-| `pilot_ripple` | Band-pass gain at the 150 kHz pilot tone with 1 mV of 150 kHz ripple on vdd | -0.5 to 0.5 dB | 0.2276 | 0.3416 | ff_hot | met | extracted core, schematic bias | project |
+| `offset_corners` | Input-referred DC offset, \|mean\| + 3 sigma, at the slow and fast corners | -100 to 100 nA |  | 96.5 | ff_hot temp=105, 3sigma of 50 samples | met | extracted core, schematic bias | project |
+| `overload_recovery` | Settling of ilp to 2.5 uA after a 100 us overload of 20 uA | at most 30 us | 8.184 | 10.9 | ss_cold | met | extracted core, schematic bias | project |
+| `supply_rejection_ilp` | ilp current per volt of ac on the IP's vdd, worst over 10 kHz to 1 MHz, at 2.5 uA | at most 5 uA/V | 0.893 | 1.074 | ss_cold | met | extracted core, schematic bias | project |
+| `supply_rejection_ibp` | ibp current per volt of ac on the IP's vdd, worst over 10 kHz to 1 MHz, at 2.5 uA | at most 5 uA/V | 1.299 | 1.599 | ss_cold | met | extracted core, schematic bias | project |
+| `supply_rejection_range` | Worse of the ilp and ibp currents per volt of vdd at both supply and temperature ends of every corner | at most 5 uA/V | 1.993 (temp=105 vdd=1.62) | 2.179 | ff_hot temp=105 vdd=1.62 | met | extracted core, schematic bias | project |
+| `pilot_ripple` | Band-pass gain at the 150 kHz pilot tone with 1 mV of 150 kHz ripple on vdd | -0.5 to 0.5 dB | 0.2232 | 0.3374 | ff_hot | met | extracted core, schematic bias | project |
 
 ### Drawn core
 
@@ -136,7 +160,7 @@ From `signoff run signoff/tutti_core.toml` of 2026-12-24, verdict PASS.
 
 | Row | Description | Limit | tt | Worst | Where | Status | Source | Set by |
 |---|---|---|---|---|---|---|---|---|
-| `core_lp_dc_gain` | LP DC gain at 2.5 uA with the drawn core, bias and decoder as schematic | -0.5 to 0.5 dB | -0.011 | -0.0323 | ss_cold | met | extracted core, schematic bias | project |
+| `core_lp_dc_gain` | LP DC gain at 2.5 uA with the drawn core, bias and decoder as schematic | -0.5 to 0.5 dB | -0.01099 | -0.0323 | ss_cold | met | extracted core, schematic bias | project |
 
 ### Schematic margins
 
@@ -144,8 +168,8 @@ From `signoff run signoff/tutti_schematic.toml` of 2026-12-24, verdict PASS.
 
 | Row | Description | Limit | tt | Worst | Where | Status | Source | Set by |
 |---|---|---|---|---|---|---|---|---|
-| `headroom` | Worst saturation margin of the devices that must be saturated, at 2.5 uA | at least 50 mV | 66.61 (temp=105 vdd=1.62) | 60.28 | ff_hot temp=105 vdd=1.62 | met | schematic | project |
-| `x2_gain` | DC gain gm5/g2 of the lossless integrator node X2 | at least 500 | 8485 | 7199 | ff_hot | met | schematic | project |
+| `headroom` | Worst saturation margin of the devices that must be saturated, at 2.5 uA | at least 50 mV | 66.6 (temp=105 vdd=1.62) | 60.28 | ff_hot temp=105 vdd=1.62 | met | schematic | project |
+| `x2_gain` | DC gain gm5/g2 of the lossless integrator node X2 | at least 500 | 8485 | 7197 | ff_hot | met | schematic | project |
 
 ## Response
 
@@ -159,10 +183,10 @@ The results above judge the cutoff and Q at 2.5 uA, but both move with the light
 
 | Photocurrent (uA) | tt fc (kHz) | tt Q | ss_cold fc (kHz) | ss_cold Q | ff_hot fc (kHz) | ff_hot Q |
 |---|---|---|---|---|---|---|
-| 0 (dark) | 131.6 | 0.881 | 96.0 | 0.984 | 161.6 | 0.842 |
-| 0.5 | 141.9 | 0.768 | 120.3 | 0.753 | 166.6 | 0.777 |
+| 0 (dark) | 131.6 | 0.881 | 96.0 | 0.984 | 161.8 | 0.841 |
+| 0.5 | 141.9 | 0.768 | 120.3 | 0.753 | 166.7 | 0.777 |
 | 2.5 | 144.0 | 0.745 | 127.8 | 0.749 | 164.5 | 0.745 |
-| 5 | 151.4 | 0.757 | 139.9 | 0.779 | 165.4 | 0.740 |
+| 5 | 151.4 | 0.757 | 139.9 | 0.779 | 165.5 | 0.740 |
 
 The LP -3 dB frequency (fc) and the BP Q at each photocurrent come from the photocurrent bench (extracted core, schematic bias), run by tools/datasheet.py as `signoff sim signoff/tutti.toml photocurrent --corner tt,ss_cold,ff_hot` on 2026-12-24. No row reads this bench, so `signoff run` leaves it out.
 
@@ -174,10 +198,10 @@ The table and plot give the small-signal ilp and ibp currents for each volt of a
 
 | Frequency (kHz) | tt ilp (uA/V) | tt ibp (uA/V) | ss_cold ilp (uA/V) | ss_cold ibp (uA/V) | ff_hot ilp (uA/V) | ff_hot ibp (uA/V) |
 |---|---|---|---|---|---|---|
-| 10 | 0.0538 | 0.568 | 0.0907 | 0.51 | 0.053 | 0.743 |
-| 100 | 1.1 | 1.8 | 1.56 | 2.36 | 0.968 | 1.69 |
-| 150 | 1.18 | 1.72 | 1.52 | 2 | 1.16 | 1.8 |
-| 1000 | 0.756 | 0.267 | 1.04 | 0.302 | 0.526 | 0.238 |
+| 10 | 0.125 | 0.514 | 0.151 | 0.458 | 0.122 | 0.674 |
+| 100 | 0.858 | 1.17 | 1.06 | 1.55 | 0.826 | 1.06 |
+| 150 | 0.856 | 1.27 | 0.975 | 1.45 | 0.915 | 1.32 |
+| 1000 | 0.742 | 0.263 | 1.02 | 0.3 | 0.502 | 0.224 |
 
 The currents per volt of ac on vdd come from the psrr bench (extracted core, schematic bias), psrr.dat of `signoff run signoff/tutti.toml`. Their worst from 10 kHz to 1 MHz is judged by `supply_rejection_ilp` and `supply_rejection_ibp` in the results above.
 
@@ -226,5 +250,9 @@ signoff/pending also lists these items:
 | `crossing_cutoff` | the untrimmed cutoff leaves 115 to 190 kHz at the RC-worst crossings over temperature; best figure as built, 105.3 kHz at ff with res and cap high, 105 C, 1.62 V and 199.3 kHz at ss with res and cap low, -40 C, 1.62 V (extracted core, doc/crossings.md), and one trim code brings each back. The kit's R times C spread alone is 1.67 against the window's 1.65. Four attempts at the bias in doc/failures.md (The untrimmed cutoff drifts out of its window over temperature) |
 | `crossing_trim` | the trim rows miss at the crossings: trim_step 7.43% at ss with res and cap low, -40 C and 7.22% at ff_hot, -40 C, 1.98 V; trim_high 19.2% at ss_cold and 19.1% at ff with res and cap high, 105 C, 1.62 V (extracted core, doc/crossings.md). The step compression differs by 1.22 between those corners against 1.116 that one ladder allows; three ladder attempts in doc/failures.md (The trim rows miss at the crossings) |
 | `crossing_headroom` | at ss with res and cap low and 105 C, MPG of the bias holds 37.5 mV at 1.62 V and MN1A 49.2 mV at 1.98 V against the 50 mV of the headroom row (schematic headroom bench of crossings/crossings_schematic.toml); MP3 and MP4 hold 52.8 and 59.0 mV there since the low-VT cascode reference. The offset row reads -105.1 nA at 105 C and 1.62 V (50 samples, extracted core); the pilot row +0.39 dB. Three attempts at MP3 and MP4 and the reference change in doc/failures.md (MP3 and MP4 leave saturation with ss transistors against low resistors at 105 C); none yet at MPG or MN1A |
-| `trim_code7_low_supply_hot` | at ff, 105 C and 1.62 V code 7 puts MN2C into triode (-262 mV, schematic) and the loop collapses, so the trim run there finds no cutoff at code 7 (extracted core); at 1.62 V and 105 C code 7 also leaves MN2C or MC4 in triode at tt, sf and fs, and the trim runs find code 7 at 106.7 kHz, below code 6, at sf and no cutoff at code 7 with ss transistors against low resistors (doc/crossings.md). At 1.98 V and 105 C, code 7 keeps MP3 and MP4 at 57 to 132 mV at tt, ss_cold, ff_hot and fs and MP4 at 19 mV at sf (schematic headroom bench with the trim pins at 3'b111). Code 4 holds 60.3 mV at every corner. Three attempts in doc/failures.md (Code 7 at 1.62 V and 105 C is short of headroom) |
+| `trim_code7_low_supply_hot` | codes 6 and 7 at 1.62 V and 105 C. At ff, 105 C and 1.62 V code 7 puts MN2C into triode (-262 mV, schematic) and the loop collapses, so the trim run there finds no cutoff at code 7 (extracted core); at 1.62 V and 105 C code 7 also leaves MN2C or MC4 in triode at tt, sf and fs, and the trim runs find code 7 at 106.7 kHz, below code 6, at sf and no cutoff at code 7 with ss transistors against low resistors (doc/crossings.md). At 1.98 V and 105 C, code 7 keeps MP3 and MP4 at 57 to 132 mV at tt, ss_cold, ff_hot and fs and MP4 at 19 mV at sf (schematic headroom bench with the trim pins at 3'b111). Code 4 holds 60.3 mV at every corner. Three attempts in doc/failures.md (Code 7 at 1.62 V and 105 C is short of headroom). Code 6 there breaks the supply rejection: at ff with low passives, 1.62 V and 105 C the psrr bench gives 10.1 uA/V at ilp and 7.5 uA/V at ibp at code 6 (MN2C 117 mV into triode on the schematic) and 44.5 uA/V at ibp at code 7, extracted core; the runs are in doc/failures.md (Codes 6 and 7 at 1.62 V and 105 C break the supply rejection) |
 | `cutoff_tempco_stretch` | stretch row, 8.9% drift at tt against 5% (extracted core). Attempt 4 of doc/failures.md (The untrimmed cutoff drifts out of its window over temperature) reached 4.8% but took the headroom row to -0.5 mV and the offset to 100.8 nA at tt, so the bias stays as built |
+| `tuned_upper_range_mim` | the upper tuning range from switched MIM units of C1 and C2 in the core and the replica is not built; the 128-code bias reaches about -22% to +28% of the code-64 f0 at tt by current alone, so the slow-RC crossings (about +40% needed) are not reached |
+| `tuned_crossings` | the tune bench at the twelve crossings (make crossings, doc/crossings.md) has not been run on the present design; make crossings runs it |
+| `tuned_model_records` | the long records of the tuned mode on the Verilog-A model (acquisition from every start code, a temperature ramp tracked, 20 ms of background tracking with a pilot tone) are not built |
+| `tuned_datasheet_photodiode` | the datasheet does not yet give the tuned centre's move per pF of photodiode and per uA of photocurrent |
