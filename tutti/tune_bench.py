@@ -13,6 +13,9 @@ from tutti.post import SUPPLY_BAND, PostError, check_bias_resistor_voltage
 
 TARGET_F0 = 150e3
 CODE_BITS = 7
+TOP_CODE = 2 ** CODE_BITS - 1
+# Calibration period, refclk divided by 128
+CAL_PERIOD = 128 / 19.2e6
 PIN_CODE = 4
 TUNE_RISE = 2e-6
 TRAN_STOP = 1050e-6
@@ -34,7 +37,7 @@ STEP_WINDOW = 20e-6
 TRAN_COLUMNS = ["time", "ten", "lock", "b0", "b1", "b2", "b3", "b4", "b5", "b6", "ilp", "ibp", "room", "idd"]
 
 # The analog supply current at the held code is averaged over the two calibration periods before locked rises.
-SUPPLY_WINDOW = 2 * 128 / 19.2e6
+SUPPLY_WINDOW = 2 * CAL_PERIOD
 
 
 class TuneBench(Bench):

@@ -8,15 +8,20 @@ from tutti.logic_current import figures as logic_figures
 from tutti.model_bench import run_bench
 from tutti.measure import MeasureError, quadrature_frequency, window_average
 from tutti.post import PostError, check_bias_resistor_voltage
-from tutti.tune_bench import TARGET_F0, BenchError, TuneBench, code_sources, supply_voltage
-
-TOP_CODE = 127
+from tutti.tune_bench import (
+    CAL_PERIOD,
+    TARGET_F0,
+    TOP_CODE,
+    BenchError,
+    TuneBench,
+    code_sources,
+    supply_voltage,
+)
 
 # The held code is set from t = 0, so the record needs only the two calibration periods it averages
 # and one more for the logic to leave reset and run its frames.
-PERIOD = 128 / 19.2e6
-WINDOW = 2 * PERIOD
-STOP = 3 * PERIOD
+WINDOW = 2 * CAL_PERIOD
+STOP = 3 * CAL_PERIOD
 
 
 def replica_f90(bench, code, vdd):
