@@ -226,7 +226,7 @@ The plan of the tuned mode was reviewed before it was built, by a reviewer who h
      - Current alone cannot reach 150 kHz at the slow-RC crossings (f0 106.6 kHz at code 4 with ss, res and cap high, 105 C, 1.62 V), and at ff with res and cap high, 105 C, 1.62 V the loop passes the fold after code 5, where more current lowers f0.
      - blocks the mode there
      - The replica carries a headroom sense: a quarter-width copy of MP4 with about 200 kohm less drain room than MP4 is compared with a copy that has the same room, and room falls once the first has lost 4.5%. The logic never raises the code while room is low. The switched MIM units for the upper range are not built.
-     - tune bench at tt, ss_cold and ff_hot (locked at codes 86, 112 and 54; room fell only for under a microsecond during the search at tt and ss_cold, never at a held code); the tune bench at the crossings (``make crossings``) has not been run on this design, and the MIM range is open in signoff/pending (tuned_upper_range_mim, tuned_crossings).
+     - tune bench at tt, ss_cold and ff_hot (locked at codes 86, 112 and 54; room fell only for under a microsecond during the search at tt and ss_cold, never at a held code); at some crossings the tuned mode fails: locked rises with the centre more than 4% from 150 kHz at fs, 105 C, 1.62 V (the correlator decides hold at every decision), fs, -40 C, 1.62 V and tt, -40 C, 1.98 V. These and the MIM range are open in signoff/pending (tuned_upper_range_mim, tuned_crossings).
    * - T2
      - The replica had no photodiode capacitance, so the main filter would lock 3.0% low.
      - blocks the accuracy row
@@ -240,8 +240,8 @@ The plan of the tuned mode was reviewed before it was built, by a reviewer who h
    * - T4
      - The accuracy budget did not close: 3 sigma of the replica's 0.73% is 2.2%, a sign-only stop is a full step off, and a 1 uA calibration DC is off the main filter's density.
      - blocks the accuracy row
-     - I_C = 1.25 uA, so the replica runs at the main filter's 2.5 uA density, and 128 codes of about 0.5% of f0.
-     - tune_f0 (within 4% at every corner): 2.01% at tt, 0.59% at ss_cold, 0.99% at ff_hot, met; replica_match 1.38%.
+     - I_C = 1.25 uA, so the replica runs at the main filter's 2.5 uA density, and 128 codes of about 0.4% of f0.
+     - tune_f0 (within 4% at the three sign-off corners): 2.01% at tt, 0.59% at ss_cold, 0.99% at ff_hot, met; replica_match 1.38%.
    * - T5
      - The tuning logic in d_cosim draws nothing from vdd, so a tuned supply figure would miss the clocked flip-flops.
      - check could pass without proof
@@ -255,5 +255,5 @@ The plan of the tuned mode was reviewed before it was built, by a reviewer who h
    * - T7
      - Codes 6 and 7 at 1.62 V and 105 C break the supply rejection (10.1 and 7.5 uA/V at code 6, 44.5 uA/V at code 7 at ff with low passives, extracted core).
      - a held code breaks a met row
-     - The room signal holds the code out of the region short of headroom, and the tune bench runs the main filter's supply rejection at the held code.
+     - The logic never raises the code while room is low, but a search step of up to 32 codes can land past the code where room falls, and the code is then held there. The tune bench runs the main filter's supply rejection at the held code.
      - tune_supply_rejection at every corner: 1.43 at tt, 2.10 at ss_cold, 1.32 at ff_hot uA/V, met; the pin codes 6 and 7 stay open in signoff/pending (trim_code7_low_supply_hot).

@@ -1,6 +1,6 @@
 # tutti-pilot
 
-tutti-pilot is a current-mode Butterworth biquad in SKY130 (1.8 V devices, 1.62 to 1.98 V, -40 to 105 C) for the monitor photodiode of an optical transceiver. From one photocurrent it gives a 150 kHz low-pass output (ilp) that reports average optical power and a band-pass output (ibp) centred at the same frequency that supervises a pilot tone. The loop is a lossy current-mirror integrator followed by a lossless one, with the second output fed back to the first input, after the technique of "Current-Mirror Based Filters With Reduced Circuit Complexity" (Nako, Psychalinos, Minaei and Yuce, International Journal of Circuit Theory and Applications, 2025), Section 2.1 for the lossless integrator and Section 3 for the two-integrator-loop biquad. A constant-gm bias on res_high_po sets every gm, and a 3-bit static trim of its resistor re-centres the cutoff. In the tuned mode, a half-scale replica of the filter, a correlator and a small state machine on a 19.2 MHz reference clock step a finer bias code until the band-pass centre sits at 150 kHz.
+tutti-pilot is a current-mode Butterworth biquad in SKY130 (1.8 V devices, 1.62 to 1.98 V, -40 to 105 C) for the monitor photodiode of an optical transceiver. From one photocurrent it gives a 150 kHz low-pass output (ilp) that reports average optical power and a band-pass output (ibp) centred at the same frequency that supervises a pilot tone. The loop is a lossy current-mirror integrator followed by a lossless one, with the second output fed back to the first input, after the technique of "Current-Mirror Based Filters With Reduced Circuit Complexity" (Nako, Psychalinos, Minaei and Yuce, International Journal of Circuit Theory and Applications, 2025), Section 2.1 for the lossless integrator and Section 3 for the two-integrator-loop biquad. A constant-gm bias on res_high_po sets every gm, and a 3-bit static trim of its resistor re-centres the cutoff. In the tuned mode, a half-scale replica of the filter, a correlator and a small state machine on a 19.2 MHz reference clock step a finer bias code until the band-pass centre sits at 150 kHz, which holds at the three sign-off corners but not at some crossings of the operating range (Tuned mode).
 
     iin ──► X1 [MN1 self-cascoded diode, C1] ──► MN2 ──► MC3 ──► MP3 (level-shifted diode) ──► MP4 ──► MC4 ──► X2 [C2, MN4 sink]
              ▲      └──► MN3 ─────────────────────────────────────────────────────────────────────────────────► ibp
@@ -12,15 +12,15 @@ tutti-pilot is a current-mode Butterworth biquad in SKY130 (1.8 V devices, 1.62 
                          ▲ fast, slow, room     └─► cal, win, rst, strobe, locked
                          └── tutti_pd (two MIM integrators, two latches) ◄── lpr ◄── tutti_replica (half-scale filter on vbn, vbpr, vcg, vbx, calibration source, headroom sense)
 
-The signal and bias nfets run in moderate inversion (gm/ID near 6.5 for a series pair at tt), so the bias current is about 7 uA at tt and spreads about 2x over process, temperature and trim. MN1 and MN2 are cascoded by low-VT devices whose gates sit on X1, and MP3 and MP4 by low-VT pfets on one gate, so both mirrors keep equal drain voltages at every supply. That gate comes from a low-VT diode with a small regular-VT shunt, so the drain room of MP3 and MC3 holds at the mixed corners sf and fs too. Every bias line follows the rail that its devices' sources sit on: the vbp follower has its bulk on its own source, the loop capacitors return to vdd, and vbp and vbn reach the core through 100 kohm low-passes. Supply ripple therefore reaches ilp and ibp at 2.2 uA/V or less between 10 kHz and 1 MHz. The filter core (both integrators, the mirrors and the MIM array) is drawn by one gdstk script and passes DRC and LVS. A Verilog-A model, fitted at each corner to block runs of the extracted core, agrees with the transistors on the LP cutoff within 1.6% and on the BP Q within 0.5%, and carries the records too long for CI. The tuning logic and the decoder have a self-checking bench around the model in Icarus and go through the stock OpenROAD flow. doc/datasheet.md is the datasheet. During a 20 uA overload at ss_cold the vpd replica (18 uA there) runs out and vpd falls to -0.74 V, and ilp recovers within 10.8 us of the overload's end.
+The signal and bias nfets run in moderate inversion (gm/ID near 6.5 for a series pair at tt), so the bias current is about 7 uA at tt and spreads about 2x over process, temperature and trim. MN1 and MN2 are cascoded by low-VT devices whose gates sit on X1, and MP3 and MP4 by low-VT pfets on one gate, so both mirrors keep equal drain voltages at every supply. That gate comes from a low-VT diode with a small regular-VT shunt, so the drain room of MP3 and MC3 holds at the mixed corners sf and fs too. Every bias line follows the rail that its devices' sources sit on: the vbp follower has its bulk on its own source, the loop capacitors return to vdd, and vbp and vbn reach the core through 100 kohm low-passes. Supply ripple therefore reaches ilp and ibp at 2.2 uA/V or less between 10 kHz and 1 MHz. The filter core (both integrators, the mirrors and the MIM array) is drawn by one gdstk script and passes DRC and LVS. A Verilog-A model, fitted at each corner to block runs of the extracted core, agrees with the transistors on the LP cutoff within 1.6% and on the BP Q within 0.5%, and carries the records too long for CI. The tuning logic and the decoder have a self-checking bench around the model in Icarus and go through the stock OpenROAD flow. doc/datasheet.md is the datasheet. During a 20 uA overload at ss_cold the vpd replica (18 uA there) runs out and vpd falls to -0.74 V, and ilp recovers to within 10% of its final value within 10.9 us of the overload's end.
 
 ## Results
 
-The figures come from `signoff run signoff/tutti.toml` of 2026-12-24, which simulates the extracted core (Magic, capacitance only) with the bias and the decoder as schematic, at tt, ss_cold and ff_hot. signoff's own table says "on the schematic" for these rows, because the bias and the decoder are schematic; its runs print "Schematic of tutti_trim, tutti_bias", and the core in them is the extracted netlist. The model row compares the Verilog-A model with the extracted core at each corner, and the decoder rows come from its RTL in Icarus and its routed layout. The headroom and X2 gain rows come from `signoff run signoff/tutti_schematic.toml` of the same day on the schematic, because they read devices by name, and that configuration adds the mixed corners sf and fs with typical passives. Worst is the figure furthest toward the limit, and the offset is over 50 mismatch samples at -40, 27 and 105 C. doc/datasheet.md has every row with its source, and the trim table at every corner.
+The figures come from `signoff run signoff/tutti.toml` of 2026-12-24, which simulates the extracted core (Magic, capacitance only) with the bias and the decoder as schematic, at tt, ss_cold and ff_hot. signoff's own table says "on the schematic" for these rows, because the bias and the decoder are schematic; its runs print "Schematic of tutti_trim, tutti_bias", and the core in them is the extracted netlist. The model row compares the Verilog-A model with the extracted core at each corner, and the decoder rows come from its RTL in Icarus and its routed layout. The headroom and X2 gain rows come from `signoff run signoff/tutti_schematic.toml` of the same day on the schematic, because they read devices by name, and that configuration adds the mixed corners sf and fs with typical passives. Worst is the figure furthest toward the limit, and the offset is over 50 mismatch samples at -40, 27 and 105 C. Settling times are to within 10% of the final value. doc/datasheet.md has every row with its source, and the trim table at every corner.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| LP -3 dB frequency (kHz) | 115 to 190 | 143.9 | 127.7 | ss_cold | met |
+| LP -3 dB frequency at 2.5 uA (kHz) | 115 to 190 | 143.9 | 127.7 | ss_cold | met |
 | BP Q | 0.6 to 0.85 | 0.745 | 0.750 | ss_cold | met |
 | LP DC gain at 2.5 uA (dB) | -0.5 to 0.5 | -0.011 | -0.032 | ss_cold | met |
 | Offset, \|mean\| + 3 sigma (nA) | at most 100 | 79.2 (27 C) | 80.0 | tt, -40 C | met |
@@ -28,9 +28,9 @@ The figures come from `signoff run signoff/tutti.toml` of 2026-12-24, which simu
 | LP THD, stretch (%) | at most 1 | 0.16 | 0.29 | ss_cold | met |
 | Input noise, 1 to 150 kHz (nA rms) | at most 5 | 2.04 | 2.35 | ff_hot | met |
 | Supply current (uA) | at most 200 | 138.3 | | tt only | met |
-| Largest trim step (%) | at most 7 | 6.86 | 6.86 | tt | met |
-| Lowest trim code (%) | at most -20 | -22.2 | -21.1 | ss_cold | met |
-| Highest trim code (%) | at least 20 | 22.0 | 20.5 | ff_hot | met |
+| Largest trim step at 2.5 uA (%) | at most 7 | 6.86 | 6.86 | tt | met |
+| Lowest trim code at 2.5 uA (%) | at most -20 | -22.2 | -21.1 | ss_cold | met |
+| Highest trim code at 2.5 uA (%) | at least 20 | 22.0 | 20.5 | ff_hot | met |
 | BP gain at the 150 kHz pilot tone, tt (dB) | -0.5 to 0.5 | 0.19 | | tt only | met |
 | BP gain at the pilot tone (dB) | -1.5 to 0.5 | 0.19 | 0.30 | ff_hot | met |
 | Settling after a supply ramp (us) | at most 100 | 22.5 | 24.8 | ss_cold | met |
@@ -64,7 +64,7 @@ The figures come from `signoff run signoff/tutti.toml` of 2026-12-24, which simu
 | Tuned ilp step at a one-code change (%) | at most 2 | 1.09 | | tt only | met |
 | Tuned ibp step at a one-code change (%) | at most 2 | 0.81 | | tt only | met |
 | Replica against main filter, f90 ratio, 3 sigma of 50 samples (%) | -2.2 to 2.2 | 1.38 | | tt only | met |
-| Calibration tone into the main ibp at 150 kHz (dB) | at most -60 | -63.2 | | tt only | met |
+| Calibration tone into the main ibp at 150 kHz, ac current into the replica's X1 at the pin code, tt (dB) | at most -60 | -63.2 | | tt only | met |
 | Tuned supply current with refclk running (uA) | at most 190 | 214.3 | | tt only | missed (pending) |
 
 With tune_en low every row is met in pin mode as before. Some pin-mode figures moved with the tuned mode's changes to the shared bias: MCN grew from 100 to 250 um and vbni gained a 20 pF gate capacitor, which lowered the supply rejection figures and the input noise and slowed the settling after a supply ramp (15.7 to 22.5 us at tt) and after a ramp with light (22.0 to 35.7 us). The offset rows moved (67.9 to 79.2 nA at tt, 81.2 to 96.5 nA at the corners) with no change to the DC circuit of pin mode: the new blocks' devices draw mismatch from the same seeded sequence, so the core's 50 samples are not those of the earlier run. The rows after the logic's are the project's own. The tuned rows come from the tune, replica and tune_supply benches of the same run, with the tuning logic built by Verilator into d_cosim and, for the supply row, from a transistor run of its synthesised cells. The five planted faults (the MP3 loop resistor drawn ten times long, a typo in the trim ladder, MNO drawn 69 um wide in place of 96, two trim bits swapped in the decoder, and C1 taken 1.2 times too large in the model fit) are each caught by the row named in signoff/tutti.toml. The offset budget of each matched group is in doc/offset_budget.md (`make offset-budget`), the runs at the crossings of the operating range are in doc/crossings.md (`make crossings`), and the review of the design with the run that covers each finding is in doc/design_review.rst.
@@ -75,7 +75,7 @@ model/tutti_biquad.va is the two-node model: X1 with the EKV law of MN1, its con
 
 ## Tuned mode
 
-With tune_en high and a 19.2 MHz clock on refclk, the band-pass centre of the filter is locked to 150 kHz. A half-scale replica of the filter (tutti_replica) sits on the same bias lines as the main filter, with 1 pF of MIM on its X1 for half the benched photodiode, and is driven by a square calibration current of 0 or 2.5 uA at refclk/128, 150.0 kHz. At its centre the replica's LP output lags the calibration current by 90 degrees. The correlator (tutti_pd) steers the LP current less its mean onto one 5 pF MIM integrator in the first half of the period and onto another in the second, and after a period two clocked latches compare the difference against plus and minus a 5 mV threshold: fast, slow or hold. The tuning logic (rtl/tutti_tune.sv) then moves the bias code. It starts at the pin code, searches in halving steps from 32 codes, waits three calibration periods (20 us) after every change so that the bias lines settle, then tracks one code at a time after two equal decisions, and raises locked after eight holds in a row. When tune_en falls, the code walks back to the pin code one step per settling wait, and the logic goes back to reset. The main filter's signal path is never switched.
+With tune_en high and a 19.2 MHz clock on refclk, the band-pass centre is locked to 150 kHz at the three sign-off corners. At some crossings locked rises with the centre more than 4% from 150 kHz (fs at 105 C and 1.62 V, where the correlator decides hold at every decision, fs at -40 C and 1.62 V, and tt at -40 C and 1.98 V), so there locked does not show that the centre is at 150 kHz. A half-scale replica of the filter (tutti_replica) sits on the same bias lines as the main filter, with 1 pF of MIM on its X1 for half the benched photodiode, and is driven by a square calibration current of 0 or 2.5 uA at refclk/128, 150.0 kHz. At its centre the replica's LP output lags the calibration current by 90 degrees. The correlator (tutti_pd) steers the LP current less its mean onto one 5 pF MIM integrator in the first half of the period and onto another in the second, and after a period two clocked latches compare the difference against plus and minus a 5 mV threshold: fast, slow or hold. The tuning logic (rtl/tutti_tune.sv) then moves the bias code. It starts at the pin code, searches in halving steps from 32 codes, waits three calibration periods (20 us) after every change so that the bias lines settle, then tracks one code at a time after two equal decisions, and raises locked after eight holds in a row. When tune_en falls, the code walks back to the pin code one step per settling wait, and the logic goes back to reset. The main filter's signal path is never switched.
 
 | tune_en | refclk | Code | Behaviour |
 |---|---|---|---|
@@ -85,7 +85,7 @@ With tune_en high and a 19.2 MHz clock on refclk, the band-pass centre of the fi
 | 1 to 0 | running | walks back to the pin code | one code per settling wait, then reset |
 | 1 | stopped | held | the filter keeps its last code; locked is valid only while refclk runs |
 
-The bias code is tcode = 16 row + column. The row picks one of the eight ladder taps, which are the pin codes' taps, and the column turns on one of 15 fine devices beside MB2 of the beta multiplier, so that each code raises the bias current by about 1.05% and f0 by about 0.5%. The pin code p is code 16p on its own tap with no fine device, so pin mode is the signed-off bias exactly. The codes reach about -22% to +28% of the f0 of code 64 at tt. The replica's headroom sense (room) holds the code from rising once a copy of its MP4 with less drain room than MP4 starts to lose current, so the held code stays out of the region where MP4 would leave saturation.
+The bias code is tcode = 16 row + column. The row picks one of the eight ladder taps, which are the pin codes' taps, and the column turns on one of 15 fine devices beside MB2 of the beta multiplier, so that each code raises the bias current by about 1.05% and f0 by about 0.4%. The pin code p is code 16p on its own tap with no fine device, so pin mode is the signed-off bias exactly. The codes reach about -22% to +28% of the f0 of code 64 at tt. The replica's headroom sense (room) falls once a copy of its MP4 with less drain room than MP4 starts to lose current. The logic reads room before each change and never raises the code while room is low, but a search step of up to 32 codes can land past the code where room falls, and the code is then held there.
 
 The replica locks at its LP's -90 degree point, which sits about 2% below the main filter's BP magnitude peak, so the tuned BP centre reads 0.6 to 2.0% above 150 kHz at the three corners (2.01% at tt, on the extracted core, `signoff run signoff/tutti.toml` of 2026-12-24). The loop locked within 194 to 294 us, at codes 86, 112 and 54 at tt, ss_cold and ff_hot, and the replica's room signal fell only for under a microsecond at the search's first code at tt and ss_cold, never at a held code. The replica and the detector take their vbp from a low-pass of their own, because the calibration swing on a shared vbp reached the main ibp at -58.8 dB.
 
@@ -113,7 +113,7 @@ The core is 365 x 354 um (129,000 um2), most of it the common-centroid array of 
 | trim0, trim1, trim2 | input | static cutoff trim, 1.8 V CMOS, must be driven; untrimmed code 3'b100 |
 | refclk | input | 19.2 MHz reference for the tuned mode, 1.8 V CMOS; ignored while tune_en is low |
 | tune_en | input | static, 1.8 V CMOS, must be driven; high selects the tuned mode |
-| locked | output | high once the tuned code has held for eight decisions; valid while refclk runs |
+| locked | output | high once the tuned code has held for eight decisions, with the band-pass centre within 4% of 150 kHz at the sign-off corners; valid while refclk runs |
 | tcode0..tcode6 | output | the bias code in use (16 trim + fine code), for test and telemetry |
 
 The photodiode (a current source with 2 pF and 10 Mohm) sits between vpd and iin. The benches load ilp and ibp with a diode-connected pfet_01v8_lvt (W = 10 um, L = 2 um) on a supply equal to vdd, the input of the next stage.
@@ -168,4 +168,4 @@ On a fresh machine, from the project root:
 
 ## Open items
 
-signoff/pending lists every figure still missed, with its best figure and where its attempts are recorded (doc/failures.md). Apart from the stretch row, they lie at combinations of the operating range that no locked corner holds (doc/crossings.md, `make crossings` of 2026-12-24, extracted core, with the saturation margins on the schematic). The untrimmed cutoff leaves its window at the RC-worst crossings over temperature (105.3 to 199.3 kHz), and one trim code brings each back. The trim rows miss by up to 0.9% at some crossings, because the cutoff follows the ladder by a different share at each. With ss transistors against low resistors at 105 C, MP3 and MP4 now keep 52.8 mV or more, but MPG of the bias holds 37.5 mV at 1.62 V and MN1A 49.2 mV at 1.98 V, and the offset row reads -105.1 nA there at 1.62 V. Code 7 at 1.62 V and 105 C runs out of headroom at ff, sf and with low resistors. The sf and fs crossings at 105 C and 1.98 V and fs at -40 C meet every row they run. The stretch tempco row reads 8.9% against 5%. In the tuned mode, the supply current at tt misses its 190 uA (see the results above), because the tuned code sits 17 codes above the pin code and the replica draws 37.6 uA; the switched MIM units for the upper tuning range are not built, so the slow-RC crossings are out of the tuned range; the tune bench has not yet run at the crossings; the long records of the tuned mode on the model are not built; and the datasheet does not yet give the tuned centre's move with photodiode capacitance and photocurrent. The routed logic has 363 cells against the 300 of the plan.
+signoff/pending lists every figure still missed, with its best figure and where its attempts are recorded (doc/failures.md). Apart from the stretch row, they lie at combinations of the operating range that no locked corner holds (doc/crossings.md, `make crossings` of 2026-12-24, extracted core, with the saturation margins on the schematic). The untrimmed cutoff leaves its window at the RC-worst crossings over temperature (105.3 to 199.3 kHz), and one trim code brings each back. The trim rows miss by up to 0.9% at some crossings, because the cutoff follows the ladder by a different share at each. With ss transistors against low resistors at 105 C, MP3 and MP4 now keep 52.8 mV or more, but MPG of the bias holds 37.5 mV at 1.62 V and MN1A 49.2 mV at 1.98 V, and the offset row reads -105.1 nA there at 1.62 V. Code 7 at 1.62 V and 105 C runs out of headroom at ff, sf and with low resistors. The sf and fs crossings at 105 C and 1.98 V and fs at -40 C meet every row they run. The stretch tempco row reads 8.9% against 5%. In the tuned mode, the supply current at tt misses its 190 uA (see the results above), because the tuned code sits 17 codes above the pin code and the replica draws 37.6 uA; the switched MIM units for the upper tuning range are not built, so the slow-RC crossings are out of the tuned range; at some crossings locked rises with the band-pass centre more than 4% from 150 kHz (Tuned mode); the long records of the tuned mode on the model are not built; and the datasheet does not yet give the tuned centre's move with photodiode capacitance and photocurrent. The routed logic has 363 cells against the 300 of the plan.

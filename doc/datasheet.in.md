@@ -6,7 +6,7 @@ The filter is a loop of two current-mirror integrators. A lossy integrator (tau1
 
     LP = 1 / (s^2 tau1 tau2 + s tau2 + 1)      BP = s tau2 / (s^2 tau1 tau2 + s tau2 + 1)
 
-With tau2 = 2 tau1 the Q is sqrt(tau1 / tau2) = 0.707, and the band-pass peaks at unity gain with zero phase at the centre frequency. A constant-gm bias on res_high_po sets every gm, so the cutoff follows 1/(R C) of the kit's resistor and MIM capacitors, and a 3-bit static trim of the bias resistor re-centres it. A tuned mode locks the band-pass centre to 150 kHz against a 19.2 MHz reference clock instead.
+With tau2 = 2 tau1 the Q is sqrt(tau1 / tau2) = 0.707, and the band-pass peaks at unity gain with zero phase at the centre frequency. A constant-gm bias on res_high_po sets every gm, so the cutoff follows 1/(R C) of the kit's resistor and MIM capacitors, and a 3-bit static trim of the bias resistor re-centres it. A tuned mode locks the band-pass centre to 150 kHz against a 19.2 MHz reference clock instead, at the three sign-off corners but not at some crossings of the operating range (Tuned mode).
 
 ## Block diagram
 
@@ -43,7 +43,7 @@ At DC the band-pass current is zero, so MN1 carries its bias current whatever th
 | trim0, trim1, trim2 | input | static cutoff trim, 1.8 V CMOS, must be driven (untrimmed code 3'b100) |
 | refclk | input | 19.2 MHz reference of the tuned mode, 1.8 V CMOS; ignored while tune_en is low |
 | tune_en | input | static, 1.8 V CMOS, must be driven; high selects the tuned mode |
-| locked | output | high once the tuned code has held for eight decisions; valid only while refclk runs |
+| locked | output | high once the tuned code has held for eight decisions, with the band-pass centre within 4% of 150 kHz at the sign-off corners; valid only while refclk runs |
 | tcode0 to tcode6 | output | the bias code in use, 16 trim in pin mode, for test and telemetry |
 
 The photodiode sits between vpd and iin, so its leakage resistance sees only the small difference between the two pins rather than a rail. Note that ibp carries the DC bias current I_B1 under the band-pass signal, and the next stage must take it out.
@@ -68,7 +68,7 @@ The saturation margins (signoff/tutti_schematic.toml) also run the mixed corners
 
 ## Using the trim
 
-The pins trim2, trim1 and trim0 select one of eight taps of the bias resistor ladder. They are static 1.8 V CMOS inputs that go straight to the decoder's gates with no pull resistor, so they must be tied or driven from a register. Code 3'b100 is the untrimmed cutoff. Each code up raises the cutoff by 6 to 7% and each code down lowers it by as much, so the codes span a little over 20% either way at the three sign-off corners. At some crossings of the operating range the steps reach 7.43% or the top code only +19.2% (doc/crossings.md), and code 3'b111 at 1.62 V and 105 C leaves the core short of headroom, as the open items below describe.
+The pins trim2, trim1 and trim0 select one of eight taps of the bias resistor ladder. They are static 1.8 V CMOS inputs that go straight to the decoder's gates with no pull resistor, so they must be tied or driven from a register. Code 3'b100 is the untrimmed cutoff. Each code up raises the cutoff by 6 to 7% at 2.5 uA, and the codes span a little over 20% either way at the three sign-off corners. The step grows as the light falls and exceeds 7% at 0.5 uA, and at 5 uA the codes span less than 20% either way. At some crossings of the operating range the steps reach 7.43% or the top code only +19.2% (doc/crossings.md), and code 3'b111 at 1.62 V and 105 C leaves the core short of headroom, as the open items below describe.
 
 A part is trimmed by measuring the low-pass -3 dB frequency at code 3'b100, taking the ratio of the target to it, and choosing the code whose ratio to code 4 in the table below comes nearest. For example, a part that reads 12% low at code 3'b100 takes code 3'b110, two steps up, which lands within 1% of the target.
 
@@ -78,13 +78,13 @@ The table gives the LP -3 dB frequency at 2.5 uA for every code, from the trim b
 
 ## Tuned mode
 
-With tune_en low the part is in pin mode, set by the trim pins alone, and every row below that does not name the tuned mode is judged there. With tune_en high and refclk running, a half-scale replica of the filter on the same bias lines is driven by a 150 kHz square calibration current (refclk/128), and a correlator tells whether the replica's centre is above, below or within a hold zone of 150 kHz once every two calibration periods (13.3 us). The tuning logic searches a 7-bit bias code from the pin code (16 trim) in halving steps from 32 codes, waits 20 us after every change for the bias lines to settle, then moves one code at a time after two equal decisions, and raises locked after eight holds in a row. One code moves the bias current by about 1.05% and f0 by about 0.5%. Codes run from 0 to 127, about -22% to +28% of the f0 of code 64 at tt. The code is never raised while the replica's headroom sense reports less than about 50 mV of drain room. When tune_en falls, the code walks back to the pin code one step every 20 us before the logic returns to reset, so the outputs see no jump. If refclk stops, the code holds and locked must be ignored.
+With tune_en low the part is in pin mode, set by the trim pins alone, and every row below that does not name the tuned mode is judged there. With tune_en high and refclk running, a half-scale replica of the filter on the same bias lines is driven by a 150 kHz square calibration current (refclk/128), and a correlator tells whether the replica's centre is above, below or within a hold zone of 150 kHz once every two calibration periods (13.3 us). The tuning logic searches a 7-bit bias code from the pin code (16 trim) in halving steps from 32 codes, waits 20 us after every change for the bias lines to settle, then moves one code at a time after two equal decisions, and raises locked after eight holds in a row. One code moves the bias current by about 1.05% and f0 by about 0.4%. Codes run from 0 to 127, about -22% to +28% of the f0 of code 64 at tt. The replica's headroom sense (room) falls below about 50 mV of drain room. The logic reads room before each change and never raises the code while room is low, but a search step of up to 32 codes can land past the code where room falls, and the code is then held there. When tune_en falls, the code walks back to the pin code one step every 20 us before the logic returns to reset, so the outputs see no jump. If refclk stops, the code holds and locked must be ignored.
 
-The replica locks its LP's -90 degree point, which sits about 2% below the main filter's band-pass peak, so the tuned band-pass centre reads 0.6 to 2.0% above 150 kHz at the three corners. The replica carries 1 pF for half of the benched 2 pF photodiode, so a photodiode of another capacitance moves the tuned centre. In the tuned mode the replica, the correlator and the logic add about 52 uA of supply current at tt, and the tuned code at tt lies about 21 codes above the pin code, which adds about 20 uA more in the bias and the core, so the tuned supply reads 214 uA at tt (the tuned_supply_current row below, missed).
+The replica locks its LP's -90 degree point, which sits about 2% below the main filter's band-pass peak, so the tuned band-pass centre reads 0.6 to 2.0% above 150 kHz at the three corners. At some crossings locked rises with the centre more than 4% from 150 kHz (fs at 105 C and 1.62 V, where the correlator decides hold at every decision, fs at -40 C and 1.62 V, and tt at -40 C and 1.98 V), so there locked does not show that the centre is at 150 kHz, as the open items below describe. The replica carries 1 pF for half of the benched 2 pF photodiode, so a photodiode of another capacitance moves the tuned centre. In the tuned mode the replica, the correlator and the logic add about 52 uA of supply current at tt, and the tuned code at tt lies about 21 codes above the pin code, which adds about 20 uA more in the bias and the core, so the tuned supply reads 214 uA at tt (the tuned_supply_current row below, missed). The cal_coupling row below is taken with an ac current into the replica's X1 at the pin code, at tt. With the calibration switch running at the held code the tone in ibp is larger, and at ff_hot it exceeds -60 dB.
 
 ## Results
 
-Each table holds every row of one sign-off configuration, the rows of the specification and the project's own. The tt column is the figure at the typical corner. Where a row sweeps supply or temperature at each corner, it is the typical corner's figure nearest the limit, with its setting in parentheses. Worst is the figure that signoff judged, the one nearest the limit over every corner, and Where is its corner with any temperature (temp, in C) or supply (vdd, in V) setting, as the run names it. A stretch row is printed and gates nothing.
+Each table holds every row of one sign-off configuration, the rows of the specification and the project's own. The tt column is the figure at the typical corner. Where a row sweeps supply or temperature at each corner, it is the typical corner's figure nearest the limit, with its setting in parentheses. Worst is the figure that signoff judged, the one nearest the limit over every corner, and Where is its corner with any temperature (temp, in C) or supply (vdd, in V) setting, as the run names it. A stretch row is printed and gates nothing. Settling times are to within 10% of the final value.
 
 The source says what was simulated. "extracted core, schematic bias" is the drawn core from its Magic extraction (capacitance only), with the bias and the decoder as schematic. "schematic" is every block as schematic, which the saturation margins need because they read devices by name. "model against transistors" marks a row that compares the Verilog-A model with the transistors, and the logic rows come from the RTL of the tuning logic and decoder in Icarus and their layout from OpenROAD. The tuned rows come from the whole circuit with the tuning logic built by Verilator. A run's date is the day (UTC) on which its report.json was written.
 

@@ -8,7 +8,7 @@ The filter is a loop of two current-mirror integrators. A lossy integrator (tau1
 
     LP = 1 / (s^2 tau1 tau2 + s tau2 + 1)      BP = s tau2 / (s^2 tau1 tau2 + s tau2 + 1)
 
-With tau2 = 2 tau1 the Q is sqrt(tau1 / tau2) = 0.707, and the band-pass peaks at unity gain with zero phase at the centre frequency. A constant-gm bias on res_high_po sets every gm, so the cutoff follows 1/(R C) of the kit's resistor and MIM capacitors, and a 3-bit static trim of the bias resistor re-centres it. A tuned mode locks the band-pass centre to 150 kHz against a 19.2 MHz reference clock instead.
+With tau2 = 2 tau1 the Q is sqrt(tau1 / tau2) = 0.707, and the band-pass peaks at unity gain with zero phase at the centre frequency. A constant-gm bias on res_high_po sets every gm, so the cutoff follows 1/(R C) of the kit's resistor and MIM capacitors, and a 3-bit static trim of the bias resistor re-centres it. A tuned mode locks the band-pass centre to 150 kHz against a 19.2 MHz reference clock instead, at the three sign-off corners but not at some crossings of the operating range (Tuned mode).
 
 ## Block diagram
 
@@ -45,7 +45,7 @@ At DC the band-pass current is zero, so MN1 carries its bias current whatever th
 | trim0, trim1, trim2 | input | static cutoff trim, 1.8 V CMOS, must be driven (untrimmed code 3'b100) |
 | refclk | input | 19.2 MHz reference of the tuned mode, 1.8 V CMOS; ignored while tune_en is low |
 | tune_en | input | static, 1.8 V CMOS, must be driven; high selects the tuned mode |
-| locked | output | high once the tuned code has held for eight decisions; valid only while refclk runs |
+| locked | output | high once the tuned code has held for eight decisions, with the band-pass centre within 4% of 150 kHz at the sign-off corners; valid only while refclk runs |
 | tcode0 to tcode6 | output | the bias code in use, 16 trim in pin mode, for test and telemetry |
 
 The photodiode sits between vpd and iin, so its leakage resistance sees only the small difference between the two pins rather than a rail. Note that ibp carries the DC bias current I_B1 under the band-pass signal, and the next stage must take it out.
@@ -74,7 +74,7 @@ The saturation margins (signoff/tutti_schematic.toml) also run the mixed corners
 
 ## Using the trim
 
-The pins trim2, trim1 and trim0 select one of eight taps of the bias resistor ladder. They are static 1.8 V CMOS inputs that go straight to the decoder's gates with no pull resistor, so they must be tied or driven from a register. Code 3'b100 is the untrimmed cutoff. Each code up raises the cutoff by 6 to 7% and each code down lowers it by as much, so the codes span a little over 20% either way at the three sign-off corners. At some crossings of the operating range the steps reach 7.43% or the top code only +19.2% (doc/crossings.md), and code 3'b111 at 1.62 V and 105 C leaves the core short of headroom, as the open items below describe.
+The pins trim2, trim1 and trim0 select one of eight taps of the bias resistor ladder. They are static 1.8 V CMOS inputs that go straight to the decoder's gates with no pull resistor, so they must be tied or driven from a register. Code 3'b100 is the untrimmed cutoff. Each code up raises the cutoff by 6 to 7% at 2.5 uA, and the codes span a little over 20% either way at the three sign-off corners. The step grows as the light falls and exceeds 7% at 0.5 uA, and at 5 uA the codes span less than 20% either way. At some crossings of the operating range the steps reach 7.43% or the top code only +19.2% (doc/crossings.md), and code 3'b111 at 1.62 V and 105 C leaves the core short of headroom, as the open items below describe.
 
 A part is trimmed by measuring the low-pass -3 dB frequency at code 3'b100, taking the ratio of the target to it, and choosing the code whose ratio to code 4 in the table below comes nearest. For example, a part that reads 12% low at code 3'b100 takes code 3'b110, two steps up, which lands within 1% of the target.
 
@@ -93,13 +93,13 @@ The table gives the LP -3 dB frequency at 2.5 uA for every code, from the trim b
 
 ## Tuned mode
 
-With tune_en low the part is in pin mode, set by the trim pins alone, and every row below that does not name the tuned mode is judged there. With tune_en high and refclk running, a half-scale replica of the filter on the same bias lines is driven by a 150 kHz square calibration current (refclk/128), and a correlator tells whether the replica's centre is above, below or within a hold zone of 150 kHz once every two calibration periods (13.3 us). The tuning logic searches a 7-bit bias code from the pin code (16 trim) in halving steps from 32 codes, waits 20 us after every change for the bias lines to settle, then moves one code at a time after two equal decisions, and raises locked after eight holds in a row. One code moves the bias current by about 1.05% and f0 by about 0.5%. Codes run from 0 to 127, about -22% to +28% of the f0 of code 64 at tt. The code is never raised while the replica's headroom sense reports less than about 50 mV of drain room. When tune_en falls, the code walks back to the pin code one step every 20 us before the logic returns to reset, so the outputs see no jump. If refclk stops, the code holds and locked must be ignored.
+With tune_en low the part is in pin mode, set by the trim pins alone, and every row below that does not name the tuned mode is judged there. With tune_en high and refclk running, a half-scale replica of the filter on the same bias lines is driven by a 150 kHz square calibration current (refclk/128), and a correlator tells whether the replica's centre is above, below or within a hold zone of 150 kHz once every two calibration periods (13.3 us). The tuning logic searches a 7-bit bias code from the pin code (16 trim) in halving steps from 32 codes, waits 20 us after every change for the bias lines to settle, then moves one code at a time after two equal decisions, and raises locked after eight holds in a row. One code moves the bias current by about 1.05% and f0 by about 0.4%. Codes run from 0 to 127, about -22% to +28% of the f0 of code 64 at tt. The replica's headroom sense (room) falls below about 50 mV of drain room. The logic reads room before each change and never raises the code while room is low, but a search step of up to 32 codes can land past the code where room falls, and the code is then held there. When tune_en falls, the code walks back to the pin code one step every 20 us before the logic returns to reset, so the outputs see no jump. If refclk stops, the code holds and locked must be ignored.
 
-The replica locks its LP's -90 degree point, which sits about 2% below the main filter's band-pass peak, so the tuned band-pass centre reads 0.6 to 2.0% above 150 kHz at the three corners. The replica carries 1 pF for half of the benched 2 pF photodiode, so a photodiode of another capacitance moves the tuned centre. In the tuned mode the replica, the correlator and the logic add about 52 uA of supply current at tt, and the tuned code at tt lies about 21 codes above the pin code, which adds about 20 uA more in the bias and the core, so the tuned supply reads 214 uA at tt (the tuned_supply_current row below, missed).
+The replica locks its LP's -90 degree point, which sits about 2% below the main filter's band-pass peak, so the tuned band-pass centre reads 0.6 to 2.0% above 150 kHz at the three corners. At some crossings locked rises with the centre more than 4% from 150 kHz (fs at 105 C and 1.62 V, where the correlator decides hold at every decision, fs at -40 C and 1.62 V, and tt at -40 C and 1.98 V), so there locked does not show that the centre is at 150 kHz, as the open items below describe. The replica carries 1 pF for half of the benched 2 pF photodiode, so a photodiode of another capacitance moves the tuned centre. In the tuned mode the replica, the correlator and the logic add about 52 uA of supply current at tt, and the tuned code at tt lies about 21 codes above the pin code, which adds about 20 uA more in the bias and the core, so the tuned supply reads 214 uA at tt (the tuned_supply_current row below, missed). The cal_coupling row below is taken with an ac current into the replica's X1 at the pin code, at tt. With the calibration switch running at the held code the tone in ibp is larger, and at ff_hot it exceeds -60 dB.
 
 ## Results
 
-Each table holds every row of one sign-off configuration, the rows of the specification and the project's own. The tt column is the figure at the typical corner. Where a row sweeps supply or temperature at each corner, it is the typical corner's figure nearest the limit, with its setting in parentheses. Worst is the figure that signoff judged, the one nearest the limit over every corner, and Where is its corner with any temperature (temp, in C) or supply (vdd, in V) setting, as the run names it. A stretch row is printed and gates nothing.
+Each table holds every row of one sign-off configuration, the rows of the specification and the project's own. The tt column is the figure at the typical corner. Where a row sweeps supply or temperature at each corner, it is the typical corner's figure nearest the limit, with its setting in parentheses. Worst is the figure that signoff judged, the one nearest the limit over every corner, and Where is its corner with any temperature (temp, in C) or supply (vdd, in V) setting, as the run names it. A stretch row is printed and gates nothing. Settling times are to within 10% of the final value.
 
 The source says what was simulated. "extracted core, schematic bias" is the drawn core from its Magic extraction (capacitance only), with the bias and the decoder as schematic. "schematic" is every block as schematic, which the saturation margins need because they read devices by name. "model against transistors" marks a row that compares the Verilog-A model with the transistors, and the logic rows come from the RTL of the tuning logic and decoder in Icarus and their layout from OpenROAD. The tuned rows come from the whole circuit with the tuning logic built by Verilator. A run's date is the day (UTC) on which its report.json was written.
 
@@ -137,7 +137,7 @@ From `signoff run signoff/tutti.toml` of 2026-12-24, verdict OPEN.
 | `tune_step_ibp` | Largest ibp excursion after a change of one code, in percent of its DC | at most 2% | 0.8051 | 0.8051 | tt | met | extracted core, schematic bias, replica and detector, tuning logic in Verilator | project |
 | `tuned_supply_current` | Supply current in tuned mode with refclk running, the logic's share from its synthesised cells | at most 190 uA | 214.3 | 214.3 | tt | missed, pending: tuned supply at tt reads 214.3 uA against 190 (204.5 uA analog with refclk running at code 85, where the replica's -90 degree point meets 150 kHz, and 9.8 uA of logic from its synthesised cells; extracted core, signoff run of 2026-12-24). The held code sits about 21 codes above the pin code at tt, which adds about 20 uA in the bias and the core, and the replica draws 37.6 uA and the detector 4.5 uA. One attempt in doc/failures.md (The tuned supply current read 207 uA at the held code); a quarter-scale replica is the next | extracted core, schematic bias, replica and detector, tuning logic from its cells | project |
 | `replica_match` | Replica against main filter, ratio of their LP quadrature frequencies, 3 sigma of 50 samples | -2.2 to 2.2% | 1.38 | 1.38 | tt, 3sigma of 50 samples | met | extracted core, schematic bias | project |
-| `cal_coupling` | Calibration current into the main ibp at 150 kHz, replica at its bias | at most -60 dB | -63.15 | -63.15 | tt | met | extracted core, schematic bias | project |
+| `cal_coupling` | Calibration current into the main ibp at 150 kHz, as ac current into the replica's X1 at the pin code, tt | at most -60 dB | -63.15 | -63.15 | tt | met | extracted core, schematic bias | project |
 | `model_q` | Verilog-A model against transistors, band-pass Q | at most 3% | 0.2522 | 0.4916 | ff_hot | met | model against transistors | project |
 | `lowlight_settle` | Settling of the LP output after an input step from dark to 0.5 uA | at most 30 us | 3.099 | 3.675 | ss_cold | met | extracted core, schematic bias | project |
 | `diode_loop_margin` | Phase margin of the level-shifted pfet diode loops, MP3 and the vbp diode | at least 45 deg | 68.82 | 63.53 | ff_hot | met | extracted core, schematic bias | project |
@@ -253,6 +253,6 @@ signoff/pending also lists these items:
 | `trim_code7_low_supply_hot` | codes 6 and 7 at 1.62 V and 105 C. At ff, 105 C and 1.62 V code 7 puts MN2C into triode (-262 mV, schematic) and the loop collapses, so the trim run there finds no cutoff at code 7 (extracted core); at 1.62 V and 105 C code 7 also leaves MN2C or MC4 in triode at tt, sf and fs, and the trim runs find code 7 at 106.7 kHz, below code 6, at sf and no cutoff at code 7 with ss transistors against low resistors (doc/crossings.md). At 1.98 V and 105 C, code 7 keeps MP3 and MP4 at 57 to 132 mV at tt, ss_cold, ff_hot and fs and MP4 at 19 mV at sf (schematic headroom bench with the trim pins at 3'b111). Code 4 holds 60.3 mV at every corner. Three attempts in doc/failures.md (Code 7 at 1.62 V and 105 C is short of headroom). Code 6 there breaks the supply rejection: at ff with low passives, 1.62 V and 105 C the psrr bench gives 10.1 uA/V at ilp and 7.5 uA/V at ibp at code 6 (MN2C 117 mV into triode on the schematic) and 44.5 uA/V at ibp at code 7, extracted core; the runs are in doc/failures.md (Codes 6 and 7 at 1.62 V and 105 C break the supply rejection) |
 | `cutoff_tempco_stretch` | stretch row, 8.9% drift at tt against 5% (extracted core). Attempt 4 of doc/failures.md (The untrimmed cutoff drifts out of its window over temperature) reached 4.8% but took the headroom row to -0.5 mV and the offset to 100.8 nA at tt, so the bias stays as built |
 | `tuned_upper_range_mim` | the upper tuning range from switched MIM units of C1 and C2 in the core and the replica is not built; the 128-code bias reaches about -22% to +28% of the code-64 f0 at tt by current alone, so the slow-RC crossings (about +40% needed) are not reached |
-| `tuned_crossings` | the tune bench at the twelve crossings (make crossings, doc/crossings.md) has not been run on the present design; make crossings runs it |
+| `tuned_crossings` | the tuned mode fails at some crossings: run as the top level wires it (extracted core, 2.5 uA, tune_en at pin code 4), locked rises with the main BP centre more than 4% from 150 kHz at fs, 105 C, 1.62 V, where the correlator decides hold at every decision, at fs, -40 C, 1.62 V and at tt, -40 C, 1.98 V. At each the main filter meets the specification's rows at the code it holds. make crossings runs the tune bench at the twelve crossings; doc/crossings.md does not carry it yet |
 | `tuned_model_records` | the long records of the tuned mode on the Verilog-A model (acquisition from every start code, a temperature ramp tracked, 20 ms of background tracking with a pilot tone) are not built |
 | `tuned_datasheet_photodiode` | the datasheet does not yet give the tuned centre's move per pF of photodiode and per uA of photocurrent |

@@ -179,7 +179,7 @@ Fix: not done. d2 follows vdd - VSG(MP3), which at ff, 105 C and code 7 leaves n
 
 Cause: the same lack of room as code 7's, one code earlier. The supply-rejection rows run at code 4 alone. The psrr bench at ff_hot with `--at vdd=1.62` (ff with low passives, 105 C) and the trim pins at code 6 gives 10.1 uA/V at ilp (worst near 32 kHz) and 7.50 uA/V at ibp (near 45 kHz) on the extracted core, because MN2C sits 117 mV into triode on the schematic there. At code 7 the same run gives 44.5 uA/V at ibp (at 10 kHz, the band's edge). At -40 C and 1.62 V the same corner holds 2.2 and 3.4 uA/V at code 6, and 2.5 and 3.9 uA/V at code 7. These runs were made with `signoff sim signoff/tutti.toml psrr --corner ff_hot --at vdd=1.62` and the pin fixture set to each code, on the pin-mode design before the tuned mode.
 
-Fix: not done in pin mode, where codes 6 and 7 are the upward trim that a part at ff and 105 C does not need. In tuned mode the replica's room signal keeps the held code out of this region, and the tune bench prints the supply rejection at the code it holds. signoff/pending carries both codes.
+Fix: not done in pin mode, where codes 6 and 7 are the upward trim that a part at ff and 105 C does not need. In tuned mode the logic never raises the code while the replica's room signal is low, but a search step of up to 32 codes can land past the code where room falls, and the code is then held there; the tune bench prints the supply rejection at the code it holds. signoff/pending carries both codes.
 
 ## The two-node model put the cutoff 4.8% off
 
