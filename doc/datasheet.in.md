@@ -78,7 +78,7 @@ The table gives the LP -3 dB frequency at 2.5 uA for every code, from the trim b
 
 ## Tuned mode
 
-With tune_en low the part is in pin mode, set by the trim pins alone, and every row below that does not name the tuned mode is judged there. With tune_en high and refclk running, a half-scale replica of the filter on the same bias lines is driven by a 150 kHz square calibration current (refclk/128), and a correlator tells whether the replica's centre is above, below or within a hold zone of 150 kHz once every two calibration periods (13.3 us). The tuning logic searches a 7-bit bias code from the pin code (16 trim) in halving steps from 32 codes, waits 20 us after every change for the bias lines to settle, then moves one code at a time after two equal decisions, and raises locked after eight holds in a row. One code moves the bias current by about 1.05% and f0 by about 0.4%. Codes run from 0 to 127, about -22% to +28% of the f0 of code 64 at tt. The replica's headroom sense (room) falls below about 50 mV of drain room. The logic reads room before each change and never raises the code while room is low, but a search step of up to 32 codes can land past the code where room falls, and the code is then held there. When tune_en falls, the code walks back to the pin code one step every 20 us before the logic returns to reset, so the outputs see no jump. If refclk stops, the code holds and locked must be ignored.
+With tune_en low the part is in pin mode, set by the trim pins alone, and every row below that does not name the tuned mode is judged there. With tune_en high and refclk running, a half-scale replica of the filter on the same bias lines is driven by a 150 kHz square calibration current (refclk/128), and a correlator tells whether the replica's centre is above, below or within a hold zone of 150 kHz once every two calibration periods (13.3 us). The tuning logic searches a 7-bit bias code from the pin code (16 trim) in halving steps from 32 codes, waits 20 us after every change for the bias lines to settle, then moves one code at a time after two equal decisions, and raises locked after eight holds in a row. One code moves the bias current by about 1.05% and f0 by about 0.4%. Codes run from 0 to 127, about -22% to +28% of the f0 of code 64 at tt. The replica's headroom sense (room) falls where the main filter keeps about 50 mV of drain room. The logic reads room before each change and never raises the code while room is low, but a search step of up to 32 codes can land past the code where room falls, and the code is then held there. When tune_en falls, the code walks back to the pin code one step every 20 us before the logic returns to reset, so the outputs see no jump. If refclk stops, the code holds and locked must be ignored.
 
 The replica locks its LP's -90 degree point, which sits about 2% below the main filter's band-pass peak, so the tuned band-pass centre reads 0.6 to 2.0% above 150 kHz at the three corners. At some crossings locked rises with the centre more than 4% from 150 kHz (fs at 105 C and 1.62 V, where the correlator decides hold at every decision, fs at -40 C and 1.62 V, and tt at -40 C and 1.98 V), so there locked does not show that the centre is at 150 kHz, as the open items below describe. The replica carries 1 pF for half of the benched 2 pF photodiode, so a photodiode of another capacitance moves the tuned centre. In the tuned mode the replica, the correlator and the logic add about 52 uA of supply current at tt, and the tuned code at tt lies about 21 codes above the pin code, which adds about 20 uA more in the bias and the core, so the tuned supply reads 214 uA at tt (the tuned_supply_current row below, missed). The cal_coupling row below is taken with an ac current into the replica's X1 at the pin code, at tt. With the calibration switch running at the held code the tone in ibp is larger, and at ff_hot it exceeds -60 dB.
 
